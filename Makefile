@@ -1,0 +1,39 @@
+PYTHON ?= python3
+VENV := .venv
+KIT := sky130A
+OUT := build
+JOBS ?= $(shell nproc)
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all views primitives test signoff venv clean
+
+all: $(OUT)/cgmbias/cgmbias.gds
+
+# BUILD
+$(OUT)/cgmbias/cgmbias.gds: designs/$(KIT)/cgmbias.toml $(shell find empsize -name '*.py' -o -name '*.toml' -o -name '*.j2')
+	$(PYTHON) -m empsize emit cgmbias --kit $(KIT) --out $(OUT)/cgmbias
+
+views: all
+	mkdir -p views/$(KIT)
+	cp $(OUT)/cgmbias/cgmbias.spice $(OUT)/cgmbias/cgmbias.lef views/$(KIT)/
+
+primitives:
+	$(PYTHON) -m empsize.layout.testcells $(OUT)/primitives
+
+# SET-UP, TESTS AND SIGN-OFF
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv all
+	signoff run -j $(JOBS) signoff/fcota.toml
+
+clean:
+	rm -rf $(OUT)

@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with the requirements and the plan alone. Each
+finding below names the case that fails, how much it matters, what was changed, and the test, run or
+issue that covers it. Findings R1 to R11 and N1 to N4 come from the first review of the plan. C1 to C4
+come from a second reading of the plan and the specification, and were checked against the cgmbias
+cell as it is now built.
+
+Severity: *high* means a block could pass sign-off and fail in use, *medium* means a check could pass
+for the wrong reason, *low* means a cost in time or area.
+
+Accepted findings
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Raising the tail mirror ratio starves the folding branches, so the supply current stays near
+       105 uA and the loop gain no longer crosses unity. The run is void and is no catch.
+     - medium
+     - ``mirror_ratio_up`` is planted on the mirror of the PMOS folding sources and
+       ``mirror_ratio_down`` on the tail, each sized so that the OTA still works.
+     - issue 4 (fcota faults)
+   * - R2
+     - The benches print block figures only and extraction renames devices, so the 20 % prediction
+       check had nothing to read and an empty miss list would pass.
+     - high
+     - ``empsize verify`` runs its own ``.op`` of the schematic and reads each device by name. A
+       device with no value fails.
+     - issue 4 (prediction check)
+   * - R3
+     - Sizing again in CI from a short table moves widths by many grid steps, so rebuilt views never
+       equal committed ones.
+     - medium
+     - The design point in ``designs/<kit>/`` is source. CI builds every view from it and never
+       sizes again.
+     - ``designs/sky130A/cgmbias.toml`` and the ``[[rebuilt]]`` entries of ``signoff/fcota.toml``;
+       the sizer's reproduction test is issue 4
+   * - R4
+     - Steps of 25 degC from -55 end at 120 degC, and no trim code reaches the tempco bench.
+     - medium
+     - Ten points in 20 degC steps, worst over the eight codes.
+     - issue 4 (tempco bench)
+   * - R5
+     - If start-up fails, the zero-current state is also a valid operating point and the ratio of
+       the transient current to it is about 1.
+     - high
+     - The reference ``.op`` is held at the design point by ``.nodeset``. A run whose reference
+       current is under half the design current prints a start ratio of 0.
+     - ``benches/startup.sp``, row startup, fault ``startup_disabled``
+   * - R6
+     - With no SG13G2 layout, a schematic regression of the SG13G2 rows would stand on the pending
+       list instead of failing.
+     - medium
+     - The SG13G2 layout is the project's own pending row, and the spec row is narrowed to the
+       extracted items.
+     - issue for the SG13G2 sizing; ``signoff/pending``
+   * - R7
+     - A console script installed from the original clone builds signoff's copy with unpatched
+       code, so every build fault fails the faults check.
+     - high
+     - Make and every fault build call ``python3 -m empsize`` from the project root. The project
+       is never installed into the virtual environment.
+     - ``tests/test_build.py``, which applies a patch in a scratch copy and finds the netlist changed
+   * - R8
+     - A 4 um cascode puts 0.91 pF on the folding node, the pole near 28 MHz and the margin near
+       47 degrees.
+     - high
+     - The sizer keeps the folding pole at least 2.5 times the unity-gain frequency and prints it.
+     - issue 4 (sizer)
+   * - R9
+     - About 170 core-minutes of simulation miss 60 minutes on two cores.
+     - medium
+     - ``signoff run -j $(nproc)``, short bench forms in CI, and the run count in
+       ``doc/ci_budget.rst``.
+     - ``doc/ci_budget.rst``
+   * - R10
+     - A resistor string on the supply side leaves NMOS switches with almost no gate drive.
+     - medium
+     - The string is at the source of M2, within 0.1 V of VSS, so NMOS switches are used. A
+       generator that moves it to the supply side must choose PMOS switches.
+     - ``tests/test_cgmbias.py`` (on-resistance of one switch at ss, 1.62 V, 125 degC)
+   * - R11
+     - Magic extracts precision poly resistors under width-specific names, and LVS compares names.
+     - high
+     - The netlister writes the width-specific name for the drawn width, found by extracting
+       one-resistor cells.
+     - ``signoff/primitives.toml`` (lvs of the resistor test cells) and the cgmbias lvs
+
+Findings not accepted
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Id
+     - Claim
+     - Why it does not hold
+   * - N1
+     - The trim vanishes on the extracted resistors.
+     - In the combined model library the width-specific resistors wrap the generic models and keep
+       their simulated TC. Only the older discrete files lose it, and they are never loaded.
+   * - N2
+     - The flat-gm optimum lies outside the trim range.
+     - The drift with a zero-TC resistor depends on the core length, and a core near 0.5 to 1 um puts
+       the optimum inside the reachable range. See ``doc/cgmbias.rst``.
+   * - N3
+     - The gain cannot stay within 3 dB over temperature.
+     - The argument held the Early voltage fixed. The NMOS side sets the output resistance, whose
+       intrinsic gain moves by 0.6 dB from -55 to 125 degC. Covered by issue 4.
+   * - N4
+     - The model card gives -1.47e-3/K for res_xhigh_po.
+     - The card gives -1.47e-3 - 5e-7 * rs, which is -2.47e-3/K at rs = 2000 ohm.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The trim range was centred on the simulated TC of res_xhigh_po, which ngspice gets wrong. With
+       the model-card TC the chosen mix drifts by about 30 %.
+     - high
+     - See ``doc/cgmbias.rst`` for the range chosen and the card-TC figures.
+     - see the cgmbias note
+   * - C2
+     - No corner has slow devices, low resistors and the low supply, where headroom is smallest.
+     - high
+     - Corner ``ss_rlow_lv`` (ss, 1.62 V, low resistors and capacitors) is added to
+       ``signoff/fcota.toml`` for every row.
+     - every row of ``signoff/fcota.toml``
+   * - C3
+     - A 5 us supply ramp can start the core by itself, so the startup row does not prove the start-up
+       circuit.
+     - high
+     - The startup bench also runs a 10 ms ramp and a start at steady supply from the zero-current
+       state, and prints the lowest ratio.
+     - ``benches/startup.sp``, fault ``startup_disabled``
+   * - C4
+     - The trim fault cannot push the SKY130 spread past 10 %, because the whole trim range moves the
+       drift by less than that.
+     - medium
+     - The fault is caught by an own check that reads the eight spreads of bias runs and fails
+       unless the chosen code has the least spread.
+     - ``python3 -m empsize.trim audit``, fault ``trim_takes_maximum``

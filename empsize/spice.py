@@ -1,0 +1,72 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .kits import KitError
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+FATAL = re.compile(r"^.*(error|could not find|unknown subckt|singular matrix|timestep too small|no such vector).*$", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def _section(path, name):
+    match = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not match:
+        raise KitError(f"{path} has no section {name}")
+    return match[1]
+
+
+def model_header(kit, corner, mismatch=False):
+    """Model lines for one corner; passive corners are swapped into the device section as signoff does."""
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    style = kit.data["models"]["style"]
+    library = kit.path(kit.data["models"]["library"])
+    if not library.exists():
+        raise KitError(f"model library {library} is missing")
+    if style == "sky130-combined":
+        section = corner.section + (kit.data["models"]["mismatch_section_suffix"] if mismatch else "")
+        text = _section(library, section)
+        if corner.res != "typ":
+            text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.res}")
+            text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.res}")
+        folder = library.parent
+        text = re.sub(r"^\.include\s+(\S+)", lambda match: f".include {folder / match[1]}", text, flags=re.M)
+        return text.strip() + "\n"
+    suffix = kit.data["models"]["mismatch_section_suffix"] if mismatch else ""
+    lines = [f".lib {library}/cornerMOSlv.lib mos_{corner.section}{suffix}",
+             f".lib {library}/cornerRES.lib res_{corner.res}{suffix if corner.res == 'typ' else ''}",
+             f".lib {library}/cornerCAP.lib cap_{corner.res}"]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, kit, name="deck.sp", timeout=600):
+    """Runs one ngspice batch job in its own folder and returns the printed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    if "num_threads=1" not in deck:
+        raise SimulationError("every deck sets num_threads=1 in its control section")
+    (folder / name).write_text(deck)
+    environment = dict(os.environ)
+    init = kit.data["models"]["spiceinit"]
+    if init:
+        shutil.copy(kit.path(init), folder / ".spiceinit")
+        environment["PDK"] = kit.name
+    try:
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{folder / name}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    fatal = [match[0].strip() for match in FATAL.finditer(log) if "warning" not in match[0].lower()]
+    if done.returncode or fatal:
+        reason = fatal[0] if fatal else (log.strip().splitlines() or ["no output"])[-1]
+        raise SimulationError(f"{folder / name}: ngspice failed ({done.returncode}): {reason}")
+    return {key: float(value) for key, value in FIGURE.findall(log)}

@@ -1,0 +1,5 @@
+.subckt {{ cell.name }} {{ cell.ports | map(attribute="name") | join(" ") }}
+{% for item in devices -%}
+X{{ item.name }} {{ item.nets.values() | join(" ") }} {{ item.model }} {{ item.params }}
+{% endfor -%}
+.ends {{ cell.name }}

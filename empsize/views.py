@@ -1,0 +1,22 @@
+from pathlib import Path
+
+from . import netlist
+from .blocks import generate
+
+
+def emit(block, kit, out, gds=True, command="python3 -m empsize emit"):
+    cells = generate(block, kit)
+    for cell in cells:
+        cell.check(kit)
+    top = cells[-1]
+    out.mkdir(parents=True, exist_ok=True)
+    written = [out / f"{top.name}.spice"]
+    netlist.write(cells, kit, written[0], command)
+    from .layout import assemble
+    drawing = assemble.build(top, kit)
+    if gds:
+        written.append(out / f"{top.name}.gds")
+        drawing.write_gds(written[-1])
+    written.append(out / f"{top.name}.lef")
+    drawing.write_lef(written[-1], command)
+    return written

@@ -1,0 +1,6 @@
+.subckt prim_rxabut A1 B1 A2 B2 A3 B3 A4 B4 VSS
+XR1 A1 B1 VSS sky130_fd_pr__res_xhigh_po_1p41 l=2
+XR2 A2 B2 VSS sky130_fd_pr__res_xhigh_po_2p85 l=1
+XR3 A3 B3 VSS sky130_fd_pr__res_xhigh_po_5p73 l=1
+XR4 A4 B4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=4
+.ends
