@@ -13,17 +13,17 @@ MATERIAL = {"res_high": "high", "res_xhigh": "xhigh"}
 
 # ROUTING RULES (um)
 TRACK_PITCH = 0.46        # met2 tracks in a channel
-TRUNK_PITCH = 0.80        # met3 trunks beside the core
-CHANNEL_MARGIN = 0.60     # row edge to first or last track
 TRACK_WIDTH = 0.26
-VIA_END = 0.16            # track end beyond a via centre
+TRACK_GAP = 0.80          # least run between two tracks on one line
+VIA_END = 0.20            # track end beyond a via centre, enough for a via2 pad
+TRUNK_PITCH = 0.80        # met3 trunks right of the guard ring
 TRUNK_WIDTH = 0.40
 TRUNK_GAP = 1.00          # guard ring to the first trunk
 PIN_HALF = 1.00           # trunk end beyond its last via
-RING_WIDTH = 0.60
-RING_GAP = 1.00           # guard ring inner edge to a row or channel
-NWELL_GAP = 1.50          # p-substrate devices to the n-well ring
-STRIP_GAP = 0.30          # tap strip to the row above it
+CHANNEL_MARGIN = 0.60     # row edge to the first or last track
+STRIP_OVERHANG = 1.50     # tap strips reach past the row, so their stubs clear the devices
+EDGE_GAP = 1.00           # ring hole edge to a row, a strip or the n-well ring
+WELL_GAP = 0.80           # a channel of the p-substrate rows to the n-well ring
 
 
 def g(value):
@@ -34,15 +34,16 @@ def g(value):
 class Strap:
     net: str
     x: float
-    y: float              # where the block's strap ends
+    y: float              # relative to the row's base
     width: float
 
 
-@dataclass
-class Channel:
-    y0: float
-    straps: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)    # net -> (track index, x0, x1)
+def check_counts(array, cell):
+    letters = array.pattern.replace("|", "")
+    for letter, name in array.devices.items():
+        item = cell.device(name)
+        if letters.count(letter) != item.nf * item.m:
+            raise SizeError(f"{array.name}: {name} has nf*m = {item.nf * item.m} but {letters.count(letter)} fingers in {array.pattern}")
 
 
 def stripes(array, cell):
@@ -57,26 +58,24 @@ def stripes(array, cell):
     lengths = {item.l for item in devices.values()}
     if len(kinds) > 1 or len(widths) > 1 or len(lengths) > 1:
         raise SizeError(f"{array.name}: devices in one array must share kind, finger width and length")
-    for letter, item in devices.items():
-        if real.count(letter) != item.nf * item.m:
-            raise SizeError(f"{array.name}: {item.name} has nf*m = {item.nf * item.m} but {real.count(letter)} fingers in {letters}")
     kind = kinds.pop()
     for first in ("s", "d"):
         left, gates, diffusions, failed = None, [], [], False
         pending_dummies = 0
         for letter in letters:
+            # a dummy's gate joins its diffusion, so LVS drops it as shorted
             if letter == "D":
                 if left is None:
                     pending_dummies += 1
                 else:
-                    gates.append(RAIL[kind])
+                    gates.append(left)
                     diffusions.append(left)
                 continue
             nets = devices[letter].nets
             if left is None:
                 left = nets[first]
                 diffusions += [left] * (pending_dummies + 1)
-                gates += [RAIL[kind]] * pending_dummies
+                gates += [left] * pending_dummies
             if left == nets["s"]:
                 left = nets["d"]
             elif left == nets["d"]:
@@ -134,6 +133,7 @@ def _blocks(row, cell):
     built = []
     for group in row.groups:
         if isinstance(group, Array):
+            check_counts(group, cell)
             segments = group.pattern.split("|")
             for index, segment in enumerate(segments):
                 part = Array(f"{group.name}{index}", segment, group.devices)
@@ -151,7 +151,7 @@ def _tracks(intervals):
     ends, assigned = [], {}
     for net, (x0, x1) in sorted(intervals.items(), key=lambda item: (item[1][0], item[0])):
         for index, end in enumerate(ends):
-            if x0 > end + TRACK_PITCH:
+            if x0 > end + TRACK_GAP:
                 ends[index] = x1
                 assigned[net] = index
                 break
@@ -172,105 +172,117 @@ def build(cell, kit):
         x, placed = 0.0, []
         for block in _blocks(row, cell):
             placed.append((block, x))
-            x += block.bbox[2] - block.bbox[0]
+            x = g(x + block.bbox[2] - block.bbox[0])
         rows.append((row, placed, x))
     width = max(extent for _, _, extent in rows)
     pfet = [index for index, (row, _, _) in enumerate(rows) if row.kind == "pfet"]
     if pfet and pfet != list(range(pfet[0], len(rows))):
         raise SizeError(f"{cell.name}: the pfet rows must be the top rows")
-    well = (-NWELL_GAP, width + NWELL_GAP)
-    guard = (well[0] - RING_GAP - RING_WIDTH, well[1] + RING_GAP + RING_WIDTH) if pfet else (-RING_GAP, width + RING_GAP)
-    trunk_x0 = guard[1] + RING_WIDTH + TRUNK_GAP
+    strip_x = (g(-STRIP_OVERHANG), g(width + STRIP_OVERHANG))
+    well_hole = (g(strip_x[0] - 0.5), g(strip_x[1] + 0.5))
+    probe = prim.tap_ring(well_hole[0], 0.0, well_hole[1], 10.0, "n", "VDD")
+    outer = probe.bbox[0] if pfet else strip_x[0]
+    guard_hole = (g(outer - EDGE_GAP), g(width - outer + EDGE_GAP))
+    probe = prim.tap_ring(guard_hole[0], 0.0, guard_hole[1], 10.0, "p", "VSS")
+    trunk_x0 = g(probe.bbox[2] + TRUNK_GAP)
+    ring_offset = prim.TAP_MARGIN_IN + prim.TAP_WIDTH / 2
 
-    # NETS PER CHANNEL
+    # NETS
     straps = []
     for row, placed, _ in rows:
         found = []
+        if row.kind in TAP:
+            strip = prim.tap_strip(strip_x[0], strip_x[1], 0.0, TAP[row.kind], RAIL[row.kind])
+            found += [Strap(pin.net, pin.x, pin.y - strip.bbox[1], pin.width) for pin in strip.pins]
+            lift = g(strip.bbox[3] - strip.bbox[1])
+        else:
+            lift = 0.0
         for block, x in placed:
             for pin in block.pins:
-                found.append(Strap(pin.net, g(pin.x - block.bbox[0] + x), pin.y - block.bbox[1], pin.width))
+                found.append(Strap(pin.net, g(pin.x - block.bbox[0] + x), g(pin.y - block.bbox[1] + lift), pin.width))
         straps.append(found)
-    nets = {}
+    count = {}
+    where = {}
     for index, found in enumerate(straps):
         for strap in found:
-            nets.setdefault(strap.net, set()).add(index)
-    for net in ports:
-        nets.setdefault(net, set())
-    lonely = [net for net, where in nets.items() if net not in ports and
-              sum(1 for found in straps for strap in found if strap.net == net) < 2]
+            count[strap.net] = count.get(strap.net, 0) + 1
+            where.setdefault(strap.net, set()).add(index)
+    lonely = sorted(net for net, number in count.items() if number < 2 and net not in ports)
     if lonely:
-        raise SizeError(f"{cell.name}: nets with a single terminal: {', '.join(sorted(lonely))}")
-    trunked = sorted(net for net, where in nets.items() if net in ports or len(where) > 1)
-    order = ports + [net for net in trunked if net not in ports]
+        raise SizeError(f"{cell.name}: nets with a single terminal: {', '.join(lonely)}")
+    unreached = sorted(set(ports) - set(count))
+    if unreached:
+        raise SizeError(f"{cell.name}: ports that reach no device: {', '.join(unreached)}")
+    order = ports + sorted(net for net, rows_of in where.items() if len(rows_of) > 1 and net not in ports)
     trunk_x = {net: g(trunk_x0 + index * TRUNK_PITCH) for index, net in enumerate(order)}
-    ring_net = {"VSS": guard[1], "VDD": well[1] + RING_WIDTH / 2} if pfet else {"VSS": guard[1]}
+    rings = {"VSS": g(guard_hole[1] + ring_offset)}
+    if pfet:
+        rings["VDD"] = g(well_hole[1] + ring_offset)
 
     plans = []
-    for index, found in enumerate(straps):
+    for found in straps:
         intervals = {}
         for strap in found:
             x0, x1 = intervals.get(strap.net, (strap.x, strap.x))
             intervals[strap.net] = (min(x0, strap.x), max(x1, strap.x))
-        for net in list(intervals):
+        for net, (x0, x1) in list(intervals.items()):
             if net in trunk_x:
-                intervals[net] = (intervals[net][0], trunk_x[net])
-        assigned, count = _tracks(intervals)
-        plans.append((intervals, assigned, count))
+                intervals[net] = (x0, max(x1, trunk_x[net]))
+            elif net in rings:
+                intervals[net] = (x0, max(x1, rings[net]))
+        plans.append((intervals, *_tracks(intervals)))
 
-    # VERTICAL PLACEMENT
-    y, tracks, spans = RING_GAP, {}, {net: [] for net in trunk_x}
-    well_y = None
-    for index, ((row, placed, _), (intervals, assigned, count)) in enumerate(zip(rows, plans)):
-        if row.kind == "pfet" and well_y is None:
-            y = g(y + NWELL_GAP)
-            well_y = y - NWELL_GAP / 2
+    # VERTICAL PLACEMENT AND CHANNELS
+    y, spans, well_y0 = EDGE_GAP, {net: [] for net in trunk_x}, None
+    for index, ((row, placed, _), (intervals, assigned, tracks)) in enumerate(zip(rows, plans)):
+        if row.kind == "pfet" and well_y0 is None:
+            well_y0 = g(y + WELL_GAP + (prim.tap_ring(*well_hole[:1], 0.0, well_hole[1], 10.0, "n", "VDD").bbox[1] * -1))
+            y = g(well_y0 + EDGE_GAP / 2)
+        base = y
         if row.kind in TAP:
-            span = (0.0, width) if row.kind == "pfet" else (guard[0], guard[1])
-            strip = prim.tap_strip(span[0], span[1], 0.0, TAP[row.kind], RAIL[row.kind])
-            drawing.place(strip, span[0], y)
-            y = g(y + strip.bbox[3] - strip.bbox[1] + STRIP_GAP)
+            strip = prim.tap_strip(strip_x[0], strip_x[1], 0.0, TAP[row.kind], RAIL[row.kind])
+            drawing.place(strip, strip_x[0], y)
+            y = g(y + strip.bbox[3] - strip.bbox[1])
         top = y
         for block, x in placed:
             drawing.place(block, x, y)
-            top = max(top, y + block.bbox[3] - block.bbox[1])
-        base = g(top + CHANNEL_MARGIN)
+            top = max(top, g(y + block.bbox[3] - block.bbox[1]))
+        first = g(top + CHANNEL_MARGIN)
         for net, track in assigned.items():
-            track_y = g(base + track * TRACK_PITCH)
+            track_y = g(first + track * TRACK_PITCH)
             x0, x1 = intervals[net]
             drawing.rect("met2", x0 - VIA_END, track_y - TRACK_WIDTH / 2, x1 + VIA_END, track_y + TRACK_WIDTH / 2)
-            if net in spans:
+            if net in trunk_x:
                 spans[net].append(track_y)
                 prim.via2(drawing.top, trunk_x[net], track_y)
-            if net in ring_net:
-                prim.via1(drawing.top, ring_net[net], track_y)
+            if net in rings and (net == "VSS" or row.kind == "pfet"):
+                prim.via1(drawing.top, rings[net], track_y)
         for strap in straps[index]:
-            track_y = g(base + assigned[strap.net] * TRACK_PITCH)
-            drawing.rect("met1", strap.x - strap.width / 2, y + strap.y, strap.x + strap.width / 2, track_y)
+            track_y = g(first + assigned[strap.net] * TRACK_PITCH)
+            drawing.rect("met1", strap.x - strap.width / 2, base + strap.y, strap.x + strap.width / 2, track_y)
             prim.via1(drawing.top, strap.x, track_y)
-        y = g(base + max(count - 1, 0) * TRACK_PITCH + CHANNEL_MARGIN)
-    height = y + RING_GAP
+        y = g(first + max(tracks - 1, 0) * TRACK_PITCH + CHANNEL_MARGIN)
 
     # RINGS
-    if well_y is not None:
-        ring = prim.tap_ring(well[0], well_y, well[1], y - STRIP_GAP, "n", "VDD", width=RING_WIDTH)
+    if well_y0 is not None:
+        ring = prim.tap_ring(well_hole[0], well_y0, well_hole[1], y, "n", "VDD")
         drawing.place(ring, ring.bbox[0], ring.bbox[1])
-        height = y + RING_GAP + RING_WIDTH
-    ring = prim.tap_ring(guard[0] + RING_WIDTH, 0.0, guard[1] - RING_WIDTH, height, "p", "VSS", width=RING_WIDTH)
+        y = ring.bbox[3]
+    ring = prim.tap_ring(guard_hole[0], 0.0, guard_hole[1], g(y + EDGE_GAP), "p", "VSS")
     drawing.place(ring, ring.bbox[0], ring.bbox[1])
 
     # TRUNKS AND PORTS
     for net, x in trunk_x.items():
         ys = spans[net]
         if not ys:
-            raise SizeError(f"{cell.name}: port {net} reaches no channel")
-        y0, y1 = min(ys) - PIN_HALF, max(ys) + PIN_HALF
-        drawing.rect("met3", x - TRUNK_WIDTH / 2, y0, x + TRUNK_WIDTH / 2, y1)
-        shape = ("met3", (g(x - TRUNK_WIDTH / 2), g(y0), g(x + TRUNK_WIDTH / 2), g(y1)))
+            raise SizeError(f"{cell.name}: {net} reaches no channel")
+        shape = (g(x - TRUNK_WIDTH / 2), g(min(ys) - PIN_HALF), g(x + TRUNK_WIDTH / 2), g(max(ys) + PIN_HALF))
+        drawing.rect("met3", *shape)
         if net in ports:
-            drawing.pins[net] = [shape]
-            prim.label(drawing.top, net, "met3", x, (y0 + y1) / 2)
+            drawing.pins[net] = [("met3", shape)]
+            prim.label(drawing.top, net, "met3", x, g((shape[1] + shape[3]) / 2))
         else:
-            drawing.obstructions.append(shape)
+            drawing.obstructions.append(("met3", shape))
     box = drawing.top.bounding_box()
     drawing.outline = (g(box[0][0]), g(box[0][1]), g(box[1][0]), g(box[1][1]))
     return drawing

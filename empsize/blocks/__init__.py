@@ -1,0 +1,9 @@
+from ..kits import KitError
+
+
+def generate(block, kit):
+    """The cells of a block, leaves first, from the kit's committed design point."""
+    if block == "cgmbias":
+        from .cgmbias import ConstantGmBias
+        return [ConstantGmBias.from_design(kit).cell()]
+    raise KitError(f"no generator for block '{block}'")
