@@ -283,6 +283,17 @@ def build(cell, kit):
             prim.label(drawing.top, net, "met3", x, g((shape[1] + shape[3]) / 2))
         else:
             drawing.obstructions.append(("met3", shape))
+    # ORIGIN AT THE LOWER LEFT CORNER
     box = drawing.top.bounding_box()
-    drawing.outline = (g(box[0][0]), g(box[0][1]), g(box[1][0]), g(box[1][1]))
+    dx, dy = g(-box[0][0]), g(-box[0][1])
+    for polygon in drawing.top.polygons:
+        polygon.translate(dx, dy)
+    for reference in drawing.top.references:
+        reference.origin = (g(reference.origin[0] + dx), g(reference.origin[1] + dy))
+    for text in drawing.top.labels:
+        text.origin = (g(text.origin[0] + dx), g(text.origin[1] + dy))
+    move = lambda shape: (shape[0], (g(shape[1][0] + dx), g(shape[1][1] + dy), g(shape[1][2] + dx), g(shape[1][3] + dy)))
+    drawing.pins = {net: [move(shape) for shape in shapes] for net, shapes in drawing.pins.items()}
+    drawing.obstructions = [move(shape) for shape in drawing.obstructions]
+    drawing.outline = (0.0, 0.0, g(box[1][0] + dx), g(box[1][1] + dy))
     return drawing
