@@ -1,5 +1,4 @@
 cgmbias bias gm of a replica over temperature, every trim code
-* Two replicas of M1 with their drains held at NBIAS and their gates 1 mV above and below it.
 .param vdd=1.8
 .param code=0
 .param b0={code-2*floor(code/2)}
@@ -14,27 +13,39 @@ Vt2 TRIM2 0 {b2*vdd}
 Xdut VDD VSS TRIM0 TRIM1 TRIM2 NBIAS PBIAS NCAS PCAS cgmbias
 
 * REPLICA
-Edup dup 0 NBIAS 0 1
-Edun dun 0 NBIAS 0 1
-Egup gup 0 NBIAS 0 1
-Vgup gup gupx 1m
-Egun gun 0 NBIAS 0 1
-Vgun gunx gun 1m
-XRUP dup gupx VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=2
-XRUN dun gunx VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=2
-.nodeset v(NBIAS)=0.6 v(PBIAS)=1.0
+* One copy of M1, drain held at NBIAS, gate 1 mV above and then below it. Two copies would add
+* their mismatch to the step.
+* Each sweep runs up and down in temperature. The body of res_xhigh_po is an expression whose
+* resistance turns negative past about 7 V, and a sweep can step into that unphysical root at a
+* single point. The post script takes at each temperature a sweep whose nodes stay inside the
+* supply, and fails the run where neither does.
+Edrain drain 0 NBIAS 0 1
+Egate gate 0 NBIAS 0 1
+Vstep gstep gate 1m
+XR drain gstep VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
+.nodeset v(NBIAS)=0.7 v(PBIAS)={vdd-1.25} v(NCAS)=0.88 v(PCAS)={vdd-1.4}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
+  alter vstep dc = 1m
   dc temp -55 125 5
-  let gm = abs(i(edup) - i(edun)) / 2m
-  let spread = (vecmax(gm) - vecmin(gm)) / (vecmax(gm) + vecmin(gm)) * 200
-  echo "$code $&spread" >> spreads.txt
-  set curve = gm_code_$code
-  wrdata $curve gm
+  set file = plus_up_$code
+  wrdata $file -i(edrain) v(xdut.RS) v(xdut.RX) v(NBIAS) v(PBIAS)
+  dc temp 125 -55 -5
+  set file = plus_down_$code
+  wrdata $file -i(edrain) v(xdut.RS) v(xdut.RX) v(NBIAS) v(PBIAS)
+  alter vstep dc = -1m
+  dc temp -55 125 5
+  set file = minus_up_$code
+  wrdata $file -i(edrain) v(xdut.RS) v(xdut.RX) v(NBIAS) v(PBIAS)
+  dc temp 125 -55 -5
+  set file = minus_down_$code
+  wrdata $file -i(edrain) v(xdut.RS) v(xdut.RX) v(NBIAS) v(PBIAS)
 end
 .endc
 .end

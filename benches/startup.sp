@@ -1,8 +1,9 @@
 cgmbias start-up from the zero-current state, three ways
-* A 5 us supply ramp and a 10 ms ramp, both from every node at 0 V, and a release at steady supply
-* after the core was held at zero current. Each is compared with an operating point held at the
-* design point by .nodeset. start_ratio is the lowest of the three, and 0 when the reference current
-* is under half the design current.
+* A release at steady supply after the core was held at zero current, and a 5 us and a 10 ms supply
+* ramp from every node at 0 V. Each replica current is compared with an operating point held at the
+* design point by .nodeset, as the smaller of the two ratios, so a current far above the operating
+* point fails as well. start_ratio is the lowest of the three, and 0 when the reference current is
+* under half the design current (5.5 uA, the replica at tt and 27 C).
 .param vdd=1.8
 .param full=1
 .param ramp=5e-6
@@ -17,7 +18,7 @@ Xdut VDD VSS TRIM0 TRIM1 TRIM2 NBIAS PBIAS NCAS PCAS cgmbias
 
 * REPLICA OF M1
 Vmeas VDD drain 0
-XR drain NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=2
+XR drain NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 
 * HOLD AT ZERO CURRENT UNTIL 1 US
 Vhold hold 0 PWL(0 {hold} 1u {hold} 1.01u 0)
@@ -25,7 +26,7 @@ Shn NBIAS VSS hold 0 force
 Shp VDD PBIAS hold 0 force
 .model force sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 
-.nodeset v(NBIAS)=0.6 v(PBIAS)=1.0
+.nodeset v(NBIAS)=0.7 v(PBIAS)={vdd-1.25} v(NCAS)=0.88 v(PCAS)={vdd-1.4}
 
 .control
 set num_threads=1
@@ -33,6 +34,14 @@ op
 let iop = abs(i(vmeas))
 set reference = "$&iop"
 
+* release at steady supply first: a tran with uic leaves uic set for the ones after it
+alterparam hold = 1
+reset
+tran 20n 51u
+meas tran i_steady find i(vmeas) at=51u
+set steady = "$&i_steady"
+
+alterparam hold = 0
 alterparam full = 0
 alterparam ramp = 5e-6
 reset
@@ -42,27 +51,22 @@ set fast = "$&i_fast"
 
 alterparam ramp = 10e-3
 reset
-tran 1u 10.05m uic
+tran 1u 10.05m 0 10u uic
 meas tran i_slow find i(vmeas) at=10.05m
 set slow = "$&i_slow"
 
-alterparam full = 1
-alterparam hold = 1
-reset
-tran 20n 51u
-meas tran i_steady find i(vmeas) at=51u
-set steady = "$&i_steady"
-
 let iop = $reference
-let lowest = abs($fast)
-if abs($slow) < lowest
-  let lowest = abs($slow)
+let start_ratio = 1
+foreach current $fast $slow $steady
+  let ratio = abs($current) / iop
+  if ratio > 1
+    let ratio = 1 / ratio
+  end
+  if ratio < start_ratio
+    let start_ratio = ratio
+  end
 end
-if abs($steady) < lowest
-  let lowest = abs($steady)
-end
-let start_ratio = lowest / iop
-if iop < 0.5 * 8e-6
+if iop < 0.5 * 5.5e-6
   let start_ratio = 0
 end
 let op_ua = iop * 1e6

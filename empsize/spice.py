@@ -54,10 +54,13 @@ def run(deck, folder, kit, name="deck.sp", timeout=600):
         raise SimulationError("every deck sets num_threads=1 in its control section")
     (folder / name).write_text(deck)
     environment = dict(os.environ)
-    init = kit.data["models"]["spiceinit"]
+    init = kit.data["models"]["spiceinit"] if kit else ""
     if init:
         shutil.copy(kit.path(init), folder / ".spiceinit")
         environment["PDK"] = kit.name
+    else:
+        # the settings signoff runs sky130 with, so that both agree on every run
+        (folder / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     try:
         done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                               timeout=timeout, env=environment)

@@ -31,11 +31,13 @@ class Mos:
 
 @dataclass
 class String:
-    """One resistor material of Rb: fixed units, then binary units 1, 2, 4 that a switch can short."""
+    """One resistor material of Rb: binary units 1, 2, 4 that a switch can short, and a fixed part."""
     kind: str
     width: float = um()
     unit_l: float = um()    # drawn body length of one unit
-    fixed: int = 0          # units that are never shorted
+    fixed: int = 0          # segments that are never shorted
+    fixed_width: float = um(0.0)
+    fixed_l: float = um(0.0)
 
 
 @dataclass
@@ -66,54 +68,58 @@ class ConstantGmBias:
     # SCHEMATIC
     def devices(self):
         mos = self.mos
-        nfet = lambda name, role, d, g, s, **extra: Device(name, "nfet", {"d": d, "g": g, "s": s, "b": "VSS"},
-                                                            mos[role].w * extra.get("scale", 1), mos[role].l,
-                                                            mos[role].nf * extra.get("scale", 1), role=role)
-        pfet = lambda name, role, d, g, s: Device(name, "pfet", {"d": d, "g": g, "s": s, "b": "VDD"},
-                                                   mos[role].w, mos[role].l, mos[role].nf, role=role)
+
+        def fet(kind, name, role, d, g, s, scale=1):
+            size = mos[role]
+            return Device(name, kind, {"d": d, "g": g, "s": s, "b": "VSS" if kind == "nfet" else "VDD"},
+                          size.w * scale, size.l, size.nf * scale, role=role)
+
         devices = [
-            nfet("M1", "core", "NBIAS", "NBIAS", "VSS"),
-            nfet("M2", "core", "PBIAS", "NBIAS", "RB0", scale=self.k),
-            pfet("M3", "mirror", "PBIAS", "PBIAS", "VDD"),
-            pfet("M4", "mirror", "NBIAS", "PBIAS", "VDD"),
-            pfet("MC1", "mirror", "NCAS", "PBIAS", "VDD"),
-            nfet("MC2", "ncas", "NCAS", "NCAS", "VSS"),
-            nfet("MC3", "core", "PCAS", "NBIAS", "VSS"),
-            pfet("MC4", "pcas", "PCAS", "PCAS", "VDD"),
-            pfet("MS1", "startup_pullup", "SU", "VSS", "VDD"),
-            nfet("MS2", "startup_sense", "SU", "NBIAS", "VSS"),
-            nfet("MS3", "startup_kick", "PBIAS", "SU", "NBIAS"),
+            fet("nfet", "M1", "core", "NBIAS", "NBIAS", "VSS"),
+            fet("nfet", "M2", "core", "PBIAS", "NBIAS", "RS", scale=self.k),
+            fet("pfet", "M3", "mirror", "PBIAS", "PBIAS", "VDD"),
+            fet("pfet", "M4", "mirror", "NBIAS", "PBIAS", "VDD"),
         ]
+        devices += self.string(self.xhigh, "RS", "RX", "X", lambda bit: f"TRIMB{bit}")
+        devices += self.string(self.high, "RX", "VSS", "H", lambda bit: f"TRIM{bit}")
         for bit in range(BITS):
-            devices += [nfet(f"MI{bit}N", "inverter_n", f"TRIMB{bit}", f"TRIM{bit}", "VSS"),
-                        pfet(f"MI{bit}P", "inverter_p", f"TRIMB{bit}", f"TRIM{bit}", "VDD")]
-        devices += self.string(self.high, "RB0", "RM", "H", lambda bit: f"TRIM{bit}")
-        devices += self.string(self.xhigh, "RM", "VSS", "X", lambda bit: f"TRIMB{bit}")
+            devices += [fet("nfet", f"MI{bit}N", "inverter_n", f"TRIMB{bit}", f"TRIM{bit}", "VSS"),
+                        fet("pfet", f"MI{bit}P", "inverter_p", f"TRIMB{bit}", f"TRIM{bit}", "VDD")]
+        devices += [
+            fet("nfet", "MS1", "startup_inject", "PBIAS", "SU", "VSS"),
+            fet("nfet", "MS2", "startup_sense", "SU", "NBIAS", "VSS"),
+            fet("pfet", "MS3", "startup_pullup", "SP", "NCAS", "VDD"),
+            fet("pfet", "MS4", "startup_pullup", "SU", "NCAS", "SP"),
+            fet("pfet", "MC1", "ncas_source", "NCAS", "PBIAS", "VDD"),
+            fet("nfet", "MC2", "ncas_diode", "NCAS", "NCAS", "VSS"),
+            fet("nfet", "MC3", "pcas_source", "PCAS", "NBIAS", "VSS"),
+            fet("pfet", "MC4", "pcas_diode", "PCAS", "PCAS", "VDD"),
+        ]
         return devices
 
     def string(self, string, top, bottom, tag, gate):
-        """Resistor units from top to bottom; switch k shorts the 2**k units of bit k when its gate is high."""
+        """Binary units from the top, each bit shorted by a switch whose gate is high, then the fixed part."""
         devices, node, index = [], top, 0
+        switch = self.mos["switch"]
 
-        def unit_to(net):
-            nonlocal index
-            devices.append(Device(f"R{tag}{index}", string.kind, {"p": node, "n": net, "b": "VSS"},
-                                  string.width, string.unit_l, role=f"{string.kind} unit"))
+        def resistor(net, width, length, role):
+            nonlocal index, node
+            devices.append(Device(f"R{tag}{index}", string.kind, {"p": node, "n": net, "b": "VSS"}, width, length,
+                                  role=role))
             index += 1
-            return net
+            node = net
 
-        for number in range(string.fixed):
-            node = unit_to(f"R{tag}F{number}" if number < string.fixed - 1 else f"R{tag}B0")
-        if string.fixed == 0:
-            node = top
         for bit in range(BITS):
             start = node
-            end = f"R{tag}B{bit + 1}" if bit < BITS - 1 else bottom
+            end = f"R{tag}B{bit + 1}" if bit < BITS - 1 or string.fixed else bottom
             for step in range(2 ** bit):
-                node = unit_to(end if step == 2 ** bit - 1 else f"R{tag}B{bit}S{step}")
+                resistor(end if step == 2 ** bit - 1 else f"R{tag}B{bit}S{step}", string.width, string.unit_l,
+                         f"{string.kind} unit, bit {bit}")
             devices.append(Device(f"MS{tag}{bit}", "nfet", {"d": start, "g": gate(bit), "s": end, "b": "VSS"},
-                                  self.mos["switch"].w, self.mos["switch"].l, self.mos["switch"].nf,
-                                  role=f"trim switch, bit {bit}"))
+                                  switch.w, switch.l, switch.nf, role=f"trim switch, bit {bit}"))
+        for number in range(string.fixed):
+            resistor(bottom if number == string.fixed - 1 else f"R{tag}F{number}", string.fixed_width, string.fixed_l,
+                     f"{string.kind} fixed")
         return devices
 
     # LAYOUT
@@ -131,8 +137,12 @@ class ConstantGmBias:
         unknown = placed - names
         if unknown:
             raise SizeError(f"cgmbias patterns name unknown devices: {', '.join(sorted(unknown))}")
-        return [Row("resistors", "res", resistors), Row("nmos", "nfet", groups["nfet"]),
-                Row("pmos", "pfet", groups["pfet"])]
+        rows = [Row("resistors", "res", resistors), Row("nmos", "nfet", groups["nfet"])]
+        upper = [array for array in groups["pfet"] if self.patterns.get(array.name, {}).get("row") == 2]
+        rows.append(Row("pmos", "pfet", [array for array in groups["pfet"] if array not in upper]))
+        if upper:
+            rows.append(Row("pmos2", "pfet", upper))
+        return rows
 
     def cell(self):
         devices = self.devices()

@@ -207,9 +207,16 @@ def build(cell, kit):
         for strap in found:
             count[strap.net] = count.get(strap.net, 0) + 1
             where.setdefault(strap.net, set()).add(index)
-    lonely = sorted(net for net, number in count.items() if number < 2 and net not in ports)
+    terminals = {}
+    for item in cell.devices:
+        for terminal, net in item.nets.items():
+            if terminal != "b":
+                terminals[net] = terminals.get(net, 0) + 1
+    lonely = sorted(net for net in count if terminals.get(net, 0) < 2 and net not in ports and net not in RAIL.values())
     if lonely:
         raise SizeError(f"{cell.name}: nets with a single terminal: {', '.join(lonely)}")
+    # a net on one shared diffusion alone needs no wire
+    local = {net for net, number in count.items() if number == 1 and net not in ports}
     unreached = sorted(set(ports) - set(count))
     if unreached:
         raise SizeError(f"{cell.name}: ports that reach no device: {', '.join(unreached)}")
@@ -222,6 +229,7 @@ def build(cell, kit):
     plans = []
     for found in straps:
         intervals = {}
+        found[:] = [strap for strap in found if strap.net not in local]
         for strap in found:
             x0, x1 = intervals.get(strap.net, (strap.x, strap.x))
             intervals[strap.net] = (min(x0, strap.x), max(x1, strap.x))
