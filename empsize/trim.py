@@ -29,7 +29,7 @@ def read_spreads(path, bits=3):
         raise TrimError(f"{path}: no spread file")
     spreads = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.startswith("#"):
             continue
         match = re.fullmatch(r"\s*(\d+)\s+([-+0-9.eE]+|nan|inf)\s*", line, re.I)
         if not match:

@@ -21,7 +21,7 @@ def copy_project(target):
 def netlist(root, out):
     subprocess.run([sys.executable, "-m", "empsize", "emit", "cgmbias", "--kit", "sky130A", "--out", str(out), "--no-gds"],
                    cwd=root, check=True, capture_output=True)
-    return (out / "cgmbias.spice").read_text()
+    return (out / "cgmbias.spice").read_text().split("\n", 1)[1]
 
 
 def test_patched_copy_builds_its_own_netlist(tmp_path):

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from empsize.trim import TrimError, audit, choose_code, read_spreads
+from empsize.trim import TEMPERATURES, TrimError, audit, choose_code, gm_spread, physical, read_spreads, spreads_from_sweeps
 
 ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
 
@@ -80,4 +80,107 @@ def test_audit_catches_a_wrong_pick(tmp_path, monkeypatch):
     monkeypatch.setenv("PYTHONPATH", str(fake))
     monkeypatch.chdir(tmp_path)
     with pytest.raises(TrimError, match="least spread is 1"):
+        audit(path)
+
+
+# SWEEPS OF THE BIAS BENCH
+HEADER = " temp-sweep -i(edrain) v(xdut.RS) v(xdut.RX) v(NBIAS) v(PBIAS)\n"
+
+
+def sweep(folder, name, currents, nodes=None, order=1):
+    rows = list(zip(TEMPERATURES, currents, nodes or [(0.05, 0.04, 0.65, 0.6)] * len(currents)))[::order]
+    text = HEADER + "".join(f"{t:.6e} {i:.10e} " + " ".join(f"{v:.6e}" for v in volts) + "\n" for t, i, volts in rows)
+    (folder / name).write_text(text)
+
+
+def bench_folder(tmp_path, gm=lambda t: 100e-6, bits=3, plus_nodes=None, down_nodes=None):
+    for code in range(2 ** bits):
+        base = [5e-6 + 1e-8 * t for t in TEMPERATURES]
+        plus = [i + gm(t) * 1e-3 for i, t in zip(base, TEMPERATURES)]
+        minus = [i - gm(t) * 1e-3 for i, t in zip(base, TEMPERATURES)]
+        sweep(tmp_path, f"plus_up_{code}", plus, plus_nodes)
+        sweep(tmp_path, f"plus_down_{code}", plus, down_nodes, order=-1)
+        sweep(tmp_path, f"minus_up_{code}", minus)
+        sweep(tmp_path, f"minus_down_{code}", minus, order=-1)
+    return tmp_path
+
+
+def test_spread_of_a_flat_gm_is_zero(tmp_path):
+    spreads = spreads_from_sweeps(bench_folder(tmp_path), 1.8)
+    assert all(abs(value) < 1e-6 for value in spreads.values())
+    assert (tmp_path / "spreads.txt").read_text().count("\n") == 8
+
+
+def test_spread_by_hand():
+    # gm from 90 to 110 uS: 20 over a mid value of 100 is 20 %
+    assert gm_spread([90e-6, 100e-6, 110e-6]) == pytest.approx(20.0)
+    assert gm_spread([110e-6, 90e-6]) == pytest.approx(20.0)
+
+
+def test_swapped_steps_fail():
+    with pytest.raises(TrimError, match="not positive"):
+        gm_spread([-100e-6, -90e-6])
+
+
+def test_physical_just_inside_and_past_the_margin():
+    assert physical([0.0, 1.849, 0.1], 1.8)
+    assert not physical([0.0, 1.851, 0.1], 1.8)
+    assert physical([0.0, -0.049], 1.8)
+    assert not physical([0.0, -0.051], 1.8)
+
+
+def test_unphysical_point_in_one_sweep_takes_the_other(tmp_path):
+    nodes = [(0.05, 0.04, 0.65, 0.6)] * len(TEMPERATURES)
+    nodes[11] = (17.8, -2.3, 1.3, -1.3)
+    spreads = spreads_from_sweeps(bench_folder(tmp_path, plus_nodes=nodes), 1.8)
+    assert max(spreads.values()) < 1e-6
+
+
+def test_unphysical_point_in_both_sweeps_fails(tmp_path):
+    nodes = [(0.05, 0.04, 0.65, 0.6)] * len(TEMPERATURES)
+    nodes[11] = (17.8, -2.3, 1.3, -1.3)
+    bench_folder(tmp_path, plus_nodes=nodes, down_nodes=nodes)
+    with pytest.raises(TrimError, match="no physical operating point at 0 C"):
+        spreads_from_sweeps(tmp_path, 1.8)
+
+
+def test_sweeps_that_disagree_fail(tmp_path):
+    bench_folder(tmp_path)
+    lines = (tmp_path / "plus_down_3").read_text().splitlines()
+    words = lines[5].split()
+    words[1] = f"{float(words[1]) * 1.01:.10e}"
+    lines[5] = " ".join(words)
+    (tmp_path / "plus_down_3").write_text("\n".join(lines) + "\n")
+    with pytest.raises(TrimError, match="disagree"):
+        spreads_from_sweeps(tmp_path, 1.8)
+
+
+def test_missing_garbled_and_short_sweeps_fail(tmp_path):
+    bench_folder(tmp_path)
+    (tmp_path / "minus_up_5").unlink()
+    with pytest.raises(TrimError, match="no sweep file"):
+        spreads_from_sweeps(tmp_path, 1.8)
+    bench_folder(tmp_path)
+    text = (tmp_path / "minus_up_5").read_text().replace("e-06", "e-O6", 1)
+    (tmp_path / "minus_up_5").write_text(text)
+    with pytest.raises(TrimError, match="cannot read"):
+        spreads_from_sweeps(tmp_path, 1.8)
+    bench_folder(tmp_path)
+    lines = (tmp_path / "plus_up_0").read_text().splitlines()
+    (tmp_path / "plus_up_0").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(TrimError, match="5 C steps"):
+        spreads_from_sweeps(tmp_path, 1.8)
+
+
+def test_pick_reads_the_sweeps_of_its_run(tmp_path):
+    bench_folder(tmp_path, gm=lambda t: 100e-6 * (1 + 1e-4 * t))
+    done = subprocess.run([sys.executable, "-m", "empsize.trim", "pick"], capture_output=True, text=True, cwd=ROOT,
+                          env={**__import__("os").environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert done.returncode == 0, done.stderr
+    # gm from 99.45 to 101.25 uS
+    assert float(done.stdout.split("gm_spread_pct = ")[1].split()[0]) == pytest.approx(1.8 / 100.35 * 100, rel=1e-3)
+
+
+def test_committed_bench_spreads_pass_the_audit():
+    for path in sorted((ROOT / "tests/cases/trim").glob("spreads_*.txt")):
         audit(path)
