@@ -27,6 +27,8 @@ Shp VDD PBIAS hold 0 force
 .model force sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 
 .nodeset v(NBIAS)=0.7 v(PBIAS)={vdd-1.25} v(NCAS)=0.88 v(PCAS)={vdd-1.4}
+* trapezoidal integration rings by up to 20 % in the current read through Vmeas
+.options method=gear
 
 .control
 set num_threads=1

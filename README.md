@@ -1,0 +1,64 @@
+# empsize
+
+empsize sizes op-amps by the gm/ID method on SKY130 (sky130A, 1.8 V) and IHP SG13G2 (1.2 V), biases them from a
+trimmable constant-gm reference, and proves every block with ngspice on its extracted layout. The tool and the
+circuits are one product: the Python package writes the netlist, GDS and LEF of each cell from one description,
+and the machine's sign-off command judges the layout, the extracted netlist and every row of the specification.
+
+The first cell is `cgmbias`, the constant-gm bias of the folded-cascode OTA, drawn whole on SKY130. It is a
+beta-multiplier (M2 four times M1, Rb in the source of M2) whose Rb is a series string of `res_xhigh_po` and
+`res_high_po`. A 3-bit trim moves resistance between the two materials at constant total, so the code sets the
+temperature coefficient of Rb and with it the drift of the bias gm. The design, the study behind it and its
+figures are in `doc/cgmbias.rst`.
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.8 V on SKY130 |
+| TRIM0, TRIM1, TRIM2 | input | trim code, tied to VDD or VSS |
+| NBIAS | output | gate of NMOS current sources |
+| PBIAS | output | gate of PMOS current sources |
+| NCAS, PCAS | output | cascode gates |
+
+## Sign-off
+
+Sign-off is the command `signoff`, installed on the machine. The project configures it in `signoff/fcota.toml`,
+which includes the locked specification `signoff/fcota.limits.toml`. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the
+list of rows, checks and parts not met or not built yet. CI prints that list and `tests/known_misses.toml`.
+
+## Set-up and use
+
+The machine needs ngspice 45, Magic 8.3, netgen, KLayout 0.30, GNU make, Python 3.11 and `signoff`, with the
+kits under `$PDK_ROOT`. On a fresh machine two commands do all the set-up:
+
+```
+make signoff    # main job: virtual environment, cgmbias views from source, signoff run on them
+make test       # the tests
+```
+
+Both create `.venv` with the packages of `requirements.txt` (numpy, scipy, gdstk, klayout, jinja2, spicelib and
+pytest, all served by PyPI, so none stands in for another). The project itself is never installed there: make,
+the benches and every fault build call `python3 -m empsize` from the project root, so that a patched copy builds
+with its own code.
+
+| Command | Does |
+| --- | --- |
+| `python3 -m empsize emit cgmbias --kit sky130A --out build/cgmbias` | SPICE netlist, GDS and LEF of cgmbias from `designs/sky130A/cgmbias.toml` |
+| `make views` | refreshes the committed netlist and LEF in `views/sky130A/` |
+| `make primitives` | the test cells of the layout primitives, signed off alone by `signoff run signoff/primitives.toml --only drc,lvs` |
+| `python3 -m empsize.trim pick` | post script of the bias bench: the trim code with the least gm spread |
+| `python3 -m empsize.trim audit FILE...` | checks the chosen code of recorded bias runs without `choose_code` |
+| `python3 -m empsize.trim cardtc` | command bench: the trimmed code with the model-card TC of `res_xhigh_po` restored |
+| `python3 -m empsize.study core-length` | gm drift of the core with an ideal zero-TC Rb, for several sizes of M1 |
+| `python3 -m empsize.study resistor-tc` | resistance of each resistor unit of cgmbias from -55 to 125 degC |
+| `python3 -m empsize.layout.check guard GDS` | fails unless the bias core lies inside a closed p+ tap ring tied to VSS |
+
+A wrong kit name fails on one line with status 2 and writes nothing (`--kit nokit`). The commands `lut`, `size`,
+`trim`, `verify`, the OTA and the SG13G2 views are not built yet; each stands on `signoff/pending`.
+
+## Layout
+
+SKY130 devices are drawn by the project's own primitives in gdstk (`empsize/layout/primitives.py`): MOSFETs with
+fingers and dummies, both poly resistors at the kit's widths, taps and tap rings. The assembler places them in rows
+with a routing channel above each row, joins them with met1 straps, met2 tracks and met3 trunks, and closes a p+ tap
+ring around the whole cell and an n+ ring around the PMOS rows. GDS is built by make and never committed.
