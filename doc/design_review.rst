@@ -137,20 +137,23 @@ Second reading
      - The trim range was centred on the simulated TC of res_xhigh_po, which ngspice gets wrong. With
        the model-card TC the chosen mix drifts by about 30 %.
      - high
-     - See ``doc/cgmbias.rst`` for the range chosen and the card-TC figures.
-     - see the cgmbias note
+     - The range holds a res_xhigh_po share of 0 to 20 %, and the code chosen on the simulated TCs must also
+       meet 10 % with the card's TC restored. That case is the project's own row ``bias_gm_spread_cardtc``
+       (worst 7.95 % at ss).
+     - row ``bias_gm_spread_cardtc`` of ``signoff/fcota.toml``, ``tests/test_cardtc.py``
    * - C2
      - No corner has slow devices, low resistors and the low supply, where headroom is smallest.
      - high
      - Corner ``ss_rlow_lv`` (ss, 1.62 V, low resistors and capacitors) is added to
-       ``signoff/fcota.toml`` for every row.
-     - every row of ``signoff/fcota.toml``
+       ``signoff/fcota.toml`` for every row. The SG13G2 corner (ss, 1.08 V, bcs) is in its kit file and
+       waits for the SG13G2 configuration.
+     - every row of ``signoff/fcota.toml``; ``empsize/kits/ihp-sg13g2.toml``
    * - C3
      - A 5 us supply ramp can start the core by itself, so the startup row does not prove the start-up
        circuit.
      - high
-     - The startup bench also runs a 10 ms ramp and a start at steady supply from the zero-current
-       state, and prints the lowest ratio.
+     - The startup bench also runs a 10 ms ramp and a release at steady supply from the zero-current
+       state, and prints the lowest ratio. Without the injector the ratio falls to 3e-7.
      - ``benches/startup.sp``, fault ``startup_disabled``
    * - C4
      - The trim fault cannot push the SKY130 spread past 10 %, because the whole trim range moves the
@@ -159,3 +162,41 @@ Second reading
      - The fault is caught by an own check that reads the eight spreads of bias runs and fails
        unless the chosen code has the least spread.
      - ``python3 -m empsize.trim audit``, fault ``trim_takes_maximum``
+
+Found while building cgmbias
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Two replicas of M1, one per gate step, differ by their own mismatch, which in a Monte Carlo run is
+       larger than the 2 mV step. One sample read 72 % of spread.
+     - high
+     - One replica, stepped up and then down in two sweeps.
+     - ``benches/bias.sp``
+   * - B2
+     - The expression body of res_xhigh_po has unphysical solutions with negative resistance. A
+       ``.dc temp`` sweep steps onto them at single points, with the string nodes tens of volts outside the
+       supply, and the spread of such a run is meaningless.
+     - high
+     - Every sweep runs up and down, node voltages are written beside the current, and the post script
+       takes a physical point at each temperature or fails the run.
+     - ``tests/test_trim.py`` (sweeps with unphysical points)
+   * - B3
+     - A start-up run that ends in a wrong state with a current far above the operating point passed a
+       bound that only asks for at least 95 %.
+     - high
+     - Each current is taken as the smaller of its ratio to the reference and the inverse.
+     - ``benches/startup.sp``
+   * - B4
+     - A 5/0.5 core let 2 of 30 mismatch samples spread by more than 10 %.
+     - high
+     - A 10/1 core, four times the area, with the same drift.
+     - row ``bias_gm_spread_mc``

@@ -47,9 +47,28 @@ def resistor_tc(kit, kind, width, length, folder, corner="tt"):
     return run(_deck(kit, corner, body, control), folder, kit)
 
 
+def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125)):
+    """Output voltages of the schematic at each corner and temperature, one operating point each."""
+    cell = generate("cgmbias", kit)[0]
+    rows = []
+    for corner in kit.corners.values():
+        for temperature in temperatures:
+            trims = " ".join("VDD" if code >> bit & 1 else "0" for bit in range(3))
+            body = "\n".join([subckt(cell, kit), f".temp {temperature}", f"Vdd VDD 0 {corner.vdd}",
+                              f"Xdut VDD 0 {trims} NBIAS PBIAS NCAS PCAS cgmbias",
+                              f".nodeset v(NBIAS)=0.7 v(PBIAS)={corner.vdd - 1.25} v(NCAS)=0.88 v(PCAS)={corner.vdd - 1.4}"])
+            control = ["op", "let nbias = v(NBIAS)", "let pbias = v(PBIAS)", "let ncas = v(NCAS)", "let pcas = v(PCAS)",
+                       "let rs = v(xdut.RS)", "let idd_ua = -i(vdd) * 1e6", "print nbias pbias ncas pcas rs idd_ua"]
+            figures = run(_deck(kit, corner.name, body, control), folder / f"{corner.name}_{temperature}", kit)
+            if not 0 < figures["rs"] < 0.3:
+                raise SimulationError(f"{corner.name} at {temperature} C: RS = {figures['rs']:.3g} V is not a physical point")
+            rows.append((corner, temperature, figures))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.study")
-    parser.add_argument("what", choices=("core-length", "resistor-tc"))
+    parser.add_argument("what", choices=("core-length", "resistor-tc", "bias-points"))
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--out", default="build/study")
     parser.add_argument("--sizes", default="5/0.5,10/1,20/2,5/1,5/2", help="W/L of M1 in um, for core-length")
@@ -66,6 +85,13 @@ def main(argv=None):
             for (width, length), figures in zip(sizes, results):
                 print(f"| {width:g}/{length:g} | {figures['gm_cold']:.2f} | {figures['gm_room']:.2f} | {figures['gm_hot']:.2f} "
                       f"| {figures['drift_pct']:+.2f} | {figures['spread_pct']:.2f} |")
+        elif arguments.what == "bias-points":
+            print("| corner | T (C) | VDD | NBIAS | PBIAS | NCAS | PCAS | NCAS - NBIAS | PBIAS - PCAS | IDD (uA) |")
+            print("|---|---|---|---|---|---|---|---|---|---|")
+            for corner, temperature, figures in bias_points(kit, out):
+                print(f"| {corner.name} | {temperature} | {corner.vdd:.2f} | {figures['nbias']:.3f} | {figures['pbias']:.3f} | "
+                      f"{figures['ncas']:.3f} | {figures['pcas']:.3f} | {figures['ncas'] - figures['nbias']:+.3f} | "
+                      f"{figures['pbias'] - figures['pcas']:+.3f} | {figures['idd_ua']:.2f} |")
         else:
             cell = generate("cgmbias", kit)[0]
             units = {}

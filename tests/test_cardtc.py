@@ -32,7 +32,7 @@ def test_unexpected_parameters_fail(tmp_path):
         restore_card_tc(HEADER, NETLIST.replace("l=0.76\nX2", "l=0.76 mult=2\nX2"), tmp_path)
 
 
-def test_restored_tc_against_the_model_card_by_hand(tmp_path):
+def test_restored_tc_against_a_hand_calculation_from_the_card(tmp_path):
     text, _ = restore_card_tc(HEADER, NETLIST, tmp_path / "units")
     deck = "\n".join(["card tc", HEADER, text, "Xc a n1 0 cell", "V1 a 0 10m", ".control", "set num_threads=1",
                       "dc temp 27 125 98", "let ohms = 10m / abs(i(v1))", "let ratio = ohms[1] / ohms[0]", "print ratio",

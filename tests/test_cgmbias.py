@@ -36,9 +36,9 @@ def test_resistor_units_against_sheet_resistance(tmp_path):
     for item in (CELL.device("RX0"), CELL.device("RH7")):
         body = f"V1 a 0 10m\nX1 a 0 0 {KIT.model(item.kind, item.w)} l={item.l}"
         figures = run(deck("tt", 27, body, ["op", "let ohms = 10m / abs(i(v1))", "print ohms"]), tmp_path / item.name, KIT)
-        by_hand = SHEET[item.kind] * item.l / item.w
+        hand_figure = SHEET[item.kind] * item.l / item.w
         # the heads add some tens of ohms that the hand figure leaves out
-        assert 0.75 < by_hand / figures["ohms"] < 1.0, (item.name, by_hand, figures["ohms"])
+        assert 0.75 < hand_figure / figures["ohms"] < 1.0, (item.name, hand_figure, figures["ohms"])
 
 
 def test_switch_resistance_under_one_percent_of_rb(tmp_path):

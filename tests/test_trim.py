@@ -111,7 +111,7 @@ def test_spread_of_a_flat_gm_is_zero(tmp_path):
     assert (tmp_path / "spreads.txt").read_text().count("\n") == 8
 
 
-def test_spread_by_hand():
+def test_spread_against_a_hand_calculation():
     # gm from 90 to 110 uS: 20 over a mid value of 100 is 20 %
     assert gm_spread([90e-6, 100e-6, 110e-6]) == pytest.approx(20.0)
     assert gm_spread([110e-6, 90e-6]) == pytest.approx(20.0)

@@ -1,0 +1,470 @@
+cgmbias: trimmable constant-gm bias on SKY130
+=============================================
+
+Design
+------
+
+cgmbias is the beta-multiplier of the wide-temperature thesis (Wide-Temperature Range CMOS Interface Circuits
+for Capacitive MEMS Sensors, Section 2.2). M1 is a diode, M2 is K = 4 copies of M1 with the bias resistor Rb in
+its source, and the PMOS mirror M3/M4 forces equal branch currents. To first order the gm of any NMOS that copies
+M1 is then set by Rb alone, gm = 2 (1 - 1/sqrt(K)) / Rb = 1/Rb (thesis equation 2.6).
+
+Rb is a series string from the source of M2 (net RS) to VSS:
+
+- seven units of ``res_xhigh_po`` (5.73 x 0.76 um, 300 ohm each at 27 degC), binary-weighted as bits of 1, 2 and
+  4 units, each bit shorted by an NMOS switch whose gate is the inverted trim bit,
+- seven units of ``res_high_po`` (5.73 x 4.015 um, 300 ohm each), weighted the same way, each bit shorted by a
+  switch driven by the trim bit itself,
+- a fixed part of four ``res_high_po`` segments (1.41 x 8 um, 2.12 kohm each).
+
+Trim bit k therefore moves 2**k units from one material to the other. Rb is 10.58 kohm at code 7 (tt, 27 degC,
+the string of ``tests/test_cgmbias.py``), and the two unit kinds differ by 0.1 % at 25 degC, so every code gives
+the same Rb at room temperature. Code 0 puts all seven ``res_high_po`` units in the
+string, code 7 all seven ``res_xhigh_po`` units, so the ``res_xhigh_po`` share of Rb runs from 0 to 20 %. The string
+sits within 0.1 V of VSS, so NMOS switches with their gates at VDD or VSS are sufficient.
+
+The start-up circuit is an injector MS1 that pulls PBIAS down while the sense device MS2 (gate on NBIAS) is off,
+and two long PMOS pull-ups MS3 and MS4 in series whose gates sit on NCAS. Once the core runs, MS2 holds the
+injector gate (net SU) near VSS and the pull-ups carry nanoamperes. The cascode generator feeds an NMOS diode MC2
+from the PMOS copy MC1 (NCAS) and a PMOS diode MC4 from the NMOS copy MC3 (PCAS).
+
+Ports
+-----
+
+=================  =========  ============================================
+Port               Direction  Function
+=================  =========  ============================================
+VDD, VSS           supply     1.8 V on SKY130
+TRIM0 to TRIM2     input      trim code, tied to VDD or VSS
+NBIAS              output     gate of NMOS current sources (M1)
+PBIAS              output     gate of PMOS current sources (M3)
+NCAS, PCAS         output     cascode gates
+=================  =========  ============================================
+
+Devices
+-------
+
+The design point is ``designs/sky130A/cgmbias.toml``. Widths are totals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - W/L (um)
+     - nf
+     - Nets
+   * - M1
+     - core diode
+     - 10/1
+     - 1
+     - NBIAS NBIAS VSS
+   * - M2
+     - core, K = 4
+     - 40/1
+     - 4
+     - PBIAS NBIAS RS
+   * - M3, M4
+     - PMOS mirror
+     - 20/2
+     - 2
+     - PBIAS or NBIAS, PBIAS, VDD
+   * - MSX0 to MSX2
+     - xhigh bit switches
+     - 48/0.15
+     - 8
+     - across the xhigh units of bit k, gate TRIMBk
+   * - MSH0 to MSH2
+     - high bit switches
+     - 48/0.15
+     - 8
+     - across the high units of bit k, gate TRIMk
+   * - MI0N to MI2P
+     - trim inverters
+     - 0.42/0.15 and 0.84/0.15
+     - 1
+     - TRIMBk, TRIMk
+   * - MS1
+     - start-up injector
+     - 0.42/1
+     - 1
+     - PBIAS SU VSS
+   * - MS2
+     - start-up sense
+     - 1/0.5
+     - 1
+     - SU NBIAS VSS
+   * - MS3, MS4
+     - start-up pull-ups
+     - 0.42/20
+     - 1
+     - VDD to SU in series, gate NCAS
+   * - MC1, MC2
+     - NCAS source and diode
+     - 10/2, 0.42/2.2
+     - 1
+     - NCAS
+   * - MC3, MC4
+     - PCAS source and diode
+     - 5/1, 0.42/2
+     - 1
+     - PCAS
+
+Choice of the core
+------------------
+
+The core length sets how gm drifts with a zero-TC Rb, and the trim can only correct a drift of the size that the
+two resistor TCs allow. The sweep below has an ideal 10 kohm Rb and the mirror of the design
+(``python3 -m empsize.study core-length``, tt, 1.8 V).
+
+==========  =============  =============  ==============  =========
+M1 W/L      gm -55 degC    gm 25 degC     gm 125 degC     drift
+==========  =============  =============  ==============  =========
+5/0.5       101.97 uS      103.78 uS      105.63 uS       +3.53 %
+10/1        100.92 uS      103.03 uS      104.85 uS       +3.82 %
+20/2        101.78 uS      103.89 uS      104.92 uS       +3.03 %
+5/1         96.05 uS       96.61 uS       97.77 uS        +1.77 %
+5/2         90.23 uS       89.64 uS       88.74 uS        -1.66 %
+==========  =============  =============  ==============  =========
+
+At a constant W/L the drift hardly moves with L, so L was chosen for matching. With a 5/0.5 core, 2 of 30
+mismatch samples at tt spread by more than 10 % (worst 10.95 %), because the offset of M1 against M2 adds a
+temperature-independent part to the PTAT drop across Rb. The 10/1 core has four times the area and brings the
+worst sample to 6.66 %.
+
+Resistor temperature coefficients
+---------------------------------
+
+``python3 -m empsize.study resistor-tc`` (tt, one unit at 10 mV):
+
+======================================  ============  =========  =========  =========  ==========
+Resistor                                W x L (um)    -55 degC   25 degC    125 degC   mean TC
+======================================  ============  =========  =========  =========  ==========
+res_high_po_1p41 (fixed part)           1.41 x 8      2056.9     2118.4     2237.1     +473 ppm/K
+res_high_po_5p73 (unit)                 5.73 x 4.015  292.1      299.9      315.0      +424 ppm/K
+res_xhigh_po_5p73 (unit)                5.73 x 0.76   297.6      300.2      291.0      -122 ppm/K
+======================================  ============  =========  =========  =========  ==========
+
+The body of ``res_xhigh_po`` is an expression resistor in ngspice 45, and ngspice drops the temperature
+coefficient of its model card (tc1 = -1.47e-3 - 5e-7 rs, which is -2.47e-3/K at rs = 2000 ohm, and tc2 = 2.7e-6).
+Only the heads move in the simulation. Silicon will follow the card, not the simulation, so the trim range must
+hold with both. The row ``bias_gm_spread_cardtc`` of ``signoff/fcota.toml`` keeps that case: its command bench
+(``python3 -m empsize.trim cardtc``) trims each corner on the simulated TCs, replaces every ``res_xhigh_po`` unit
+of the extracted netlist by a plain resistor of its 27 degC value with the card's tc1 and tc2, and runs the bias
+bench again at the same code. The whole unit gets the body's TC, which overstates the card's drift a little,
+because the heads move by -0.43e-3/K only. ``tests/test_cardtc.py`` checks the restored resistor against a hand
+calculation from the card.
+
+With the simulated TCs the flat-gm optimum lies past code 7 (a ``res_xhigh_po`` share of about 60 %), and with
+the card's TC near a share of 10 %. The range of 0 to 20 % is placed so that the code chosen in simulation
+(code 7 at every corner) still meets 10 % with the card's TC, and so that a trim on silicon finds its optimum
+inside the range.
+
+Results
+-------
+
+All figures below come from ``signoff run signoff/fcota.toml`` on the extracted layout (the ``spec`` check, -j 8).
+The spreads are peak to peak over the mid value, from -55 to 125 degC in 5 degC steps.
+
+===========  =====  =====================  ===========================  ==============================
+Corner       Code   gm spread, simulated   gm spread, card TC restored  replica current at 27 degC
+===========  =====  =====================  ===========================  ==============================
+tt           7      1.97 %                 5.64 %                       5.56 uA
+ss           7      1.06 %                 7.95 %                       4.66 uA
+ff           7      3.49 %                 3.50 %                       6.80 uA
+ss_rlow      7      3.31 %                 3.76 %                       6.82 uA
+ff_rhigh     7      1.17 %                 7.67 %                       4.66 uA
+ss_rlow_lv   7      1.33 %                 6.00 %                       6.31 uA
+===========  =====  =====================  ===========================  ==============================
+
+=========================  ===========  ==========================================
+Row                        Limit        Worst
+=========================  ===========  ==========================================
+bias_gm_spread             <= 10 %      3.49 % (ff)
+bias_gm_spread_mc          <= 10 %      6.66 % (tt, sample 23 of 30)
+startup                    >= 0.95      0.9995 (ss, 125 degC)
+bias_gm_spread_cardtc      <= 10 %      7.95 % (ss)
+=========================  ===========  ==========================================
+
+The other checks of the same run pass: DRC (KLayout deck and Magic full rules), LVS with 42 devices and 9 ports,
+parasitic extraction, the LEF and the rebuilt views. The cell measures 126.5 x 65.6 um (8295 um2).
+
+Against the thesis equations at one point, the replica gm at tt and 27 degC lies within 25 % of equation 2.6
+with the simulated Rb (``tests/test_cgmbias.py``). The closed trim switches add under 1 % of Rb at slow devices,
+1.62 V, low resistors and 125 degC, three in series (the same file). The comparison with equation 2.11 over
+temperature is the constant-gm study and stands on ``signoff/pending``.
+
+Operating points
+----------------
+
+Output levels of the schematic at code 7, one operating point each (``python3 -m empsize.study bias-points``,
+outside CI). IDD is the whole cell. Voltages are in volts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - T (C)
+     - VDD
+     - NBIAS
+     - PBIAS
+     - NCAS
+     - PCAS
+     - NCAS - NBIAS
+     - PBIAS - PCAS
+     - IDD (uA)
+   * - tt
+     - -55
+     - 1.80
+     - 0.659
+     - 0.562
+     - 0.876
+     - 0.359
+     - +0.217
+     - +0.203
+     - 11.78
+   * - tt
+     - 27
+     - 1.80
+     - 0.615
+     - 0.671
+     - 0.902
+     - 0.338
+     - +0.287
+     - +0.333
+     - 14.64
+   * - tt
+     - 125
+     - 1.80
+     - 0.572
+     - 0.800
+     - 0.951
+     - 0.304
+     - +0.379
+     - +0.495
+     - 18.33
+   * - ss
+     - -55
+     - 1.62
+     - 0.668
+     - 0.380
+     - 0.891
+     - 0.201
+     - +0.223
+     - +0.179
+     - 9.89
+   * - ss
+     - 27
+     - 1.62
+     - 0.623
+     - 0.491
+     - 0.920
+     - 0.172
+     - +0.297
+     - +0.319
+     - 12.41
+   * - ss
+     - 125
+     - 1.62
+     - 0.579
+     - 0.622
+     - 0.970
+     - 0.136
+     - +0.391
+     - +0.486
+     - 15.57
+   * - ff
+     - -55
+     - 1.98
+     - 0.651
+     - 0.742
+     - 0.864
+     - 0.512
+     - +0.213
+     - +0.230
+     - 14.41
+   * - ff
+     - 27
+     - 1.98
+     - 0.609
+     - 0.848
+     - 0.892
+     - 0.493
+     - +0.284
+     - +0.355
+     - 17.73
+   * - ff
+     - 125
+     - 1.98
+     - 0.568
+     - 0.974
+     - 0.944
+     - 0.462
+     - +0.376
+     - +0.511
+     - 22.39
+   * - ss_rlow
+     - -55
+     - 1.98
+     - 0.684
+     - 0.718
+     - 0.946
+     - 0.466
+     - +0.262
+     - +0.253
+     - 14.56
+   * - ss_rlow
+     - 27
+     - 1.98
+     - 0.641
+     - 0.823
+     - 0.994
+     - 0.410
+     - +0.353
+     - +0.414
+     - 17.93
+   * - ss_rlow
+     - 125
+     - 1.98
+     - 0.601
+     - 0.948
+     - 1.072
+     - 0.331
+     - +0.470
+     - +0.617
+     - 22.23
+   * - ff_rhigh
+     - -55
+     - 1.62
+     - 0.636
+     - 0.403
+     - 0.816
+     - 0.239
+     - +0.180
+     - +0.164
+     - 9.78
+   * - ff_rhigh
+     - 27
+     - 1.62
+     - 0.590
+     - 0.515
+     - 0.829
+     - 0.242
+     - +0.239
+     - +0.273
+     - 12.29
+   * - ff_rhigh
+     - 125
+     - 1.62
+     - 0.546
+     - 0.647
+     - 0.860
+     - 0.241
+     - +0.314
+     - +0.406
+     - 15.68
+   * - ss_rlow_lv
+     - -55
+     - 1.62
+     - 0.681
+     - 0.362
+     - 0.936
+     - 0.139
+     - +0.255
+     - +0.223
+     - 13.53
+   * - ss_rlow_lv
+     - 27
+     - 1.62
+     - 0.639
+     - 0.467
+     - 0.983
+     - 0.098
+     - +0.344
+     - +0.369
+     - 16.85
+   * - ss_rlow_lv
+     - 125
+     - 1.62
+     - 0.599
+     - 0.592
+     - 1.059
+     - 0.079
+     - +0.460
+     - +0.513
+     - 20.76
+
+Benches
+-------
+
+``benches/bias.sp`` holds one replica of M1 with its drain on NBIAS and its gate 1 mV above and then below it,
+and sweeps temperature for every code. Two replicas would add their own mismatch to the step, which in the
+Monte Carlo runs swamped the 2 mV difference. The post script ``python3 -m empsize.trim pick`` computes gm from
+the two sweeps, writes the eight spreads to ``spreads.txt`` in the run folder, and prints ``gm_spread_pct`` and
+``trim_code`` for the code with the least spread, as a production trim would.
+
+``benches/startup.sp`` compares the replica current with an operating point held at the design point by
+``.nodeset`` in three ways: a release at steady supply after the core was held at zero current for 1 us, a 5 us
+ramp and a 10 ms ramp from every node at 0 V. Each current is taken as the smaller of its ratio to the reference
+and the inverse, so a current far above the operating point fails too. A reference under half the design current
+(5.5 uA) prints 0.
+
+Simulation hazards
+------------------
+
+The expression body of ``res_xhigh_po`` turns to a negative resistance past about 7 V across a unit. A unit
+shorted by its switch then has unphysical DC solutions with about 10 V across its body, a current far above the design current
+through the switch, and the string nodes far outside the supply. A ``.dc temp`` sweep steps onto
+them at single temperatures, and so does an operating point that starts from scratch. The bias bench therefore
+sweeps every code up and down in temperature and writes RS, RX, NBIAS and PBIAS beside the current. The post script
+takes at each temperature a sweep whose nodes stay within the supply, fails the run where both sweeps agree on no
+physical point, and fails it where the two physical sweeps disagree by more than 0.1 %. On the schematic netlist
+both sweeps often fail at the same points, so only the extracted runs give figures.
+
+Two ngspice settings are part of the benches: ``reltol=1e-5`` in the bias bench, because the default scatters
+single gm points by up to 1 %, and gear integration in the start-up bench, because the trapezoidal rule rings by
+up to 20 % in the current read through the replica's 0 V source.
+
+Layout
+------
+
+The cell is built by ``python3 -m empsize emit cgmbias --kit sky130A --out build/cgmbias`` from the design point.
+The resistor units sit in the bottom row, the NMOS devices in the row above it with M1 and M2 as
+``DBBD|DAD|DBBD`` (M2 split around M1, a dummy at each end), and the PMOS devices on top with M3 and M4
+interdigitated as ``DABBAD``. Every dummy has its gate on its own diffusion, so LVS drops it as shorted. A closed
+p+ tap ring tied to VSS encloses the whole cell, an n+ ring in the well encloses the PMOS rows, and each row of
+transistors has a tap strip below it. Every port is a labelled met3 trunk right of the ring. The guard ring is
+checked by ``python3 -m empsize.layout.check guard`` in the tests and by the fault ``missing_guard_ring``.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted
+     - Caught by
+   * - startup_disabled
+     - the injector MS1 left out
+     - spec:startup (3e-7 at ss_rlow_lv, -55 degC)
+   * - trim_takes_maximum
+     - ``choose_code`` takes the largest spread
+     - ``python3 -m empsize.trim audit`` on recorded bias runs
+   * - missing_guard_ring
+     - the assembler leaves out the p+ tap ring
+     - ``python3 -m empsize.layout.check guard``
+
+The trim fault cannot fail ``bias_gm_spread`` itself: the whole trim range moves the simulated spread by less than
+2 %, so the worst code stays under the limit (5.2 % at ff). The audit reruns the post script on three recorded
+spread files in ``tests/cases/trim`` and fails unless the printed code has the least spread.
+
+Open points
+-----------
+
+- The trim always chooses code 7 in simulation, the end of its range, because the simulated TC of
+  ``res_xhigh_po`` is close to zero. The range is set for the card's TC, where the optimum lies mid-range.
+- The cascode gates follow the constant-gm current, so their distance from NBIAS and PBIAS grows with
+  temperature (table above). PBIAS - PCAS runs from 0.16 V (ff_rhigh, -55 degC) to 0.62 V (ss_rlow, 125 degC),
+  and PCAS falls to 0.08 V at ss_rlow_lv and 125 degC. The OTA sizing must check its cascodes against these
+  levels, and may ask for another PCAS generator.
