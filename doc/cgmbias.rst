@@ -128,9 +128,11 @@ M1 W/L      gm -55 degC    gm 25 degC     gm 125 degC     drift
 ==========  =============  =============  ==============  =========
 
 At a constant W/L the drift hardly moves with L, so L was chosen for matching. With a 5/0.5 core, 2 of 30
-mismatch samples at tt spread by more than 10 % (worst 10.95 %), because the offset of M1 against M2 adds a
-temperature-independent part to the PTAT drop across Rb. The 10/1 core has four times the area and brings the
-worst sample to 6.66 %.
+mismatch samples at tt spread by more than 10 % (worst 10.95 %, ``signoff sim signoff/fcota.toml bias`` on the
+extracted layout of that core), because the offset of M1 against M2 adds a temperature-independent part to the
+PTAT drop across Rb. The 10/1 core has four times the area and brings the worst sample to 6.66 % in the same
+command, and to 8.04 % in the final sign-off run, whose samples draw differently since the cascode generator
+changed.
 
 Resistor temperature coefficients
 ---------------------------------
@@ -171,9 +173,9 @@ Corner       Code   gm spread, simulated   gm spread, card TC restored  replica 
 ===========  =====  =====================  ===========================  ==============================
 tt           7      1.97 %                 5.64 %                       5.56 uA
 ss           7      1.06 %                 7.95 %                       4.66 uA
-ff           7      3.49 %                 3.50 %                       6.80 uA
+ff           7      3.49 %                 3.53 %                       6.80 uA
 ss_rlow      7      3.31 %                 3.76 %                       6.82 uA
-ff_rhigh     7      1.17 %                 7.67 %                       4.66 uA
+ff_rhigh     7      1.18 %                 7.67 %                       4.66 uA
 ss_rlow_lv   7      1.33 %                 6.00 %                       6.31 uA
 ===========  =====  =====================  ===========================  ==============================
 
@@ -181,18 +183,41 @@ ss_rlow_lv   7      1.33 %                 6.00 %                       6.31 uA
 Row                        Limit        Worst
 =========================  ===========  ==========================================
 bias_gm_spread             <= 10 %      3.49 % (ff)
-bias_gm_spread_mc          <= 10 %      6.66 % (tt, sample 23 of 30)
-startup                    >= 0.95      0.9995 (ss, 125 degC)
+bias_gm_spread_mc          <= 10 %      8.04 % (tt, sample 6 of 30)
+startup                    >= 0.95      0.9996 (ss, -55 degC)
 bias_gm_spread_cardtc      <= 10 %      7.95 % (ss)
 =========================  ===========  ==========================================
 
 The other checks of the same run pass: DRC (KLayout deck and Magic full rules), LVS with 42 devices and 9 ports,
-parasitic extraction, the LEF and the rebuilt views. The cell measures 126.5 x 65.6 um (8295 um2).
+parasitic extraction (1013 fF of wiring), the LEF, the rebuilt views and the three faults. The cell measures
+126.5 x 65.6 um (8295 um2).
 
 Against the thesis equations at one point, the replica gm at tt and 27 degC lies within 25 % of equation 2.6
 with the simulated Rb (``tests/test_cgmbias.py``). The closed trim switches add under 1 % of Rb at slow devices,
 1.62 V, low resistors and 125 degC, three in series (the same file). The comparison with equation 2.11 over
 temperature is the constant-gm study and stands on ``signoff/pending``.
+
+Crossings
+---------
+
+Beyond the corners of the specification, the two benches ran once outside CI where the supply crosses the
+device and passive corners (``signoff sim signoff/fcota.toml BENCH --corner C --at vdd=V``, extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices, passives
+     - Supply
+     - start_ratio, lowest of -55, 27, 125 degC
+     - gm spread at the chosen code
+   * - ff, low
+     - 1.62 V
+     - 0.99999
+     - 1.50 % (code 7)
+   * - ss, high
+     - 1.98 V
+     - 0.99993
+     - 2.64 % (code 7)
 
 Operating points
 ----------------
