@@ -110,6 +110,16 @@ The design point is ``designs/sky130A/cgmbias.toml``. Widths are totals.
      - 1
      - PCAS
 
+First sizing
+------------
+
+Equation 2.6 with K = 4 gives Rb = 10.00 kohm for a bias gm of 100 uS. One run of the core with that Rb as an
+ideal resistor gives 103.03 uS at tt and 25 degC, so Rb is corrected to 10.30 kohm
+(``python3 -m empsize.study first-sizing``). The string is built from whole units, seven of 300 ohm and four fixed
+segments of 2.12 kohm, which give 10.58 kohm. With the kit's resistors the replica gm at tt, 27 degC and code 7
+is 97.4 uS, 3 % above equation 2.6 with that Rb (the deck of ``tests/test_cgmbias.py``, which holds the ratio
+between 0.8 and 1.25).
+
 Choice of the core
 ------------------
 

@@ -39,6 +39,16 @@ def core_drift(kit, width, length, folder, k=4, rb=10e3, corner="tt"):
     return run(_deck(kit, corner, body, control), folder, kit)
 
 
+def first_sizing(kit, folder, gm_target=100e-6, k=4):
+    """Rb from thesis equation 2.6 for a target gm, then corrected by one run of the core with that Rb."""
+    rb = 2 * (1 - 1 / k ** 0.5) / gm_target
+    cell = generate("cgmbias", kit)[0]
+    core = next(item for item in cell.devices if item.name == "M1")
+    figures = core_drift(kit, core.w, core.l, folder, k=k, rb=rb)
+    corrected = rb * figures["gm_room"] * 1e-6 / gm_target
+    return rb, figures["gm_room"] * 1e-6, corrected
+
+
 def resistor_tc(kit, kind, width, length, folder, corner="tt"):
     """One unit swept over temperature at 10 mV: resistance at -55, 27 and 125 C and the mean TC."""
     body = f"V1 a 0 10m\nX1 a 0 0 {kit.model(kind, width)} l={length}"
@@ -68,7 +78,7 @@ def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125)):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.study")
-    parser.add_argument("what", choices=("core-length", "resistor-tc", "bias-points"))
+    parser.add_argument("what", choices=("first-sizing", "core-length", "resistor-tc", "bias-points"))
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--out", default="build/study")
     parser.add_argument("--sizes", default="5/0.5,10/1,20/2,5/1,5/2", help="W/L of M1 in um, for core-length")
@@ -85,6 +95,11 @@ def main(argv=None):
             for (width, length), figures in zip(sizes, results):
                 print(f"| {width:g}/{length:g} | {figures['gm_cold']:.2f} | {figures['gm_room']:.2f} | {figures['gm_hot']:.2f} "
                       f"| {figures['drift_pct']:+.2f} | {figures['spread_pct']:.2f} |")
+        elif arguments.what == "first-sizing":
+            rb, gm, corrected = first_sizing(kit, out)
+            print(f"Rb from equation 2.6 for 100 uS, K = 4: {rb / 1e3:.3f} kohm")
+            print(f"gm of the core with that ideal Rb at tt and 25 C: {gm * 1e6:.2f} uS")
+            print(f"Rb corrected to 100 uS: {corrected / 1e3:.3f} kohm")
         elif arguments.what == "bias-points":
             print("| corner | T (C) | VDD | NBIAS | PBIAS | NCAS | PCAS | NCAS - NBIAS | PBIAS - PCAS | IDD (uA) |")
             print("|---|---|---|---|---|---|---|---|---|---|")

@@ -1,0 +1,63 @@
+CI budget
+=========
+
+CI must end within 60 minutes, also on a machine with two cores. ``.ci/run`` installs the Python packages,
+runs the tests, builds the cgmbias views and the primitive test cells from source, runs ``signoff run`` on
+``signoff/primitives.toml`` (drc and lvs) and on ``signoff/fcota.toml`` whole, and prints the pending list.
+
+Measured runs
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - Time
+   * - ``bash .ci/run`` in a fresh clone of main, empty HOME, ``CI=true``
+     - 8
+     - 249 s
+   * - of which ``signoff run -j 8 signoff/fcota.toml``, check spec
+     - 8
+     - 126 s
+   * - of which the same, check faults
+     - 8
+     - 76 s
+   * - ``taskset -c 0,1 signoff run -j 2 signoff/fcota.toml`` in the same clone
+     - 2
+     - 521 s (spec 373 s, faults 146 s)
+
+On two cores the whole of ``.ci/run`` therefore takes about 10 minutes, the installs and tests included, which
+leaves room for the OTA rows under the 60 minutes.
+
+ngspice runs
+------------
+
+Every ngspice run has its own folder and one thread, and every Monte Carlo run a fixed seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Runs
+     - What each run holds
+   * - bias bench, 6 corners and 30 mismatch samples at tt
+     - 36
+     - 8 codes, 4 temperature sweeps of 37 points each
+   * - biascard command bench, 6 corners
+     - 18
+     - the bias bench twice and one resistor unit
+   * - startup bench, 6 corners at -55, 27 and 125 degC
+     - 18
+     - one operating point and three transients
+   * - fault ``startup_disabled``, the startup row again
+     - 18
+     - as above
+   * - tests (``tests/test_cgmbias.py``, ``tests/test_cardtc.py``)
+     - 9
+     - single operating points and short sweeps
+   * - total
+     - 99
+     -
+
+Every later row or corner adds its runs here.
