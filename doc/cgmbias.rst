@@ -159,8 +159,8 @@ res_xhigh_po_5p73 (unit)                5.73 x 0.76   297.6      300.2      291.
 
 The body of ``res_xhigh_po`` is an expression resistor in ngspice 45, and ngspice drops the temperature
 coefficient of its model card (tc1 = -1.47e-3 - 5e-7 rs, which is -2.47e-3/K at rs = 2000 ohm, and tc2 = 2.7e-6).
-Only the heads move in the simulation. Silicon will follow the card, not the simulation, so the trim range must
-hold with both. The row ``bias_gm_spread_cardtc`` of ``signoff/fcota.toml`` keeps that case: its command bench
+In the simulation the unit as a whole moves by -122 ppm/K (table above). Silicon will follow the card, not the
+simulation, so the trim range must hold with both. The row ``bias_gm_spread_cardtc`` of ``signoff/fcota.toml`` keeps that case: its command bench
 (``python3 -m empsize.trim cardtc``) trims each corner on the simulated TCs, replaces every ``res_xhigh_po`` unit
 of the extracted netlist by a plain resistor of its 27 degC value with the card's tc1 and tc2, and runs the bias
 bench again at the same code. The whole unit gets the body's TC, which overstates the card's drift a little,
@@ -491,7 +491,7 @@ Faults
      - ``python3 -m empsize.layout.check guard``
 
 The trim fault cannot fail ``bias_gm_spread`` itself: the whole trim range moves the simulated spread by less than
-2 %, so the worst code stays under the limit (5.2 % at ff). The audit reruns the post script on three recorded
+2 %, so the worst code stays under the limit (5.19 % at ff, code 0, in the final sign-off run). The audit reruns the post script on three recorded
 spread files in ``tests/cases/trim`` and fails unless the printed code has the least spread.
 
 Open points

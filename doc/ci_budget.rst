@@ -27,8 +27,8 @@ Measured runs
      - 2
      - 521 s (spec 373 s, faults 146 s)
 
-On two cores the whole of ``.ci/run`` therefore takes about 10 minutes, the installs and tests included, which
-leaves room for the OTA rows under the 60 minutes.
+From these two runs, the whole of ``.ci/run`` should take about 10 minutes on two cores with the installs and
+tests, which leaves room for the OTA rows under the 60 minutes. That sum is an estimate, not a run.
 
 ngspice runs
 ------------

@@ -44,8 +44,11 @@ def model_header(kit, corner, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, kit, name="deck.sp", timeout=600):
-    """Runs one ngspice batch job in its own folder and returns the printed figures."""
+def run(deck, folder, kit, name="deck.sp", expect=()):
+    """Runs one ngspice batch job in its own folder and returns the printed figures.
+
+    ngspice prints nothing and reports no error for a vector it does not know, so every figure that the caller
+    needs is named in expect, and a missing one fails the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("ngspice") is None:
@@ -61,15 +64,15 @@ def run(deck, folder, kit, name="deck.sp", timeout=600):
     else:
         # the settings signoff runs sky130 with, so that both agree on every run
         (folder / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{folder / name}: ngspice ran past {timeout} s") from error
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, env=environment)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     fatal = [match[0].strip() for match in FATAL.finditer(log) if "warning" not in match[0].lower()]
     if done.returncode or fatal:
         reason = fatal[0] if fatal else (log.strip().splitlines() or ["no output"])[-1]
         raise SimulationError(f"{folder / name}: ngspice failed ({done.returncode}): {reason}")
-    return {key: float(value) for key, value in FIGURE.findall(log)}
+    figures = {key: float(value) for key, value in FIGURE.findall(log)}
+    missing = [key for key in expect if key not in figures]
+    if missing:
+        raise SimulationError(f"{folder / name}: ngspice printed no {', '.join(missing)}")
+    return figures

@@ -36,7 +36,8 @@ def core_drift(kit, width, length, folder, k=4, rb=10e3, corner="tt"):
                "let gm_hot = gm[36] * 1e6", "let drift_pct = (gm[36] - gm[0]) / gm[16] * 100",
                "let spread_pct = (vecmax(gm) - vecmin(gm)) / (vecmax(gm) + vecmin(gm)) * 200",
                "print gm_cold gm_room gm_hot drift_pct spread_pct"]
-    return run(_deck(kit, corner, body, control), folder, kit)
+    return run(_deck(kit, corner, body, control), folder, kit,
+               expect=["gm_cold", "gm_room", "gm_hot", "drift_pct", "spread_pct"])
 
 
 def first_sizing(kit, folder, gm_target=100e-6, k=4):
@@ -54,7 +55,7 @@ def resistor_tc(kit, kind, width, length, folder, corner="tt"):
     body = f"V1 a 0 10m\nX1 a 0 0 {kit.model(kind, width)} l={length}"
     control = [f"dc temp {TEMPERATURES}", "let ohms = 10m / abs(i(v1))", "let cold = ohms[0]", "let room = 10m / abs(i(v1)[16])",
                "let hot = ohms[36]", "let tc_ppm = (hot - cold) / (180 * ohms[16]) * 1e6", "print cold room hot tc_ppm"]
-    return run(_deck(kit, corner, body, control), folder, kit)
+    return run(_deck(kit, corner, body, control), folder, kit, expect=["cold", "room", "hot", "tc_ppm"])
 
 
 def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125)):
@@ -69,7 +70,8 @@ def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125)):
                               f".nodeset v(NBIAS)=0.7 v(PBIAS)={corner.vdd - 1.25} v(NCAS)=0.88 v(PCAS)={corner.vdd - 1.4}"])
             control = ["op", "let nbias = v(NBIAS)", "let pbias = v(PBIAS)", "let ncas = v(NCAS)", "let pcas = v(PCAS)",
                        "let rs = v(xdut.RS)", "let idd_ua = -i(vdd) * 1e6", "print nbias pbias ncas pcas rs idd_ua"]
-            figures = run(_deck(kit, corner.name, body, control), folder / f"{corner.name}_{temperature}", kit)
+            figures = run(_deck(kit, corner.name, body, control), folder / f"{corner.name}_{temperature}", kit,
+                          expect=["nbias", "pbias", "ncas", "pcas", "rs", "idd_ua"])
             if not 0 < figures["rs"] < 0.3:
                 raise SimulationError(f"{corner.name} at {temperature} C: RS = {figures['rs']:.3g} V is not a physical point")
             rows.append((corner, temperature, figures))
@@ -119,7 +121,7 @@ def main(argv=None):
                 figures = resistor_tc(kit, kind, width, length, out / f"unit{index}")
                 print(f"| {kit.model(kind, width)} ({role}) | {width:g} x {length:g} | {figures['cold']:.1f} | "
                       f"{figures['room']:.1f} | {figures['hot']:.1f} | {figures['tc_ppm']:+.0f} |")
-    except (KitError, SimulationError, KeyError) as error:
+    except (KitError, SimulationError) as error:
         print(f"empsize.study: {error}", file=sys.stderr)
         return 2
     return 0

@@ -10,6 +10,7 @@ from .spice import SimulationError
 SPREADS = "spreads.txt"
 STEP = 1e-3                 # gate step of the replica, each way
 TEMPERATURES = [-55 + 5 * index for index in range(37)]
+COLUMNS = ["temp-sweep", "-i(edrain)", "v(xdut.RS)", "v(xdut.RX)", "v(NBIAS)", "v(PBIAS)"]
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "bias.sp"
 XHIGH = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_(\w+)\s+l=(\S+)(.*)$", re.I | re.M)
@@ -57,6 +58,8 @@ def read_sweep(path):
     if not lines or lines[0].split()[0] != "temp-sweep":
         raise TrimError(f"{path}: no header line")
     width = len(lines[0].split())
+    if width != len(COLUMNS) or lines[0].split()[1:] != COLUMNS[1:]:
+        raise TrimError(f"{path}: columns are {lines[0].split()}, not {COLUMNS}")
     rows = {}
     for number, line in enumerate(lines[1:], 2):
         try:
@@ -160,10 +163,7 @@ def unit_resistance(header, width, length, folder):
     deck = "\n".join(["res_xhigh_po unit at 27 C", header.strip(), ".temp 27", "V1 a 0 10m",
                       f"X1 a 0 0 sky130_fd_pr__res_xhigh_po_{width} l={length}", ".control", "set num_threads=1", "op",
                       "let ohms = 10m / abs(i(v1))", "print ohms", ".endc", ".end", ""])
-    figures = spice.run(deck, folder, None, name="unit.sp")
-    if "ohms" not in figures:
-        raise TrimError(f"{folder}: the unit resistance was not printed")
-    return figures["ohms"]
+    return spice.run(deck, folder, None, name="unit.sp", expect=["ohms"])["ohms"]
 
 
 def restore_card_tc(header, netlist, folder):

@@ -172,6 +172,14 @@ def test_missing_garbled_and_short_sweeps_fail(tmp_path):
         spreads_from_sweeps(tmp_path, 1.8)
 
 
+def test_sweep_without_a_node_column_fails(tmp_path):
+    bench_folder(tmp_path)
+    text = (tmp_path / "plus_up_2").read_text().replace(" v(xdut.RX)", "", 1)
+    (tmp_path / "plus_up_2").write_text(text)
+    with pytest.raises(TrimError, match="columns"):
+        spreads_from_sweeps(tmp_path, 1.8)
+
+
 def test_pick_reads_the_sweeps_of_its_run(tmp_path):
     bench_folder(tmp_path, gm=lambda t: 100e-6 * (1 + 1e-4 * t))
     done = subprocess.run([sys.executable, "-m", "empsize.trim", "pick"], capture_output=True, text=True, cwd=ROOT,
