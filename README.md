@@ -49,6 +49,8 @@ with its own code.
 | `python3 -m empsize.trim pick` | post script of the bias bench: the trim code with the least gm spread |
 | `python3 -m empsize.trim audit FILE...` | checks the chosen code of recorded bias runs without `choose_code` |
 | `python3 -m empsize.trim cardtc` | command bench: the trimmed code with the model-card TC of `res_xhigh_po` restored |
+| `python3 -m empsize.study first-sizing` | Rb from thesis equation 2.6, corrected by one ngspice run of the core |
+| `python3 -m empsize.study bias-points` | NBIAS, PBIAS, NCAS, PCAS and the supply current of the schematic at every corner |
 | `python3 -m empsize.study core-length` | gm drift of the core with an ideal zero-TC Rb, for several sizes of M1 |
 | `python3 -m empsize.study resistor-tc` | resistance of each resistor unit of cgmbias from -55 to 125 degC |
 | `python3 -m empsize.layout.check guard GDS` | fails unless the bias core lies inside a closed p+ tap ring tied to VSS |
