@@ -74,20 +74,12 @@ class Cell:
     ports: list
     devices: list
     rows: list = field(default_factory=list)
-    subcells: list = field(default_factory=list)
-    guard: list = field(default_factory=list)   # rows enclosed by the guard ring
 
     def device(self, name):
         for item in self.devices:
             if item.name == name:
                 return item
         raise KeyError(f"{self.name} has no device {name}")
-
-    def nets(self):
-        found = {port.name for port in self.ports}
-        for item in self.devices:
-            found.update(item.nets.values())
-        return found
 
     def check(self, kit):
         names = [item.name for item in self.devices]

@@ -32,10 +32,11 @@ def read_spreads(path, bits=3):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
-        match = re.fullmatch(r"\s*(\d+)\s+([-+0-9.eE]+|nan|inf)\s*", line, re.I)
-        if not match:
-            raise TrimError(f"{path}:{number}: cannot read '{line.strip()}'")
-        code, value = int(match[1]), float(match[2])
+        match = re.fullmatch(r"\s*(\d+)\s+(\S+)\s*", line)
+        try:
+            code, value = int(match[1]), float(match[2])
+        except (TypeError, ValueError):
+            raise TrimError(f"{path}:{number}: cannot read '{line.strip()}'") from None
         if code in spreads:
             raise TrimError(f"{path}:{number}: code {code} given twice")
         if not math.isfinite(value) or value < 0:

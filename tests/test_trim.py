@@ -50,7 +50,7 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("text", ["0 1.0\n1 x\n", "0 1.0\n", "0 1\n0 2\n1 1\n2 1\n3 1\n4 1\n5 1\n6 1\n7 1\n",
                                   "0 nan\n1 1\n2 1\n3 1\n4 1\n5 1\n6 1\n7 1\n", "0 -1\n1 1\n2 1\n3 1\n4 1\n5 1\n6 1\n7 1\n",
-                                  "0 1 2\n"])
+                                  "0 1 2\n", "0 1.2.3\n"])
 def test_garbled_file_fails(tmp_path, text):
     path = tmp_path / "spreads.txt"
     path.write_text(text)
