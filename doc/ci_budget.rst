@@ -16,13 +16,13 @@ Measured runs
      - Time
    * - ``bash .ci/run`` in a fresh clone of main, empty HOME, ``CI=true``
      - 8
-     - 249 s
+     - 258 s
    * - of which ``signoff run -j 8 signoff/fcota.toml``, check spec
      - 8
-     - 126 s
+     - 135 s
    * - of which the same, check faults
      - 8
-     - 76 s
+     - 73 s
    * - ``taskset -c 0,1 signoff run -j 2 signoff/fcota.toml`` in the same clone
      - 2
      - 521 s (spec 373 s, faults 146 s)
