@@ -24,7 +24,7 @@ Egate gate 0 NBIAS 0 1
 Vstep gstep gate 1m
 XR drain gstep VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 .nodeset v(NBIAS)=0.7 v(PBIAS)={vdd-1.25} v(NCAS)=0.88 v(PCAS)={vdd-1.4}
-* the 1 mV steps need a tighter reltol than the default, which scatters single points by up to 1 %
+* a tighter reltol than the default, as a margin for the 1 mV steps
 .options reltol=1e-5
 
 .control

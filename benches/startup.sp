@@ -27,7 +27,7 @@ Shp VDD PBIAS hold 0 force
 .model force sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 
 .nodeset v(NBIAS)=0.7 v(PBIAS)={vdd-1.25} v(NCAS)=0.88 v(PCAS)={vdd-1.4}
-* trapezoidal integration rings by up to 20 % in the current read through Vmeas
+* with trapezoidal integration the release at steady supply read 12 % low at tt and -55 C
 .options method=gear
 
 .control

@@ -11,7 +11,8 @@ M1 is then set by Rb alone, gm = 2 (1 - 1/sqrt(K)) / Rb = 1/Rb (thesis equation 
 
 Rb is a series string from the source of M2 (net RS) to VSS:
 
-- seven units of ``res_xhigh_po`` (5.73 x 0.76 um, 300 ohm each at 27 degC), binary-weighted as bits of 1, 2 and
+- seven units of ``res_xhigh_po`` (5.73 x 0.76 um, 300 ohm each at 25 degC, see the resistor table), binary-weighted
+  as bits of 1, 2 and
   4 units, each bit shorted by an NMOS switch whose gate is the inverted trim bit,
 - seven units of ``res_high_po`` (5.73 x 4.015 um, 300 ohm each), weighted the same way, each bit shorted by a
   switch driven by the trim bit itself,
@@ -21,7 +22,8 @@ Trim bit k therefore moves 2**k units from one material to the other. Rb is 10.5
 the string of ``tests/test_cgmbias.py``), and the two unit kinds differ by 0.1 % at 25 degC, so every code gives
 the same Rb at room temperature. Code 0 puts all seven ``res_high_po`` units in the
 string, code 7 all seven ``res_xhigh_po`` units, so the ``res_xhigh_po`` share of Rb runs from 0 to 20 %. The string
-sits within 0.1 V of VSS, so NMOS switches with their gates at VDD or VSS are sufficient.
+sits within 0.1 V of VSS (RS is 0.04 to 0.07 V in the operating-point table), so NMOS switches with their gates at
+VDD or VSS are sufficient.
 
 The start-up circuit is an injector MS1 that pulls PBIAS down while the sense device MS2 (gate on NBIAS) is off,
 and two long PMOS pull-ups MS3 and MS4 in series whose gates sit on NCAS. Once the core runs, MS2 holds the
@@ -233,7 +235,7 @@ Operating points
 ----------------
 
 Output levels of the schematic at code 7, one operating point each (``python3 -m empsize.study bias-points``,
-outside CI). IDD is the whole cell. Voltages are in volts.
+outside CI). RS is the top of Rb. IDD is the whole cell. Voltages are in volts.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +243,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - corner
      - T (C)
      - VDD
+     - RS
      - NBIAS
      - PBIAS
      - NCAS
@@ -251,6 +254,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - tt
      - -55
      - 1.80
+     - 0.042
      - 0.659
      - 0.562
      - 0.876
@@ -261,6 +265,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - tt
      - 27
      - 1.80
+     - 0.053
      - 0.615
      - 0.671
      - 0.902
@@ -271,6 +276,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - tt
      - 125
      - 1.80
+     - 0.068
      - 0.572
      - 0.800
      - 0.951
@@ -281,6 +287,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ss
      - -55
      - 1.62
+     - 0.040
      - 0.668
      - 0.380
      - 0.891
@@ -291,6 +298,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ss
      - 27
      - 1.62
+     - 0.051
      - 0.623
      - 0.491
      - 0.920
@@ -301,6 +309,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ss
      - 125
      - 1.62
+     - 0.066
      - 0.579
      - 0.622
      - 0.970
@@ -311,6 +320,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ff
      - -55
      - 1.98
+     - 0.043
      - 0.651
      - 0.742
      - 0.864
@@ -321,6 +331,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ff
      - 27
      - 1.98
+     - 0.054
      - 0.609
      - 0.848
      - 0.892
@@ -331,6 +342,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ff
      - 125
      - 1.98
+     - 0.070
      - 0.568
      - 0.974
      - 0.944
@@ -341,6 +353,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ss_rlow
      - -55
      - 1.98
+     - 0.044
      - 0.684
      - 0.718
      - 0.946
@@ -351,6 +364,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ss_rlow
      - 27
      - 1.98
+     - 0.055
      - 0.641
      - 0.823
      - 0.994
@@ -361,6 +375,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ss_rlow
      - 125
      - 1.98
+     - 0.070
      - 0.601
      - 0.948
      - 1.072
@@ -371,6 +386,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ff_rhigh
      - -55
      - 1.62
+     - 0.040
      - 0.636
      - 0.403
      - 0.816
@@ -381,6 +397,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ff_rhigh
      - 27
      - 1.62
+     - 0.051
      - 0.590
      - 0.515
      - 0.829
@@ -391,6 +408,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ff_rhigh
      - 125
      - 1.62
+     - 0.066
      - 0.546
      - 0.647
      - 0.860
@@ -401,6 +419,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ss_rlow_lv
      - -55
      - 1.62
+     - 0.041
      - 0.681
      - 0.362
      - 0.936
@@ -411,6 +430,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ss_rlow_lv
      - 27
      - 1.62
+     - 0.053
      - 0.639
      - 0.467
      - 0.983
@@ -421,6 +441,7 @@ outside CI). IDD is the whole cell. Voltages are in volts.
    * - ss_rlow_lv
      - 125
      - 1.62
+     - 0.068
      - 0.599
      - 0.592
      - 1.059
@@ -456,9 +477,11 @@ takes at each temperature a sweep whose nodes stay within the supply, fails the 
 physical point, and fails it where the two physical sweeps disagree by more than 0.1 %. On the schematic netlist
 both sweeps often fail at the same points, so only the extracted runs give figures.
 
-Two ngspice settings are part of the benches: ``reltol=1e-5`` in the bias bench, because the default scatters
-single gm points by up to 1 %, and gear integration in the start-up bench, because the trapezoidal rule rings by
-up to 20 % in the current read through the replica's 0 V source.
+Two ngspice settings are part of the benches. The bias bench sets ``reltol=1e-5`` as a margin for the 1 mV step;
+at tt the eight spreads agree to six digits with and without it (``signoff sim signoff/fcota.toml bias --corner tt
+--samples 0``, run both ways). The start-up bench integrates with gear, because with the trapezoidal rule the
+release at steady supply read 4.08 uA against 4.65 uA at tt and -55 degC, 12 % low (``signoff sim
+signoff/fcota.toml startup``, before the change).
 
 Layout
 ------
@@ -473,6 +496,9 @@ checked by ``python3 -m empsize.layout.check guard`` in the tests and by the fau
 
 Faults
 ------
+
+The figures are from the final sign-off run.
+
 
 .. list-table::
    :header-rows: 1

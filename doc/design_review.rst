@@ -139,7 +139,7 @@ Second reading
      - high
      - The range holds a res_xhigh_po share of 0 to 20 %, and the code chosen on the simulated TCs must also
        meet 10 % with the card's TC restored. That case is the project's own row ``bias_gm_spread_cardtc``
-       (worst 7.95 % at ss).
+       (worst 7.95 % at ss in ``signoff run signoff/fcota.toml``).
      - row ``bias_gm_spread_cardtc`` of ``signoff/fcota.toml``, ``tests/test_cardtc.py``
    * - C2
      - No corner has slow devices, low resistors and the low supply, where headroom is smallest.
@@ -153,7 +153,8 @@ Second reading
        circuit.
      - high
      - The startup bench also runs a 10 ms ramp and a release at steady supply from the zero-current
-       state, and prints the lowest ratio. Without the injector the ratio falls to 3e-7.
+       state, and prints the lowest ratio. Without the injector the ratio falls to 3e-7 (the fault
+       ``startup_disabled`` in ``signoff run signoff/fcota.toml``).
      - ``benches/startup.sp``, fault ``startup_disabled``
    * - C4
      - The trim fault cannot push the SKY130 spread past 10 %, because the whole trim range moves the
@@ -177,7 +178,8 @@ Found while building cgmbias
      - Covered by
    * - B1
      - Two replicas of M1, one per gate step, differ by their own mismatch, which in a Monte Carlo run is
-       larger than the 2 mV step. One sample read 72 % of spread.
+       larger than the 2 mV step. One sample read 72 % of spread (``signoff sim signoff/fcota.toml bias``
+       with two replicas).
      - high
      - One replica, stepped up and then down in two sweeps.
      - ``benches/bias.sp``
@@ -196,7 +198,8 @@ Found while building cgmbias
      - Each current is taken as the smaller of its ratio to the reference and the inverse.
      - ``benches/startup.sp``
    * - B4
-     - A 5/0.5 core let 2 of 30 mismatch samples spread by more than 10 %.
+     - A 5/0.5 core let 2 of 30 mismatch samples spread by more than 10 % (``signoff sim signoff/fcota.toml
+       bias``, see ``doc/cgmbias.rst``).
      - high
      - A 10/1 core, four times the area, with the same drift.
      - row ``bias_gm_spread_mc``

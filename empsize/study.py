@@ -7,6 +7,7 @@ from .blocks import generate
 from .kits import Kit, KitError
 from .netlist import subckt
 from .spice import SimulationError, model_header, run
+from .trim import physical
 
 TEMPERATURES = "-55 125 5"
 
@@ -72,8 +73,9 @@ def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125)):
                        "let rs = v(xdut.RS)", "let idd_ua = -i(vdd) * 1e6", "print nbias pbias ncas pcas rs idd_ua"]
             figures = run(_deck(kit, corner.name, body, control), folder / f"{corner.name}_{temperature}", kit,
                           expect=["nbias", "pbias", "ncas", "pcas", "rs", "idd_ua"])
-            if not 0 < figures["rs"] < 0.3:
-                raise SimulationError(f"{corner.name} at {temperature} C: RS = {figures['rs']:.3g} V is not a physical point")
+            nodes = [figures[name] for name in ("rs", "nbias", "pbias", "ncas", "pcas")]
+            if not physical([None, *nodes], corner.vdd):
+                raise SimulationError(f"{corner.name} at {temperature} C: a node lies outside the supply, {nodes}")
             rows.append((corner, temperature, figures))
     return rows
 
@@ -103,10 +105,10 @@ def main(argv=None):
             print(f"gm of the core with that ideal Rb at tt and 25 C: {gm * 1e6:.2f} uS")
             print(f"Rb corrected to 100 uS: {corrected / 1e3:.3f} kohm")
         elif arguments.what == "bias-points":
-            print("| corner | T (C) | VDD | NBIAS | PBIAS | NCAS | PCAS | NCAS - NBIAS | PBIAS - PCAS | IDD (uA) |")
-            print("|---|---|---|---|---|---|---|---|---|---|")
+            print("| corner | T (C) | VDD | RS | NBIAS | PBIAS | NCAS | PCAS | NCAS - NBIAS | PBIAS - PCAS | IDD (uA) |")
+            print("|---|---|---|---|---|---|---|---|---|---|---|")
             for corner, temperature, figures in bias_points(kit, out):
-                print(f"| {corner.name} | {temperature} | {corner.vdd:.2f} | {figures['nbias']:.3f} | {figures['pbias']:.3f} | "
+                print(f"| {corner.name} | {temperature} | {corner.vdd:.2f} | {figures['rs']:.3f} | {figures['nbias']:.3f} | {figures['pbias']:.3f} | "
                       f"{figures['ncas']:.3f} | {figures['pcas']:.3f} | {figures['ncas'] - figures['nbias']:+.3f} | "
                       f"{figures['pbias'] - figures['pcas']:+.3f} | {figures['idd_ua']:.2f} |")
         else:

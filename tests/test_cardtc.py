@@ -42,3 +42,13 @@ def test_restored_tc_against_a_hand_calculation_from_the_card(tmp_path):
     tc1, tc2, delta = -1.47e-3 - 5e-7 * 2000, 2.7e-6, 98
     card = 1 + tc1 * delta + tc2 * delta ** 2
     assert ratio == pytest.approx((2 * card + 1 + 0.42e-3 * delta) / 3, rel=0.01)
+
+
+def test_command_outside_signoff_fails(tmp_path):
+    import os
+    import subprocess
+    import sys
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "empsize.trim", "cardtc"], capture_output=True, text=True,
+                          cwd=__import__("pathlib").Path(__file__).resolve().parent.parent, env=environment)
+    assert done.returncode == 1 and "not run by signoff" in done.stderr and "gm_spread_pct" not in done.stdout

@@ -40,6 +40,9 @@ class Strap:
 
 def check_counts(array, cell):
     letters = array.pattern.replace("|", "")
+    unknown = sorted(set(letters) - set(array.devices) - {"D"})
+    if unknown:
+        raise SizeError(f"{array.name}: pattern {array.pattern} has letters {', '.join(unknown)} that name no device")
     for letter, name in array.devices.items():
         item = cell.device(name)
         if letters.count(letter) != item.nf * item.m:
@@ -119,14 +122,11 @@ class Drawing:
         self.library.write_gds(str(path))
 
     def write_lef(self, path, command):
-        x0, y0, x1, y1 = self.outline
-        pins = {net: [(layer, (a - x0, b - y0, c - x0, d - y0)) for layer, (a, b, c, d) in shapes]
-                for net, shapes in self.pins.items()}
-        size = (x1 - x0, y1 - y0)
-        obstructions = [(layer, (0, 0, *size)) for layer in ("li1", "met1", "met2")]
-        obstructions += [(layer, (a - x0, b - y0, c - x0, d - y0)) for layer, (a, b, c, d) in self.obstructions]
+        """The outline starts at the origin, so shapes go into the LEF as drawn."""
+        size = self.outline[2:]
+        obstructions = [(layer, (0, 0, *size)) for layer in ("li1", "met1", "met2")] + self.obstructions
         directions = {port.name: port.direction.upper() for port in self.cell.ports}
-        lef.write(path, self.cell.name, size, pins, obstructions, command, directions)
+        lef.write(path, self.cell.name, size, self.pins, obstructions, command, directions)
 
 
 def _blocks(row, cell):
@@ -181,6 +181,7 @@ def build(cell, kit):
     strip_x = (g(-STRIP_OVERHANG), g(width + STRIP_OVERHANG))
     well_hole = (g(strip_x[0] - 0.5), g(strip_x[1] + 0.5))
     probe = prim.tap_ring(well_hole[0], 0.0, well_hole[1], 10.0, "n", "VDD")
+    well_depth = -probe.bbox[1]          # hole edge to the outer edge of the n-well ring
     outer = probe.bbox[0] if pfet else strip_x[0]
     guard_hole = (g(outer - EDGE_GAP), g(width - outer + EDGE_GAP))
     probe = prim.tap_ring(guard_hole[0], 0.0, guard_hole[1], 10.0, "p", "VSS")
@@ -244,7 +245,7 @@ def build(cell, kit):
     y, spans, well_y0 = EDGE_GAP, {net: [] for net in trunk_x}, None
     for index, ((row, placed, _), (intervals, assigned, tracks)) in enumerate(zip(rows, plans)):
         if row.kind == "pfet" and well_y0 is None:
-            well_y0 = g(y + WELL_GAP + (prim.tap_ring(*well_hole[:1], 0.0, well_hole[1], 10.0, "n", "VDD").bbox[1] * -1))
+            well_y0 = g(y + WELL_GAP + well_depth)
             y = g(well_y0 + EDGE_GAP / 2)
         base = y
         if row.kind in TAP:

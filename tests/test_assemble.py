@@ -1,0 +1,73 @@
+import pytest
+
+from empsize import Cell, Device, Kit, Port, SizeError
+from empsize.cell import Array, Row
+from empsize.layout.assemble import TRACK_GAP, _tracks, build, check_counts, stripes
+
+KIT = Kit("sky130A")
+
+
+def fet(name, d, g, s, nf=2, kind="pfet"):
+    return Device(name, kind, {"d": d, "g": g, "s": s, "b": "VDD" if kind == "pfet" else "VSS"}, 2.0 * nf, 1.0, nf)
+
+
+MIRROR = Cell("mirror", [Port("VDD", "inout")], [fet("MA", "PB", "PB", "VDD"), fet("MB", "NB", "PB", "VDD")])
+
+
+def test_mirror_shares_its_sources_and_ties_each_dummy_to_its_neighbour():
+    kind, width, length, gates, diffusions = stripes(Array("m", "DABBAD", {"A": "MA", "B": "MB"}), MIRROR)
+    assert (kind, width, length) == ("pfet", 2.0, 1.0)
+    assert gates == ["PB", "PB", "PB", "PB", "PB", "PB"]
+    assert diffusions == ["PB", "PB", "VDD", "NB", "VDD", "PB", "PB"]
+
+
+def test_pattern_starting_from_either_terminal():
+    # AABB starts on the source, ABBA can only start on the drain of A
+    assert stripes(Array("m", "AABB", {"A": "MA", "B": "MB"}), MIRROR)[4] == ["VDD", "PB", "VDD", "NB", "VDD"]
+    assert stripes(Array("m", "ABBA", {"A": "MA", "B": "MB"}), MIRROR)[4] == ["PB", "VDD", "NB", "VDD", "PB"]
+
+
+def test_devices_without_a_shared_net_must_be_split():
+    cell = Cell("pair", [Port("VDD", "inout")], [fet("MA", "X", "G", "VDD", 1), fet("MB", "Y", "G", "Z", 1)])
+    with pytest.raises(SizeError, match="split it"):
+        stripes(Array("p", "DABD", {"A": "MA", "B": "MB"}), cell)
+    assert stripes(Array("p", "DAD", {"A": "MA"}), cell)[4] == ["VDD", "VDD", "X", "X"]
+
+
+def test_finger_counts_and_unknown_letters_fail():
+    check_counts(Array("m", "DAABB|D", {"A": "MA", "B": "MB"}), MIRROR)
+    with pytest.raises(SizeError, match="nf\\*m = 2 but 3"):
+        check_counts(Array("m", "DAAABBD", {"A": "MA", "B": "MB"}), MIRROR)
+    with pytest.raises(SizeError, match="name no device"):
+        check_counts(Array("m", "DAACBBD", {"A": "MA", "B": "MB"}), MIRROR)
+
+
+def test_tracks_share_a_line_only_past_the_gap():
+    just_past = {"a": (0.0, 1.0), "b": (1.0 + TRACK_GAP + 0.005, 3.0)}
+    at_gap = {"a": (0.0, 1.0), "b": (1.0 + TRACK_GAP, 3.0)}
+    assert _tracks(just_past) == ({"a": 0, "b": 0}, 1)
+    assert _tracks(at_gap) == ({"a": 0, "b": 1}, 2)
+
+
+def test_tracks_do_not_depend_on_the_order_given():
+    forward = {"a": (0.0, 5.0), "b": (1.0, 2.0), "c": (6.0, 7.0)}
+    backward = dict(reversed(list(forward.items())))
+    assert _tracks(forward) == _tracks(backward) == ({"a": 0, "b": 1, "c": 0}, 2)
+
+
+def small_cell(devices, ports):
+    return Cell("small", [Port(name, "inout") for name in ports], devices,
+                rows=[Row("nmos", "nfet", [Array(item.name, "D" + "A" * item.nf + "D", {"A": item.name}) for item in devices])])
+
+
+def test_a_net_with_one_terminal_fails():
+    devices = [fet("M1", "OUT", "IN", "VSS", 1, "nfet"), fet("M2", "OUT", "FLOAT", "VSS", 1, "nfet")]
+    with pytest.raises(SizeError, match="single terminal: FLOAT"):
+        build(small_cell(devices, ["VSS", "IN", "OUT"]), KIT)
+
+
+def test_a_port_that_reaches_no_device_fails():
+    devices = [fet("M1", "OUT", "IN", "VSS", 1, "nfet")]
+    with pytest.raises(SizeError, match="reach no device: SPARE"):
+        build(small_cell(devices, ["VSS", "IN", "OUT", "SPARE"]), KIT)
+    assert build(small_cell(devices, ["VSS", "IN", "OUT"]), KIT).outline[:2] == (0.0, 0.0)
