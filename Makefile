@@ -39,12 +39,18 @@ size: venv
 	$(PYTHON) -m empsize size fcota --kit $(KIT) --spec specs/fcota.toml
 
 # SET-UP, TESTS AND SIGN-OFF
-venv: $(VENV)/ready
+venv: $(VENV)/ready $(VENV)/bin/empsize
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The empsize command runs this clone's package; the project itself is not installed in the environment.
+$(VENV)/bin/empsize: $(VENV)/ready
+	printf '#!%s\nimport sys\nsys.path.insert(0, "%s")\nfrom empsize.cli import main\nsys.exit(main())\n' \
+		"$(CURDIR)/$(VENV)/bin/python" "$(CURDIR)" > $@
+	chmod +x $@
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -7,6 +7,7 @@ from .cell import SizeError
 from .kits import Kit, KitError
 from .lut import LutError
 from .spice import SimulationError
+from .trim import TrimError
 
 BLOCKS = ("cgmbias", "fcota")
 LISTS = ("--temps", "--lengths")
@@ -47,6 +48,15 @@ def predicting(arguments):
     predict.report(FoldedCascode.from_design(Kit(arguments.kit)), arguments.work)
 
 
+def trimming(arguments):
+    from . import trim
+    kit = Kit(arguments.kit)
+    lines, folder = trim.trim(kit, arguments.bits, arguments.out, arguments.work, arguments.jobs,
+                              progress=lambda text: print(f"trim: {text}", file=sys.stderr, flush=True))
+    print("\n".join(lines))
+    print(f"\nwritten to {folder}/cgmbias.txt and {folder}/cgmbias.json")
+
+
 def parser():
     top = Parser(prog="empsize", description="gm/ID sizing of op-amps with a constant-gm bias")
     commands = top.add_subparsers(dest="command", required=True)
@@ -81,6 +91,14 @@ def parser():
     checker.add_argument("--kit", required=True)
     checker.add_argument("--work", default="build/size", help="run folders")
     checker.set_defaults(action=predicting)
+    trimmer = commands.add_parser("trim", help="place the trim range of the bias resistor and write its code table")
+    trimmer.add_argument("block", choices=("cgmbias",))
+    trimmer.add_argument("--kit", required=True)
+    trimmer.add_argument("--bits", type=int, default=3)
+    trimmer.add_argument("--out", default="build/trim", help="folder of the code table")
+    trimmer.add_argument("--work", default="build/trim/work", help="run folders")
+    trimmer.add_argument("--jobs", type=int, help="parallel ngspice processes (default: one a corner, at most one a core)")
+    trimmer.set_defaults(action=trimming)
     return top
 
 
@@ -101,7 +119,7 @@ def main(argv=None):
     arguments.argv = argv
     try:
         arguments.action(arguments)
-    except (KitError, SizeError, LutError, SimulationError) as error:
+    except (KitError, SizeError, LutError, SimulationError, TrimError) as error:
         print(f"empsize: {error}", file=sys.stderr)
         return 2
     return 0

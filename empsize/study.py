@@ -1,12 +1,17 @@
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from .blocks import generate
 from .cell import SizeError
 from .kits import Kit, KitError
+from .constgm import ConstGmError
 from .spice import SimulationError, model_header, run
+from .trim import TrimError
 
 TEMPERATURES = "-55 125 5"
 
@@ -67,12 +72,145 @@ def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125)):
             for corner in kit.corners.values() for temperature in temperatures]
 
 
+# CONSTANT-GM STUDY
+STUDY_TEMPERATURES = list(range(-55, 126, 20))
+
+
+def code_string(kit, bias, kinds, code, index, bits):
+    """Rb of one code as the units that stay in the string, from rs<index> to rb<index>; the shorted units and the
+    switches are left out."""
+    from .trim import string_units
+    units, fixed_count = string_units(bias, kinds)
+    fixed, first, second = units[:3]
+    parts = [second] * code + [first] * (2 ** bits - 1 - code) + [fixed] * fixed_count
+    nodes = [f"rs{index}"] + [f"s{index}_{number}" for number in range(len(parts) - 1)] + [f"rb{index}"]
+    return "\n".join(f"XS{index}_{number} {nodes[number]} {nodes[number + 1]} 0 {kit.model(part.kind, part.width)} "
+                     f"l={part.length}" for number, part in enumerate(parts))
+
+
+def study_corner(kit, bias, kinds, name, folder, bits):
+    """The trim's prediction, the core at every code with the kit's resistors, and the MOS parameters."""
+    from . import constgm
+    from .placement import Placement, judge, predicted_gm, spread
+    from .trim import choose_code, measure_corner, run_core
+    folder = Path(folder)
+    corner, sweeps, rb, _ = measure_corner(kit, bias, name, kinds, folder / "trim")
+    units = {item.unit.name: item for item in sweeps}
+    drawn = Placement(bits, (units["first"].room + units["second"].room) / 2 / rb)
+    predicted = judge(drawn, corner)
+    curves = {tcs: [predicted_gm(corner, drawn.ratio(corner, code * drawn.step, tcs)) for code in range(2 ** bits)]
+              for tcs in ("simulated", "card")}
+    strings = [code_string(kit, bias, kinds, code, code, bits) for code in range(2 ** bits)]
+    temperatures, cores = run_core(kit, bias, name, strings, folder / "codes")
+    spreads = {code: spread(core["gm"]) for code, core in enumerate(cores)}
+    code = choose_code(spreads)
+    parameters = constgm.extract(kit, name, STUDY_TEMPERATURES, folder / "parameters",
+                                 width=bias.mos["core"].w, length=bias.mos["core"].l)
+    return {"corner": name, "predicted": predicted, "curves": curves, "temperatures": temperatures, "cores": cores,
+            "spreads": spreads, "code": code, "parameters": parameters}
+
+
+def equations(bias, core, parameters, temperatures):
+    """Equations 2.6 and 2.11 (gm) and 2.5 and 2.10 (Ib) at each study temperature against the core."""
+    from . import constgm
+    device = bias.mos["core"]
+    w1, l1, w2, l2 = device.w, device.l, device.w * bias.k, device.l
+    rows = []
+    for temperature in STUDY_TEMPERATURES:
+        index = int(np.argmin(np.abs(np.asarray(temperatures) - temperature)))
+        if abs(temperatures[index] - temperature) > 1e-6:
+            raise SimulationError(f"the core sweep has no point at {temperature} C")
+        values = parameters[temperature]
+        rb = core["rs"][index] / core["ir"][index]
+        rows.append({"temperature": temperature, "rb": rb, "vsb": core["rs"][index], "gm": core["gm"][index],
+                     "ib": core["ir"][index], "un_cox": values.un_cox, "vt0": values.vt0, "gamma": values.gamma,
+                     "phi2f": values.phi2f,
+                     "gm26": constgm.gm_eq26(rb, w1, l1, w1, l1, w2, l2),
+                     "gm211": constgm.gm_eq211(rb, values.gamma, values.phi2f, w1, l1, w1, l1, w2, l2),
+                     "ib25": constgm.ib_eq25(rb, values.un_cox, w1, l1, w2, l2),
+                     "ib210": constgm.ib_eq210(rb, values.un_cox, values.gamma, values.phi2f, w1, l1, w2, l2)})
+    return rows
+
+
+def constant_gm(kit, folder, jobs=None, progress=None):
+    from concurrent.futures import ThreadPoolExecutor
+    from .blocks.cgmbias import BITS, ConstantGmBias
+    from .trim import materials
+    kinds = materials(kit)
+    bias = ConstantGmBias.from_design(kit)
+
+    def one(name):
+        result = study_corner(kit, bias, kinds, name, Path(folder) / name, BITS)
+        result["rows"] = equations(bias, result["cores"][result["code"]], result["parameters"], result["temperatures"])
+        if progress:
+            progress(f"{name} done")
+        return result
+
+    with ThreadPoolExecutor(jobs or min(len(kit.corners), os.cpu_count() or 1)) as pool:
+        return bias, list(pool.map(one, list(kit.corners)))
+
+
+def study_report(results):
+    lines = ["Trim prediction against the core with the kit's resistors (gm spread in %, simulated TCs):", "",
+             "| corner | chosen code, predicted | chosen code, core | worst difference over the codes (points) |",
+             "|---|---|---|---|"]
+    for result in results:
+        difference = max(abs(result["predicted"].spreads["simulated"][code] - value)
+                         for code, value in result["spreads"].items())
+        lines.append(f"| {result['corner']} | {result['predicted'].code} | {result['code']} | {difference:.2f} |")
+    lines += ["", "MOS parameters of M1 from ngspice:", "",
+              "| corner | T (C) | muCox (uA/V2) | VT0 (V) | gamma (V^0.5) | 2phiF (V) | VSB of M2 (mV) |",
+              "|---|---|---|---|---|---|---|"]
+    for result in results:
+        for row in result["rows"]:
+            lines.append(f"| {result['corner']} | {row['temperature']} | {row['un_cox'] * 1e6:.1f} | {row['vt0']:.3f} | "
+                         f"{row['gamma']:.3f} | {row['phi2f']:.3f} | {row['vsb'] * 1e3:.1f} |")
+    lines += ["", "Equations against the core at the chosen code:", "",
+              "| corner | code | T (C) | Rb (kohm) | gm sim (uS) | gm 2.6 (uS) | gap 2.6 | gm 2.11 (uS) | gap 2.11 | "
+              "Ib sim (uA) | Ib 2.5 (uA) | Ib 2.10 (uA) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for row in result["rows"]:
+            lines.append(f"| {result['corner']} | {result['code']} | {row['temperature']} | {row['rb'] / 1e3:.3f} | "
+                         f"{row['gm'] * 1e6:.2f} | {row['gm26'] * 1e6:.2f} | {(row['gm26'] / row['gm'] - 1) * 100:+.1f} % | "
+                         f"{row['gm211'] * 1e6:.2f} | {(row['gm211'] / row['gm'] - 1) * 100:+.1f} % | "
+                         f"{row['ib'] * 1e6:.2f} | {row['ib25'] * 1e6:.2f} | {row['ib210'] * 1e6:.2f} |")
+    return lines
+
+
+def plot_codes(results, path, corner="tt"):
+    """gm against temperature for every code at one corner, simulated and predicted with the card TC."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    result = next((item for item in results if item["corner"] == corner), None)
+    if result is None:
+        raise SimulationError(f"no study results at {corner}")
+    temperatures = np.asarray(result["temperatures"])
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(result["cores"])))
+    for code, core in enumerate(result["cores"]):
+        axes[0].plot(temperatures, core["gm"] * 1e6, color=colours[code], label=f"{code}")
+        axes[0].plot(temperatures, result["curves"]["simulated"][code] * 1e6, color=colours[code], linestyle=":")
+        axes[1].plot(temperatures, result["curves"]["card"][code] * 1e6, color=colours[code])
+    axes[0].set_title(f"{corner}, kit resistors (solid ngspice, dotted predicted)", fontsize=9)
+    axes[1].set_title(f"{corner}, card TC restored (predicted)", fontsize=9)
+    for axis in axes:
+        axis.set_xlabel("temperature (degC)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("replica gm (uS)")
+    axes[0].legend(title="code", fontsize=7, title_fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.study")
-    parser.add_argument("what", choices=("first-sizing", "core-length", "resistor-tc", "bias-points"))
+    parser.add_argument("what", choices=("first-sizing", "core-length", "resistor-tc", "bias-points", "constant-gm"))
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--out", default="build/study")
     parser.add_argument("--sizes", default="5/0.5,10/1,20/2,5/1,5/2", help="W/L of M1 in um, for core-length")
+    parser.add_argument("--plot", help="PNG of gm against temperature for every code at tt, for constant-gm")
     arguments = parser.parse_args(argv)
     try:
         kit = Kit(arguments.kit)
@@ -86,6 +224,11 @@ def main(argv=None):
             for (width, length), figures in zip(sizes, results):
                 print(f"| {width:g}/{length:g} | {figures['gm_cold']:.2f} | {figures['gm_room']:.2f} | {figures['gm_hot']:.2f} "
                       f"| {figures['drift_pct']:+.2f} | {figures['spread_pct']:.2f} |")
+        elif arguments.what == "constant-gm":
+            _, results = constant_gm(kit, out, progress=lambda text: print(f"study: {text}", file=sys.stderr))
+            print("\n".join(study_report(results)))
+            if arguments.plot:
+                plot_codes(results, arguments.plot)
         elif arguments.what == "first-sizing":
             rb, gm, corrected = first_sizing(kit, out)
             print(f"Rb from equation 2.6 for 100 uS, K = 4: {rb / 1e3:.3f} kohm")
@@ -110,7 +253,7 @@ def main(argv=None):
                 figures = resistor_tc(kit, kind, width, length, out / f"unit{index}")
                 print(f"| {kit.model(kind, width)} ({role}) | {width:g} x {length:g} | {figures['cold']:.1f} | "
                       f"{figures['room']:.1f} | {figures['hot']:.1f} | {figures['tc_ppm']:+.0f} |")
-    except (KitError, SimulationError, SizeError) as error:
+    except (KitError, SimulationError, SizeError, TrimError, ConstGmError) as error:
         print(f"empsize.study: {error}", file=sys.stderr)
         return 2
     return 0

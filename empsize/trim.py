@@ -1,10 +1,14 @@
 import argparse
+import json
 import math
 import os
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from .kits import KitError
 from .spice import SimulationError
 
 SPREADS = "spreads.txt"
@@ -13,10 +17,6 @@ TEMPERATURES = [-55 + 5 * index for index in range(37)]
 COLUMNS = ["temp-sweep", "-i(edrain)", "v(xdut.RS)", "v(xdut.RX)", "v(NBIAS)", "v(PBIAS)"]
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "bias.sp"
-XHIGH = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_(\w+)\s+l=(\S+)(.*)$", re.I | re.M)
-
-# The model card's TC of res_xhigh_po, which ngspice drops because the body is an expression resistor.
-CARD_MODEL = ".model cardtc_xhigh r tc1={-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=27"
 
 
 class TrimError(ValueError):
@@ -158,44 +158,382 @@ def run_bias(header, netlist, vdd, folder, bits=3):
     return spreads_from_sweeps(folder, vdd, bits)
 
 
-def unit_resistance(header, width, length, folder):
-    """Resistance of one res_xhigh_po unit at 27 C, 10 mV across it."""
+def unit_resistance(header, model, length, card, folder):
+    """Resistance of one unit at 27 C with 10 mV across it, and the card's tc1 and tc2 evaluated at the corner."""
     from . import spice
-    deck = "\n".join(["res_xhigh_po unit at 27 C", header.strip(), ".temp 27", "V1 a 0 10m",
-                      f"X1 a 0 0 sky130_fd_pr__res_xhigh_po_{width} l={length}", ".control", "set num_threads=1", "op",
-                      "let ohms = 10m / abs(i(v1))", "print ohms", ".endc", ".end", ""])
-    return spice.run(deck, folder, None, name="unit.sp", expect=["ohms"])["ohms"]
+    deck = "\n".join([f"{model} at 27 C", header.strip(), ".temp 27", "V1 a 0 10m", f"X1 a 0 0 {model} l={length}",
+                      f"BT1 t1 0 V={{{card.tc1}}}", f"BT2 t2 0 V={{{card.tc2}}}", ".control", "set num_threads=1", "op",
+                      "let ohms = 10m / abs(i(v1))", "let card_tc1 = v(t1)", "let card_tc2 = v(t2)",
+                      "print ohms card_tc1 card_tc2", ".endc", ".end", ""])
+    figures = spice.run(deck, folder, None, name="unit.sp", expect=["ohms", "card_tc1", "card_tc2"])
+    return figures["ohms"], figures["card_tc1"], figures["card_tc2"]
 
 
-def restore_card_tc(header, netlist, folder):
-    """Each res_xhigh_po unit becomes a plain resistor of its 27 C value with the model card's TC."""
-    values, count = {}, 0
+def restore_card_tc(kit, header, netlist, folder):
+    """Each unit whose body drops its card TC becomes a plain resistor of the unit's 27 C value with the card's
+    tc1, tc2 and tnom, as parsed from the kit's model file.
 
-    def replace(match):
-        nonlocal count
-        name, a, b, width, length, rest = match.groups()
-        if rest.strip():
-            raise TrimError(f"unexpected parameters on {name}: {rest.strip()}")
-        key = (width.lower(), length)
-        if key not in values:
-            values[key] = unit_resistance(header, *key, Path(folder) / f"unit{len(values)}")
-        count += 1
-        return f"R{name} {a} {b} {values[key]:.6g} cardtc_xhigh"
+    The whole unit takes the body's TC, which overstates the drift a little, because the heads keep their own
+    smaller TC in ngspice."""
+    from .resistors import ResistorError, dropped_cards
+    values, count, cards = {}, 0, []
+    for kind in materials(kit):
+        entry = kit.device(kind)
+        try:
+            found = dropped_cards(kit.path(entry["model_file"]), entry["subckt"])
+        except ResistorError as error:
+            raise TrimError(str(error)) from None
+        if len(found) > 1:
+            raise TrimError(f"{kind}: more than one element drops its TC")
+        if found:
+            cards.append((kind, entry["model"], found[0]))
+    if not cards:
+        raise TrimError(f"no resistor of kit {kit.name} drops a card TC")
+    text, lines = netlist, []
+    for kind, model, card in cards:
+        name = f"cardtc_{kind}"
+        pattern = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(" + re.escape(model).replace(r"\{width\}", r"\w+")
+                             + r")\s+l=(\S+)(.*)$", re.I | re.M)
 
-    text = XHIGH.sub(replace, netlist)
+        def replace(match):
+            nonlocal count
+            element, a, b, unit, length, rest = match.groups()
+            if rest.strip():
+                raise TrimError(f"unexpected parameters on {element}: {rest.strip()}")
+            key = (unit.lower(), length)
+            if key not in values:
+                values[key] = unit_resistance(header, unit, length, card, Path(folder) / f"unit{len(values)}")
+            ohms, tc1, tc2 = values[key]
+            delta = 27 - card.tnom
+            count += 1
+            return f"R{element} {a} {b} {ohms / (1 + tc1 * delta + tc2 * delta ** 2):.6g} {name}"
+
+        before = count
+        text = pattern.sub(replace, text)
+        if count > before:
+            lines.append(f".model {name} r tc1={{{card.tc1}}} tc2={{{card.tc2}}} tnom={card.tnom:g}")
     if not count:
-        raise TrimError("the netlist has no res_xhigh_po unit")
-    return CARD_MODEL + "\n" + text, count
+        raise TrimError("the netlist has no unit whose body drops a card TC")
+    return "\n".join(lines) + "\n" + text, count
 
 
-def cardtc(folder, header, netlist, vdd, bits=3):
-    """The code trimmed on the simulated TCs, and its spread once res_xhigh_po has the model card's TC."""
+def cardtc(kit, folder, header, netlist, vdd, bits=3):
+    """The code trimmed on the simulated TCs, and its spread once every unit has its model card's TC."""
     folder = Path(folder)
     simulated = run_bias(header, netlist, vdd, folder / "simulated", bits)
     code = choose_code(simulated)
-    restored, _ = restore_card_tc(header, netlist, folder / "units")
+    restored, _ = restore_card_tc(kit, header, netlist, folder / "units")
     card = run_bias(header, restored, vdd, folder / "card", bits)
     return code, simulated, card
+
+
+# TRIM COMMAND
+BITS = 3                    # bits of the drawn cell
+SENSITIVITY_STEP = 0.02     # Rb moved by 2 % for d ln gm / d ln Rb
+RB_LIMIT = 1.0              # % that Rb at 27 C may move over the codes
+CORE_COLUMNS = ("gm", "ib", "ir", "rs", "nbias", "pbias")   # ib into M1, ir through Rb
+
+
+def materials(kit):
+    """The two resistor kinds of Rb; the first also holds the fixed part."""
+    kinds = kit.data.get("trim", {}).get("materials", [])
+    found = [kind for kind in kinds if kind in kit.devices and kit.devices[kind].get("kind") == "resistor"]
+    names = {kit.devices[kind].get("material") for kind in found}
+    if len(found) != 2 or len(names) != 2:
+        raise TrimError(f"kit {kit.name} has no second resistor material for the trim "
+                        f"([trim] materials names {kinds or 'none'})")
+    for kind in found:
+        entry = kit.devices[kind]
+        if "model_file" not in entry or "subckt" not in entry:
+            raise TrimError(f"kit {kit.name}: {kind} names no model_file and subckt")
+        if not kit.path(entry["model_file"]).is_file():
+            raise TrimError(f"model file {kit.path(entry['model_file'])} of {kind} is missing")
+    return found
+
+
+def string_units(bias, kinds):
+    """Unit of each material, the fixed segment, and each unit again at twice its length for the slope."""
+    from .resistors import Unit
+    first, second = (bias.high, bias.xhigh) if bias.high.kind == kinds[0] else (bias.xhigh, bias.high)
+    if first.kind != kinds[0] or second.kind != kinds[1]:
+        raise TrimError(f"the design's strings are {bias.high.kind} and {bias.xhigh.kind}, not {kinds}")
+    if not first.fixed or second.fixed:
+        raise TrimError(f"the fixed part of Rb must be {kinds[0]} alone")
+    return [Unit("fixed", first.kind, first.fixed_width, first.fixed_l),
+            Unit("first", first.kind, first.width, first.unit_l),
+            Unit("second", second.kind, second.width, second.unit_l),
+            Unit("first long", first.kind, first.width, 2 * first.unit_l),
+            Unit("second long", second.kind, second.width, 2 * second.unit_l),
+            Unit("fixed long", first.kind, first.fixed_width, 2 * first.fixed_l)], first.fixed
+
+
+def core_deck(kit, bias, corner, strings):
+    """One beta-multiplier core for each Rb netlist (from node rs<i> to rb<i>, which a 0 V source ties to ground),
+    each with a replica of M1 whose gate sits 1 mV above and 1 mV below NBIAS, swept over temperature."""
+    from .resistors import TEMPERATURES
+    from .spice import model_header
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    core, mirror = bias.mos["core"], bias.mos["mirror"]
+    nfet, pfet = kit.model("nfet"), kit.model("pfet")
+    lines = [f"cgmbias core at {corner.name}", model_header(kit, corner).strip(), f"Vdd vdd 0 {corner.vdd}"]
+    columns = []
+    for index, string in enumerate(strings):
+        replica = f"{nfet} W={core.w} L={core.l} nf={core.nf}"
+        lines += [f"XM1_{index} nb{index} nb{index} 0 0 {replica}",
+                  f"XM2_{index} pb{index} nb{index} rs{index} 0 {nfet} W={core.w * bias.k} L={core.l} nf={core.nf * bias.k}",
+                  f"XM3_{index} pb{index} pb{index} vdd vdd {pfet} W={mirror.w} L={mirror.l} nf={mirror.nf}",
+                  f"XM4_{index} n{index} pb{index} vdd vdd {pfet} W={mirror.w} L={mirror.l} nf={mirror.nf}",
+                  f"VI{index} n{index} nb{index} 0",
+                  string.strip(), f"VR{index} rb{index} 0 0",
+                  f"EP{index} dp{index} 0 nb{index} 0 1", f"EM{index} dm{index} 0 nb{index} 0 1",
+                  f"EG{index} g{index} 0 nb{index} 0 1",
+                  f"VP{index} gp{index} g{index} {STEP}", f"VM{index} gm{index} g{index} {-STEP}",
+                  f"XRP{index} dp{index} gp{index} 0 0 {replica}", f"XRM{index} dm{index} gm{index} 0 0 {replica}",
+                  f".nodeset v(nb{index})=0.65 v(pb{index})={corner.vdd - 1.2}"]
+        columns += [f"(i(em{index})-i(ep{index}))/{2 * STEP}", f"i(vi{index})", f"i(vr{index})", f"v(rs{index})",
+                    f"v(nb{index})", f"v(pb{index})"]
+    # the 1 mV step moves the replica current by about 4 %, so the default reltol would show in gm
+    lines += [".option reltol=1e-6", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"dc temp {TEMPERATURES[0]} {TEMPERATURES[-1]} {TEMPERATURES[1] - TEMPERATURES[0]}",
+              f"wrdata core.txt {' '.join(columns)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_core(kit, bias, corner, strings, folder):
+    """gm, Ib, RS, NBIAS and PBIAS of each core over temperature; a core off or outside the supply fails."""
+    from .resistors import ResistorError, read_table
+    from .spice import run
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    run(core_deck(kit, bias, corner, strings), folder, kit, name="core.sp")
+    try:
+        values = read_table(Path(folder) / "core.txt", len(CORE_COLUMNS) * len(strings))
+    except ResistorError as error:
+        raise TrimError(str(error)) from None
+    cores = []
+    for index in range(len(strings)):
+        block = values[:, 1 + len(CORE_COLUMNS) * index:1 + len(CORE_COLUMNS) * (index + 1)]
+        figures = dict(zip(CORE_COLUMNS, block.T))
+        if min(figures["ib"]) < 1e-7 or min(figures["ir"]) < 1e-7 or min(figures["gm"]) <= 0:
+            raise TrimError(f"{corner.name}: core {index} is off ({min(figures['ib']):.3g} A)")
+        nodes = np.concatenate([figures["rs"], figures["nbias"], figures["pbias"]])
+        if nodes.min() < -0.05 or nodes.max() > corner.vdd + 0.05:
+            raise TrimError(f"{corner.name}: core {index} has a node outside the supply")
+        cores.append(figures)
+    return values[:, 0], cores
+
+
+def measure_corner(kit, bias, corner, kinds, folder, progress=None):
+    """Unit sweeps and the ideal-Rb core at one corner."""
+    from .placement import Corner
+    from .resistors import sweep
+    folder = Path(folder)
+    units, fixed_count = string_units(bias, kinds)
+    sweeps, _ = sweep(kit, corner, units, folder / "units")
+    if progress:
+        progress(f"{corner}: resistor units swept")
+    fixed, first, second = sweeps[:3]
+    unit = (first.room + second.room) / 2
+    rb = fixed_count * fixed.room + (2 ** BITS - 1) * unit
+    strings = [f"RB{index} rs{index} rb{index} {rb * scale:.6g}" for index, scale in enumerate((1, 1 + SENSITIVITY_STEP))]
+    temperatures, (plain, moved) = run_core(kit, bias, corner, strings, folder / "core")
+    if progress:
+        progress(f"{corner}: core with an ideal Rb swept")
+    sensitivity = np.log(moved["gm"] / plain["gm"]) / np.log(1 + SENSITIVITY_STEP)
+    resistors = {"simulated": (fixed.simulated(), first.simulated(), second.simulated()),
+                 "card": (fixed.card(), first.card(), second.card())}
+    return Corner(corner, np.asarray(temperatures), plain["gm"], sensitivity, resistors), sweeps, rb, plain
+
+
+def unit_length(short, long, target, grid):
+    """Drawn length for a target resistance at 27 C from the unit at two lengths (R is linear in L)."""
+    slope = (long.room - short.room) / (long.unit.length - short.unit.length)
+    length = short.unit.length + (target - short.room) / slope
+    return round(round(length / grid) * grid, 6)
+
+
+def summarize(sweeps, names=("fixed", "first", "second")):
+    """tc1 and tc2 about 27 C of each unit, simulated and with the card, at one corner."""
+    rows = {}
+    for item in sweeps:
+        if item.unit.name in names:
+            rows[item.unit.name] = (item, *item.tcs())
+    return rows
+
+
+def drawn_string(sweeps, step, rb, grid, fixed_count, bits):
+    """Unit and fixed lengths that give a unit of step * Rb in both materials and keep Rb at 27 C."""
+    units = {item.unit.name: item for item in sweeps}
+    target = step * rb
+    fixed = (rb - (2 ** bits - 1) * target) / fixed_count
+    if fixed <= 0:
+        raise TrimError(f"a unit of {target:.1f} ohm leaves no fixed part in {rb:.1f} ohm")
+    return {"first": unit_length(units["first"], units["first long"], target, grid),
+            "second": unit_length(units["second"], units["second long"], target, grid),
+            "fixed": unit_length(units["fixed"], units["fixed long"], fixed, grid), "unit_ohms": target,
+            "fixed_ohms": fixed}
+
+
+def resistance(sweeps, name, length):
+    """Resistance at 27 C of a unit drawn at another length, from the unit at two lengths."""
+    units = {item.unit.name: item for item in sweeps}
+    short, long = units[name], units[f"{name} long"]
+    slope = (long.room - short.room) / (long.unit.length - short.unit.length)
+    return short.room + slope * (length - short.unit.length)
+
+
+def rb_by_code(sweeps, lengths, fixed_count, bits):
+    """Rb at 27 C of every code with the drawn lengths."""
+    fixed = resistance(sweeps, "fixed", lengths["fixed"]) * fixed_count
+    first, second = resistance(sweeps, "first", lengths["first"]), resistance(sweeps, "second", lengths["second"])
+    units = 2 ** bits - 1
+    return [fixed + (units - code) * first + code * second for code in range(2 ** bits)]
+
+
+def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progress=None):
+    """Measures every corner, places the range, and writes the code table; returns the report's lines."""
+    from concurrent.futures import ThreadPoolExecutor
+    from .blocks.cgmbias import BITS as DRAWN, ConstantGmBias
+    from .placement import Placement, PlacementError, judge, place, predicted_gm, spread
+    from .resistors import ResistorError, mean_tc
+
+    if not isinstance(bits, int) or not 1 <= bits <= 8:
+        raise TrimError(f"--bits must be 1 to 8, not {bits}")
+    kinds = materials(kit)
+    bias = ConstantGmBias.from_design(kit)
+    _, fixed_count = string_units(bias, kinds)
+    corners = list(kit.corners)
+    total, done = 2 * len(corners), [0]
+
+    def step(text):
+        done[0] += 1
+        if progress:
+            progress(f"{text} ({done[0]} of {total})")
+
+    try:
+        with ThreadPoolExecutor(jobs or min(len(corners), os.cpu_count() or 1)) as pool:
+            measured = list(pool.map(lambda name: measure_corner(kit, bias, name, kinds, Path(work) / kit.name / name, step),
+                                     corners))
+    except ResistorError as error:
+        raise TrimError(str(error)) from None
+    data = {item[0].name: item for item in measured}
+    typical = "tt" if "tt" in data else corners[0]
+    _, sweeps, rb, _ = data[typical]
+    try:
+        placement, outcomes = place([item[0] for item in measured], bits)
+        units = {item.unit.name: item for item in sweeps}
+        drawn = Placement(DRAWN, (units["first"].room + units["second"].room) / 2 / rb)
+        committed = [judge(drawn, item[0]) for item in measured]
+    except PlacementError as error:
+        raise TrimError(str(error)) from None
+    lengths = drawn_string(sweeps, placement.step, rb, kit.grid, fixed_count, bits)
+
+    # REPORT
+    lines = [f"cgmbias trim on {kit.name}, {bits} bits, {kinds[0]} and {kinds[1]}", ""]
+    lines += ["Resistor TCs about 27 C (tc1 in ppm/K, tc2 in ppm/K2), simulated and with the model card:", "",
+              "| corner | unit | W x L (um) | R 27 C (ohm) | tc1 sim | tc2 sim | tc1 card | tc2 card |",
+              "|---|---|---|---|---|---|---|---|"]
+    cards = []
+    for name in corners:
+        for role, (item, simulated, card) in summarize(data[name][1]).items():
+            lines.append(f"| {name} | {kit.model(item.unit.kind, item.unit.width)} ({role}) | {item.unit.width:g} x "
+                         f"{item.unit.length:g} | {item.room:.1f} | {simulated[0] * 1e6:+.1f} | {simulated[1] * 1e6:+.3f} "
+                         f"| {card[0] * 1e6:+.1f} | {card[1] * 1e6:+.3f} |")
+            cards += [(name, item.unit.kind, card_, tc1, tc2) for card_, tc1, tc2 in item.cards]
+    lines += ["", "Model cards whose TC ngspice drops, as parsed from the kit's model file and evaluated at each corner:", ""]
+    seen = set()
+    for name, kind, card, tc1, tc2 in cards:
+        lines.append(f"- {name}: {kind} element {card.element}, card {card.model}: tc1 = {{{card.tc1}}} = {tc1:.6g}/K, "
+                     f"tc2 = {card.tc2} = {tc2:.6g}/K2, tnom = {card.tnom:g} C")
+        seen.add(kind)
+    if not seen:
+        lines.append("- none")
+    lines += ["", f"Ideal zero-TC Rb (the string's value at 27 C at each corner):", "",
+              "| corner | Rb (ohm) | gm 27 C (uS) | gm spread (%) | d ln gm / d ln Rb at 27 C |", "|---|---|---|---|---|"]
+    for name in corners:
+        corner = data[name][0]
+        room = int(np.argmin(np.abs(corner.temperatures - 27)))
+        lines.append(f"| {name} | {data[name][2]:.1f} | {corner.gm[room] * 1e6:.2f} | {spread(corner.gm):.2f} | "
+                     f"{corner.sensitivity[room]:.3f} |")
+
+    # CODE TABLE
+    codes = 2 ** bits
+    corner = data[typical][0]
+    rbs = rb_by_code(sweeps, lengths, fixed_count, bits)
+    lines += ["", f"Placement: a unit of {placement.step * 100:.3f} % of Rb ({lengths['unit_ohms']:.1f} ohm), code 0 all "
+              f"{kinds[0]}, code {codes - 1} puts {placement.top * 100:.2f} % of Rb in {kinds[1]}. Drawn: {kinds[0]} unit "
+              f"L = {lengths['first']:g} um, {kinds[1]} unit L = {lengths['second']:g} um, {fixed_count} fixed segments "
+              f"L = {lengths['fixed']:g} um.", "",
+              f"| code | {kinds[1]} share | {kinds[0]} share | Rb 27 C {typical} (ohm) | TC of Rb sim (ppm/K) | "
+              f"TC of Rb card (ppm/K) | gm spread {typical} sim (%) | gm spread {typical} card (%) |",
+              "|---|---|---|---|---|---|---|---|"]
+    table = []
+    for code in range(codes):
+        share = code * placement.step
+        ratios = {tcs: placement.ratio(corner, share, tcs) for tcs in ("simulated", "card")}
+        row = {"code": code, "second_share": share, "first_share": 1 - share, "rb_ohms": rbs[code],
+               "tc_simulated": mean_tc(ratios["simulated"], corner.temperatures),
+               "tc_card": mean_tc(ratios["card"], corner.temperatures),
+               "spread_simulated": spread(predicted_gm(corner, ratios["simulated"])),
+               "spread_card": spread(predicted_gm(corner, ratios["card"]))}
+        table.append(row)
+        lines.append(f"| {code} | {share * 100:.2f} % | {(1 - share) * 100:.2f} % | {rbs[code]:.1f} | "
+                     f"{row['tc_simulated'] * 1e6:+.0f} | {row['tc_card'] * 1e6:+.0f} | {row['spread_simulated']:.2f} | "
+                     f"{row['spread_card']:.2f} |")
+    lines += ["", "| corner | optimum share sim | optimum share card | chosen code (sim) | spread sim (%) | "
+              "spread card (%) | best code card | Rb 27 C over codes (%) |", "|---|---|---|---|---|---|---|---|"]
+    ends = []
+    worst_rb = 0.0
+    for name, outcome in zip(corners, outcomes):
+        values = rb_by_code(data[name][1], lengths, fixed_count, bits)
+        rb_spread = (max(values) - min(values)) / min(values) * 100
+        worst_rb = max(worst_rb, rb_spread)
+        best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
+        lines.append(f"| {name} | {outcome.optimum['simulated'] * 100:.2f} % | {outcome.optimum['card'] * 100:.2f} % | "
+                     f"{outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
+                     f"{outcome.spreads['card'][outcome.code]:.2f} | {best} | {rb_spread:.2f} |")
+        if outcome.code in (0, codes - 1):
+            ends.append(f"{name} (code {outcome.code})")
+    lines.append("")
+    if ends:
+        lines.append(f"The simulated choice sits at an end of the range at {', '.join(ends)}: the simulated optimum lies "
+                     f"outside it, and the range is placed for the card TC.")
+    else:
+        lines.append("The simulated choice lies inside the range at every corner.")
+    if worst_rb > RB_LIMIT:
+        raise TrimError(f"Rb at 27 C moves by {worst_rb:.2f} % over the codes, over {RB_LIMIT:g} %")
+
+    # COMMITTED STRING
+    apart = (placement.top - drawn.top) / drawn.step
+    lines += ["", f"Committed string (designs/{kit.name}/cgmbias.toml): a unit of {drawn.step * 100:.3f} % of Rb, range "
+              f"0 to {drawn.top * 100:.2f} %; the placement's range ends {apart:+.2f} units from it."]
+    if bits != DRAWN:
+        lines.append(f"The drawn cell has {DRAWN} bits, so the placement is not compared with it.")
+        reproduced = None
+    else:
+        reproduced = abs(apart) <= 1
+        lines.append("The placement reproduces the committed string within one unit." if reproduced else
+                     "THE PLACEMENT DOES NOT REPRODUCE THE COMMITTED STRING within one unit; regenerate the design point.")
+        faults = [fault for outcome in committed for fault in outcome.faults]
+        lines.append("The committed string keeps every rule." if not faults else
+                     "The committed string breaks: " + "; ".join(faults))
+        lines += ["", "| corner | committed chosen code | spread sim (%) | spread card (%) |", "|---|---|---|---|"]
+        for name, outcome in zip(corners, committed):
+            lines.append(f"| {name} | {outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
+                         f"{outcome.spreads['card'][outcome.code]:.2f} |")
+
+    # FILES
+    folder = Path(out) / kit.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cgmbias.txt").write_text("\n".join(lines) + "\n")
+    record = {"kit": kit.name, "bits": bits, "materials": kinds, "step": placement.step, "rb_ohms": rb,
+              "lengths": lengths, "codes": table, "reproduced": reproduced,
+              "corners": {name: {"optimum": outcome.optimum, "code": outcome.code, "spreads": outcome.spreads}
+                          for name, outcome in zip(corners, outcomes)},
+              "committed": {"step": drawn.step,
+                            "corners": {name: {"optimum": outcome.optimum, "code": outcome.code,
+                                               "spreads": outcome.spreads} for name, outcome in zip(corners, committed)}}}
+    (folder / "cgmbias.json").write_text(json.dumps(record, indent=1) + "\n")
+    return lines, folder
 
 
 def main(argv=None):
@@ -204,7 +542,8 @@ def main(argv=None):
     picker = commands.add_parser("pick", help="choose the trim code of one bias run (the bench's post script)")
     picker.add_argument("--spreads", help=f"a spread file to choose from, in place of the currents in $SIGNOFF_DIR")
     picker.add_argument("--bits", type=int, default=3)
-    commands.add_parser("cardtc", help="signoff command bench: the trimmed code with res_xhigh_po's card TC restored")
+    carder = commands.add_parser("cardtc", help="signoff command bench: the trimmed code with the card TCs restored")
+    carder.add_argument("--kit", required=True)
     checker = commands.add_parser("audit", help="check pick's choice on spread files of bias runs")
     checker.add_argument("files", nargs="+")
     checker.add_argument("--bits", type=int, default=3)
@@ -226,7 +565,9 @@ def main(argv=None):
             if missing:
                 raise TrimError(f"not run by signoff: SIGNOFF_{', SIGNOFF_'.join(name.upper() for name in missing)} unset")
             header, netlist = Path(environment["header"]).read_text(), Path(environment["netlist"]).read_text()
-            code, simulated, card = cardtc(environment["dir"], header, netlist, float(environment["vdd"]))
+            from .kits import Kit
+            code, simulated, card = cardtc(Kit(arguments.kit), environment["dir"], header, netlist,
+                                           float(environment["vdd"]))
             print(f"trim_code = {code}")
             print(f"gm_spread_simulated_pct = {simulated[code]:.6g}")
             print(f"gm_spread_pct = {card[code]:.6g}")
@@ -234,7 +575,7 @@ def main(argv=None):
             for path in arguments.files:
                 code, spread = audit(path, arguments.bits)
                 print(f"{path}: code {code}, {spread:g} %, the least spread")
-    except (TrimError, OSError, SimulationError) as error:
+    except (TrimError, OSError, SimulationError, KitError) as error:
         print(f"empsize.trim: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,3 +1,4 @@
+import datetime
 from dataclasses import dataclass
 
 import gdstk
@@ -10,6 +11,7 @@ GRID = 0.005
 RAIL = {"nfet": "VSS", "pfet": "VDD"}
 TAP = {"nfet": "p", "pfet": "n"}
 MATERIAL = {"res_high": "high", "res_xhigh": "xhigh"}
+GDS_TIMESTAMP = datetime.datetime(2026, 1, 1)
 
 # ROUTING RULES (um)
 TRACK_PITCH = 0.46        # met2 tracks in a channel
@@ -130,8 +132,9 @@ class Drawing:
         return dx, dy
 
     def write_gds(self, path):
+        # a fixed timestamp, so that two builds of the same source write the same bytes
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.library.write_gds(str(path))
+        self.library.write_gds(str(path), timestamp=GDS_TIMESTAMP)
 
     def write_lef(self, path, command):
         """The outline starts at the origin, so shapes go into the LEF as drawn."""

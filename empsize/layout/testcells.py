@@ -4,6 +4,7 @@ from pathlib import Path
 import gdstk
 
 from empsize.layout import primitives as p
+from empsize.layout.assemble import GDS_TIMESTAMP
 
 TRACK_CLEAR = 0.30
 RISER_GAP = 0.25
@@ -65,7 +66,7 @@ class Floor:
     def write(self, folder):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.top, *self.top.dependencies(True))
-        library.write_gds(Path(folder) / f"{self.name}.gds")
+        library.write_gds(Path(folder) / f"{self.name}.gds", timestamp=GDS_TIMESTAMP)
 
 
 def drops(block, netmap=None, skip=()):
