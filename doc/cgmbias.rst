@@ -162,17 +162,21 @@ res_xhigh_po_5p73 (unit)                5.73 x 0.76   297.6      300.2      291.
 The body of ``res_xhigh_po`` is an expression resistor in ngspice 45, and ngspice drops the temperature
 coefficient of its model card (tc1 = -1.47e-3 - 5e-7 rs, which is -2.47e-3/K at rs = 2000 ohm, and tc2 = 2.7e-6).
 In the simulation the unit as a whole moves by -122 ppm/K (table above). Silicon will follow the card, not the
-simulation, so the trim range must hold with both. The row ``bias_gm_spread_cardtc`` of ``signoff/fcota.toml`` keeps that case: its command bench
-(``python3 -m empsize.trim cardtc``) trims each corner on the simulated TCs, replaces every ``res_xhigh_po`` unit
-of the extracted netlist by a plain resistor of its 27 degC value with the card's tc1 and tc2, and runs the bias
-bench again at the same code. The whole unit gets the body's TC, which overstates the card's drift a little,
+simulation, so the trim range must hold with both. The row ``bias_gm_spread_cardtc`` of ``signoff/fcota.toml``
+keeps that case. Its command bench (``python3 -m empsize.trim cardtc --kit sky130A``) trims each corner on the
+simulated TCs, replaces every ``res_xhigh_po`` unit of the extracted netlist by a plain resistor with the card's
+tc1, tc2 and tnom (25 degC) and the unit's 27 degC value, and runs the bias bench again at the same code. The card
+is read from the kit's model file, as the element of the subcircuit whose value depends on a node voltage
+(``empsize/resistors.py``). The whole unit gets the body's TC, which overstates the card's drift by about 17 %,
 because the heads move by -0.43e-3/K only. ``tests/test_cardtc.py`` checks the restored resistor against a hand
 calculation from the card.
 
-With the simulated TCs the flat-gm optimum lies past code 7 (a ``res_xhigh_po`` share of about 60 %), and with
-the card's TC near a share of 10 %. The range of 0 to 20 % is placed so that the code chosen in simulation
-(code 7 at every corner) still meets 10 % with the card's TC, and so that a trim on silicon finds its optimum
-inside the range.
+The range is placed by ``empsize trim cgmbias --kit sky130A --bits 3``, and the method and its figures are in
+``doc/constant_gm_study.rst``. With the simulated TCs the flat-gm optimum lies at a ``res_xhigh_po`` share of 22
+to 59 % (ff_rhigh to ss_rlow), and with the card TC at 4.4 to 13.3 %. The committed range of 0 to 19.85 % lies within
+one unit of the placement that centres the card optima (0 to 17.75 %). The code chosen in simulation (code 7 at
+every corner) meets 10 % with the card TC too, and a trim on silicon finds its optimum inside the range, at codes
+2 to 5.
 
 Results
 -------
@@ -206,8 +210,8 @@ parasitic extraction (1013 fF of wiring), the LEF, the rebuilt views and the thr
 
 Against the thesis equations at one point, the replica gm at tt and 27 degC lies within 25 % of equation 2.6
 with the simulated Rb (``tests/test_cgmbias.py``). The closed trim switches add under 1 % of Rb at slow devices,
-1.62 V, low resistors and 125 degC, three in series (the same file). The comparison with equation 2.11 over
-temperature is the constant-gm study and stands on ``signoff/pending``.
+1.62 V, low resistors and 125 degC, three in series (the same file). Equations 2.6 and 2.11 over temperature are
+compared with the core in ``doc/constant_gm_study.rst``.
 
 Crossings
 ---------
@@ -524,7 +528,8 @@ Open points
 -----------
 
 - The trim always chooses code 7 in simulation, the end of its range, because the simulated TC of
-  ``res_xhigh_po`` is close to zero. The range is set for the card's TC, where the optimum lies mid-range.
+  ``res_xhigh_po`` is close to zero. The range is set for the card's TC, where the optimum lies mid-range
+  (``doc/constant_gm_study.rst``).
 - The cascode gates follow the constant-gm current, so their distance from NBIAS and PBIAS grows with
   temperature (table above). PBIAS - PCAS runs from 0.16 V (ff_rhigh, -55 degC) to 0.62 V (ss_rlow, 125 degC),
   and PCAS falls to 0.08 V at ss_rlow_lv and 125 degC. The OTA sizing must check its cascodes against these

@@ -111,6 +111,11 @@ def judge(placement, corner, limit=LIMIT, sets=SETS):
     return Outcome(corner.name, optimum, spreads, code, faults)
 
 
+def review(placement, corners, limit=LIMIT):
+    """Every broken rule of a placement over a list of corners."""
+    return [fault for corner in corners for fault in judge(placement, corner, limit).faults]
+
+
 def place(corners, bits, limit=LIMIT, steps=STEPS):
     """The unit share whose range holds every card optimum with a code to spare and whose simulated choice meets
     the limit with both TC sets, nearest to the step that centres the card optima in the range (code 0 is all of

@@ -203,6 +203,8 @@ def read_table(path, columns):
 def kept_resistance(log, index):
     """Sum of the linear resistors that ngspice lists inside unit XU<index> at 27 C."""
     total, found = 0.0, False
+    if not re.search(r"^\s*Resistor:", log, re.M):
+        raise ResistorError("ngspice listed no linear resistors (show r)")
     blocks = re.findall(r"^\s*device\s+(.*)\n(?:.*\n)*?^\s*resistance\s+(.*)$", log, re.M)
     for names, values in blocks:
         for name, value in zip(names.split(), values.split()):

@@ -228,7 +228,6 @@ def cardtc(kit, folder, header, netlist, vdd, bits=3):
 
 
 # TRIM COMMAND
-BITS = 3                    # bits of the drawn cell
 SENSITIVITY_STEP = 0.02     # Rb moved by 2 % for d ln gm / d ln Rb
 RB_LIMIT = 1.0              # % that Rb at 27 C may move over the codes
 CORE_COLUMNS = ("gm", "ib", "ir", "rs", "nbias", "pbias")   # ib into M1, ir through Rb
@@ -324,6 +323,7 @@ def run_core(kit, bias, corner, strings, folder):
 
 def measure_corner(kit, bias, corner, kinds, folder, progress=None):
     """Unit sweeps and the ideal-Rb core at one corner."""
+    from .blocks.cgmbias import BITS
     from .placement import Corner
     from .resistors import sweep
     folder = Path(folder)
@@ -387,6 +387,16 @@ def rb_by_code(sweeps, lengths, fixed_count, bits):
     first, second = resistance(sweeps, "first", lengths["first"]), resistance(sweeps, "second", lengths["second"])
     units = 2 ** bits - 1
     return [fixed + (units - code) * first + code * second for code in range(2 ** bits)]
+
+
+def rb_over_codes(values, corner, limit=RB_LIMIT):
+    """How far Rb at 27 C moves over the codes, in % of the least; past the limit fails."""
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise TrimError(f"{corner}: Rb of the codes is not a list of positive resistances: {values}")
+    moved = (max(values) - min(values)) / min(values) * 100
+    if moved > limit:
+        raise TrimError(f"{corner}: Rb at 27 C moves by {moved:.2f} % over the codes, over {limit:g} %")
+    return moved
 
 
 def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progress=None):
@@ -482,11 +492,8 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
     lines += ["", "| corner | optimum share sim | optimum share card | chosen code (sim) | spread sim (%) | "
               "spread card (%) | best code card | Rb 27 C over codes (%) |", "|---|---|---|---|---|---|---|---|"]
     ends = []
-    worst_rb = 0.0
     for name, outcome in zip(corners, outcomes):
-        values = rb_by_code(data[name][1], lengths, fixed_count, bits)
-        rb_spread = (max(values) - min(values)) / min(values) * 100
-        worst_rb = max(worst_rb, rb_spread)
+        rb_spread = rb_over_codes(rb_by_code(data[name][1], lengths, fixed_count, bits), name)
         best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
         lines.append(f"| {name} | {outcome.optimum['simulated'] * 100:.2f} % | {outcome.optimum['card'] * 100:.2f} % | "
                      f"{outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
@@ -499,8 +506,6 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
                      f"outside it, and the range is placed for the card TC.")
     else:
         lines.append("The simulated choice lies inside the range at every corner.")
-    if worst_rb > RB_LIMIT:
-        raise TrimError(f"Rb at 27 C moves by {worst_rb:.2f} % over the codes, over {RB_LIMIT:g} %")
 
     # COMMITTED STRING
     apart = (placement.top - drawn.top) / drawn.step
@@ -516,10 +521,14 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
         faults = [fault for outcome in committed for fault in outcome.faults]
         lines.append("The committed string keeps every rule." if not faults else
                      "The committed string breaks: " + "; ".join(faults))
-        lines += ["", "| corner | committed chosen code | spread sim (%) | spread card (%) |", "|---|---|---|---|"]
+        drawn_lengths = {item.unit.name: item.unit.length for item in sweeps}
+        lines += ["", "| corner | chosen code (sim) | spread sim (%) | spread card (%) | best code card | "
+                  "Rb 27 C over codes (%) |", "|---|---|---|---|---|---|"]
         for name, outcome in zip(corners, committed):
+            moved = rb_over_codes(rb_by_code(data[name][1], drawn_lengths, fixed_count, bits), name)
+            best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
             lines.append(f"| {name} | {outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
-                         f"{outcome.spreads['card'][outcome.code]:.2f} |")
+                         f"{outcome.spreads['card'][outcome.code]:.2f} | {best} | {moved:.2f} |")
 
     # FILES
     folder = Path(out) / kit.name

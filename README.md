@@ -45,12 +45,15 @@ make test       # the tests
 ```
 
 Both create `.venv` with the packages of `requirements.txt` (numpy, scipy, gdstk, klayout, jinja2, spicelib,
-matplotlib for the plots of the documents, and pytest, all served by PyPI, so none stands in for another). The
-project itself is never installed there: make, the benches and every fault build call `python3 -m empsize` from the
-project root, so that a patched copy builds with its own code.
+matplotlib for the plots of the documents, and pytest, all served by PyPI, so none stands in for another), and
+write `.venv/bin/empsize`, which runs this clone's package. After `source .venv/bin/activate` the commands run as
+typed below (`empsize trim ...`, `empsize emit ...`). The project itself is not installed in the environment: make,
+the benches and every fault build call `python3 -m empsize` from the project root, so that a patched copy builds
+with its own code. Both forms write the same bytes (`tests/test_trim_command.py`).
 
 | Command | Does |
 | --- | --- |
+| `empsize trim cgmbias --kit sky130A --bits 3` | resistor TCs from ngspice sweeps and from the model card, the drift of the core with an ideal Rb, the trim range placed from both, and the code table in `build/trim/sky130A/` (`doc/constant_gm_study.rst`) |
 | `python3 -m empsize emit cgmbias --kit sky130A --out build/cgmbias` | SPICE netlist, GDS and LEF of cgmbias from `designs/sky130A/cgmbias.toml` |
 | `python3 -m empsize lut --kit sky130A --dev nfet_01v8 --temps -55,27,125` | gm/ID tables of one device, one per corner, in `build/lut/` (`doc/lut.rst`) |
 | `python3 -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos` | the same for SG13G2; `--short` selects the short grid of the tests |
@@ -63,7 +66,8 @@ project root, so that a patched copy builds with its own code.
 | `make primitives` | the test cells of the layout primitives, signed off alone by `signoff run signoff/primitives.toml --only drc,lvs` |
 | `python3 -m empsize.trim pick` | post script of the bias bench: the trim code with the least gm spread |
 | `python3 -m empsize.trim audit FILE...` | checks the chosen code of recorded bias runs without `choose_code` |
-| `python3 -m empsize.trim cardtc` | command bench: the trimmed code with the model-card TC of `res_xhigh_po` restored |
+| `python3 -m empsize.trim cardtc --kit sky130A` | command bench: the trimmed code with the model-card TC of `res_xhigh_po`, read from the kit's model file, restored |
+| `python3 -m empsize.study constant-gm --kit sky130A` | thesis equations 2.6 and 2.11 with MOS parameters from ngspice against the core at every code; `--plot` and `--rst` write the figure and tables of `doc/constant_gm_study.rst` |
 | `python3 -m empsize.study first-sizing` | Rb from thesis equation 2.6, corrected by one ngspice run of the core |
 | `python3 -m empsize.study bias-points` | NBIAS, PBIAS, NCAS, PCAS and the supply current of the schematic at every corner |
 | `python3 -m empsize.study core-length` | gm drift of the core with an ideal zero-TC Rb, for several sizes of M1 |
@@ -72,8 +76,9 @@ project root, so that a patched copy builds with its own code.
 | `python3 -m empsize.margins` | VDS - VDSAT of every current source, cascode and bias device on the extracted fcota (after `signoff extract signoff/fcota.toml fcota`) |
 | `python3 -m empsize.layout.check centroid GDS` | fails unless each matched pair of fcota (input pair, PMOS sources, NMOS mirror) shares the centroid of its gate areas to within 0.005 um; `--cell` and repeatable `--pair INP:FN,TAIL/INN:FP,TAIL` choose others |
 
-A wrong kit name fails on one line with status 2 and writes nothing (`--kit nokit`). The commands `trim` and
-`verify` and the SG13G2 views are not built yet; each stands on `signoff/pending`.
+The first line of every view names its command as `python3 -m empsize ...`, whichever form ran it. A wrong kit name fails on one line with status 2 and writes nothing (`--kit nokit`), and so do
+`--bits 0`, a kit without a second resistor material and a missing model file for `trim`. The command `verify` and
+the SG13G2 views are not built yet; each stands on `signoff/pending`.
 
 ## Layout
 
