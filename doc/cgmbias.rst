@@ -116,7 +116,7 @@ First sizing
 ------------
 
 Equation 2.6 with K = 4 gives Rb = 10.00 kohm for a bias gm of 100 uS. One run of the core with that Rb as an
-ideal resistor gives 103.03 uS at tt and 25 degC, so Rb is corrected to 10.30 kohm
+ideal resistor gives 103.02 uS at tt and 25 degC, so Rb is corrected to 10.30 kohm
 (``python3 -m empsize.study first-sizing``). The string is built from whole units, seven of 300 ohm and four fixed
 segments of 2.12 kohm, which give 10.58 kohm. With the kit's resistors the replica gm at tt, 27 degC and code 7
 is 97.4 uS, 3 % above equation 2.6 with that Rb (the deck of ``tests/test_cgmbias.py``, which holds the ratio
@@ -132,11 +132,11 @@ two resistor TCs allow. The sweep below has an ideal 10 kohm Rb and the mirror o
 ==========  =============  =============  ==============  =========
 M1 W/L      gm -55 degC    gm 25 degC     gm 125 degC     drift
 ==========  =============  =============  ==============  =========
-5/0.5       101.97 uS      103.78 uS      105.63 uS       +3.53 %
-10/1        100.92 uS      103.03 uS      104.85 uS       +3.82 %
-20/2        101.78 uS      103.89 uS      104.92 uS       +3.03 %
-5/1         96.05 uS       96.61 uS       97.77 uS        +1.77 %
-5/2         90.23 uS       89.64 uS       88.74 uS        -1.66 %
+5/0.5       101.94 uS      103.78 uS      105.63 uS       +3.56 %
+10/1        100.92 uS      103.02 uS      104.85 uS       +3.82 %
+20/2        101.78 uS      103.89 uS      104.91 uS       +3.02 %
+5/1         96.04 uS       96.61 uS       97.77 uS        +1.78 %
+5/2         90.12 uS       89.64 uS       88.73 uS        -1.54 %
 ==========  =============  =============  ==============  =========
 
 At a constant W/L the drift hardly moves with L, so L was chosen for matching. With a 5/0.5 core, 2 of 30
@@ -188,10 +188,10 @@ The spreads are peak to peak over the mid value, from -55 to 125 degC in 5 degC 
 Corner       Code   gm spread, simulated   gm spread, card TC restored  replica current at 27 degC
 ===========  =====  =====================  ===========================  ==============================
 tt           7      1.97 %                 5.64 %                       5.56 uA
-ss           7      1.06 %                 7.95 %                       4.66 uA
+ss           7      1.06 %                 7.96 %                       4.66 uA
 ff           7      3.49 %                 3.53 %                       6.80 uA
 ss_rlow      7      3.31 %                 3.76 %                       6.82 uA
-ff_rhigh     7      1.18 %                 7.67 %                       4.66 uA
+ff_rhigh     7      1.18 %                 7.68 %                       4.66 uA
 ss_rlow_lv   7      1.33 %                 6.00 %                       6.31 uA
 ===========  =====  =====================  ===========================  ==============================
 
@@ -201,7 +201,7 @@ Row                        Limit        Worst
 bias_gm_spread             <= 10 %      3.49 % (ff)
 bias_gm_spread_mc          <= 10 %      8.04 % (tt, sample 6 of 30)
 startup                    >= 0.95      0.9996 (ss, -55 degC)
-bias_gm_spread_cardtc      <= 10 %      7.95 % (ss)
+bias_gm_spread_cardtc      <= 10 %      7.96 % (ss)
 =========================  ===========  ==========================================
 
 The other checks of the same run pass: DRC (KLayout deck and Magic full rules), LVS with 42 devices and 9 ports,

@@ -1,4 +1,3 @@
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -242,8 +241,3 @@ def mean_tc(curve, temperatures):
     """(R(125) - R(-55)) / (180 K R(27)), in 1/K."""
     return (curve[-1] - curve[0]) / ((temperatures[-1] - temperatures[0]) * float(np.interp(ROOM, temperatures, curve)))
 
-
-def check_finite(*values):
-    for value in values:
-        if not math.isfinite(value):
-            raise ResistorError(f"a TC came out as {value}")

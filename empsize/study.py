@@ -35,7 +35,8 @@ def core_drift(kit, width, length, folder, k=4, rb=10e3, corner="tt"):
         f"Rb rs 0 {rb}",
         "Ed d 0 nb 0 1", "Eg g 0 nb 0 1", "Vstep gs g 1m",
         f"XR d gs 0 0 {nfet} W={width} L={length} nf=1",
-        f".nodeset v(nb)=0.65 v(pb)={vdd - 1.2}"])
+        f".nodeset v(nb)=0.65 v(pb)={vdd - 1.2}",
+        ".option reltol=1e-6"])   # the 1 mV step moves the replica current by about 4 %
     control = [f"dc temp {TEMPERATURES}", "let up = -i(ed)", "alter vstep dc = -1m", f"dc temp {TEMPERATURES}",
                "let gm = (dc1.up - dc2.i(ed) * -1) / 2m", "let gm_cold = gm[0] * 1e6", "let gm_room = gm[16] * 1e6",
                "let gm_hot = gm[36] * 1e6", "let drift_pct = (gm[36] - gm[0]) / gm[16] * 100",

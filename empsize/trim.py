@@ -450,14 +450,12 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
                          f"| {card[0] * 1e6:+.1f} | {card[1] * 1e6:+.3f} |")
             cards += [(name, item.unit.kind, card_, tc1, tc2) for card_, tc1, tc2 in item.cards]
     lines += ["", "Model cards whose TC ngspice drops, as parsed from the kit's model file and evaluated at each corner:", ""]
-    seen = set()
     for name, kind, card, tc1, tc2 in cards:
         lines.append(f"- {name}: {kind} element {card.element}, card {card.model}: tc1 = {{{card.tc1}}} = {tc1:.6g}/K, "
                      f"tc2 = {card.tc2} = {tc2:.6g}/K2, tnom = {card.tnom:g} C")
-        seen.add(kind)
-    if not seen:
+    if not cards:
         lines.append("- none")
-    lines += ["", f"Ideal zero-TC Rb (the string's value at 27 C at each corner):", "",
+    lines += ["", "Ideal zero-TC Rb (the string's value at 27 C at each corner):", "",
               "| corner | Rb (ohm) | gm 27 C (uS) | gm spread (%) | d ln gm / d ln Rb at 27 C |", "|---|---|---|---|---|"]
     for name in corners:
         corner = data[name][0]

@@ -99,3 +99,23 @@ def test_garbled_sweep_file_fails(tmp_path, damage):
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(ResistorError):
         read_table(path, 1)
+
+
+def test_mean_tc_against_the_hand_calculation():
+    from empsize.resistors import mean_tc
+    temperatures = np.array(TEMPERATURES, float)
+    assert mean_tc(1 + 1e-3 * (temperatures - 27), temperatures) == pytest.approx(1e-3)
+    assert mean_tc(1 - 2e-3 * (temperatures - 27), temperatures) == pytest.approx(-2e-3)
+
+
+def test_drawn_length_against_a_second_sweep(tmp_path):
+    from empsize.trim import unit_length
+    units = [XHIGH, Unit("second long", "res_xhigh", 5.73, 1.52), Unit("first", "res_high", 5.73, 4.015),
+             Unit("first long", "res_high", 5.73, 8.03)]
+    sweeps, _ = sweep(KIT, "tt", units, tmp_path / "slope")
+    lengths = [unit_length(sweeps[0], sweeps[1], 268.0, KIT.grid), unit_length(sweeps[2], sweeps[3], 268.0, KIT.grid)]
+    assert lengths[0] < 0.76 and lengths[1] < 4.015
+    again, _ = sweep(KIT, "tt", [Unit("second", "res_xhigh", 5.73, lengths[0]),
+                                 Unit("first", "res_high", 5.73, lengths[1])], tmp_path / "drawn")
+    # one grid step of 5 nm is 0.8 % of the short res_xhigh_po body
+    assert again[0].room == pytest.approx(268.0, rel=0.01) and again[1].room == pytest.approx(268.0, rel=0.005)

@@ -111,6 +111,20 @@ def test_prediction_against_the_core_with_the_kit_resistors(tmp_path):
     for code, value in result["spreads"].items():
         assert result["predicted"].spreads["simulated"][code] == pytest.approx(value, abs=0.3)
 
+    # equations 2.6, 2.11, 2.5 and 2.10 at 25 C by hand from the same parameters: M1 10/1, M2 40/1, so
+    # sqrt(L1/W1) - sqrt(L2/W2) = sqrt(0.1) - sqrt(0.025) and 2 sqrt(W/L) times it is 1
+    from empsize.study import equations
+    bias = ConstantGmBias.from_design(kit)
+    row = next(row for row in equations(bias, result["cores"][result["code"]], result["parameters"],
+                                        result["temperatures"]) if row["temperature"] == 25)
+    body = 1 + row["gamma"] / (2 * row["phi2f"] ** 0.5)
+    term = 0.1 ** 0.5 - 0.025 ** 0.5
+    assert row["gm26"] == pytest.approx(1 / row["rb"], rel=1e-9)
+    assert row["gm211"] == pytest.approx(1 / (row["rb"] * body), rel=1e-9)
+    assert row["ib25"] == pytest.approx(2 / (row["un_cox"] * row["rb"] ** 2) * term ** 2, rel=1e-9)
+    assert row["ib210"] == pytest.approx(row["ib25"] / body ** 2, rel=1e-9)
+    assert 0.2 < body - 1 < 0.35 and row["gm26"] < 1.1 * row["gm"]
+
 
 def test_core_without_current_fails(tmp_path):
     from empsize.blocks.cgmbias import ConstantGmBias
