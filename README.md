@@ -10,7 +10,8 @@ its own transistor tables (`doc/fcota.rst`). Its bias is the cell `cgmbias`, dra
 beta-multiplier (M2 four times M1, Rb in the source of M2) whose Rb is a series string of `res_xhigh_po` and
 `res_high_po`. A 3-bit trim moves resistance between the two materials at constant total, so the code sets the
 temperature coefficient of Rb and with it the drift of the bias gm. The design, the study behind it and its
-figures are in `doc/cgmbias.rst`.
+figures are in `doc/cgmbias.rst`, and the placement of the trim range and the thesis equations against
+simulation in `doc/constant_gm_study.rst`.
 
 | Port of fcota | Direction | Function |
 | --- | --- | --- |
@@ -76,9 +77,10 @@ with its own code. Both forms write the same bytes (`tests/test_trim_command.py`
 | `python3 -m empsize.margins` | VDS - VDSAT of every current source, cascode and bias device on the extracted fcota (after `signoff extract signoff/fcota.toml fcota`) |
 | `python3 -m empsize.layout.check centroid GDS` | fails unless each matched pair of fcota (input pair, PMOS sources, NMOS mirror) shares the centroid of its gate areas to within 0.005 um; `--cell` and repeatable `--pair INP:FN,TAIL/INN:FP,TAIL` choose others |
 
-The first line of every view names its command as `python3 -m empsize ...`, whichever form ran it. A wrong kit name fails on one line with status 2 and writes nothing (`--kit nokit`), and so do
-`--bits 0`, a kit without a second resistor material and a missing model file for `trim`. The command `verify` and
-the SG13G2 views are not built yet; each stands on `signoff/pending`.
+The first line of every view names its command as `python3 -m empsize ...`, whichever form ran it. A wrong kit
+name fails on one line with status 2 and writes nothing (`--kit nokit`), and so do `--bits 0`, a kit without a
+second resistor material and a missing model file for `trim`. The command `verify` and the SG13G2 views are not
+built yet; each stands on `signoff/pending`.
 
 ## Layout
 
