@@ -3,11 +3,16 @@ CI budget
 
 CI must end within 60 minutes, also on a machine with two cores. ``.ci/run`` installs the Python packages,
 runs the tests, builds the views of cgmbias and fcota and the primitive test cells from source, runs the own
-layout checks (centroid, guard ring, compliance on the extracted fcota), runs ``signoff run`` on
-``signoff/primitives.toml`` (drc and lvs) and on ``signoff/fcota.toml`` whole, and prints the pending list.
+layout checks (centroid, guard ring, compliance on the extracted fcota), runs ``empsize trim cgmbias`` and the
+constant-gm study, runs ``signoff run`` on ``signoff/primitives.toml`` (drc and lvs) and on ``signoff/fcota.toml``
+whole, and prints the pending list.
 
 Measured runs
 -------------
+
+The runs below are ``bash .ci/run`` in fresh clones of main with an empty HOME and ``CI=true``, on the commit that
+added the trim command. The two-core run was made with ``taskset -c 6,7`` while two eight-core runs were under way
+one after the other, so both figures are pessimistic.
 
 .. list-table::
    :header-rows: 1
@@ -15,24 +20,15 @@ Measured runs
    * - Run
      - Cores
      - Time
-   * - ``bash .ci/run`` in a fresh clone of main, empty HOME, ``CI=true``, alone on the machine
+   * - eight-core run, beside the two-core run
      - 8
-     - 702 s
-   * - the same, with the two-core run below on cores 6 and 7 at the same time
-     - 8
-     - 838 s
-   * - of which ``signoff run -j 8 signoff/fcota.toml``, check spec (second run)
-     - 8
-     - 300 s
-   * - of which the same, check faults (second run)
-     - 8
-     - 235 s
-   * - ``taskset -c 6,7 bash .ci/run`` in another fresh clone, beside the eight-core run
+     - 781 s (spec 257 s)
+   * - two-core run
      - 2
-     - 1531 s (spec 860 s, faults 357 s)
+     - 1650 s (spec 853 s, faults 482 s)
 
-The tests took 219 s of the total on eight cores and 223 s on two (182 tests), and installing the Python packages
-about 40 s (``make venv``, measured once). Before fcota was added, the same CI took 258 s on eight cores.
+The tests took 220 s of the total on eight cores and 217 s on two (279 tests), ``empsize trim`` about 7 s and the
+constant-gm study about 8 s on eight cores. The release before, alone on the machine, took 702 s on eight cores.
 
 ngspice runs
 ------------
@@ -84,8 +80,18 @@ Every ngspice run has its own folder and one thread, and every Monte Carlo run a
    * - tests of the sizer and the prediction check (``tests/test_size.py``, ``tests/test_predict.py``)
      - 80
      - 13 sizer runs of 6 operating points each, one loop bench and one operating point
+   * - ``empsize trim cgmbias``, 6 corners
+     - 12
+     - a sweep of 6 resistor units and one of two cores with an ideal Rb, 37 temperatures each
+   * - ``python3 -m empsize.study constant-gm``, 6 corners
+     - 24
+     - the two sweeps of the trim, 8 cores with the kit's resistors, and the MOS parameter extraction
+   * - tests of the trim and the study (``tests/test_trim_command.py``, ``tests/test_resistors.py``,
+       ``tests/test_constgm.py``)
+     - 24
+     - one whole trim run, resistor sweeps, core sweeps of one corner and two extractions
    * - total
-     - 303
+     - 363
      -
 
 Every later row or corner adds its runs here.
