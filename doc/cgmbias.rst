@@ -167,7 +167,8 @@ keeps that case. Its command bench (``python3 -m empsize.trim cardtc --kit sky13
 simulated TCs, replaces every ``res_xhigh_po`` unit of the extracted netlist by a plain resistor with the card's
 tc1, tc2 and tnom (25 degC) and the unit's 27 degC value, and runs the bias bench again at the same code. The card
 is read from the kit's model file, as the element of the subcircuit whose value depends on a node voltage
-(``empsize/resistors.py``). The whole unit gets the body's TC, which overstates the card's drift by about 17 %,
+(``empsize/resistors.py``). The whole unit gets the body's TC, which overstates the card's drift by about 17 %
+(-2470 ppm/K against -2119 ppm/K for the unit with its heads, in the TC table of ``empsize trim`` at tt),
 because the heads move by -0.43e-3/K only. ``tests/test_cardtc.py`` checks the restored resistor against a hand
 calculation from the card.
 

@@ -29,7 +29,8 @@ We take every parameter from ngspice at the temperature in question, and none fr
 - VT0 is BSIM4's ``vth`` of M1 (10/1 um) at VSB = 0 and VDS = 0.6 V.
 - gamma and 2phiF are fitted to ``vth`` with VSB swept from 0 to 1.0 V at VGS = 0.9 V. The rms residual is 0.10 to
   0.14 mV over a shift of about 190 mV, so BSIM4 follows the form of equation 2.7 closely. Both fitted values rise
-  with temperature, while the physical 2phiF falls, so they are a fitted pair and not the physical constants.
+  with temperature, while the physical 2phiF falls, so they are a fitted pair and not the physical constants. The
+  residual is the column "fit rms" of the table below.
 - muCox is fitted to sqrt(ID) against VGS at VDS = 1.2 V over VGS - VT0 = 0.2 to 0.5 V, with the line held through
   VT0, so muCox and VT0 together reproduce ID in the square law. It includes mobility degradation.
 
@@ -93,10 +94,10 @@ With the card TC the best codes are 2 to 5, so a trim on silicon lands inside th
 Prediction against simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The predicted spread of every code agrees with the core simulated with the kit's resistors to within 0.01
-percentage points, and both choose code 7 at every corner. The extracted bias bench of the sign-off run, which
-includes the switches and the wiring, gives 1.97 % at tt against 1.93 % predicted (``doc/cgmbias.rst``, Results).
-(``python3 -m empsize.study constant-gm --kit sky130A``.)
+In ``python3 -m empsize.study constant-gm --kit sky130A`` the predicted spread of every code agrees with the core
+simulated with the kit's resistors to within 0.01 percentage points, and both choose code 7 at every corner. The
+extracted bias bench of ``signoff run signoff/fcota.toml``, which includes the switches and the wiring, gives
+1.97 % at tt against 1.93 % predicted by ``empsize trim`` (``doc/cgmbias.rst``, Results).
 
 .. include:: constant_gm_tables.rst
    :start-after: .. table of codes
@@ -133,28 +134,31 @@ What the gap means
 
 - Equation 2.6 holds to within -5.6 to +2.5 % at every corner and temperature. Its gap is the drift of the core
   itself: gm sits a little above 1/Rb when cold and falls below it when hot. That drift (2.3 to 5.8 % peak to peak
-  with an ideal Rb) is what the resistor TC must cancel, and it is why the optimum Rb TC is positive, about
-  +240 ppm/K at tt with the card TC.
-- Equation 2.11 is 18 to 26 % low everywhere. B is 0.26 to 0.27, and nothing of that factor appears in the
+  with an ideal Rb, in the table of ideal-Rb cores that ``empsize trim`` prints) is what the resistor TC must
+  cancel, and it is why the optimum Rb TC is positive. At tt the card optimum (8.78 %) lies between codes 3 and 4
+  of the placed range, whose Rb TCs with the card are +270 and +205 ppm/K in the code table of the same command.
+- Equation 2.11 is 18 to 26 % low everywhere. B, computed from gamma and 2phiF of the table, is 0.26 to 0.27, and
+  nothing of that factor appears in the
   simulated gm. In a model whose drain current carries the slope factor n (BSIM4, or the EKV form), the body effect
   of M2 raises the current that the gate voltage difference gives by n, and the gm of the replica falls by the
   same n, so the two cancel and gm stays 2 (1 - 1/sqrt(K)) / Rb. The thesis's square law has no n, so it keeps only
   the threshold shift of M2. The body effect therefore does not lower gm here, and its temperature dependence
   (through 2phiF) is not a term the trim must cancel.
 - At tt, equation 2.5 gives 28 to 41 % of the simulated Ib and equation 2.10 18 to 25 %. M1 runs at 4 to 6 uA in
-  10/1 um, an inversion coefficient near 1 (2 n muCox UT^2 W/L is about 4.5 uA at 27 degC with n = 1.3), where the
-  square law with a strong-inversion muCox underestimates the current. Equation 2.6
-  does not depend on muCox, which is why it still holds. In weak inversion the same core gives gm = ln(K) / (n Rb),
-  about 1.07/Rb for n = 1.3, which matches the sign of the cold gap.
-- For the design this means that Rb is sized from equation 2.6 and corrected by one simulation, as was done, and
-  that the trim range is placed from simulation and the card, not from equation 2.11.
+  10/1 um. With n = 1 + B = 1.27 and muCox = 263 uA/V2 at 25 degC (the table at tt), 2 n muCox UT^2 W/L is about
+  4.4 uA, so M1 runs at an inversion coefficient near 1, where the square law with a strong-inversion muCox
+  underestimates the current. Equation 2.6 does not depend on muCox, which is why it still holds. In weak inversion
+  the same core gives gm = ln(K) / (n Rb), about 1.09/Rb for n = 1.27, which matches the sign of the cold gap.
+- For the design this means that Rb is sized from equation 2.6 and corrected by one simulation (``doc/cgmbias.rst``,
+  First sizing), and that the trim range is placed from simulation and the card, not from equation 2.11.
 
 Open points
 -----------
 
 - The card curve of ``res_xhigh_po`` keeps the heads at their simulated TC and moves only the body. The sign-off
-  row ``bias_gm_spread_cardtc`` gives the whole unit the body's card TC, which overstates the card drift of the
-  unit by about 17 %, so the row is the stricter of the two.
+  row ``bias_gm_spread_cardtc`` gives the whole unit the body's card TC, -2470 ppm/K at tt, against a card tc1 of
+  -2119 ppm/K for the unit with its heads in the TC table of ``empsize trim`` (17 % more drift), so the row is the
+  stricter of the two.
 - The placement uses the schematic units at 10 mV. The switches and the extracted wiring are left out of it. The
   extracted bias bench is the check that covers them.
 - SG13G2 (``rppd`` with ``rhigh``) is not placed yet, because its cgmbias is not sized. Its resistors are compact

@@ -2,6 +2,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from .trim import choose_code, gm_spread
+
 LIMIT = 10.0                # bias_gm_spread, % peak to peak
 STEPS = 400                 # trial unit shares between zero and a whole string
 SETS = ("simulated", "card")
@@ -33,12 +35,6 @@ class Corner:
             raise PlacementError(f"{self.name}: a curve holds a value that is not finite, or gm is not positive")
 
 
-def spread(values):
-    """Peak to peak over the mid value, in %."""
-    values = np.asarray(values, float)
-    return float((values.max() - values.min()) / ((values.max() + values.min()) / 2) * 100)
-
-
 def predicted_gm(corner, ratio):
     """gm of the core whose Rb moves by ratio(T) from its 27 C value."""
     return corner.gm * np.power(ratio, corner.sensitivity)
@@ -65,14 +61,12 @@ class Placement:
         return (1 - self.top) * fixed + (self.top - share) * first + share * second
 
     def spreads(self, corner, tcs):
-        return [spread(predicted_gm(corner, self.ratio(corner, code * self.step, tcs))) for code in range(self.codes)]
+        return [gm_spread(predicted_gm(corner, self.ratio(corner, code * self.step, tcs))) for code in range(self.codes)]
 
     def optimum(self, corner, tcs):
         """The share of the second material with the least spread; an optimum at 0 or 100 % is past reach."""
         def costs(shares):
-            gm = predicted_gm(corner, self.ratio(corner, np.asarray(shares, float)[:, None], tcs))
-            high, low = gm.max(axis=1), gm.min(axis=1)
-            return (high - low) / ((high + low) / 2) * 100
+            return gm_spread(predicted_gm(corner, self.ratio(corner, np.asarray(shares, float)[:, None], tcs)))
         grid = np.linspace(0, 1, 201)
         best = int(np.argmin(costs(grid)))
         if best in (0, len(grid) - 1):
@@ -95,7 +89,6 @@ class Outcome:
 
 def judge(placement, corner, limit=LIMIT, sets=SETS):
     """The rules at one corner; the optimum is found for the TC sets asked for."""
-    from .trim import choose_code
     optimum = {tcs: placement.optimum(corner, tcs) for tcs in sets}
     spreads = {tcs: placement.spreads(corner, tcs) for tcs in SETS}
     code = choose_code(dict(enumerate(spreads["simulated"])))

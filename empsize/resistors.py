@@ -160,10 +160,10 @@ class Sweep:
         return fit_tc(self.temperatures, self.simulated())[1:], fit_tc(self.temperatures, self.card())[1:]
 
 
-def sweep_deck(kit, corner, units, cards, plain=None):
+def sweep_deck(kit, corner, units, cards, plain=None, header=None):
     """Every unit at PROBE volts in one temperature sweep, the card expressions as B sources, and an .op at 27 C
     that lists the linear resistors inside the units."""
-    lines = [f"resistor units at {corner}", model_header(kit, corner).strip()]
+    lines = [f"resistor units at {corner}", (header or model_header(kit, corner)).strip()]
     for index, unit in enumerate(units):
         lines += [f"VU{index} u{index} 0 {PROBE}", f"XU{index} u{index} 0 0 {kit.model(unit.kind, unit.width)} l={unit.length}"]
     for index, (_, card) in enumerate(cards):
@@ -213,8 +213,9 @@ def kept_resistance(log, index):
     return total if found else 0.0
 
 
-def sweep(kit, corner, units, folder, plain=None):
-    """Simulated curves of every unit at one corner, with the dropped cards of each kind evaluated there."""
+def sweep(kit, corner, units, folder, plain=None, header=None):
+    """Simulated curves of every unit at one corner, with the dropped cards of each kind evaluated there; header
+    replaces the kit's model lines of the corner (signoff's header in a command bench)."""
     cards = []
     for unit in units:
         entry = kit.device(unit.kind)
@@ -222,7 +223,7 @@ def sweep(kit, corner, units, folder, plain=None):
             for card in dropped_cards(kit.path(entry["model_file"]), entry["subckt"]):
                 cards.append((unit.kind, card))
     cards = list({(kind, card.element): (kind, card) for kind, card in cards}.values())
-    figures = run(sweep_deck(kit, corner, units, cards, plain), folder, kit, name="units.sp",
+    figures = run(sweep_deck(kit, corner, units, cards, plain, header), folder, kit, name="units.sp",
                   expect=[name for index in range(len(cards)) for name in (f"card{index}_tc1", f"card{index}_tc2")])
     log = (Path(folder) / "run.log").read_text()
     values = read_table(Path(folder) / "units.txt", len(units) + (1 if plain else 0))

@@ -8,42 +8,23 @@ import numpy as np
 
 from .blocks import generate
 from .cell import SizeError
-from .kits import Kit, KitError
 from .constgm import ConstGmError
-from .spice import SimulationError, model_header, run
+from .kits import Kit, KitError
+from .spice import SimulationError
 from .trim import TrimError
-
-TEMPERATURES = "-55 125 5"
-
-
-def _deck(kit, corner, body, control):
-    return "\n".join(["empsize study", model_header(kit, corner), body, ".control", "set num_threads=1", *control,
-                      ".endc", ".end", ""])
 
 
 def core_drift(kit, width, length, folder, k=4, rb=10e3, corner="tt"):
-    """gm of a replica of M1 over temperature, with an ideal zero-TC Rb in the core."""
-    mirror = next(item for item in generate("cgmbias", kit)[0].devices if item.name == "M3")
-    vdd = kit.corner(corner).vdd
-    nfet, pfet = kit.model("nfet"), kit.model("pfet")
-    body = "\n".join([
-        f"Vdd vdd 0 {vdd}",
-        f"XM1 nb nb 0 0 {nfet} W={width} L={length} nf=1",
-        f"XM2 pb nb rs 0 {nfet} W={width * k} L={length} nf={k}",
-        f"XM3 pb pb vdd vdd {pfet} W={mirror.w} L={mirror.l} nf={mirror.nf}",
-        f"XM4 nb pb vdd vdd {pfet} W={mirror.w} L={mirror.l} nf={mirror.nf}",
-        f"Rb rs 0 {rb}",
-        "Ed d 0 nb 0 1", "Eg g 0 nb 0 1", "Vstep gs g 1m",
-        f"XR d gs 0 0 {nfet} W={width} L={length} nf=1",
-        f".nodeset v(nb)=0.65 v(pb)={vdd - 1.2}",
-        ".option reltol=1e-6"])   # the 1 mV step moves the replica current by about 4 %
-    control = [f"dc temp {TEMPERATURES}", "let up = -i(ed)", "alter vstep dc = -1m", f"dc temp {TEMPERATURES}",
-               "let gm = (dc1.up - dc2.i(ed) * -1) / 2m", "let gm_cold = gm[0] * 1e6", "let gm_room = gm[16] * 1e6",
-               "let gm_hot = gm[36] * 1e6", "let drift_pct = (gm[36] - gm[0]) / gm[16] * 100",
-               "let spread_pct = (vecmax(gm) - vecmin(gm)) / (vecmax(gm) + vecmin(gm)) * 200",
-               "print gm_cold gm_room gm_hot drift_pct spread_pct"]
-    return run(_deck(kit, corner, body, control), folder, kit,
-               expect=["gm_cold", "gm_room", "gm_hot", "drift_pct", "spread_pct"])
+    """gm of a replica of M1 over temperature, with an ideal zero-TC Rb in the core; -55, 25 and 125 C in uS."""
+    import dataclasses
+    from .blocks.cgmbias import ConstantGmBias, Mos
+    from .trim import gm_spread, run_core
+    bias = ConstantGmBias.from_design(kit)
+    bias = dataclasses.replace(bias, k=k, mos={**bias.mos, "core": Mos(width, length, 1)})
+    temperatures, (core,) = run_core(kit, bias, corner, [f"RB0 rs0 rb0 {rb}"], folder)
+    gm = dict(zip(np.round(temperatures).astype(int).tolist(), core["gm"]))
+    return {"gm_cold": gm[-55] * 1e6, "gm_room": gm[25] * 1e6, "gm_hot": gm[125] * 1e6,
+            "drift_pct": (gm[125] - gm[-55]) / gm[25] * 100, "spread_pct": gm_spread(core["gm"])}
 
 
 def first_sizing(kit, folder, gm_target=100e-6, k=4):
@@ -57,11 +38,12 @@ def first_sizing(kit, folder, gm_target=100e-6, k=4):
 
 
 def resistor_tc(kit, kind, width, length, folder, corner="tt"):
-    """One unit swept over temperature at 10 mV: resistance at -55, 27 and 125 C and the mean TC."""
-    body = f"V1 a 0 10m\nX1 a 0 0 {kit.model(kind, width)} l={length}"
-    control = [f"dc temp {TEMPERATURES}", "let ohms = 10m / abs(i(v1))", "let cold = ohms[0]", "let room = 10m / abs(i(v1)[16])",
-               "let hot = ohms[36]", "let tc_ppm = (hot - cold) / (180 * ohms[16]) * 1e6", "print cold room hot tc_ppm"]
-    return run(_deck(kit, corner, body, control), folder, kit, expect=["cold", "room", "hot", "tc_ppm"])
+    """One unit swept over temperature at 10 mV: resistance at -55, 25 and 125 C and the mean TC over 25 C."""
+    from .resistors import Unit, sweep
+    (item,), _ = sweep(kit, corner, [Unit(kind, kind, width, length)], folder)
+    ohms = dict(zip(np.round(item.temperatures).astype(int).tolist(), item.ohms))
+    return {"cold": ohms[-55], "room": ohms[25], "hot": ohms[125],
+            "tc_ppm": (ohms[125] - ohms[-55]) / (180 * ohms[25]) * 1e6}
 
 
 def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125)):
@@ -92,18 +74,17 @@ def code_string(kit, bias, kinds, code, index, bits):
 def study_corner(kit, bias, kinds, name, folder, bits):
     """The trim's prediction, the core at every code with the kit's resistors, and the MOS parameters."""
     from . import constgm
-    from .placement import Placement, judge, predicted_gm, spread
-    from .trim import choose_code, measure_corner, run_core
+    from .placement import judge, predicted_gm
+    from .trim import choose_code, drawn_placement, gm_spread, measure_corner, run_core
     folder = Path(folder)
     corner, sweeps, rb, _ = measure_corner(kit, bias, name, kinds, folder / "trim")
-    units = {item.unit.name: item for item in sweeps}
-    drawn = Placement(bits, (units["first"].room + units["second"].room) / 2 / rb)
+    drawn = drawn_placement(sweeps, rb, bits)
     predicted = judge(drawn, corner)
     curves = {tcs: [predicted_gm(corner, drawn.ratio(corner, code * drawn.step, tcs)) for code in range(2 ** bits)]
               for tcs in ("simulated", "card")}
     strings = [code_string(kit, bias, kinds, code, code, bits) for code in range(2 ** bits)]
     temperatures, cores = run_core(kit, bias, name, strings, folder / "codes")
-    spreads = {code: spread(core["gm"]) for code, core in enumerate(cores)}
+    spreads = {code: gm_spread(core["gm"]) for code, core in enumerate(cores)}
     code = choose_code(spreads)
     parameters = constgm.extract(kit, name, STUDY_TEMPERATURES, folder / "parameters",
                                  width=bias.mos["core"].w, length=bias.mos["core"].l)
@@ -125,7 +106,7 @@ def equations(bias, core, parameters, temperatures):
         rb = core["rs"][index] / core["ir"][index]
         rows.append({"temperature": temperature, "rb": rb, "vsb": core["rs"][index], "gm": core["gm"][index],
                      "ib": core["ir"][index], "un_cox": values.un_cox, "vt0": values.vt0, "gamma": values.gamma,
-                     "phi2f": values.phi2f,
+                     "phi2f": values.phi2f, "residual_mv": values.residual_mv,
                      "gm26": constgm.gm_eq26(rb, w1, l1, w1, l1, w2, l2),
                      "gm211": constgm.gm_eq211(rb, values.gamma, values.phi2f, w1, l1, w1, l1, w2, l2),
                      "ib25": constgm.ib_eq25(rb, values.un_cox, w1, l1, w2, l2),
@@ -193,10 +174,12 @@ def study_tables(results, command):
     for result in results:
         for row in result["rows"]:
             rows.append([result["corner"], row["temperature"], f"{row['un_cox'] * 1e6:.1f}", f"{row['vt0']:.3f}",
-                         f"{row['gamma']:.3f}", f"{row['phi2f']:.3f}", f"{row['rb'] / 1e3:.3f}", f"{row['gm'] * 1e6:.2f}",
+                         f"{row['gamma']:.3f}", f"{row['phi2f']:.3f}", f"{row['residual_mv']:.2f}",
+                         f"{row['rb'] / 1e3:.3f}", f"{row['gm'] * 1e6:.2f}",
                          f"{row['gm26'] * 1e6:.2f}", f"{(row['gm26'] / row['gm'] - 1) * 100:+.1f}",
                          f"{row['gm211'] * 1e6:.2f}", f"{(row['gm211'] / row['gm'] - 1) * 100:+.1f}"])
-    lines += simple_table(["corner", "T (C)", "muCox (uA/V2)", "VT0 (V)", "gamma (V^0.5)", "2phiF (V)", "Rb (kohm)",
+    lines += simple_table(["corner", "T (C)", "muCox (uA/V2)", "VT0 (V)", "gamma (V^0.5)", "2phiF (V)",
+                           "fit rms (mV)", "Rb (kohm)",
                            "gm sim (uS)", "eq. 2.6 (uS)", "gap (%)", "eq. 2.11 (uS)", "gap (%)"], rows)
     lines += ["", ".. table of currents", ""]
     rows = [[result["corner"], row["temperature"], f"{row['vsb'] * 1e3:.1f}", f"{row['ib'] * 1e6:.2f}",

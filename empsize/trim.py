@@ -9,11 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from .kits import KitError
+from .resistors import TEMPERATURES
 from .spice import SimulationError
 
 SPREADS = "spreads.txt"
 STEP = 1e-3                 # gate step of the replica, each way
-TEMPERATURES = [-55 + 5 * index for index in range(37)]
 COLUMNS = ["temp-sweep", "-i(edrain)", "v(xdut.RS)", "v(xdut.RX)", "v(NBIAS)", "v(PBIAS)"]
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "bias.sp"
@@ -96,10 +96,15 @@ def replica_current(folder, side, code, vdd):
 
 
 def gm_spread(gm):
-    """Peak-to-peak over the mid value, in %."""
-    if min(gm) <= 0:
-        raise TrimError(f"gm of {min(gm):.3g} S is not positive: the gate steps are swapped or the core is off")
-    return (max(gm) - min(gm)) / ((max(gm) + min(gm)) / 2) * 100
+    """Peak-to-peak over the mid value, in %; a 2-D array gives one spread for each row."""
+    gm = np.asarray(gm, dtype=float)
+    if not gm.size or not np.all(np.isfinite(gm)):
+        raise TrimError("gm holds no values, or a value that is not finite")
+    if gm.min() <= 0:
+        raise TrimError(f"gm of {gm.min():.3g} S is not positive: the gate steps are swapped or the core is off")
+    high, low = gm.max(axis=-1), gm.min(axis=-1)
+    spread = (high - low) / ((high + low) / 2) * 100
+    return float(spread) if gm.ndim == 1 else spread
 
 
 def spreads_from_sweeps(folder, vdd, bits=3):
@@ -158,24 +163,13 @@ def run_bias(header, netlist, vdd, folder, bits=3):
     return spreads_from_sweeps(folder, vdd, bits)
 
 
-def unit_resistance(header, model, length, card, folder):
-    """Resistance of one unit at 27 C with 10 mV across it, and the card's tc1 and tc2 evaluated at the corner."""
-    from . import spice
-    deck = "\n".join([f"{model} at 27 C", header.strip(), ".temp 27", "V1 a 0 10m", f"X1 a 0 0 {model} l={length}",
-                      f"BT1 t1 0 V={{{card.tc1}}}", f"BT2 t2 0 V={{{card.tc2}}}", ".control", "set num_threads=1", "op",
-                      "let ohms = 10m / abs(i(v1))", "let card_tc1 = v(t1)", "let card_tc2 = v(t2)",
-                      "print ohms card_tc1 card_tc2", ".endc", ".end", ""])
-    figures = spice.run(deck, folder, None, name="unit.sp", expect=["ohms", "card_tc1", "card_tc2"])
-    return figures["ohms"], figures["card_tc1"], figures["card_tc2"]
-
-
 def restore_card_tc(kit, header, netlist, folder):
     """Each unit whose body drops its card TC becomes a plain resistor of the unit's 27 C value with the card's
     tc1, tc2 and tnom, as parsed from the kit's model file.
 
     The whole unit takes the body's TC, which overstates the drift a little, because the heads keep their own
     smaller TC in ngspice."""
-    from .resistors import ResistorError, dropped_cards
+    from .resistors import ROOM, ResistorError, Unit, dropped_cards, relative, sweep
     values, count, cards = {}, 0, []
     for kind in materials(kit):
         entry = kit.device(kind)
@@ -202,11 +196,19 @@ def restore_card_tc(kit, header, netlist, folder):
                 raise TrimError(f"unexpected parameters on {element}: {rest.strip()}")
             key = (unit.lower(), length)
             if key not in values:
-                values[key] = unit_resistance(header, unit, length, card, Path(folder) / f"unit{len(values)}")
-            ohms, tc1, tc2 = values[key]
-            delta = 27 - card.tnom
+                width = next((value for value in kit.device(kind).get("widths", []) if
+                              kit.model(kind, value).lower() == key[0]), None)
+                if width is None:
+                    raise TrimError(f"{element}: {unit} is drawn at no width of {kind}")
+                try:
+                    (item,), _ = sweep(kit, "signoff", [Unit(element, kind, width, float(length))],
+                                       Path(folder) / f"unit{len(values)}", header=header)
+                except ResistorError as error:
+                    raise TrimError(str(error)) from None
+                (_, tc1, tc2), = item.cards
+                values[key] = item.room / relative(tc1, tc2, [ROOM], card.tnom)[0]
             count += 1
-            return f"R{element} {a} {b} {ohms / (1 + tc1 * delta + tc2 * delta ** 2):.6g} {name}"
+            return f"R{element} {a} {b} {values[key]:.6g} {name}"
 
         before = count
         text = pattern.sub(replace, text)
@@ -231,6 +233,7 @@ def cardtc(kit, folder, header, netlist, vdd, bits=3):
 SENSITIVITY_STEP = 0.02     # Rb moved by 2 % for d ln gm / d ln Rb
 RB_LIMIT = 1.0              # % that Rb at 27 C may move over the codes
 CORE_COLUMNS = ("gm", "ib", "ir", "rs", "nbias", "pbias")   # ib into M1, ir through Rb
+CORE_CURRENT = 1e-7         # A, least current of a core that runs
 
 
 def materials(kit):
@@ -269,7 +272,6 @@ def string_units(bias, kinds):
 def core_deck(kit, bias, corner, strings):
     """One beta-multiplier core for each Rb netlist (from node rs<i> to rb<i>, which a 0 V source ties to ground),
     each with a replica of M1 whose gate sits 1 mV above and 1 mV below NBIAS, swept over temperature."""
-    from .resistors import TEMPERATURES
     from .spice import model_header
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     core, mirror = bias.mos["core"], bias.mos["mirror"]
@@ -311,14 +313,19 @@ def run_core(kit, bias, corner, strings, folder):
     cores = []
     for index in range(len(strings)):
         block = values[:, 1 + len(CORE_COLUMNS) * index:1 + len(CORE_COLUMNS) * (index + 1)]
-        figures = dict(zip(CORE_COLUMNS, block.T))
-        if min(figures["ib"]) < 1e-7 or min(figures["ir"]) < 1e-7 or min(figures["gm"]) <= 0:
-            raise TrimError(f"{corner.name}: core {index} is off ({min(figures['ib']):.3g} A)")
-        nodes = np.concatenate([figures["rs"], figures["nbias"], figures["pbias"]])
-        if nodes.min() < -0.05 or nodes.max() > corner.vdd + 0.05:
-            raise TrimError(f"{corner.name}: core {index} has a node outside the supply")
-        cores.append(figures)
+        cores.append(check_core(dict(zip(CORE_COLUMNS, block.T)), corner.vdd, f"{corner.name}: core {index}"))
     return values[:, 0], cores
+
+
+def check_core(figures, vdd, label):
+    """A core that carries under 0.1 uA, or has a node more than 50 mV outside the supply, fails."""
+    current = min(min(figures["ib"]), min(figures["ir"]))
+    if current < CORE_CURRENT or min(figures["gm"]) <= 0:
+        raise TrimError(f"{label} is off ({current:.3g} A)")
+    nodes = np.concatenate([figures["rs"], figures["nbias"], figures["pbias"]])
+    if nodes.min() < -0.05 or nodes.max() > vdd + 0.05:
+        raise TrimError(f"{label} has a node outside the supply ({nodes.min():.3f} to {nodes.max():.3f} V)")
+    return figures
 
 
 def measure_corner(kit, bias, corner, kinds, folder, progress=None):
@@ -332,8 +339,7 @@ def measure_corner(kit, bias, corner, kinds, folder, progress=None):
     if progress:
         progress(f"{corner}: resistor units swept")
     fixed, first, second = sweeps[:3]
-    unit = (first.room + second.room) / 2
-    rb = fixed_count * fixed.room + (2 ** BITS - 1) * unit
+    rb = fixed_count * fixed.room + (2 ** BITS - 1) * (first.room + second.room) / 2
     strings = [f"RB{index} rs{index} rb{index} {rb * scale:.6g}" for index, scale in enumerate((1, 1 + SENSITIVITY_STEP))]
     temperatures, (plain, moved) = run_core(kit, bias, corner, strings, folder / "core")
     if progress:
@@ -344,11 +350,30 @@ def measure_corner(kit, bias, corner, kinds, folder, progress=None):
     return Corner(corner, np.asarray(temperatures), plain["gm"], sensitivity, resistors), sweeps, rb, plain
 
 
-def unit_length(short, long, target, grid):
-    """Drawn length for a target resistance at 27 C from the unit at two lengths (R is linear in L)."""
-    slope = (long.room - short.room) / (long.unit.length - short.unit.length)
-    length = short.unit.length + (target - short.room) / slope
-    return round(round(length / grid) * grid, 6)
+def line(sweeps, name):
+    """Resistance at 27 C against drawn length, from the unit swept at two lengths: (length, ohms, ohms per um)."""
+    units = {item.unit.name: item for item in sweeps}
+    short, long = units[name], units[f"{name} long"]
+    return short.unit.length, short.room, (long.room - short.room) / (long.unit.length - short.unit.length)
+
+
+def unit_length(sweeps, name, target, grid):
+    """Drawn length of a unit for a target resistance at 27 C, on the grid."""
+    length, ohms, slope = line(sweeps, name)
+    return round(round((length + (target - ohms) / slope) / grid) * grid, 6)
+
+
+def resistance(sweeps, name, drawn):
+    """Resistance at 27 C of a unit drawn at another length."""
+    length, ohms, slope = line(sweeps, name)
+    return ohms + slope * (drawn - length)
+
+
+def drawn_placement(sweeps, rb, bits):
+    """The placement of the committed string: a unit the mean of the two materials' units at 27 C."""
+    from .placement import Placement
+    units = {item.unit.name: item for item in sweeps}
+    return Placement(bits, (units["first"].room + units["second"].room) / 2 / rb)
 
 
 def summarize(sweeps, names=("fixed", "first", "second")):
@@ -362,23 +387,12 @@ def summarize(sweeps, names=("fixed", "first", "second")):
 
 def drawn_string(sweeps, step, rb, grid, fixed_count, bits):
     """Unit and fixed lengths that give a unit of step * Rb in both materials and keep Rb at 27 C."""
-    units = {item.unit.name: item for item in sweeps}
     target = step * rb
     fixed = (rb - (2 ** bits - 1) * target) / fixed_count
     if fixed <= 0:
         raise TrimError(f"a unit of {target:.1f} ohm leaves no fixed part in {rb:.1f} ohm")
-    return {"first": unit_length(units["first"], units["first long"], target, grid),
-            "second": unit_length(units["second"], units["second long"], target, grid),
-            "fixed": unit_length(units["fixed"], units["fixed long"], fixed, grid), "unit_ohms": target,
-            "fixed_ohms": fixed}
-
-
-def resistance(sweeps, name, length):
-    """Resistance at 27 C of a unit drawn at another length, from the unit at two lengths."""
-    units = {item.unit.name: item for item in sweeps}
-    short, long = units[name], units[f"{name} long"]
-    slope = (long.room - short.room) / (long.unit.length - short.unit.length)
-    return short.room + slope * (length - short.unit.length)
+    return {"first": unit_length(sweeps, "first", target, grid), "second": unit_length(sweeps, "second", target, grid),
+            "fixed": unit_length(sweeps, "fixed", fixed, grid), "unit_ohms": target, "fixed_ohms": fixed}
 
 
 def rb_by_code(sweeps, lengths, fixed_count, bits):
@@ -403,7 +417,7 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
     """Measures every corner, places the range, and writes the code table; returns the report's lines."""
     from concurrent.futures import ThreadPoolExecutor
     from .blocks.cgmbias import BITS as DRAWN, ConstantGmBias
-    from .placement import Placement, PlacementError, judge, place, predicted_gm, spread
+    from .placement import PlacementError, judge, place, predicted_gm
     from .resistors import ResistorError, mean_tc
 
     if not isinstance(bits, int) or not 1 <= bits <= 8:
@@ -430,8 +444,7 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
     _, sweeps, rb, _ = data[typical]
     try:
         placement, outcomes = place([item[0] for item in measured], bits)
-        units = {item.unit.name: item for item in sweeps}
-        drawn = Placement(DRAWN, (units["first"].room + units["second"].room) / 2 / rb)
+        drawn = drawn_placement(sweeps, rb, DRAWN)
         committed = [judge(drawn, item[0]) for item in measured]
     except PlacementError as error:
         raise TrimError(str(error)) from None
@@ -460,7 +473,7 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
     for name in corners:
         corner = data[name][0]
         room = int(np.argmin(np.abs(corner.temperatures - 27)))
-        lines.append(f"| {name} | {data[name][2]:.1f} | {corner.gm[room] * 1e6:.2f} | {spread(corner.gm):.2f} | "
+        lines.append(f"| {name} | {data[name][2]:.1f} | {corner.gm[room] * 1e6:.2f} | {gm_spread(corner.gm):.2f} | "
                      f"{corner.sensitivity[room]:.3f} |")
 
     # CODE TABLE
@@ -481,8 +494,8 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
         row = {"code": code, "second_share": share, "first_share": 1 - share, "rb_ohms": rbs[code],
                "tc_simulated": mean_tc(ratios["simulated"], corner.temperatures),
                "tc_card": mean_tc(ratios["card"], corner.temperatures),
-               "spread_simulated": spread(predicted_gm(corner, ratios["simulated"])),
-               "spread_card": spread(predicted_gm(corner, ratios["card"]))}
+               "spread_simulated": gm_spread(predicted_gm(corner, ratios["simulated"])),
+               "spread_card": gm_spread(predicted_gm(corner, ratios["card"]))}
         table.append(row)
         lines.append(f"| {code} | {share * 100:.2f} % | {(1 - share) * 100:.2f} % | {rbs[code]:.1f} | "
                      f"{row['tc_simulated'] * 1e6:+.0f} | {row['tc_card'] * 1e6:+.0f} | {row['spread_simulated']:.2f} | "

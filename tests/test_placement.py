@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from empsize.placement import Corner, Placement, PlacementError, judge, place, review, spread
+from empsize.placement import Corner, Placement, PlacementError, judge, place, review
 
 TEMPERATURES = np.arange(-55, 126, 5, dtype=float)
 DELTA = TEMPERATURES - 27
@@ -90,10 +90,6 @@ def test_simulated_choice_at_the_end_of_the_range():
 
 
 # INPUTS
-def test_spread_in_both_orders():
-    assert spread([1.0, 1.1]) == spread([1.1, 1.0]) == pytest.approx(0.1 / 1.05 * 100)
-
-
 @pytest.mark.parametrize("bits", [0, -1])
 def test_no_bits_fails(bits):
     with pytest.raises(PlacementError, match="at least one bit"):

@@ -113,9 +113,18 @@ def test_drawn_length_against_a_second_sweep(tmp_path):
     units = [XHIGH, Unit("second long", "res_xhigh", 5.73, 1.52), Unit("first", "res_high", 5.73, 4.015),
              Unit("first long", "res_high", 5.73, 8.03)]
     sweeps, _ = sweep(KIT, "tt", units, tmp_path / "slope")
-    lengths = [unit_length(sweeps[0], sweeps[1], 268.0, KIT.grid), unit_length(sweeps[2], sweeps[3], 268.0, KIT.grid)]
+    lengths = [unit_length(sweeps, "second", 268.0, KIT.grid), unit_length(sweeps, "first", 268.0, KIT.grid)]
     assert lengths[0] < 0.76 and lengths[1] < 4.015
     again, _ = sweep(KIT, "tt", [Unit("second", "res_xhigh", 5.73, lengths[0]),
                                  Unit("first", "res_high", 5.73, lengths[1])], tmp_path / "drawn")
     # one grid step of 5 nm is 0.8 % of the short res_xhigh_po body
     assert again[0].room == pytest.approx(268.0, rel=0.01) and again[1].room == pytest.approx(268.0, rel=0.005)
+
+
+def test_card_curve_with_more_kept_than_the_unit_fails():
+    from empsize.resistors import Card, Sweep
+    card = Card("rbody", "resbody", "-2e-3", "0", 25.0)
+    ohms = np.full(len(TEMPERATURES), 300.0)
+    with pytest.raises(ResistorError, match="exceed the unit"):
+        Sweep(XHIGH, "tt", TEMPERATURES, ohms, 300.5, [(card, -2e-3, 0.0)]).card()
+    assert Sweep(XHIGH, "tt", TEMPERATURES, ohms, 299.5, [(card, -2e-3, 0.0)]).card()[0] > 1

@@ -122,6 +122,17 @@ def test_swapped_steps_fail():
         gm_spread([-100e-6, -90e-6])
 
 
+@pytest.mark.parametrize("gm", [[], [100e-6, float("nan")]])
+def test_empty_or_garbled_gm_fails(gm):
+    with pytest.raises(TrimError, match="no values"):
+        gm_spread(gm)
+
+
+def test_spread_of_each_row_in_both_orders():
+    rows = gm_spread([[90e-6, 110e-6], [110e-6, 90e-6], [100e-6, 100e-6]])
+    assert rows.tolist() == pytest.approx([20.0, 20.0, 0.0])
+
+
 def test_physical_just_inside_and_past_the_margin():
     assert physical([0.0, 1.849, 0.1], 1.8)
     assert not physical([0.0, 1.851, 0.1], 1.8)

@@ -111,7 +111,7 @@ def test_prediction_against_the_core_with_the_kit_resistors(tmp_path):
     for code, value in result["spreads"].items():
         assert result["predicted"].spreads["simulated"][code] == pytest.approx(value, abs=0.3)
 
-    # equations 2.6, 2.11, 2.5 and 2.10 at 25 C by hand from the same parameters: M1 10/1, M2 40/1, so
+    # equations 2.6, 2.11, 2.5 and 2.10 at 25 C written out from the same parameters: M1 10/1, M2 40/1, so
     # sqrt(L1/W1) - sqrt(L2/W2) = sqrt(0.1) - sqrt(0.025) and 2 sqrt(W/L) times it is 1
     from empsize.study import equations
     bias = ConstantGmBias.from_design(kit)
@@ -151,3 +151,51 @@ def test_garbled_rb_of_the_codes_fails(values):
     from empsize.trim import TrimError, rb_over_codes
     with pytest.raises(TrimError, match="not a list of positive"):
         rb_over_codes(values, "tt")
+
+
+# CORE CHECK
+def core_figures(**changes):
+    import numpy as np
+    figures = {"gm": np.full(3, 1e-4), "ib": np.full(3, 5e-6), "ir": np.full(3, 5e-6), "rs": np.full(3, 0.05),
+               "nbias": np.full(3, 0.6), "pbias": np.full(3, 0.7)}
+    for name, (index, value) in changes.items():
+        figures[name][index] = value
+    return figures
+
+
+@pytest.mark.parametrize("changes, holds", [
+    ({"ib": (1, 1.01e-7)}, True), ({"ib": (1, 0.99e-7)}, False), ({"ir": (2, 0.99e-7)}, False),
+    ({"gm": (0, 0.0)}, False),
+    ({"pbias": (2, 1.8 + 0.049)}, True), ({"pbias": (2, 1.8 + 0.051)}, False),
+    ({"rs": (0, -0.049)}, True), ({"rs": (0, -0.051)}, False), ({"nbias": (1, -0.051)}, False)])
+def test_core_just_inside_and_past_each_limit(changes, holds):
+    from empsize.trim import TrimError, check_core
+    if holds:
+        check_core(core_figures(**changes), 1.8, "tt: core 0")
+    else:
+        with pytest.raises(TrimError, match="tt: core 0"):
+            check_core(core_figures(**changes), 1.8, "tt: core 0")
+
+
+def test_kit_without_the_model_file_entry(capsys, tmp_path, monkeypatch):
+    kit_copy(tmp_path, monkeypatch, 'subckt = "sky130_fd_pr__res_xhigh_po"\n', "")
+    assert "res_xhigh names no model_file and subckt" in fails(capsys, tmp_path, "--kit", "sky130A")
+
+
+@pytest.mark.parametrize("change, message", [("fixed second", "must be res_high alone"),
+                                              ("no fixed", "must be res_high alone"),
+                                              ("one material", "are res_xhigh and res_xhigh")])
+def test_string_that_the_trim_cannot_place(change, message):
+    import dataclasses
+    from empsize.blocks.cgmbias import ConstantGmBias
+    from empsize.trim import TrimError, string_units
+    kit = empsize.kits.Kit("sky130A")
+    bias = ConstantGmBias.from_design(kit)
+    if change == "fixed second":
+        bias = dataclasses.replace(bias, xhigh=dataclasses.replace(bias.xhigh, fixed=1, fixed_width=1.41, fixed_l=8))
+    elif change == "no fixed":
+        bias = dataclasses.replace(bias, high=dataclasses.replace(bias.high, fixed=0))
+    else:
+        bias = dataclasses.replace(bias, high=dataclasses.replace(bias.high, kind="res_xhigh"))
+    with pytest.raises(TrimError, match=message):
+        string_units(bias, ["res_high", "res_xhigh"])
