@@ -1,15 +1,11 @@
 cgmbias bias gm of a replica over temperature, every trim code
 .param vdd=1.8
-.param code=0
-.param b0={code-2*floor(code/2)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vt0 TRIM0 0 {b0*vdd}
-Vt1 TRIM1 0 {b1*vdd}
-Vt2 TRIM2 0 {b2*vdd}
+Vt0 TRIM0 0 0
+Vt1 TRIM1 0 0
+Vt2 TRIM2 0 0
 Xdut VDD VSS TRIM0 TRIM1 TRIM2 NBIAS PBIAS NCAS PCAS cgmbias
 
 * REPLICA
@@ -31,9 +27,16 @@ XR drain gstep VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The code is set on the trim sources, not by alterparam, because the reset that alterparam needs
+* loads the models again.
+let supply = @vdd[dc]
 foreach code 0 1 2 3 4 5 6 7
-  alterparam code = $code
-  reset
+  let trim0 = supply*($code - 2*floor($code/2))
+  let trim1 = supply*(floor($code/2) - 2*floor($code/4))
+  let trim2 = supply*floor($code/4)
+  alter vt0 dc = $&trim0
+  alter vt1 dc = $&trim1
+  alter vt2 dc = $&trim2
   alter vstep dc = 1m
   dc temp -55 125 5
   set file = plus_up_$code

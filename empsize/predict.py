@@ -6,6 +6,7 @@ from .cell import SizeError
 from .spice import model_header, run
 
 LIMIT = 0.20                # relative miss of a prediction against the operating point
+NODESET = Path(__file__).resolve().parent.parent / "benches" / "fcota_nodeset.spice"
 QUANTITIES = ("id", "gm")
 LINE = re.compile(r"^(\S+)\s+(id|gm)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
@@ -20,17 +21,26 @@ def vector(kit, name, kind, quantity):
     return f"@m.xdut.{path}.m{kit.model(kind)}[{quantity}]"
 
 
-def buffer(kit, netlist, corner="tt", temperature=27, code=7):
+def nodeset(flat=False):
+    """The start of every .op of the OTA benches. A flat extracted netlist names the bias nets xbias_NET, as
+    signoff writes them for the benches."""
+    if not NODESET.is_file():
+        raise PredictError(f"{NODESET}: no nodeset of the benches")
+    text = NODESET.read_text()
+    if ".nodeset" not in text:
+        raise PredictError(f"{NODESET}: no .nodeset line")
+    return text.replace("xdut.xbias.", "xdut.xbias_") if flat else text
+
+
+def buffer(kit, netlist, corner="tt", temperature=27, code=7, flat=False):
     """Lines of an .op of fcota in the unity-gain buffer with 2 pF, up to the op, for any netlist of the cell."""
     supply = kit.corner(corner).vdd
     trims = " ".join("VDD" if code >> bit & 1 else "0" for bit in range(3))
     return [f"fcota operating point at {corner}, {temperature} C", model_header(kit, corner), netlist,
-            f".temp {temperature}", f"Vdd VDD 0 {supply}", f"Vin INP 0 {supply / 2}", "CL OUT 0 2p",
-            f"Xdut VDD 0 INP OUT OUT {trims} fcota",
-            f".nodeset v(xdut.NBIAS)=0.7 v(xdut.PBIAS)={supply - 1.25} v(xdut.NCAS)=0.88 "
-            f"v(xdut.PCAS)={supply - 1.4} v(OUT)={supply / 2}",
+            f".temp {temperature}", f".param vdd={supply}", "Vdd VDD 0 {vdd}", "Vin INP 0 {vdd/2}", "CL OUT 0 2p",
+            f"Xdut VDD 0 INP OUT OUT {trims} fcota", nodeset(flat).strip(),
             # the bias core has roots outside the supply, which undamped Newton steps can reach
-            ".options nodedamping", ".control", "set num_threads=1", "op"]
+            ".options nodedamping klu", ".control", "set num_threads=1", "op"]
 
 
 def deck(design, corner="tt", temperature=27, code=7):

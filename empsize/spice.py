@@ -6,6 +6,8 @@ from pathlib import Path
 
 from .kits import KitError
 
+ROOT = Path(__file__).resolve().parent.parent
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 FATAL = re.compile(r"^.*(error|could not find|unknown subckt|singular matrix|timestep too small|no such vector).*$", re.I | re.M)
 
@@ -55,6 +57,16 @@ def prepare(folder, kit):
         # the settings signoff runs sky130 with, so that both agree on every run
         (Path(folder) / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     return environment
+
+
+def assemble(deck, header, netlist, vdd=None, temperature=None):
+    """A bench deck of the project with its models and cells in place, as signoff assembles it: $ROOT is the
+    project root, and the supply given last overrides the deck's own."""
+    lines = Path(deck).read_text().splitlines()
+    title, body = lines[0], [line.replace("$ROOT", str(ROOT)) for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([title, header.strip(), netlist.strip(),
+                      *([f".temp {temperature}"] if temperature is not None else []), *body,
+                      *([f".param vdd={vdd}"] if vdd is not None else []), ".end", ""])
 
 
 def run(deck, folder, kit, name="deck.sp", expect=()):

@@ -150,9 +150,8 @@ def audit(path, bits=3):
 # BIAS RUNS OUTSIDE SIGNOFF
 def bias_deck(header, netlist, vdd):
     """The bias bench with its cells and models in place, as signoff would assemble it."""
-    body = BENCH.read_text().splitlines()
-    title, body = body[0], [line for line in body[1:] if line.strip().lower() != ".end"]
-    return "\n".join([title, header.strip(), netlist.strip(), *body, f".param vdd={vdd}", ".end", ""])
+    from .spice import assemble
+    return assemble(BENCH, header, netlist, vdd)
 
 
 def run_bias(header, netlist, vdd, folder, bits=3):

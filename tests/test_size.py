@@ -16,11 +16,11 @@ TABLES = ROOT / "tests" / "cases" / "lut"
 SMALL = ROOT / "tests" / "cases" / "size" / "fcota_small.toml"
 
 
-def size_command(tmp_path, spec=SPEC, kit="sky130A"):
+def size_command(tmp_path, spec=SPEC, kit="sky130A", extra=()):
     out = tmp_path / "fcota.toml"
     done = subprocess.run([sys.executable, "-m", "empsize", "size", "fcota", "--kit", kit, "--spec", str(spec),
-                           "--tables", str(TABLES), "--out", str(out), "--work", str(tmp_path / "work"), "--no-predict"],
-                          capture_output=True, text=True, cwd=ROOT)
+                           "--tables", str(TABLES), "--out", str(out), "--work", str(tmp_path / "work"), "--no-predict",
+                           *extra], capture_output=True, text=True, cwd=ROOT)
     return done, out
 
 
@@ -33,6 +33,15 @@ def test_small_tables_reproduce_the_committed_design_point(tmp_path):
     done, out = size_command(tmp_path)
     assert done.returncode == 0, done.stderr
     assert body(out.read_text()) == body(SMALL.read_text())
+
+
+def test_the_report_names_its_command_and_the_design_point_the_sizing_alone(tmp_path):
+    report = tmp_path / "sizing.rst"
+    done, out = size_command(tmp_path, extra=("--rst", str(report)))
+    assert done.returncode == 0, done.stderr
+    assert "--rst" not in out.read_text().splitlines()[0]
+    assert report.read_text().splitlines()[0].endswith(f"--no-predict --rst {report}")
+    assert "   * - MT\n     - tail" in report.read_text()
     assert "| MT | tail |" in done.stdout and "| BIAS.M1 | core |" in done.stdout
 
 
@@ -113,12 +122,10 @@ def test_wrong_kit_fails_cleanly(tmp_path):
 def loop_bench(design, folder, corner="tt", temperature=27):
     """The loop bench on a design, assembled with its cells and models as signoff would."""
     from empsize.netlist import subckt
-    from empsize.spice import model_header, run
+    from empsize.spice import assemble, model_header, run
     kit = design.kit
-    deck = (ROOT / "benches" / "loop.sp").read_text().splitlines()
-    body = [line for line in deck[1:] if line.strip().lower() != ".end"]
-    text = "\n".join([deck[0], model_header(kit, corner), *(subckt(cell, kit) for cell in design.cells()),
-                      f".temp {temperature}", *body, ".end", ""])
+    text = assemble(ROOT / "benches" / "loop.sp", model_header(kit, corner),
+                    "\n".join(subckt(cell, kit) for cell in design.cells()), kit.corner(corner).vdd, temperature)
     return run(text, folder, kit, name="loop.sp", expect=["dc_gain_db", "ugf_mhz", "pm_deg", "idd_ua"])
 
 

@@ -1,15 +1,11 @@
 fcota loop gain of the unity-gain buffer by a Tian probe, every trim code, 100 points a decade
 .param vdd=1.8
-.param code=0
-.param b0={code-2*floor(code/2)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vt0 TRIM0 0 {b0*vdd}
-Vt1 TRIM1 0 {b1*vdd}
-Vt2 TRIM2 0 {b2*vdd}
+Vt0 TRIM0 0 0
+Vt1 TRIM1 0 0
+Vt2 TRIM2 0 0
 Vin INP 0 {vdd/2}
 Xdut VDD VSS INP INN OUT TRIM0 TRIM1 TRIM2 fcota
 CL OUT 0 2p
@@ -25,13 +21,14 @@ Vprobe INN OUT dc 0 ac 0
 Iprobe 0 INN dc 0 ac 0
 
 * OPERATING POINT
-* The bias cell has roots with its resistor string several volts outside the supply. Undamped
+* Every node that a device sets is given its value at tt, so that Newton converges from it without
+* gmin stepping at every corner and temperature. The bias cell has roots with its resistor string several volts outside the supply. Undamped
 * Newton steps from the nodeset reach them at some codes and temperatures, and can overflow the
 * resistor model on the way, which ngspice prints as an error; node damping limits a step to 10 V.
 * One such root keeps the four bias outputs inside the supply, so the checks include RS, the top
 * of Rb. keepopinfo keeps the op that each ac run solves for itself: a separate op with the same
 * options does not always reach the same root.
-.nodeset v(xdut.NBIAS)=0.7 v(xdut.PBIAS)={vdd-1.25} v(xdut.NCAS)=0.88 v(xdut.PCAS)={vdd-1.4} v(OUT)={vdd/2}
+.include $ROOT/benches/fcota_nodeset.spice
 .options nodedamping keepopinfo
 
 .control
@@ -43,13 +40,23 @@ set unity_low = 1e30
 set margin_low = 1e30
 set supply_high = -1e30
 
+* The code is set on the trim sources, not by alterparam, because the reset that alterparam needs
+* loads the models again.
+let supply = @vdd[dc]
 foreach code 0 1 2 3 4 5 6 7
-  alterparam code = $code
-  reset
+  let trim0 = supply*($code - 2*floor($code/2))
+  let trim1 = supply*(floor($code/2) - 2*floor($code/4))
+  let trim2 = supply*floor($code/4)
+  alter vt0 dc = $&trim0
+  alter vt1 dc = $&trim1
+  alter vt2 dc = $&trim2
 
   * TWO INJECTIONS
   * Both runs are repeated by source stepping alone while the op of either leaves the supply.
   foreach attempt 1 2
+    if $attempt = 1
+      option noopiter=0 gminsteps=1
+    end
     if $attempt = 2
       option noopiter gminsteps=0
     end

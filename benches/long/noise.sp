@@ -17,8 +17,10 @@ CL OUT 0 2p
 * OPERATING POINT
 * Node damping, keepopinfo and the checks of the op as in the loop bench, against the roots of the
 * bias cell outside the supply. The noise run keeps its op in the plot before its spectrum.
-.nodeset v(xdut.NBIAS)=0.7 v(xdut.PBIAS)={vdd-1.25} v(xdut.NCAS)=0.88 v(xdut.PCAS)={vdd-1.4} v(OUT)={vdd/2}
+.include $ROOT/benches/fcota_nodeset.spice
 .options nodedamping keepopinfo
+* ngspice runs no .noise with KLU, so this deck takes Sparse whatever the configuration asks for.
+.options sparse
 
 .control
 set num_threads=1

@@ -1,15 +1,11 @@
 fcota DC loop gain of the unity-gain buffer from -55 to 125 C in 5 C steps, every trim code
 .param vdd=1.8
-.param code=0
-.param b0={code-2*floor(code/2)}
-.param b1={floor(code/2)-2*floor(code/4)}
-.param b2={floor(code/4)}
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vt0 TRIM0 0 {b0*vdd}
-Vt1 TRIM1 0 {b1*vdd}
-Vt2 TRIM2 0 {b2*vdd}
+Vt0 TRIM0 0 0
+Vt1 TRIM1 0 0
+Vt2 TRIM2 0 0
 Vin INP 0 {vdd/2}
 Xdut VDD VSS INP INN OUT TRIM0 TRIM1 TRIM2 fcota
 CL OUT 0 2p
@@ -23,16 +19,23 @@ Iprobe 0 INN dc 0 ac 0
 * OPERATING POINT
 * Node damping, keepopinfo and the checks of the op as in the loop bench, against the roots of the
 * bias cell outside the supply.
-.nodeset v(xdut.NBIAS)=0.7 v(xdut.PBIAS)={vdd-1.25} v(xdut.NCAS)=0.88 v(xdut.PCAS)={vdd-1.4} v(OUT)={vdd/2}
+.include $ROOT/benches/fcota_nodeset.spice
 .options nodedamping keepopinfo
 
 .control
 set num_threads=1
 set variation_high = -1e30
 
+* The code is set on the trim sources, not by alterparam, because the reset that alterparam needs
+* loads the models again.
+let supply = @vdd[dc]
 foreach code 0 1 2 3 4 5 6 7
-  alterparam code = $code
-  reset
+  let trim0 = supply*($code - 2*floor($code/2))
+  let trim1 = supply*(floor($code/2) - 2*floor($code/4))
+  let trim2 = supply*floor($code/4)
+  alter vt0 dc = $&trim0
+  alter vt1 dc = $&trim1
+  alter vt2 dc = $&trim2
   set gain_low = 1e30
   set gain_high = -1e30
 
