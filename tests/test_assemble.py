@@ -2,7 +2,9 @@ import pytest
 
 from empsize import Cell, Device, Kit, Port, SizeError
 from empsize.cell import Array, Row
-from empsize.layout.assemble import TRACK_GAP, _tracks, build, check_counts, check_fingers, stripes
+from empsize.layout import primitives as prim
+from empsize.layout.assemble import (RISER_PITCH, RISER_WIDTH, SERIES_BAR, TRACK_GAP, TRUNK_PITCH, _risers, _tracks, build,
+                                     check_counts, check_fingers, stripes)
 
 KIT = Kit("sky130A")
 
@@ -86,3 +88,55 @@ def test_a_port_that_reaches_no_device_fails():
     with pytest.raises(SizeError, match="reach no device: SPARE"):
         build(small_cell(devices, ["VSS", "IN", "OUT", "SPARE"]), KIT)
     assert build(small_cell(devices, ["VSS", "IN", "OUT"]), KIT).outline[:2] == (0.0, 0.0)
+
+
+def met3_shapes(drawing):
+    number, datatype = prim.LAYERS["met3"]
+    return [polygon.bounding_box() for polygon in drawing.top.polygons
+            if polygon.layer == number and polygon.datatype == datatype]
+
+
+def two_row_cell():
+    """An inner net X from the drain of M1 in one row to the gate of M2 in the other."""
+    devices = [fet("M1", "X", "IN", "VSS", 1, "nfet"), fet("M2", "OUT", "X", "VSS", 1, "nfet")]
+    rows = [Row("lower", "nfet", [Array("M1", "DAD", {"A": "M1"})]), Row("upper", "nfet", [Array("M2", "DAD", {"A": "M2"})])]
+    return Cell("two", [Port(name, "inout") for name in ("VSS", "IN", "OUT")], devices, rows=rows)
+
+
+def test_an_inner_net_across_rows_rises_between_its_straps_and_gets_no_trunk():
+    drawing = build(two_row_cell(), KIT)
+    shapes = met3_shapes(drawing)
+    last_trunk = max(box[1][0] for box in shapes)
+    risers = [box for box in shapes if abs((box[1][0] - box[0][0]) - RISER_WIDTH) < 1e-6]
+    assert len(risers) == 1
+    assert risers[0][1][0] < last_trunk - 2 * TRUNK_PITCH
+    assert [shape for layer, shape in drawing.obstructions if layer == "met3" and
+            abs(shape[2] - shape[0] - RISER_WIDTH) < 1e-6]
+    assert set(drawing.pins) == {"VSS", "IN", "OUT"}
+
+
+def test_risers_that_want_one_place_keep_a_pitch_apart():
+    class Strap:
+        def __init__(self, net, x):
+            self.net, self.x = net, x
+    straps = [[Strap("A", 5.0), Strap("B", 5.0)], [Strap("A", 5.0), Strap("B", 5.0)]]
+    for order in (["A", "B"], ["B", "A"]):
+        where = {net: {0, 1} for net in order}
+        risers = _risers(two_row_cell(), straps, where, {})
+        assert abs(risers["A"] - risers["B"]) >= RISER_PITCH - 1e-9
+        assert min(risers.values()) == 5.0
+
+
+def test_resistors_in_series_are_joined_by_a_bar_and_their_joint_takes_no_track():
+    units = [Device(f"R{index}", "res_high", {"p": node, "n": after, "b": "VSS"}, 1.41, 2.0)
+             for index, (node, after) in enumerate([("A", "J"), ("J", "B")])]
+    cell = Cell("string", [Port(name, "inout") for name in ("A", "B")], units,
+                rows=[Row("res", "res", ["R0", "R1"])])
+    drawing = build(cell, KIT, labels=True)
+    texts = {label.text for label in drawing.top.labels}
+    assert "J" not in texts and {"A", "B"} <= texts
+    number, datatype = prim.LAYERS["met1"]
+    bars = [polygon.bounding_box() for polygon in drawing.top.polygons if polygon.layer == number
+            and polygon.datatype == datatype and abs(polygon.bounding_box()[1][1] - polygon.bounding_box()[0][1]
+                                                     - SERIES_BAR) < 1e-6]
+    assert len(bars) == 1

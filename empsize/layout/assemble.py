@@ -23,6 +23,10 @@ TRUNK_WIDTH = 0.40
 TRUNK_GAP = 1.00          # guard ring to the first trunk
 BRIDGE_MARGIN = 1.50      # ring of a placed cell to the bridge tracks above it
 PIN_HALF = 1.00           # trunk end beyond its last via
+RISER_WIDTH = 0.30        # met3 risers over the rows (m3.1)
+RISER_PITCH = prim.MET3_TRACK_PITCH
+RISER_TRIES = 400
+SERIES_BAR = 0.50         # met1 bar between resistors in series, below their tops
 CHANNEL_MARGIN = 0.60     # row edge to the first or last track
 STRIP_OVERHANG = 1.50     # tap strips reach past the row, so their stubs clear the devices
 EDGE_GAP = 1.00           # ring hole edge to a row, a strip or the n-well ring
@@ -176,8 +180,44 @@ def _tracks(intervals):
     return assigned, len(ends)
 
 
+def _risers(cell, straps, where, trunk_x):
+    """x of the met3 riser of every net that spans rows and has no trunk: between its straps, at least a riser
+    pitch from the others."""
+    wanted = {}
+    for net, rows_of in where.items():
+        if len(rows_of) < 2 or net in trunk_x:
+            continue
+        spans = [[strap.x for strap in straps[index] if strap.net == net] for index in sorted(rows_of)]
+        low, high = max(min(xs) for xs in spans), min(max(xs) for xs in spans)
+        wanted[net] = g((low + high) / 2)
+    risers = {}
+    for net, start in sorted(wanted.items(), key=lambda item: (item[1], item[0])):
+        for step in range(RISER_TRIES):
+            x = g(start + (step + 1) // 2 * RISER_PITCH * (1 if step % 2 else -1))
+            if all(abs(x - other) >= RISER_PITCH - 1e-9 for other in risers.values()):
+                risers[net] = x
+                break
+        else:
+            raise SizeError(f"{cell.name}: no room for a riser of {net} within {RISER_TRIES} pitches")
+    return risers
+
+
+def _join_series(drawing, placed, base):
+    """Abutting resistors in series are joined by a met1 bar from the far strap of one to the near strap of the
+    next, so that the current of the string does not pass through a via and the channel at every joint."""
+    for (left, x_left), (right, x_right) in zip(placed, placed[1:]):
+        far, near = left.pins[-1], right.pins[0]
+        if far.net != near.net:
+            continue
+        x0 = g(x_left + far.x - left.bbox[0] - far.width / 2)
+        x1 = g(x_right + near.x - right.bbox[0] + near.width / 2)
+        top = g(base + min(left.bbox[3] - left.bbox[1], right.bbox[3] - right.bbox[1]) - prim.MET1_SPACE)
+        drawing.rect("met1", x0, top - SERIES_BAR, x1, top)
+
+
 def build(cell, kit, blocks=None, labels=False):
-    """Rows bottom to top, each with a routing channel above it, and met3 trunks right of the guard ring.
+    """Rows bottom to top, each with a routing channel above it. Ports and the nets of placed cells run on met3
+    trunks right of the guard ring; any other net that spans rows joins its channel tracks with a met3 riser.
 
     blocks maps each instance of the cell to the Drawing of its own cell, which is placed below the rows and
     joined to the trunks by met2 bridge tracks. With labels, every net that has a track or trunk is labelled."""
@@ -242,15 +282,18 @@ def build(cell, kit, blocks=None, labels=False):
     lonely = sorted(net for net in count if terminals.get(net, 0) < 2 and net not in ports and net not in RAIL.values())
     if lonely:
         raise SizeError(f"{cell.name}: nets with a single terminal: {', '.join(lonely)}")
-    # a net on one shared diffusion alone needs no wire
-    local = {net for net, number in count.items() if number == 1 and net not in ports and net not in joined}
+    # a net on one shared diffusion alone, or between two resistors in series, needs no channel
+    series = {left.pins[-1].net for row, placed, _ in rows if row.kind == "res"
+              for (left, _), (right, _) in zip(placed, placed[1:]) if left.pins[-1].net == right.pins[0].net}
+    local = {net for net, number in count.items()
+             if (number == 1 or number == 2 and net in series) and net not in ports and net not in joined}
     unreached = sorted(set(ports) - set(count) - set(joined))
     if unreached:
         raise SizeError(f"{cell.name}: ports that reach no device: {', '.join(unreached)}")
-    order = ports + sorted(net for net, rows_of in where.items()
-                           if (len(rows_of) > 1 or net in joined) and net not in ports)
+    order = ports + sorted(net for net in where if net in joined and net not in ports)
     order += sorted(set(joined) - set(order))
     trunk_x = {net: g(trunk_x0 + index * TRUNK_PITCH) for index, net in enumerate(order)}
+    risers = _risers(cell, straps, where, trunk_x)
     rings = {"VSS": g(guard_hole[1] + ring_offset)}
     if pfet:
         rings["VDD"] = g(well_hole[1] + ring_offset)
@@ -265,12 +308,14 @@ def build(cell, kit, blocks=None, labels=False):
         for net, (x0, x1) in list(intervals.items()):
             if net in trunk_x:
                 intervals[net] = (x0, max(x1, trunk_x[net]))
+            elif net in risers:
+                intervals[net] = (min(x0, risers[net]), max(x1, risers[net]))
             elif net in rings:
                 intervals[net] = (x0, max(x1, rings[net]))
         plans.append((intervals, *_tracks(intervals)))
 
     # VERTICAL PLACEMENT AND CHANNELS
-    y, spans, well_y0 = EDGE_GAP, {net: [] for net in trunk_x}, None
+    y, spans, well_y0 = EDGE_GAP, {net: [] for net in [*trunk_x, *risers]}, None
     for index, ((row, placed, _), (intervals, assigned, tracks)) in enumerate(zip(rows, plans)):
         if row.kind == "pfet" and well_y0 is None:
             well_y0 = g(y + WELL_GAP + well_depth)
@@ -284,14 +329,16 @@ def build(cell, kit, blocks=None, labels=False):
         for block, x in placed:
             drawing.place(block, x, y)
             top = max(top, g(y + block.bbox[3] - block.bbox[1]))
+        if row.kind == "res":
+            _join_series(drawing, placed, y)
         first = g(top + CHANNEL_MARGIN)
         for net, track in assigned.items():
             track_y = g(first + track * TRACK_PITCH)
             x0, x1 = intervals[net]
             drawing.rect("met2", x0 - VIA_END, track_y - TRACK_WIDTH / 2, x1 + VIA_END, track_y + TRACK_WIDTH / 2)
-            if net in trunk_x:
+            if net in trunk_x or net in risers:
                 spans[net].append(track_y)
-                prim.via2(drawing.top, trunk_x[net], track_y)
+                prim.via2(drawing.top, trunk_x.get(net, risers.get(net)), track_y)
             if net in rings and (net == "VSS" or row.kind == "pfet"):
                 prim.via1(drawing.top, rings[net], track_y)
             if labels and net not in trunk_x:
@@ -301,6 +348,13 @@ def build(cell, kit, blocks=None, labels=False):
             drawing.rect("met1", strap.x - strap.width / 2, base + strap.y, strap.x + strap.width / 2, track_y)
             prim.via1(drawing.top, strap.x, track_y)
         y = g(first + max(tracks - 1, 0) * TRACK_PITCH + CHANNEL_MARGIN)
+
+    # RISERS
+    for net, x in risers.items():
+        pad = prim.VIA2 / 2 + prim.MET3_VIA2
+        shape = (g(x - RISER_WIDTH / 2), g(min(spans[net]) - pad), g(x + RISER_WIDTH / 2), g(max(spans[net]) + pad))
+        drawing.rect("met3", *shape)
+        drawing.obstructions.append(("met3", shape))
 
     # RINGS
     if well_y0 is not None:
