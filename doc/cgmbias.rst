@@ -143,8 +143,9 @@ At a constant W/L the drift hardly moves with L, so L was chosen for matching. W
 mismatch samples at tt spread by more than 10 % (worst 10.95 %, ``signoff sim signoff/fcota.toml bias`` on the
 extracted layout of that core), because the offset of M1 against M2 adds a temperature-independent part to the
 PTAT drop across Rb. The 10/1 core has four times the area and brings the worst sample to 6.66 % in the same
-command, and to 8.04 % in the final sign-off run, whose samples draw differently since the cascode generator
-changed.
+command. The same seed draws other samples whenever the extracted netlist changes: 8.04 % after the cascode
+generator changed, and 6.17 % in ``signoff run -j 8 signoff/fcota.toml`` on the layout as committed
+(``doc/fcota_results.rst``).
 
 Resistor temperature coefficients
 ---------------------------------
@@ -182,32 +183,14 @@ every corner) meets 10 % with the card TC too, and a trim on silicon finds its o
 Results
 -------
 
-All figures below come from ``signoff run signoff/fcota.toml`` on the extracted layout (the ``spec`` check, -j 8).
-The spreads are peak to peak over the mid value, from -55 to 125 degC in 5 degC steps.
+The tables below are written by ``python3 -m empsize.tables fcota --parts bias,single`` (the command is in the
+first line of ``doc/cgmbias_results.rst``) from signoff's ``spec/values.csv`` of the runs they name, on the design as
+committed. CI extracts the cell with wire resistance, and the same run with capacitance only is given beside it.
+The spreads are peak to peak over the mid value, from -55 to 125 degC in 5 degC
+steps, at the code that the bench chose (code 7 at every corner). The worst of the 30 mismatch samples is given by
+the row ``bias_gm_spread_mc`` in ``doc/fcota_results.rst``.
 
-===========  =====  =====================  ===========================  ==============================
-Corner       Code   gm spread, simulated   gm spread, card TC restored  replica current at 27 degC
-===========  =====  =====================  ===========================  ==============================
-tt           7      1.97 %                 5.64 %                       5.56 uA
-ss           7      1.06 %                 7.96 %                       4.66 uA
-ff           7      3.49 %                 3.53 %                       6.80 uA
-ss_rlow      7      3.31 %                 3.76 %                       6.82 uA
-ff_rhigh     7      1.18 %                 7.68 %                       4.66 uA
-ss_rlow_lv   7      1.33 %                 6.00 %                       6.31 uA
-===========  =====  =====================  ===========================  ==============================
-
-=========================  ===========  ==========================================
-Row                        Limit        Worst
-=========================  ===========  ==========================================
-bias_gm_spread             <= 10 %      3.49 % (ff)
-bias_gm_spread_mc          <= 10 %      8.04 % (tt, sample 6 of 30)
-startup                    >= 0.95      0.9996 (ss, -55 degC)
-bias_gm_spread_cardtc      <= 10 %      7.96 % (ss)
-=========================  ===========  ==========================================
-
-The other checks of the same run pass: DRC (KLayout deck and Magic full rules), LVS with 42 devices and 9 ports,
-parasitic extraction (1013 fF of wiring), the LEF, the rebuilt views and the three faults. The cell measures
-126.5 x 65.6 um (8295 um2).
+.. include:: cgmbias_results.rst
 
 Against the thesis equations at one point, the replica gm at tt and 27 degC lies within 25 % of equation 2.6
 with the simulated Rb (``tests/test_cgmbias.py``). The closed trim switches add under 1 % of Rb at slow devices,
@@ -218,23 +201,9 @@ Crossings
 ---------
 
 Beyond the corners of the specification, the two benches ran once outside CI where the supply crosses the
-device and passive corners (``signoff sim signoff/fcota.toml BENCH --corner C --at vdd=V``, extracted layout).
+device and passive corners, on the cell extracted with wire resistance.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Devices, passives
-     - Supply
-     - start_ratio, lowest of -55, 27, 125 degC
-     - gm spread at the chosen code
-   * - ff, low
-     - 1.62 V
-     - 0.99999
-     - 1.50 % (code 7)
-   * - ss, high
-     - 1.98 V
-     - 0.99993
-     - 2.64 % (code 7)
+.. include:: cgmbias_crossings.rst
 
 Operating points
 ----------------
@@ -499,11 +468,32 @@ p+ tap ring tied to VSS encloses the whole cell, an n+ ring in the well encloses
 transistors has a tap strip below it. Every port is a labelled met3 trunk right of the ring. The guard ring is
 checked by ``python3 -m empsize.layout.check guard`` in the tests and by the fault ``missing_guard_ring``.
 
+Two units in series that abut are joined by a met1 bar from the strap of one head to the strap of the next, and a
+node of the string with no switch on it needs no other wire. The nodes that reach a switch (RS, RXB1, RXB2, RX,
+RHB1 to RHB3) and every other net that spans rows climb from the channel above the resistors to the channel above the
+NMOS row on a met3 riser placed between their straps. Only the ports run to the trunks.
+
+Wiring of Rb
+~~~~~~~~~~~~
+
+Every ohm of wire in the current path of Rb adds to the string, and its metal brings its own temperature
+coefficient, which the extracted netlist does not carry. As first drawn, every node of the string reached the
+switches through a 0.26 um met2 track out to a trunk right of the ring and back, and every unit joined the next one
+through a strap, a via and a track in the channel. With wire resistance the bias current fell by about 4 % at tt
+and 27 degC. ``python3 -m empsize.wires`` finds where: it shorts the wire pieces of one net at a time in the
+rc-extracted cell and reruns the operating point. The table below is from the cell as committed. On the cell as first drawn the
+same shorting, run by the script that became this command, gave +4.9 % for all wires together and +1.26 % for RS
+alone, whose wire network put about 127 ohm between the sources of M2 and the head of the first unit.
+
+.. include:: cgmbias_wires.rst
+
+The wires of the string now stand for about 1.4 % of the current. What is left sits in the nodes that the closed
+switches carry (RS, RX and RHB1 to RHB3 at code 7, one via and a short track on either side of a switch) and in
+the heads of the narrow fixed units. Shorting the VSS wiring moves the current the other way, as it would if the drops
+across it lifted the source of M1 more than the foot of Rb; that was not traced further.
+
 Faults
 ------
-
-The figures are from the final sign-off run.
-
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +503,7 @@ The figures are from the final sign-off run.
      - Caught by
    * - startup_disabled
      - the injector MS1 left out
-     - spec:startup (3e-7 at ss_rlow_lv, -55 degC)
+     - spec:startup
    * - trim_takes_maximum
      - ``choose_code`` takes the largest spread
      - ``python3 -m empsize.trim audit`` on recorded bias runs
@@ -521,9 +511,11 @@ The figures are from the final sign-off run.
      - the assembler leaves out the p+ tap ring
      - ``python3 -m empsize.layout.check guard``
 
-The trim fault cannot fail ``bias_gm_spread`` itself: the whole trim range moves the simulated spread by less than
-2 %, so the worst code stays under the limit (5.19 % at ff, code 0, in the final sign-off run). The audit reruns the post script on three recorded
-spread files in ``tests/cases/trim`` and fails unless the printed code has the least spread.
+What each printed in the sign-off run is the last table of ``doc/fcota_results.rst``. The trim fault cannot fail
+``bias_gm_spread`` itself: the whole trim range moves the simulated spread by less than 2 %, so the worst code stays
+under the limit (5.16 % at ff, code 0, in the spread file of the bias run at ff of ``signoff run -j 8
+signoff/fcota.toml``). The audit reruns the post script on three recorded spread files in ``tests/cases/trim`` and
+fails unless the printed code has the least spread.
 
 Open points
 -----------

@@ -7,28 +7,124 @@ layout checks (centroid, guard ring, compliance on the extracted fcota), runs ``
 constant-gm study, runs ``signoff run`` on ``signoff/primitives.toml`` (drc and lvs) and on ``signoff/fcota.toml``
 whole, and prints the pending list.
 
+Both cells are extracted with wire resistance (``parasitics = "rc"``), and ngspice solves every bench with KLU
+(``[spice] options = "klu"``), except the noise deck, which selects Sparse because ngspice runs no ``.noise`` with
+KLU.
+
 Measured runs
 -------------
 
-The runs below are ``bash .ci/run`` in fresh clones of main with an empty HOME and ``CI=true``, on the commit that
-added the trim command. The two-core run was made with ``taskset -c 6,7`` while two eight-core runs were under way
-one after the other, so both figures are pessimistic.
+Every run below is ``bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, on the design of the
+repairs issue, after every ``.op`` of the OTA benches was made to converge directly. A two-core run was pinned to two
+cores with ``taskset``, and most of them ran beside other runs on the remaining cores of the eight-core machine, so
+their times are pessimistic. The configuration was changed in the clone alone: ``bias_wires`` and ``ota_wires`` of
+``[vars]`` for the extraction, and ``[spice] options`` for the solver.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Extraction (bias, OTA)
+     - Solver
      - Cores
+     - Beside it
      - Time
-   * - eight-core run, beside the two-core run
+     - spec, faults
+   * - rc, rc
+     - KLU
      - 8
-     - 781 s (spec 257 s)
-   * - two-core run
+     - nothing
+     - 1241 s
+     - 496 s, 544 s
+   * - rc, rc
+     - Sparse
+     - 8
+     - nothing
+     - 3612 s
+     - 1545 s, 1826 s
+   * - rc, rc
+     - KLU
      - 2
-     - 1650 s (spec 853 s, faults 482 s)
+     - the Sparse run below on two other cores
+     - 2657 s
+     - 1503 s, 959 s
+   * - rc, rc
+     - Sparse
+     - 2
+     - the KLU run above on two other cores
+     - stopped after 82 minutes, with the spec check still running (bias, loop, startup and tempco done)
+     - more than 4900 s, not reached
+   * - rc, rc
+     - KLU
+     - 2
+     - the two runs below, each on two other cores
+     - 2895 s
+     - 1772 s, 895 s
+   * - c, rc
+     - KLU
+     - 2
+     - the runs above and below
+     - 1830 s
+     - 658 s, 942 s
+   * - c, c
+     - KLU
+     - 2
+     - the two runs above
+     - 808 s
+     - 404 s, 185 s
 
-The tests took 220 s of the total on eight cores and 217 s on two (279 tests), ``empsize trim`` about 7 s and the
-constant-gm study about 8 s on eight cores. The release before, alone on the machine, took 702 s on eight cores.
+rc on both cells with KLU fits on two cores with about 15 minutes to spare, and Sparse does not fit. The tests
+took 136 to 155 s of each run, ``empsize trim`` about 7 s and the constant-gm study about 8 s.
+
+The runs of the spec and faults checks that cost the most on two cores with rc and KLU, as the sum of the times of
+their ngspice runs (from the run folders of the first two-core run above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+     - Seconds a run
+   * - bias
+     - 36
+     - 1480
+     - 41
+   * - fault ``mirror_ratio_up``, its row again
+     - 18
+     - 1003
+     - 56
+   * - fault ``startup_disabled``, its row again
+     - 18
+     - 862
+     - 48
+   * - fault ``cascode_length_cut``, its row again
+     - 18
+     - 776
+     - 43
+   * - fault ``mirror_ratio_down``, its row again
+     - 18
+     - 518
+     - 29
+   * - loop
+     - 19
+     - 355
+     - 19
+   * - startup
+     - 18
+     - 345
+     - 19
+   * - tempco
+     - 1
+     - 84
+     - 84
+   * - offset
+     - 30
+     - 56
+     - 2
+
+The faults on the design point cost more a run than the rows, because a patched design starts far from the
+nodeset of the benches and its ``.op`` falls back on gmin stepping. With capacitance only and the benches of the
+release before, the whole run took 781 s on eight cores and 1650 s on two.
 
 ngspice runs
 ------------
@@ -61,7 +157,7 @@ Every ngspice run has its own folder and one thread, and every Monte Carlo run a
      - 9 table builds of one or two corners on a short grid, 8 second simulations of one device
    * - loop bench on the extracted fcota, 6 corners at -55, 27 and 125 degC and tt at 225 degC
      - 19
-     - 8 codes, one operating point and two AC sweeps each
+     - 8 codes, two operating points and two AC sweeps each
    * - tempco bench, tt
      - 1
      - 8 codes at 10 temperatures
@@ -78,8 +174,14 @@ Every ngspice run has its own folder and one thread, and every Monte Carlo run a
      - 2
      - one operating point
    * - tests of the sizer and the prediction check (``tests/test_size.py``, ``tests/test_predict.py``)
-     - 80
-     - 13 sizer runs of 6 operating points each, one loop bench and one operating point
+     - 86
+     - 14 sizer runs of 6 operating points each, one loop bench and one operating point
+   * - tests of the OTA benches (``tests/test_benches.py``)
+     - 5
+     - the loop bench on the schematic
+   * - tests of the wire study (``tests/test_wires.py``)
+     - 4
+     - one operating point of a resistor divider
    * - ``empsize trim cgmbias``, 6 corners
      - 12
      - a sweep of 6 resistor units and one of two cores with an ideal Rb, 37 temperatures each
@@ -91,7 +193,7 @@ Every ngspice run has its own folder and one thread, and every Monte Carlo run a
      - 24
      - one whole trim run, resistor sweeps, core sweeps of one corner and two extractions
    * - total
-     - 363
+     - 378
      -
 
 Every later row or corner adds its runs here.

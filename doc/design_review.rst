@@ -145,7 +145,7 @@ Second reading
      - high
      - The range holds a res_xhigh_po share of 0 to 20 %, and the code chosen on the simulated TCs must also
        meet 10 % with the card's TC restored. That case is the project's own row ``bias_gm_spread_cardtc``
-       (worst 7.95 % at ss in ``signoff run signoff/fcota.toml``).
+       (worst 7.94 % at ss in ``signoff run -j 8 signoff/fcota.toml`` with wire resistance).
      - row ``bias_gm_spread_cardtc`` of ``signoff/fcota.toml``, ``tests/test_cardtc.py``
    * - C2
      - No corner has slow devices, low resistors and the low supply, where headroom is smallest.
@@ -255,22 +255,23 @@ Third reading: the whole-OTA layout
      - medium
      - The card-TC optimum must lie inside the range with a code to spare, and the simulated choice must meet
        10 % with both TC sets.
-     - the trim issue (``empsize trim``), not built yet; ``signoff/pending``
+     - ``tests/test_placement.py`` (a card optimum just inside and just outside the spare codes, the simulated
+       choice at the end of the range); ``empsize trim cgmbias --kit sky130A --bits 3`` in CI
    * - T2
      - A view header that names the command as typed differs between ``empsize emit`` and
        ``python3 -m empsize emit``.
      - low
      - Headers are written from the fixed program name ``python3 -m empsize`` and the parsed options.
-     - ``[[rebuilt]]`` of the four views in ``signoff/fcota.toml``; the ``empsize`` console command is the trim
-       issue
+     - ``[[rebuilt]]`` of the four views in ``signoff/fcota.toml``; ``tests/test_trim_command.py`` (both forms
+       write the same bytes)
    * - T3
      - PCAS falls to 0.08 V at ss_rlow_lv and 125 degC, so the NMOS sink MC3 of the PCAS generator leaves
        saturation: -24 mV of VDS - VDSAT on the extracted layout (``python3 -m empsize.margins`` with the 0.42 um
        diode).
      - high
      - The PMOS diode MC4 of the generator is widened from 0.42 to 0.84 um, which lifts PCAS most where the
-       overdrive is largest. MC3 now keeps 146 mV there, and the PMOS sources, whose room PCAS takes, 88 mV at
-       ff_rhigh and -55 degC.
+       overdrive is largest. MC3 now keeps 148 mV there, and the PMOS sources, whose room PCAS takes, 88 mV at
+       ff_rhigh and -55 degC, on the netlist with wire resistance (``doc/fcota_margins.rst``).
      - ``python3 -m empsize.margins`` in CI on the extracted netlist (every current source, cascode and bias
        device at least 50 mV at ss_rlow_lv, 125 degC and ff_rhigh, -55 degC), ``tests/test_margins.py``
    * - T4
@@ -282,3 +283,102 @@ Third reading: the whole-OTA layout
        unchanged fail; one grid step off in x or y fails; an unreadable GDS fails. AABB over BBAA is a
        cross-coupled quad whose two centroids coincide, so the check passes it and the test holds that; AABB over
        AABB is the case that fails apart in x.
+
+Fourth reading: verify, wire resistance in CI, SG13G2 and the SKY130 margins
+----------------------------------------------------------------------------
+
+One reader hunted faults in the revised plan and the work items drafted from it. F2 and F4 are resolved here; F1,
+F3 and F5 belong to the SG13G2 sizing, the verify command and the floorplan, and stay open until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - sg13_lv_nmos has a gm/gds of 22 to 36, so the NMOS half of the output holds the SG13G2 gain near 57 to
+       60 dB at ss, 1.08 V and 125 degC with 2 um lengths.
+     - high
+     - open: the SG13G2 sizing decides the gain from its tables first
+     - not built yet; ``signoff/pending`` (``fcota_sg13g2:spec:*``)
+   * - F2
+     - With wire resistance every device terminal lands on a wire piece, so the margins check found none of the 19
+       devices.
+     - medium
+     - Each piece ``NET__*`` is mapped to its net before matching; a piece whose prefix names no net fails.
+     - ``tests/test_margins.py`` (rc pieces in either diffusion order, a piece of no net, the same match as the c
+       netlist); ``python3 -m empsize.margins`` in CI on the rc netlist
+   * - F3
+     - ``empsize verify`` with a load other than 2 pF would pass ``cload`` to the bias benches, which signoff
+       refuses.
+     - medium
+     - open: the verify command passes the load to the OTA benches alone
+     - not built yet; ``signoff/pending`` (``empsize:verify:fcota``)
+   * - F4
+     - rc extraction with KLU did not obviously fit CI on two cores, and every ``.op`` went through gmin stepping.
+     - medium
+     - Every ``.op`` converges directly (P1), ngspice runs the rc netlists with KLU, and ``.ci/run`` was
+       measured on two cores with each split of rc and c. rc on both cells ends within 60 minutes on two cores, so
+       CI signs off on the rc netlists.
+     - ``doc/ci_budget.rst``; ``signoff run signoff/fcota.toml`` in CI
+   * - F5
+     - 12000 um2 cannot be reached by moving the bias alone.
+     - low
+     - open: the floorplan work re-packs the bias rows as well
+     - not built yet
+
+Found in the repairs
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Every ``.op`` of the OTA benches needed about 380 Newton iterations of gmin stepping, and every trim code
+       loaded the models again through ``alterparam`` and ``reset``. With a nodeset of the OTA nodes alone, the
+       closed trim switches still stalled Newton at -55 degC on the schematic.
+     - medium
+     - ``benches/fcota_nodeset.spice`` holds every node that a device sets, the nodes of Rb included, and each OTA
+       deck includes it. The code is set on the trim sources by ``alter``. One loop run at tt went from 9.0 to 3.1 s.
+     - ``tests/test_benches.py`` (no gmin or source stepping at tt, 27 degC and at ss, ss_rlow and ff at the
+       temperature extremes; the code reaches the trim pins with no reload)
+   * - P2
+     - A few hundred ohms of wire sat in series with Rb: every node of the string ran out to a trunk right of the
+       ring and back on a 0.26 um track, and every joint between units passed a via and a track. With wire
+       resistance the bias current fell by 4 to 5 %, and metal brought its own TC into the bias.
+     - medium
+     - Nets that span rows climb on met3 risers between their straps; resistors in series are joined by a met1 bar.
+       The wires now stand for about 1.4 % of the current.
+     - ``python3 -m empsize.wires`` (``doc/cgmbias.rst``); ``tests/test_wires.py`` against Ohm's law; drc, lvs and
+       lef in ``signoff run signoff/fcota.toml``
+   * - P3
+     - ngspice runs no ``.noise`` with KLU, so the noise row read nothing on a configuration that asks for KLU.
+     - low
+     - The noise deck selects Sparse itself.
+     - row ``input_noise_1k`` in ``signoff run signoff/fcota.toml``
+   * - P4
+     - The stretch row offset_sigma missed and stood on no list, and the row ``empsize:pex_rc:fcota`` named a
+       resistor count and a cause that were not true. signoff takes no pending row for an unmet stretch row: under
+       its own key it finds nothing failing, and the lock refuses a new key of the project's.
+     - low
+     - The unmet stretch row stands on ``signoff/pending`` as a 'tool:' row, ``empsize:stretch:offset_sigma``, with
+       its figure and both attempts. The rc row is gone, since CI signs off on the rc netlists.
+     - ``signoff/pending``, printed by CI
+   * - P5
+     - ``doc/fcota.rst`` held figures of older design points (46.4 dB at 225 degC on the schematic, 128 mV of
+       PMOS-side VDS - VDSAT), typed by hand.
+     - low
+     - Every table of figures is written by the command that made its run (``python3 -m empsize.tables``,
+       ``empsize size --rst``, ``python3 -m empsize.margins --rst``, ``python3 -m empsize.wires --rst``), and
+       names it in its first line.
+     - ``tests/test_tables.py``; ``doc/fcota_results.rst``, ``doc/fcota_sizing.rst``, ``doc/fcota_margins.rst``

@@ -36,10 +36,17 @@ class Parser(argparse.ArgumentParser):
 
 def sizing(arguments):
     from . import size
-    design, _ = size.main(arguments, " ".join(["python3 -m empsize", *arguments.argv]))
+    command = " ".join(["python3 -m empsize", *arguments.argv])
+    # the design point names the sizing alone; --rst only writes a report of it
+    words = [word for index, word in enumerate(arguments.argv)
+             if word != "--rst" and not word.startswith("--rst=") and (index == 0 or arguments.argv[index - 1] != "--rst")]
+    design, report = size.main(arguments, " ".join(["python3 -m empsize", *words]))
+    misses = None
     if not arguments.no_predict:
         from . import predict
-        predict.report(design, arguments.work)
+        misses = predict.report(design, arguments.work)
+    if arguments.rst:
+        Path(arguments.rst).write_text(size.rst(design, report, command, misses))
 
 
 def predicting(arguments):
@@ -85,6 +92,7 @@ def parser():
     sizer.add_argument("--out", help="design point to write (default: designs/KIT/BLOCK.toml)")
     sizer.add_argument("--work", default="build/size", help="run folders")
     sizer.add_argument("--no-predict", action="store_true", help="skip the operating-point comparison")
+    sizer.add_argument("--rst", help="the sizing tables of doc/fcota.rst, written after the design point")
     sizer.set_defaults(action=sizing)
     checker = commands.add_parser("predict", help="compare the design point's predicted gm and ID with an .op")
     checker.add_argument("block", choices=("fcota",))

@@ -58,7 +58,7 @@ with its own code. Both forms write the same bytes (`tests/test_trim_command.py`
 | `python3 -m empsize emit cgmbias --kit sky130A --out build/cgmbias` | SPICE netlist, GDS and LEF of cgmbias from `designs/sky130A/cgmbias.toml` |
 | `python3 -m empsize lut --kit sky130A --dev nfet_01v8 --temps -55,27,125` | gm/ID tables of one device, one per corner, in `build/lut/` (`doc/lut.rst`) |
 | `python3 -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos` | the same for SG13G2; `--short` selects the short grid of the tests |
-| `python3 -m empsize size fcota --kit sky130A --spec specs/fcota.toml` | sizes fcota from the tables, prints every device and constraint, writes `designs/sky130A/fcota.toml` and prints the prediction list (`make size`) |
+| `python3 -m empsize size fcota --kit sky130A --spec specs/fcota.toml` | sizes fcota from the tables, prints every device and constraint, writes `designs/sky130A/fcota.toml` and prints the prediction list (`make size`); `--rst` writes the sizing tables of `doc/fcota.rst` |
 | `python3 -m empsize predict fcota --kit sky130A` | predicted gm and ID of the design point against an `.op` of its schematic at tt, 27 degC |
 | `python3 -m empsize emit fcota --kit sky130A --out build/fcota` | SPICE netlist, GDS and LEF of fcota with its bias |
 | `python3 -m empsize.gmid plot` | the plots of `doc/lut.rst` from the built tables |
@@ -74,7 +74,9 @@ with its own code. Both forms write the same bytes (`tests/test_trim_command.py`
 | `python3 -m empsize.study core-length` | gm drift of the core with an ideal zero-TC Rb, for several sizes of M1 |
 | `python3 -m empsize.study resistor-tc` | resistance of each resistor unit of cgmbias from -55 to 125 degC |
 | `python3 -m empsize.layout.check guard GDS` | fails unless every device lies inside a closed p+ tap ring tied to VSS |
-| `python3 -m empsize.margins` | VDS - VDSAT of every current source, cascode and bias device on the extracted fcota (after `signoff extract signoff/fcota.toml fcota`) |
+| `python3 -m empsize.margins` | VDS - VDSAT of every current source, cascode and bias device on the extracted fcota, with or without wire resistance (after `signoff extract signoff/fcota.toml fcota`); `--rst` writes the table of `doc/fcota.rst` |
+| `python3 -m empsize.wires` | supply current of the rc-extracted cgmbias with the wire pieces of each net shorted in turn (after `signoff extract signoff/fcota.toml cgmbias`) |
+| `python3 -m empsize.tables fcota --run LABEL COMMAND FOLDER ...` | the tables of figures of `doc/fcota.rst` and `doc/cgmbias.rst` from signoff's `spec/values.csv` and `report.json` of the named runs |
 | `python3 -m empsize.layout.check centroid GDS` | fails unless each matched pair of fcota (input pair, PMOS sources, NMOS mirror) shares the centroid of its gate areas to within 0.005 um; `--cell` and repeatable `--pair INP:FN,TAIL/INN:FP,TAIL` choose others |
 
 The first line of every view names its command as `python3 -m empsize ...`, whichever form ran it. A wrong kit
@@ -86,6 +88,8 @@ built yet; each stands on `signoff/pending`.
 
 SKY130 devices are drawn by the project's own primitives in gdstk (`empsize/layout/primitives.py`): MOSFETs with
 fingers and dummies, both poly resistors at the kit's widths, taps and tap rings. The assembler places them in rows
-with a routing channel above each row, joins them with met1 straps, met2 tracks and met3 trunks, and closes a p+ tap
-ring around the rows and an n+ ring around the PMOS rows. fcota holds the cgmbias layout as a placed cell below its
-rows, bridged to its trunks. GDS is built by make and never committed. `doc/fcota.rst` describes the floorplan.
+with a routing channel above each row and joins them with met1 straps and met2 tracks. A net that spans rows climbs
+from channel to channel on a met3 riser over the rows, and only ports and the nets of a placed cell run on met3
+trunks right of the ring. Resistors in series are joined by a met1 bar between their heads. A p+ tap ring closes
+around the rows and an n+ ring around the PMOS rows. fcota holds the cgmbias layout as a placed cell below its rows,
+bridged to its trunks. GDS is built by make and never committed. `doc/fcota.rst` describes the floorplan.
