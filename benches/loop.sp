@@ -1,5 +1,6 @@
 fcota loop gain of the unity-gain buffer by a Tian probe, every trim code
 .param vdd=1.8
+.param cload=2p
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -8,7 +9,7 @@ Vt1 TRIM1 0 0
 Vt2 TRIM2 0 0
 Vin INP 0 {vdd/2}
 Xdut VDD VSS INP INN OUT TRIM0 TRIM1 TRIM2 fcota
-CL OUT 0 2p
+CL OUT 0 {cload}
 
 * TIAN PROBE IN THE FEEDBACK WIRE
 * The voltage run drives Vprobe, the current run Iprobe. With x = v(INN) and i = i(Vprobe), 1 for the

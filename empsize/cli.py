@@ -64,6 +64,17 @@ def trimming(arguments):
     print(f"\nwritten to {folder}/cgmbias.txt and {folder}/cgmbias.json")
 
 
+def verifying(arguments):
+    from . import predict, verify
+    kit = Kit(arguments.kit)
+    corners = [corner for corner in arguments.corners.split(",") if corner] if arguments.corners else None
+    result = verify.verify(kit, corners, arguments.mc, arguments.seed, arguments.schematic, arguments.spec,
+                           arguments.jobs, arguments.work)
+    print(verify.report(result, kit, corners, arguments.mc, arguments.seed, arguments.schematic, predict.LIMIT,
+                        " ".join(["python3 -m empsize", *arguments.argv])))
+    return 1 if result.binding_missed else 0
+
+
 def parser():
     top = Parser(prog="empsize", description="gm/ID sizing of op-amps with a constant-gm bias")
     commands = top.add_subparsers(dest="command", required=True)
@@ -107,6 +118,19 @@ def parser():
     trimmer.add_argument("--work", default="build/trim/work", help="run folders")
     trimmer.add_argument("--jobs", type=int, help="parallel ngspice processes (default: one a corner, at most one a core)")
     trimmer.set_defaults(action=trimming)
+    verifier = commands.add_parser("verify", help="run the benches of a block through signoff sim, with its rows and "
+                                                 "the prediction check")
+    verifier.add_argument("block", choices=("fcota",))
+    verifier.add_argument("--kit", default="sky130A")
+    verifier.add_argument("--corners", help="corners, comma-separated (default: each row's own)")
+    verifier.add_argument("--mc", type=int, help="mismatch samples for the rows that have any (default: each row's own)")
+    verifier.add_argument("--seed", type=int, help="another draw of the mismatch samples")
+    verifier.add_argument("--schematic", action="store_true", help="the schematic even where there is a layout")
+    verifier.add_argument("--spec", help="specification file whose load the OTA benches take (default: specs/fcota.toml "
+                                        "on SKY130)")
+    verifier.add_argument("--jobs", type=int, help="cores for signoff (default: all)")
+    verifier.add_argument("--work", default="build/verify", help="folders of signoff's runs")
+    verifier.set_defaults(action=verifying)
     return top
 
 
@@ -125,9 +149,10 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser().parse_args(joined(argv))
     arguments.argv = argv
+    from .verify import VerifyError
     try:
-        arguments.action(arguments)
-    except (KitError, SizeError, LutError, SimulationError, TrimError) as error:
+        status = arguments.action(arguments)
+    except (KitError, SizeError, LutError, SimulationError, TrimError, VerifyError) as error:
         print(f"empsize: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0

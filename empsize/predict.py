@@ -89,21 +89,24 @@ def read_op(path):
     return values
 
 
-def compare(predicted, measured, limit=LIMIT):
-    """Every device and quantity whose prediction misses the operating point by more than the limit."""
+def predictions(predicted, measured):
+    """Every device and quantity: (device, quantity, predicted, operating point, relative miss)."""
     missing = sorted(name for name in predicted if any(quantity not in measured.get(name, {}) for quantity in QUANTITIES))
     if missing:
         raise PredictError(f"no operating-point value for {', '.join(missing)}")
-    misses = []
+    rows = []
     for name, values in predicted.items():
         for quantity in QUANTITIES:
             actual = measured[name][quantity]
             if actual <= 0:
                 raise PredictError(f"{name}: {quantity} of the operating point is {actual:g}, not positive")
-            error = (values[quantity] - actual) / actual
-            if abs(error) > limit:
-                misses.append((name, quantity, values[quantity], actual, error))
-    return misses
+            rows.append((name, quantity, values[quantity], actual, (values[quantity] - actual) / actual))
+    return rows
+
+
+def compare(predicted, measured, limit=LIMIT):
+    """Every device and quantity whose prediction misses the operating point by more than the limit."""
+    return [row for row in predictions(predicted, measured) if abs(row[4]) > limit]
 
 
 def report(design, folder, limit=LIMIT):

@@ -1,5 +1,6 @@
 fcota input offset of the unity-gain buffer at trim code 7, and over the input common mode
 .param vdd=1.8
+.param cload=2p
 .param code=7
 .param b0={code-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
@@ -12,7 +13,7 @@ Vt1 TRIM1 0 {b1*vdd}
 Vt2 TRIM2 0 {b2*vdd}
 Vin INP 0 {vdd/2}
 Xdut VDD VSS INP OUT OUT TRIM0 TRIM1 TRIM2 fcota
-CL OUT 0 2p
+CL OUT 0 {cload}
 
 * OPERATING POINT
 * Node damping and the checks of the op as in the loop bench, against the roots of the bias cell

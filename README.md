@@ -46,7 +46,7 @@ make test       # the tests
 ```
 
 Both create `.venv` with the packages of `requirements.txt` (numpy, scipy, gdstk, klayout, jinja2, spicelib,
-matplotlib for the plots of the documents, and pytest, all served by PyPI, so none stands in for another), and
+matplotlib and pillow for the plots of the documents, and pytest, all served by PyPI, so none stands in for another), and
 write `.venv/bin/empsize`, which runs this clone's package. After `source .venv/bin/activate` the commands run as
 typed below (`empsize trim ...`, `empsize emit ...`). The project itself is not installed in the environment: make,
 the benches and every fault build call `python3 -m empsize` from the project root, so that a patched copy builds
@@ -74,6 +74,8 @@ with its own code. Both forms write the same bytes (`tests/test_trim_command.py`
 | `python3 -m empsize.study core-length` | gm drift of the core with an ideal zero-TC Rb, for several sizes of M1 |
 | `python3 -m empsize.study resistor-tc` | resistance of each resistor unit of cgmbias from -55 to 125 degC |
 | `python3 -m empsize.layout.check guard GDS` | fails unless every device lies inside a closed p+ tap ring tied to VSS |
+| `empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7` | the benches through `signoff sim` on the extracted netlists (`--schematic` for the schematic), the OTA benches at the load of `--spec` (default `specs/fcota.toml`), then signoff's tables, the unmet list, `signoff/pending` and the prediction check; status 1 when a binding row misses |
+| `python3 -m empsize.datasheet ...` | `doc/datasheet_fcota.rst` and its figures from a named sign-off run and the long benches (the command is the first line of the datasheet) |
 | `python3 -m empsize.margins` | VDS - VDSAT of every current source, cascode and bias device on the extracted fcota, with or without wire resistance (after `signoff extract signoff/fcota.toml fcota`); `--rst` writes the table of `doc/fcota.rst` |
 | `python3 -m empsize.wires` | supply current of the rc-extracted cgmbias with the wire pieces of each net shorted in turn (after `signoff extract signoff/fcota.toml cgmbias`) |
 | `python3 -m empsize.tables fcota --run LABEL COMMAND FOLDER ...` | the tables of figures of `doc/fcota.rst` and `doc/cgmbias.rst` from signoff's `spec/values.csv` and `report.json` of the named runs |
@@ -81,8 +83,9 @@ with its own code. Both forms write the same bytes (`tests/test_trim_command.py`
 
 The first line of every view names its command as `python3 -m empsize ...`, whichever form ran it. A wrong kit
 name fails on one line with status 2 and writes nothing (`--kit nokit`), and so do `--bits 0`, a kit without a
-second resistor material and a missing model file for `trim`. The command `verify` and the SG13G2 views are not
-built yet; each stands on `signoff/pending`.
+second resistor material and a missing model file for `trim`. `empsize verify` fails the same way on a wrong kit, an
+unknown corner, `--mc 0`, a garbled seed and a block not built. Its verdicts are signoff's. The SG13G2 views are not
+built yet and stand on `signoff/pending`.
 
 ## Layout
 
