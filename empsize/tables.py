@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 PROGRAM = "python3 -m empsize.tables"
-WHERE = re.compile(r"^(?P<corner>[\w-]+)(?: temp=(?P<temp>-?\d+(?:\.\d+)?))?(?: vdd=(?P<vdd>\d+(?:\.\d+)?))?"
-                   r"(?: sample (?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>[\w-]+)(?P<settings>(?: \w+=[^\s,=]+)*)(?: sample (?P<sample>\d+))?$")
+NUMBER = re.compile(r"^-?\d+(?:\.\d+)?$")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
@@ -43,9 +43,16 @@ def read_values(path):
                 # a statistic over samples or a figure of the layout, named in words
                 values.append((row, None, None, where, number_value, unit))
                 continue
-            temperature = float(match["temp"]) if match["temp"] is not None else None
+            settings = dict(setting.split("=") for setting in match["settings"].split())
+            for name in ("temp", "vdd"):
+                if name in settings and not NUMBER.match(settings[name]):
+                    raise TableError(f"{path}:{number}: {name} '{settings[name]}' is not a number")
+            temperature = float(settings.pop("temp")) if "temp" in settings else None
             sample = int(match["sample"]) if match["sample"] is not None else None
-            corner = match["corner"] if match["vdd"] is None else f"{match['corner']} at {match['vdd']} V"
+            # a setting of --at other than the supply (a load) stays in the corner's name
+            corner = " ".join([match["corner"], *(f"{name}={value}" for name, value in settings.items() if name != "vdd")])
+            if "vdd" in settings:
+                corner = f"{corner} at {settings['vdd']} V"
             values.append((row, corner, temperature, sample, number_value, unit))
     if not values:
         raise TableError(f"{path}: no values")

@@ -137,3 +137,26 @@ def test_the_bias_table_takes_the_columns_that_the_run_holds():
     short = [item for item in values if not (item[0] == "bias_gm_spread_cardtc" and item[1] == "ss")]
     with pytest.raises(TableError, match="no value of bias_gm_spread_cardtc at ss"):
         bias_table(short, "bias")
+
+
+def test_a_setting_of_the_load_stays_in_the_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "ugf,tt cload=4p temp=-55,8.5,MHz,schematic\n"
+                    "ugf,ss temp=125 vdd=1.98,13.3,MHz,layout\n"
+                    "ugf,ff cload=4p temp=27 vdd=1.62,9.9,MHz,layout\n"
+                    "offset_sigma,\"tt cload=4p, sigma of 2 samples\",1.7,mV,schematic\n"
+                    "loop,tt cload=4p sample 70001,74.0,dB,schematic\n")
+    assert read_values(path) == [("ugf", "tt cload=4p", -55.0, None, 8.5, "MHz"),
+                                 ("ugf", "ss at 1.98 V", 125.0, None, 13.3, "MHz"),
+                                 ("ugf", "ff cload=4p at 1.62 V", 27.0, None, 9.9, "MHz"),
+                                 ("offset_sigma", None, None, "tt cload=4p, sigma of 2 samples", 1.7, "mV"),
+                                 ("loop", "tt cload=4p", None, 70001, 74.0, "dB")]
+
+
+@pytest.mark.parametrize("where", ["tt temp=hot", "tt vdd=high temp=27"])
+def test_a_garbled_temperature_or_supply_fails(tmp_path, where):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nugf,{where},8.5,MHz,layout\n")
+    with pytest.raises(TableError, match="is not a number"):
+        read_values(path)
