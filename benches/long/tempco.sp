@@ -1,5 +1,6 @@
 fcota DC loop gain of the unity-gain buffer from -55 to 125 C in 5 C steps, every trim code
 .param vdd=1.8
+.param cload=2p
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -8,7 +9,7 @@ Vt1 TRIM1 0 0
 Vt2 TRIM2 0 0
 Vin INP 0 {vdd/2}
 Xdut VDD VSS INP INN OUT TRIM0 TRIM1 TRIM2 fcota
-CL OUT 0 2p
+CL OUT 0 {cload}
 
 * TIAN PROBE IN THE FEEDBACK WIRE
 * The probe and T = D/(1-D) of the loop bench. Both injections are exact at any one frequency, so
@@ -92,6 +93,10 @@ foreach code 0 1 2 3 4 5 6 7
     if gain_db > $gain_high
       set gain_high = "$&gain_db"
     end
+
+    * The plots are destroyed once the gain is read. Each ac run keeps the op of the extracted netlist
+    * in its plot, and the 592 runs of this deck otherwise take over 10 GB and slow every step.
+    destroy all
   end
 
   let variation_db = $gain_high - $gain_low
