@@ -92,6 +92,10 @@ foreach code 0 1 2 3 4 5 6 7
     if gain_db > $gain_high
       set gain_high = "$&gain_db"
     end
+
+    * The plots are destroyed once the gain is read. Each ac run keeps the op of the extracted netlist
+    * in its plot, and the 160 runs of this deck otherwise take several GB.
+    destroy all
   end
 
   let variation_db = $gain_high - $gain_low
