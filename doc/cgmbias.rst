@@ -200,8 +200,10 @@ compared with the core in ``doc/constant_gm_study.rst``.
 Crossings
 ---------
 
-Beyond the corners of the specification, the two benches ran once outside CI where the supply crosses the
-device and passive corners, on the cell extracted with wire resistance.
+Beyond the corners, the bias and startup benches ran once outside CI at the three combinations of devices,
+passives and supply that no corner holds (slow devices with high passives at 1.98 V, fast devices with low
+passives at 1.62 V, fast devices with high passives at 1.98 V), on the cell extracted with wire resistance. Every
+row holds there, so none was added as a corner.
 
 .. include:: cgmbias_crossings.rst
 

@@ -192,8 +192,17 @@ Every ngspice run has its own folder and one thread, and every Monte Carlo run a
        ``tests/test_constgm.py``)
      - 24
      - one whole trim run, resistor sweeps, core sweeps of one corner and two extractions
+   * - tests of verify (``tests/test_verify.py``), every bench of both cells on the schematic at tt with 2
+       mismatch samples and a 4 pF load, and the prediction check
+     - 26
+     - as the benches above, and one operating point
    * - total
-     - 378
+     - 404
      -
 
 Every later row or corner adds its runs here.
+
+The tempco deck now destroys its plots once the gain of a temperature point is read. Each AC run had kept the
+operating point of the extracted netlist in its plot, so one run grew to 3.6 GB. The tempco run at tt alone took
+55 s on one core after the change (``signoff sim signoff/fcota.toml tempco --corner tt --samples 0 -j 1``, with its
+extraction) and gives the same ``gain_var_db`` of 1.2067 dB as the sign-off run before it.

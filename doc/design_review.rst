@@ -287,8 +287,9 @@ Third reading: the whole-OTA layout
 Fourth reading: verify, wire resistance in CI, SG13G2 and the SKY130 margins
 ----------------------------------------------------------------------------
 
-One reader hunted faults in the revised plan and the work items drafted from it. F2 and F4 are resolved here; F1,
-F3 and F5 belong to the SG13G2 sizing, the verify command and the floorplan, and stay open until those are built.
+One reader hunted faults in the revised plan and the work items drafted from it. F2 and F4 were resolved with the
+repairs and F3 with the verify command; F1 and F5 belong to the SG13G2 sizing and the floorplan, and stay open until
+those are built.
 
 .. list-table::
    :header-rows: 1
@@ -316,8 +317,10 @@ F3 and F5 belong to the SG13G2 sizing, the verify command and the floorplan, and
      - ``empsize verify`` with a load other than 2 pF would pass ``cload`` to the bias benches, which signoff
        refuses.
      - medium
-     - open: the verify command passes the load to the OTA benches alone
-     - not built yet; ``signoff/pending`` (``empsize:verify:fcota``)
+     - The load goes with ``--at cload=...`` only to the decks that use ``{cload}`` (loop, tempco, offset, noise),
+       and the bias benches run in a second ``signoff sim`` call without it.
+     - ``tests/test_verify.py`` (verify on the schematic at 4 pF: the load reaches the loop deck, the bias call has
+       no ``--at``, and the unity-gain frequency falls to about half)
    * - F4
      - rc extraction with KLU did not obviously fit CI on two cores, and every ``.op`` went through gmin stepping.
      - medium
@@ -382,3 +385,62 @@ Found in the repairs
        ``empsize size --rst``, ``python3 -m empsize.margins --rst``, ``python3 -m empsize.wires --rst``), and
        names it in its first line.
      - ``tests/test_tables.py``; ``doc/fcota_results.rst``, ``doc/fcota_sizing.rst``, ``doc/fcota_margins.rst``
+
+Found with verify, the datasheet and the crossings
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The tempco decks keep the plots of every AC run. On the extracted fcota one run of ``benches/tempco.sp``
+       grew to 3.6 GB, and ``empsize verify fcota --corners tt,ss,ff --mc 30`` runs it 93 times, five at a time
+       on five cores. The long deck, with 37 temperatures, reached 11.6 GB and was stopped by the kernel.
+     - medium
+     - Both decks destroy their plots once the gain of a temperature point is read.
+     - ``signoff run signoff/fcota.toml`` in CI (row ``gain_variation``, same figure before and after)
+   * - V2
+     - ``empsize verify`` printed nothing for tens of minutes. signoff writes into a pipe in blocks, and it runs
+       Python with ``-I``, which ignores ``PYTHONUNBUFFERED``.
+     - low
+     - verify reads signoff through a pseudo-terminal, which keeps its output line-buffered.
+     - ``tests/test_verify.py`` (a stand-in run with ``-I`` waits, up to a count, until its first line is shown)
+   * - V3
+     - A run with a load reports its places as ``tt cload=2p temp=27``, which the tables command took for a
+       statistic without a corner.
+     - low
+     - Settings other than the supply stay in the name of the corner, and a temperature or supply that is no
+       number fails.
+     - ``tests/test_tables.py``
+   * - V4
+     - The prediction check of verify wrote its ``.op`` under the current folder, while signoff's runs go under
+       the project root.
+     - low
+     - Both go under the project root.
+     - ``tests/test_verify.py`` (verify at 4 pF on the schematic)
+   * - V5
+     - Two extractions of the same GDS name the wire pieces of ``fcota`` differently (``tail__label3xt3`` against
+       ``xt7``). The offset of a sample moved in the seventh digit, and the long offset deck at ff reported the
+       bias leaving the supply in its sweep of the input common mode in one run and not in the next.
+     - low
+     - none: the extraction is signoff's, and no row moved by more than its last printed digit. The long offset
+       deck is characterisation and gates nothing.
+     - named here and in the closing note of the verify work
+   * - V6
+     - On the schematic the bias bench finds no physical point at tt (the res_xhigh_po string reaches its
+       unphysical root), so ``empsize verify --schematic`` reports the bias rows as not measured.
+     - low
+     - open: the repairs of the bias bench (a point that no sweep holds solved again from its neighbour)
+     - ``signoff/pending`` does not hold it, since no row is judged on the schematic of cgmbias
+   * - R2
+     - The unmet stretch row offset_sigma stood on ``signoff/pending`` as a 'tool:' row, while signoff is not at
+       fault. The locked list now holds ``empsize:stretch:*``.
+     - low
+     - The row is ``empsize:stretch:offset_sigma`` without 'tool:', with its figure and run.
+     - ``signoff lock`` and ``signoff run signoff/fcota.toml`` in CI

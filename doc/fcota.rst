@@ -251,13 +251,36 @@ PCAS most at the hot and slow corner, where the overdrive is largest.
 Crossings
 ---------
 
-The loop bench ran once outside CI where the supply crosses the device corner, on the schematic. The corners with
-passives against transistors (ss_rlow, ff_rhigh) are part of the specification's table above.
+The specification's corners pair slow devices with high passives at 1.62 V and fast devices with low passives at
+1.98 V, and the project's corners add ss_rlow, ff_rhigh and ss_rlow_lv. The three combinations of devices (ss, ff),
+passives (low, high) and supply (1.62, 1.98 V) that no corner holds were run once outside CI with the loop bench on
+the layout extracted with wire resistance, at -55, 27 and 125 degC. Each run takes a corner and moves its supply,
+so "ss at 1.98 V" is slow devices with high passives, "ff at 1.62 V" fast devices with low passives, and
+"ff_rhigh at 1.98 V" fast devices with high passives.
 
 .. include:: fcota_crossings.rst
 
-Every binding row holds at both. The same runs also solve the buffer at 225 degC. The crossings stay on
-``signoff/pending`` until they are run on the extracted layout.
+Every binding row holds at the three crossings. The unity-gain frequency is least at 1.98 V and 125 degC with
+high passives, where the bias current is lowest. The same runs also solve the buffer at 225 degC. No crossing
+was added as a corner, since none misses a row.
+
+Verification
+------------
+
+``empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7`` runs the benches of both cells through ``signoff sim``
+on the extracted netlists, or on the schematic with ``--schematic``, and prints signoff's tables, the rows that miss
+at the chosen corners, ``signoff/pending`` and the prediction check with every device. It makes two calls. The OTA
+benches (loop, tempco, offset, noise) run at the load of the spec file (``--spec``, by default
+``specs/fcota.toml``), passed as ``--at cload=...``. The bias benches (bias, startup, biascard) run in a call of
+their own, because signoff refuses a setting that a deck does not use. Every verdict is signoff's. The command
+exits with 1 when a binding row misses at the chosen corners and with 2 on bad input, with one line on stderr.
+
+Note that ``--mc`` makes signoff draw its samples at every chosen corner and for every bench, not only for the rows
+that ask for samples, so the command above runs each bench 90 times with mismatch. signoff writes into a pipe in
+blocks, so verify reads it through a pseudo-terminal to pass each line on as it comes.
+
+The datasheet (``doc/datasheet_fcota.rst``) holds the specification table of the sign-off run with the Bode plot,
+the gain and the bias gm over temperature for every trim code, the offset samples and the noise spectrum.
 
 Faults
 ------
