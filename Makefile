@@ -46,11 +46,14 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The empsize command runs this clone's package; the project itself is not installed in the environment.
+# The empsize command and 'import empsize' reach this clone's package from any folder; the project itself is not
+# installed in the environment. The .pth entry comes after the current folder on sys.path, so 'python3 -m empsize'
+# in a patched copy still runs the copy.
 $(VENV)/bin/empsize: $(VENV)/ready
 	printf '#!%s\nimport sys\nsys.path.insert(0, "%s")\nfrom empsize.cli import main\nsys.exit(main())\n' \
 		"$(CURDIR)/$(VENV)/bin/python" "$(CURDIR)" > $@
 	chmod +x $@
+	echo "$(CURDIR)" > "$$($(VENV)/bin/python -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/empsize-clone.pth"
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -444,3 +444,74 @@ Found with verify, the datasheet and the crossings
      - low
      - The row is ``empsize:stretch:offset_sigma`` without 'tool:', with its figure and run.
      - ``signoff lock`` and ``signoff run signoff/fcota.toml`` in CI
+
+Found by a new user
+-------------------
+
+The commands and the package were tried as a new user would try them, from the README alone. Every case below
+now fails on one line with status 2 and writes nothing, and each has its test in ``tests/test_new_user.py`` unless
+named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``empsize size`` with a transistor table missing reported a design limit ("tail headroom"), because the
+       lookup error was taken for a choice that does not fit.
+     - medium
+     - Every table that the corners of the spec need is read before the first run, and a missing one is named with
+       the command that builds it.
+     - a missing folder of tables, and one missing corner
+   * - U2
+     - ``load_pf = 0`` ended in a traceback, and a negative load failed on the folding-pole ratio.
+     - low
+     - The spec file is refused unless the load is above 0 pF.
+     - 0, -2 and a load just above 0
+   * - U3
+     - ``--out`` to a folder that cannot be written ended in a traceback, for ``trim`` and ``size`` only after the
+       whole run.
+     - low
+     - Every command makes a file in its output folders (or their nearest existing parent) before it runs, since
+       permission bits say nothing for root.
+     - ``size``, ``trim``, ``emit`` and ``lut`` into sysfs and under a file
+   * - U4
+     - ``emit`` left a new netlist beside an old or missing LEF when the GDS could not be written.
+     - low
+     - The views are written to temporary names and renamed when all are written.
+     - a folder where the GDS goes, and a LEF writer that fails
+   * - U5
+     - ``empsize trim cgmbias --bits 4`` placed a 4-bit range for a cell with three trim pins.
+     - low
+     - The bits must equal the trim pins of the cell.
+     - 2 and 4 bits
+   * - U6
+     - ``python3 -m empsize.gmid plot`` rewrote the committed figures of one kit before it stopped on a missing
+       table of the other.
+     - low
+     - Every table is read before a figure is written.
+     - an existing figure stays as it was
+   * - U7
+     - ``python3 -m empsize.layout.check guard build/fcota/fcota.gds`` looked for a cell ``cgmbias``, which the
+       fcota GDS holds under another name.
+     - low
+     - Both layout checks take the top cell of the GDS unless ``--cell`` names one.
+     - ``tests/test_guard.py`` (the built fcota without ``--cell``, two top cells), ``tests/test_centroid.py``
+   * - U8
+     - ``empsize --help`` and ``empsize size --help`` explained no option.
+     - low
+     - Every option of every command has its help, and the top help shows the commands as typed.
+     - every option of the parser has a help text
+   * - U9
+     - ``blocks/fcota.py`` and ``size.py`` imported each other, and so did ``trim.py`` and ``placement.py``, so a
+       second OTA could not be added beside fcota without editing the sizer.
+     - low
+     - The fcota module holds its topology and its sizing rules, ``sizing.py`` the lookups and rules that any block
+       shares, ``size.py`` the command, and ``spread.py`` the gm spread and the choice of the code. The blocks are
+       found by name in ``empsize.blocks``.
+     - ``tests/test_structure.py`` (no cycle in the import graph, inside functions too)

@@ -181,14 +181,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.gmid")
     commands = parser.add_subparsers(dest="command", required=True)
     plotter = commands.add_parser("plot", help="the plots of doc/lut.rst from built tables")
-    plotter.add_argument("--tables", default="build/lut")
-    plotter.add_argument("--out", default="doc/figures")
+    plotter.add_argument("--tables", default="build/lut", help="folder of the tables (default: build/lut)")
+    plotter.add_argument("--out", default="doc/figures", help="folder of the figures (default: doc/figures)")
     arguments = parser.parse_args(argv)
+    from .files import OutputError, writable
+
+    # every table is read before a figure is written, so a missing one leaves the figures as they were
     try:
         for kit_name, devices in PLOTTED.items():
             for device in devices:
+                try:
+                    load(kit_name, device, "tt", arguments.tables)
+                except LutError as error:
+                    raise LutError(f"{error}; build it with 'empsize lut --kit {kit_name} --dev {device}' "
+                                   "(make lut)") from None
+        writable(arguments.out)
+        for kit_name, devices in PLOTTED.items():
+            for device in devices:
                 print(plot(kit_name, device, arguments.tables, arguments.out))
-    except LutError as error:
+    except (LutError, OutputError) as error:
         print(f"empsize.gmid: {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .trim import choose_code, gm_spread
+from .spread import choose_code, gm_spread
 
 LIMIT = 10.0                # bias_gm_spread, % peak to peak
 STEPS = 400                 # trial unit shares between zero and a whole string

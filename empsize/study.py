@@ -49,7 +49,7 @@ def resistor_tc(kit, kind, width, length, folder, corner="tt"):
 def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125)):
     """Output voltages of the schematic at each corner and temperature, one ngspice process a corner."""
     from .blocks.cgmbias import ConstantGmBias
-    from .size import bias_levels
+    from .sizing import bias_levels
     levels = bias_levels(kit, ConstantGmBias.from_design(kit), list(kit.corners), list(temperatures), code, folder)
     return [(corner, temperature, levels[(corner.name, temperature)])
             for corner in kit.corners.values() for temperature in temperatures]

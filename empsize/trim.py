@@ -8,19 +8,17 @@ from pathlib import Path
 
 import numpy as np
 
+from .files import writable
 from .kits import KitError
 from .resistors import TEMPERATURES
 from .spice import SimulationError
+from .spread import TrimError, choose_code, gm_spread
 
 SPREADS = "spreads.txt"
 STEP = 1e-3                 # gate step of the replica, each way
 COLUMNS = ["temp-sweep", "-i(edrain)", "v(xdut.RS)", "v(xdut.RX)", "v(NBIAS)", "v(PBIAS)"]
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "bias.sp"
-
-
-class TrimError(ValueError):
-    pass
 
 
 def read_spreads(path, bits=3):
@@ -95,18 +93,6 @@ def replica_current(folder, side, code, vdd):
     return currents
 
 
-def gm_spread(gm):
-    """Peak-to-peak over the mid value, in %; a 2-D array gives one spread for each row."""
-    gm = np.asarray(gm, dtype=float)
-    if not gm.size or not np.all(np.isfinite(gm)):
-        raise TrimError("gm holds no values, or a value that is not finite")
-    if gm.min() <= 0:
-        raise TrimError(f"gm of {gm.min():.3g} S is not positive: the gate steps are swapped or the core is off")
-    high, low = gm.max(axis=-1), gm.min(axis=-1)
-    spread = (high - low) / ((high + low) / 2) * 100
-    return float(spread) if gm.ndim == 1 else spread
-
-
 def spreads_from_sweeps(folder, vdd, bits=3):
     """gm from the replica's +1 mV and -1 mV sweeps of each code; the spreads are written beside them."""
     folder = Path(folder)
@@ -117,13 +103,6 @@ def spreads_from_sweeps(folder, vdd, bits=3):
         spreads[code] = gm_spread([(high - low) / (2 * STEP) for high, low in zip(plus, minus)])
     (folder / SPREADS).write_text("".join(f"{code} {value:.6g}\n" for code, value in spreads.items()))
     return spreads
-
-
-def choose_code(spreads):
-    """The code with the least spread; a tie goes to the lower code."""
-    if not spreads:
-        raise TrimError("no spreads to choose from")
-    return min(sorted(spreads), key=lambda code: spreads[code])
 
 
 def audit(path, bits=3):
@@ -329,7 +308,6 @@ def check_core(figures, vdd, label):
 
 def measure_corner(kit, bias, corner, kinds, folder, progress=None):
     """Unit sweeps and the ideal-Rb core at one corner."""
-    from .blocks.cgmbias import BITS
     from .placement import Corner
     from .resistors import sweep
     folder = Path(folder)
@@ -338,7 +316,7 @@ def measure_corner(kit, bias, corner, kinds, folder, progress=None):
     if progress:
         progress(f"{corner}: resistor units swept")
     fixed, first, second = sweeps[:3]
-    rb = fixed_count * fixed.room + (2 ** BITS - 1) * (first.room + second.room) / 2
+    rb = fixed_count * fixed.room + (2 ** bias.bits - 1) * (first.room + second.room) / 2
     strings = [f"RB{index} rs{index} rb{index} {rb * scale:.6g}" for index, scale in enumerate((1, 1 + SENSITIVITY_STEP))]
     temperatures, (plain, moved) = run_core(kit, bias, corner, strings, folder / "core")
     if progress:
@@ -412,17 +390,22 @@ def rb_over_codes(values, corner, limit=RB_LIMIT):
     return moved
 
 
-def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progress=None):
-    """Measures every corner, places the range, and writes the code table; returns the report's lines."""
+def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progress=None):
+    """Measures every corner, places the range of the bias cell, and writes the code table; returns the report's
+    lines, the folder of the table and its record."""
     from concurrent.futures import ThreadPoolExecutor
-    from .blocks.cgmbias import BITS as DRAWN, ConstantGmBias
     from .placement import PlacementError, judge, place, predicted_gm
     from .resistors import ResistorError, mean_tc
 
+    kit = bias.kit
     if not isinstance(bits, int) or not 1 <= bits <= 8:
         raise TrimError(f"--bits must be 1 to 8, not {bits}")
+    if bits != bias.bits:
+        raise TrimError(f"cgmbias has {bias.bits} trim pins (TRIM0 to TRIM{bias.bits - 1}), so --bits must be "
+                        f"{bias.bits}, not {bits}")
     kinds = materials(kit)
-    bias = ConstantGmBias.from_design(kit)
+    writable(out)
+    writable(work)
     _, fixed_count = string_units(bias, kinds)
     corners = list(kit.corners)
     total, done = 2 * len(corners), [0]
@@ -443,7 +426,7 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
     _, sweeps, rb, _ = data[typical]
     try:
         placement, outcomes = place([item[0] for item in measured], bits)
-        drawn = drawn_placement(sweeps, rb, DRAWN)
+        drawn = drawn_placement(sweeps, rb, bias.bits)
         committed = [judge(drawn, item[0]) for item in measured]
     except PlacementError as error:
         raise TrimError(str(error)) from None
@@ -521,24 +504,20 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
     apart = (placement.top - drawn.top) / drawn.step
     lines += ["", f"Committed string (designs/{kit.name}/cgmbias.toml): a unit of {drawn.step * 100:.3f} % of Rb, range "
               f"0 to {drawn.top * 100:.2f} %; the placement's range ends {apart:+.2f} units from it."]
-    if bits != DRAWN:
-        lines.append(f"The drawn cell has {DRAWN} bits, so the placement is not compared with it.")
-        reproduced = None
-    else:
-        reproduced = abs(apart) <= 1
-        lines.append("The placement reproduces the committed string within one unit." if reproduced else
-                     "THE PLACEMENT DOES NOT REPRODUCE THE COMMITTED STRING within one unit; regenerate the design point.")
-        faults = [fault for outcome in committed for fault in outcome.faults]
-        lines.append("The committed string keeps every rule." if not faults else
-                     "The committed string breaks: " + "; ".join(faults))
-        drawn_lengths = {item.unit.name: item.unit.length for item in sweeps}
-        lines += ["", "| corner | chosen code (sim) | spread sim (%) | spread card (%) | best code card | "
-                  "Rb 27 C over codes (%) |", "|---|---|---|---|---|---|"]
-        for name, outcome in zip(corners, committed):
-            moved = rb_over_codes(rb_by_code(data[name][1], drawn_lengths, fixed_count, bits), name)
-            best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
-            lines.append(f"| {name} | {outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
-                         f"{outcome.spreads['card'][outcome.code]:.2f} | {best} | {moved:.2f} |")
+    reproduced = abs(apart) <= 1
+    lines.append("The placement reproduces the committed string within one unit." if reproduced else
+                 "THE PLACEMENT DOES NOT REPRODUCE THE COMMITTED STRING within one unit; regenerate the design point.")
+    faults = [fault for outcome in committed for fault in outcome.faults]
+    lines.append("The committed string keeps every rule." if not faults else
+                 "The committed string breaks: " + "; ".join(faults))
+    drawn_lengths = {item.unit.name: item.unit.length for item in sweeps}
+    lines += ["", "| corner | chosen code (sim) | spread sim (%) | spread card (%) | best code card | "
+              "Rb 27 C over codes (%) |", "|---|---|---|---|---|---|"]
+    for name, outcome in zip(corners, committed):
+        moved = rb_over_codes(rb_by_code(data[name][1], drawn_lengths, fixed_count, bits), name)
+        best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
+        lines.append(f"| {name} | {outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
+                     f"{outcome.spreads['card'][outcome.code]:.2f} | {best} | {moved:.2f} |")
 
     # FILES
     folder = Path(out) / kit.name
@@ -552,7 +531,7 @@ def trim(kit, bits, out="build/trim", work="build/trim/work", jobs=None, progres
                             "corners": {name: {"optimum": outcome.optimum, "code": outcome.code,
                                                "spreads": outcome.spreads} for name, outcome in zip(corners, committed)}}}
     (folder / "cgmbias.json").write_text(json.dumps(record, indent=1) + "\n")
-    return lines, folder
+    return lines, folder, record
 
 
 def main(argv=None):

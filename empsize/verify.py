@@ -1,6 +1,5 @@
 import os
 import pty
-import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kits import Kit
+from .files import OutputError, writable
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = {"sky130A": "signoff/fcota.toml", "ihp-sg13g2": "signoff/fcota_sg13g2.toml"}
@@ -114,6 +113,19 @@ def check_built(config, schematic):
                 raise VerifyError(f"{name} is not built: {item} is missing (run make)")
 
 
+def check_design(design, kit, config):
+    """The built schematic must be this design, since signoff simulates what was built."""
+    from .netlist import subckt
+    cells = design.cells()
+    top = cells[-1].name
+    if top not in config["cells"]:
+        raise VerifyError(f"the configuration has no cell {top}")
+    built = ROOT / config["cells"][top]["schematic"]
+    text = "\n".join(subckt(cell, kit) for cell in cells)
+    if built.read_text().split("\n", 1)[-1] != text:
+        raise VerifyError(f"{built} is not this design: emit it there first (make, or the design's emit)")
+
+
 # SIGNOFF'S TABLE
 def read_table(path, specs):
     """Rows of signoff's spec/table.md, named by the configuration's rows; an unknown or garbled line fails."""
@@ -196,10 +208,12 @@ def simulate(config_path, benches, out, corners, samples, seed, schematic, load,
     return " ".join(command), table
 
 
-def verify(kit, corners=None, samples=None, seed=None, schematic=False, spec=None, jobs=None, work="build/verify",
+def verify(design, corners=None, samples=None, seed=None, schematic=False, spec=None, jobs=None, work="build/verify",
            progress=None):
-    """Runs the block's benches through signoff sim and its own prediction check; verdicts are signoff's."""
+    """Runs the benches of a built design through signoff sim, and its own prediction check; verdicts are
+    signoff's."""
     progress = progress or (lambda text: print(text, file=sys.stderr, flush=True))
+    kit = design.kit
     if kit.name not in CONFIGS:
         raise VerifyError(f"no verification of fcota on {kit.name}")
     config_path = CONFIGS[kit.name]
@@ -213,6 +227,11 @@ def verify(kit, corners=None, samples=None, seed=None, schematic=False, spec=Non
         raise VerifyError(f"--seed must be 0 or more, not {seed}")
     load = read_load(ROOT / (spec or SPECS[kit.name]))
     check_built(config, schematic)
+    check_design(design, kit, config)
+    try:
+        writable(ROOT / work)
+    except OutputError as error:
+        raise VerifyError(str(error)) from None
     if shutil.which("signoff") is None:
         raise VerifyError("signoff is not on PATH")
 
@@ -233,9 +252,7 @@ def verify(kit, corners=None, samples=None, seed=None, schematic=False, spec=Non
         raise VerifyError(f"{pending}: no pending list")
     result.pending = [line for line in pending.read_text().splitlines() if line.strip()]
 
-    from .blocks.fcota import FoldedCascode
     from .predict import operating_point, predictions, read_op
-    design = FoldedCascode.from_design(kit)
     progress("verify: operating point of the schematic at tt, 27 C for the prediction check")
     result.predictions = predictions(design.predicted, read_op(operating_point(design, ROOT / work / "predict")))
     return result

@@ -1,31 +1,44 @@
+import os
+from pathlib import Path
+
 from . import netlist
-from .blocks import generate
 from .cell import SizeError
 
 LAYOUTS = ("cgmbias", "fcota")      # blocks whose layout generator exists
 
 
-def emit(block, kit, out, gds=True, command="python3 -m empsize emit", layout=True):
-    if layout and block not in LAYOUTS:
-        raise SizeError(f"{block} has no layout generator yet; emit its netlist alone with --netlist-only")
-    cells = generate(block, kit)
+def emit(cells, kit, out, gds=True, command="python3 -m empsize emit", layout=True):
+    """Netlist, GDS and LEF of the top cell, the last of cells. Every view is written to a temporary name first and
+    renamed when all of them are written, so a failure leaves no view beside an old or missing one."""
     for cell in cells:
         cell.check(kit)
     top = cells[-1]
+    if layout and top.name not in LAYOUTS:
+        raise SizeError(f"{top.name} has no layout generator yet; emit its netlist alone with --netlist-only")
+    out = Path(out)
+    names = [f"{top.name}.spice"] + ([f"{top.name}.gds"] if layout and gds else []) + \
+        ([f"{top.name}.lef"] if layout else [])
+    written = [out / name for name in names]
+    for path in written:
+        if path.is_dir():
+            raise SizeError(f"{path} is a folder, so the views cannot be written")
     out.mkdir(parents=True, exist_ok=True)
-    written = [out / f"{top.name}.spice"]
-    netlist.write(cells, kit, written[0], command)
-    if not layout:
-        return written
-    from .layout import assemble
-    drawings = {}
-    for cell in cells:
-        blocks = {item.name: drawings[item.cell] for item in cell.instances}
-        drawings[cell.name] = assemble.build(cell, kit, blocks, labels=bool(cell.instances))
-    drawing = drawings[top.name]
-    if gds:
-        written.append(out / f"{top.name}.gds")
-        drawing.write_gds(written[-1])
-    written.append(out / f"{top.name}.lef")
-    drawing.write_lef(written[-1], command)
+    temporary = {path: path.with_name(f".{path.name}.partial") for path in written}
+    try:
+        netlist.write(cells, kit, temporary[written[0]], command)
+        if layout:
+            from .layout import assemble
+            drawings = {}
+            for cell in cells:
+                blocks = {item.name: drawings[item.cell] for item in cell.instances}
+                drawings[cell.name] = assemble.build(cell, kit, blocks, labels=bool(cell.instances))
+            drawing = drawings[top.name]
+            if gds:
+                drawing.write_gds(temporary[out / f"{top.name}.gds"])
+            drawing.write_lef(temporary[out / f"{top.name}.lef"], command)
+        for path in written:
+            os.replace(temporary[path], path)
+    finally:
+        for path in temporary.values():
+            path.unlink(missing_ok=True)
     return written

@@ -284,12 +284,12 @@ def test_command_reports_pass_and_fail(tmp_path, capsys):
         assert f"centroid: FAIL pair '{text}' is not GATE:NET,NET/GATE:NET,NET" in capsys.readouterr().out
 
 
-def test_command_defaults_to_fcota_and_its_pairs(tmp_path, capsys):
+def test_command_defaults_to_the_top_cell_and_the_pairs_of_fcota(tmp_path, capsys):
     path = pair_gds(tmp_path, "DABBAD", "DBAABD")
     assert main(["centroid", str(path)]) == 1
-    assert "no cell fcota" in capsys.readouterr().out
-    assert main(["centroid", str(path), "--cell", "pair"]) == 1
-    assert "no label gives the net PBIAS" in capsys.readouterr().out
+    assert "centroid: FAIL pair: no label gives the net PBIAS" in capsys.readouterr().out
+    assert main(["centroid", str(path), "--cell", "fcota"]) == 1
+    assert "no cell fcota (top cells: pair)" in capsys.readouterr().out
 
 
 def test_bias_mirror_of_a_built_cgmbias_passes(tmp_path):

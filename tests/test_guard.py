@@ -83,6 +83,26 @@ def test_built_cell_passes_and_the_command_reports(tmp_path):
     assert done.returncode == 0 and "guard: PASS" in done.stdout
 
 
+def test_the_built_fcota_passes_without_naming_its_cell(tmp_path):
+    out = tmp_path / "fcota"
+    subprocess.run([sys.executable, "-m", "empsize", "emit", "fcota", "--kit", "sky130A", "--out", str(out)], cwd=ROOT,
+                   check=True, capture_output=True)
+    done = subprocess.run([sys.executable, "-m", "empsize.layout.check", "guard", str(out / "fcota.gds")], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0 and "guard: PASS" in done.stdout, done.stdout
+    assert guard(out / "fcota.gds") == 2
+
+
+def test_two_top_cells_need_a_name(tmp_path):
+    library = gdstk.Library()
+    for name in ("left", "right"):
+        library.add(gdstk.Cell(name))
+    path = tmp_path / "two.gds"
+    library.write_gds(path)
+    with pytest.raises(CheckError, match="2 top cells \\(left, right\\); name one with --cell"):
+        guard(path)
+
+
 def two_rings(left, right):
     """Two ring cells side by side in one cell, as fcota holds the OTA rows and its bias."""
     cell = gdstk.Cell("cgmbias")

@@ -8,7 +8,7 @@ import pytest
 
 from empsize import Kit
 from empsize.blocks.fcota import FoldedCascode
-from empsize.size import Unmet, judge, read_spec
+from empsize.sizing import Unmet, judge, read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "fcota.toml"
@@ -159,7 +159,7 @@ def test_constraint_just_past_its_bound(value, sense, bound, meets):
 
 def test_lookup_by_current_density_stays_inside_the_curve():
     from empsize.gmid import GridError, load
-    from empsize.size import at_density
+    from empsize.sizing import at_density
     table = load("sky130A", "nfet_01v8", "tt", TABLES)
     curve = table.curves(1.0, 0.9, 0.0, 27.0)["id_w"]
     low, high = float(curve[0]), float(curve[-1])

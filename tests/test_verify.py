@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from empsize import cli, verify
+from empsize.blocks.fcota import FoldedCascode
 from empsize.kits import Kit
 from empsize.verify import Result, Row, VerifyError
 
@@ -85,7 +86,7 @@ def test_a_missing_spec_file(capsys, tmp_path):
 def test_a_kit_without_a_configuration(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr(verify, "ROOT", project_copy(tmp_path))
     (verify.ROOT / "signoff" / "fcota_sg13g2.toml").unlink(missing_ok=True)
-    assert "fcota_sg13g2.toml: no signoff configuration" in fails(capsys, tmp_path, "--kit", "ihp-sg13g2")
+    assert "no design point for fcota on ihp-sg13g2" in fails(capsys, tmp_path, "--kit", "ihp-sg13g2")
 
 
 # WHICH BENCHES TAKE THE LOAD
@@ -174,7 +175,8 @@ def test_verify_at_4_pf_on_the_schematic(tmp_path, monkeypatch):
     root = project_copy(tmp_path)
     monkeypatch.setattr(verify, "ROOT", root)
     said = []
-    result = verify.verify(Kit("sky130A"), ["tt"], 2, 7, schematic=True, spec=str(CASES / "fcota_4pf.toml"),
+    result = verify.verify(FoldedCascode.from_design(Kit("sky130A")), ["tt"], 2, 7, schematic=True,
+                           spec=str(CASES / "fcota_4pf.toml"),
                            jobs=os.cpu_count(), work="work", progress=said.append)
     ota, bias = result.commands
     assert "--at cload=4p" in ota and "loop" in ota and "bias" not in ota.split("--out")[0]

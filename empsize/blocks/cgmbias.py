@@ -147,3 +147,21 @@ class ConstantGmBias:
     def cell(self):
         devices = self.devices()
         return Cell("cgmbias", PORTS, devices, rows=self.rows(devices))
+
+    def cells(self):
+        return [self.cell()]
+
+    @property
+    def bits(self):
+        return BITS
+
+    # STEPS
+    def emit(self, out, gds=True, command="python3 -m empsize emit cgmbias"):
+        """Netlist, GDS and LEF in out; returns their paths."""
+        from ..views import emit
+        return emit(self.cells(), self.kit, out, gds=gds, command=command)
+
+    def trim(self, bits=BITS, out="build/trim", work="build/trim/work", jobs=None, progress=None):
+        """Places the trim range from simulated resistor TCs; returns the record of the code table."""
+        from ..trim import trim
+        return trim(self, bits, out, work, jobs, progress)[2]

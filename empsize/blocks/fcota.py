@@ -1,9 +1,13 @@
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..cell import Array, Cell, Device, Instance, Port, Row, SizeError
-from ..kits import Kit
+from ..gmid import GridError
+from ..kits import Kit, KitError
+from ..lut import LutError
+from ..sizing import Devices, Point, Unmet, bias_levels, even, judge, kit_grid, read_spec
 from ..units import unit
 from .cgmbias import PORTS as BIAS_PORTS
 from .cgmbias import ConstantGmBias, Mos
@@ -65,9 +69,8 @@ class FoldedCascode:
         return ConstantGmBias.from_design(self.kit)
 
     def size(self, spec, tables=None, folder=None, progress=None):
-        """Sizes every role from the transistor tables; see empsize.size."""
-        from ..size import size
-        return size(self, spec, tables=tables, folder=folder, progress=progress)
+        """Sizes every role from the transistor tables and returns the sizer's report."""
+        return size_design(self, spec, tables=tables, folder=folder, progress=progress)
 
     # SCHEMATIC
     def devices(self):
@@ -126,6 +129,19 @@ class FoldedCascode:
     def cells(self):
         return [self.bias().cell(), self.cell()]
 
+    # STEPS
+    def emit(self, out, gds=True, command="python3 -m empsize emit fcota"):
+        """Netlist, GDS and LEF of fcota with its bias in out; returns their paths."""
+        from ..views import emit
+        return emit(self.cells(), self.kit, out, gds=gds, command=command)
+
+    def verify(self, corners=None, mc=None, seed=None, schematic=False, spec=None, jobs=None, work="build/verify",
+               progress=None):
+        """signoff sim on the benches of the built design; returns signoff's rows, the unmet list and the
+        prediction check (empsize.verify.Result)."""
+        from ..verify import verify
+        return verify(self, corners, mc, seed, schematic, spec, jobs, work, progress)
+
     # DESIGN POINT
     def design_text(self):
         lines = [*self.header, f"vdd = {self.vdd:g}", ""]
@@ -137,3 +153,340 @@ class FoldedCascode:
             lines.append(f"[predicted.{name.replace('.', '_')}]")
             lines += [f'device = "{name}"', f"id = {values['id']:.4g}", f"gm = {values['gm']:.4g}"]
         return "\n".join(lines) + "\n"
+
+
+# SIZING
+def size_design(design, spec, tables=None, folder=None, progress=None):
+    """Sizes every role of the folded cascode and fills design.mos and design.predicted; returns the report."""
+    kit = design.kit
+    say = progress or (lambda text: None)
+    spec = read_spec(spec) if not isinstance(spec, dict) else spec
+    if kit.name != "sky130A":
+        raise KitError(f"the folded-cascode sizer has no rules for {kit.name} yet")
+    if abs(spec["vdd"] - design.vdd) > 1e-9:
+        raise SizeError(f"the specification is for {spec['vdd']:g} V, the design for {design.vdd:g} V")
+    targets, choices = spec["targets"], spec["choices"]
+    compliance = targets["compliance_v"]
+    devices = Devices(kit, tables or "build/lut")
+    devices.require(spec["corners"])
+    folder = Path(folder or "build/size")
+    bias = design.bias()
+    core, mirror = bias.mos["core"], bias.mos["mirror"]
+    if bias.k < 1:
+        raise SizeError("the bias core ratio K must be 1 or more")
+
+    # BIAS
+    say("bias levels of cgmbias at every corner")
+    levels = bias_levels(kit, bias, spec["corners"], spec["temperatures"], spec["trim_code"], folder / "bias")
+    nominal = levels.get(("tt", 27))
+    if nominal is None:
+        raise SizeError("the specification must hold corner tt and 27 C")
+    points = [Point(corner, temperature, levels[(corner, temperature)],
+                    levels[(corner, temperature)]["ib"] / nominal["ib"], spec["common_mode"] * kit.corner(corner).vdd)
+              for corner in spec["corners"] for temperature in spec["temperatures"]]
+    reference = next(point for point in points if point.corner == "tt" and point.temperature == 27)
+    ib = nominal["ib"]
+    load_f = spec["load_pf"] * 1e-12
+    junction = choices["junction_ff_per_um"] * 1e-15
+    report = {"points": points, "rows": [], "checks": []}
+
+    def lookup(kind, point, quantity, length, vds, vsb=0.0, **bias_point):
+        try:
+            return devices.at(kind, point.corner, point.temperature, quantity, length, vds, vsb, **bias_point)
+        except (GridError, LutError) as error:
+            raise SizeError(f"{kind} at {point.corner}, {point.temperature} C: {error}") from None
+
+    # INPUT PAIR
+    # In the unity-gain buffer OUT drives INN, so half the gate-source and all the gate-drain capacitance of the
+    # input device load the output too. The current is raised until the weakest point meets the target.
+    chosen = None
+    tried = []
+    # the longest L that fits, since the input pair's own gds loads the PMOS side of the output
+    for gmid in choices["input_gmid"]:
+        for length in sorted(choices["lengths"], reverse=True):
+            try:
+                density = lookup("nfet", reference, "id_w", length, 1.0, 0.3, gmid=gmid)
+                gate = (lookup("nfet", reference, "cgs", length, 1.0, 0.3, gmid=gmid) / 2 +
+                        lookup("nfet", reference, "cgd", length, 1.0, 0.3, gmid=gmid)) / 5.0
+            except SizeError:
+                continue
+            current = 2 * math.pi * targets["ugf_mhz"] * 1e6 * load_f / gmid
+            for _ in range(4):
+                width = current / density
+                gm_needed = 2 * math.pi * targets["ugf_mhz"] * 1e6 * (load_f + gate * width)
+                worst_gm, worst_margin = math.inf, math.inf
+                for point in points:
+                    share = current * point.scale
+                    vtail = 0.3
+                    for _ in range(3):
+                        vgs = lookup("nfet", point, "vgs", length, point.levels["vdd"] - 0.5 - vtail, vtail,
+                                     density=share / width)
+                        vtail = point.vcm - vgs
+                    tail_density = point.levels["ib"] / core.w
+                    vdsat = lookup("nfet", point, "vdsat", core.l, max(vtail, 0.05), 0.0, density=tail_density)
+                    worst_margin = min(worst_margin, vtail - vdsat)
+                    gm = share * lookup("nfet", point, "gmid", length, point.levels["vdd"] - 0.5 - vtail, vtail,
+                                        density=share / width)
+                    worst_gm = min(worst_gm, gm)
+                current *= gm_needed / worst_gm
+            width = current / density
+            tried.append((gmid, length, width, worst_margin))
+            if width <= choices["input_max_w"] and worst_margin >= compliance:
+                chosen = (gmid, length, current, worst_margin)
+                break
+        if chosen:
+            break
+    if not chosen:
+        fitting = [item for item in tried if item[2] <= choices["input_max_w"]]
+        best = max(fitting, key=lambda item: item[3]) if fitting else None
+        raise Unmet("tail headroom: no input gm/ID and L leaves the tail "
+                    f"{compliance * 1e3:.0f} mV of VDS - VDSAT within {choices['input_max_w']:g} um"
+                    + (f" (best {best[3] * 1e3:.0f} mV at gm/ID {best[0]:g}, L {best[1]:g} um)" if best else ""))
+    gmid_in, length_in, current_in, headroom = chosen
+    ratio_tail = max(1, math.ceil(2 * current_in / ib - 0.05))
+    current_in = ratio_tail * ib / 2
+    density_in = lookup("nfet", reference, "id_w", length_in, 1.0, 0.3, gmid=gmid_in)
+    fingers_in = even(current_in / density_in / 10.0)
+    width_in = kit_grid(kit, current_in / density_in / fingers_in) * fingers_in
+    design.mos["tail"] = Mos(core.w / core.nf * ratio_tail * core.nf, core.l, core.nf * ratio_tail)
+    design.mos["input"] = Mos(width_in, length_in, fingers_in)
+    ratio_source = max(1, round(ratio_tail * choices["source_over_tail"]))
+    design.mos["psource"] = Mos(mirror.w * ratio_source, mirror.l, mirror.nf * ratio_source)
+    say(f"input pair: gm/ID {gmid_in:g} at L {length_in:g} um, tail {ratio_tail} x M1, sources {ratio_source} x M3")
+
+    # CASCODES
+    branch = ratio_source * ib - current_in
+
+    def node_margins(role, length, width):
+        """Worst VDS - VDSAT of the devices around one cascode, over every point."""
+        worst = math.inf
+        for point in points:
+            vdd = point.levels["vdd"]
+            share = branch * point.scale
+            if role == "pcascode":
+                vsb = 0.4
+                for _ in range(3):
+                    vsg = lookup("pfet", point, "vgs", length, vdd / 2, vsb, density=share / width)
+                    fold = point.levels["pcas"] + vsg
+                    vsb = vdd - fold
+                source = design.mos["psource"]
+                vdsat_source = lookup("pfet", point, "vdsat", source.l, vdd - fold, 0.0,
+                                      vgs=vdd - point.levels["pbias"])
+                vdsat_cascode = lookup("pfet", point, "vdsat", length, fold - point.vcm, vsb, density=share / width)
+                worst = min(worst, vdd - fold - vdsat_source, fold - point.vcm - vdsat_cascode)
+            else:
+                mirror_size = design.mos.get("nmirror_trial")
+                gate = lookup("nfet", point, "vgs", mirror_size.l, 0.3, 0.0, density=share / mirror_size.w)
+                low = 0.2
+                for _ in range(3):
+                    vgs = lookup("nfet", point, "vgs", length, point.vcm - low, low, density=share / width)
+                    low = point.levels["ncas"] - vgs
+                vdsat_mirror = lookup("nfet", point, "vdsat", mirror_size.l, max(low, 0.05), 0.0,
+                                      density=share / mirror_size.w)
+                vdsat_cascode = lookup("nfet", point, "vdsat", length, gate - low, low, density=share / width)
+                worst = min(worst, low - vdsat_mirror, gate - low - vdsat_cascode)
+        return worst
+
+    def cascode(role, kind, lengths):
+        """The smallest cascode, lowest gm/ID first, that keeps half as much again as the compliance target at every
+        point, since a wider one only loads its nodes and the tables only estimate the node voltages; failing that,
+        the one with the most margin."""
+        best = None
+        for length in lengths:
+            for gmid in sorted(choices["cascode_gmid"]):
+                try:
+                    density = lookup(kind, reference, "id_w", length, 0.5, 0.2, gmid=gmid)
+                except SizeError:
+                    continue
+                fingers = max(1, math.ceil(branch / density / 10.0))
+                width = kit_grid(kit, branch / density / fingers) * fingers
+                try:
+                    margin = node_margins(role, length, width)
+                except SizeError:
+                    continue
+                if margin >= 1.5 * compliance:
+                    return margin, length, gmid, width, fingers
+                if best is None or margin > best[0]:
+                    best = (margin, length, gmid, width, fingers)
+            if best and best[0] >= compliance:
+                return best
+        raise Unmet(f"{role} compliance: no gm/ID and L gives {compliance * 1e3:.0f} mV of VDS - VDSAT at every point"
+                    + (f" (best {best[0] * 1e3:.0f} mV)" if best else ""))
+
+    margin_p, length_cp, gmid_cp, width_cp, fingers_cp = cascode("pcascode", "pfet", sorted(choices["lengths"]))
+    design.mos["pcascode"] = Mos(width_cp, length_cp, fingers_cp)
+    say(f"PMOS cascode: gm/ID {gmid_cp:g} at L {length_cp:g} um, worst margin {margin_p * 1e3:.0f} mV")
+
+    # NMOS side: the longest L that still leaves the PMOS side the larger output resistance
+    candidates = []
+    for length in sorted(choices["lengths"]):
+        for gmid_mirror in choices["cascode_gmid"]:
+            try:
+                density = lookup("nfet", reference, "id_w", length, 0.3, 0.0, gmid=gmid_mirror)
+            except SizeError:
+                continue
+            fingers = even(branch / density / 10.0)
+            design.mos["nmirror_trial"] = Mos(kit_grid(kit, branch / density / fingers) * fingers, length, fingers)
+            try:
+                margin, _, gmid_cn, width_cn, fingers_cn = cascode("ncascode", "nfet", [length])
+            except Unmet:
+                continue
+            design.mos["ncascode"] = Mos(width_cn, length, fingers_cn)
+            design.mos["nmirror"] = design.mos["nmirror_trial"]
+            figures = small_signal(design, devices, points, branch, current_in, load_f, junction, lookup)
+            candidates.append((length, gmid_mirror, gmid_cn, margin, figures, Mos(width_cn, length, fingers_cn),
+                               design.mos["nmirror_trial"]))
+    design.mos.pop("nmirror_trial", None)
+    for item in candidates:
+        say(f"  NMOS side L {item[0]:g}, mirror gm/ID {item[1]:g}, cascode gm/ID {item[2]:g}: "
+            f"{item[4]['gain_db']:.1f} dB worst, output resistance ratio {item[4]['rout_ratio']:.2f}, "
+            f"margin {item[3] * 1e3:.0f} mV")
+    if not candidates:
+        raise Unmet(f"ncascode compliance: no gm/ID and L gives {compliance * 1e3:.0f} mV of VDS - VDSAT")
+    meeting = [item for item in candidates if item[4]["rout_ratio"] >= targets["rout_ratio"]
+               and item[4]["gain_db"] >= targets["dc_gain_db"]]
+    if not meeting:
+        best = max(candidates, key=lambda item: min(item[4]["rout_ratio"] / targets["rout_ratio"],
+                                                    item[4]["gain_db"] / targets["dc_gain_db"]))
+        raise Unmet(f"output resistance: no NMOS side gives both {targets['dc_gain_db']:g} dB and a PMOS side "
+                    f"{targets['rout_ratio']:g} times larger (best {best[4]['gain_db']:.1f} dB, ratio "
+                    f"{best[4]['rout_ratio']:.2f})")
+    length_n, gmid_mirror, gmid_cn, margin_n, figures, ncascode, nmirror = max(
+        meeting, key=lambda item: (item[4]["gain_db"], item[3]))
+    design.mos["ncascode"], design.mos["nmirror"] = ncascode, nmirror
+    say(f"NMOS side: L {length_n:g} um, mirror gm/ID {gmid_mirror:g}, cascode gm/ID {gmid_cn:g}")
+
+    # CHECKS
+    total = 2 * ratio_source * ib + nominal["idd"]
+    checks = [
+        ("unity-gain frequency, worst (MHz)", figures["ugf_mhz"], ">=", targets["ugf_mhz"]),
+        ("DC gain, worst (dB)", figures["gain_db"], ">=", targets["dc_gain_db"]),
+        ("folding pole over unity-gain frequency, worst", figures["fold_ratio"], ">=", targets["fold_pole_ratio"]),
+        ("PMOS-side over NMOS-side output resistance, tt 27 C", figures["rout_ratio"], ">=", targets["rout_ratio"]),
+        ("supply current at tt, 27 C (uA)", total * 1e6, ">=", targets["current_ua"][0]),
+        ("supply current at tt, 27 C (uA)", total * 1e6, "<=", targets["current_ua"][1]),
+        ("tail VDS - VDSAT, worst (V)", headroom, ">=", compliance),
+        ("PMOS source and cascode VDS - VDSAT, worst (V)", margin_p, ">=", compliance),
+        ("NMOS mirror and cascode VDS - VDSAT, worst (V)", margin_n, ">=", compliance),
+    ]
+    report["checks"] = checks
+    report["figures"] = figures
+    judge(checks)
+
+    # PREDICTIONS
+    design.predicted = predictions(design, devices, reference, bias, nominal, branch, current_in, ratio_source * ib,
+                                   lookup)
+    sources = devices.sources()
+    design.header = ["# generated by {command}", f"# tables: {sources}"]
+    report["currents"] = {"bias_core": ib, "input": current_in, "branch": branch, "total": total}
+    return report
+
+
+def small_signal(design, devices, points, branch, current_in, load_f, junction, lookup):
+    """Unity-gain frequency, DC gain, folding pole and the two output resistances from the tables, with the drain
+    junctions, which the tables leave out, as a capacitance per um of drain width."""
+    mos = design.mos
+    worst = {"ugf_mhz": math.inf, "gain_db": math.inf, "fold_ratio": math.inf}
+    rout = {}
+    for point in points:
+        vdd, scale = point.levels["vdd"], point.scale
+        share_in, share_branch = current_in * scale, branch * scale
+        share_source = share_in + share_branch
+        fold = vdd - 0.4
+        tail = point.vcm - lookup("nfet", point, "vgs", mos["input"].l, fold - 0.3, 0.3,
+                                  density=share_in / mos["input"].w)
+        gm_in = share_in * lookup("nfet", point, "gmid", mos["input"].l, fold - tail, tail,
+                                  density=share_in / mos["input"].w)
+        gds_in = gm_in / lookup("nfet", point, "gm_gds", mos["input"].l, fold - tail, tail,
+                                density=share_in / mos["input"].w)
+        cgd_in = lookup("nfet", point, "cgd", mos["input"].l, fold - tail, tail,
+                        density=share_in / mos["input"].w) * mos["input"].w / 5.0
+        source = mos["psource"]
+        gds_source = share_source * lookup("pfet", point, "gmid", source.l, vdd - fold, 0.0,
+                                           vgs=vdd - point.levels["pbias"]) / \
+            lookup("pfet", point, "gm_gds", source.l, vdd - fold, 0.0, vgs=vdd - point.levels["pbias"])
+        cgd_source = lookup("pfet", point, "cgd", source.l, vdd - fold, 0.0, vgs=vdd - point.levels["pbias"]) * \
+            source.w / 5.0
+        cascode = mos["pcascode"]
+        density = share_branch / cascode.w
+        gm_cp = share_branch * lookup("pfet", point, "gmid", cascode.l, fold - point.vcm, vdd - fold, density=density)
+        gain_cp = lookup("pfet", point, "gm_gds", cascode.l, fold - point.vcm, vdd - fold, density=density)
+        cgs_cp = lookup("pfet", point, "cgs", cascode.l, fold - point.vcm, vdd - fold, density=density) * cascode.w / 5.0
+        cgd_cp = lookup("pfet", point, "cgd", cascode.l, fold - point.vcm, vdd - fold, density=density) * cascode.w / 5.0
+        mirror, ncascode = mos["nmirror"], mos["ncascode"]
+        low = point.levels["ncas"] - lookup("nfet", point, "vgs", ncascode.l, point.vcm - 0.2, 0.2,
+                                            density=share_branch / ncascode.w)
+        gds_mirror = share_branch * lookup("nfet", point, "gmid", mirror.l, low, 0.0, density=share_branch / mirror.w) / \
+            lookup("nfet", point, "gm_gds", mirror.l, low, 0.0, density=share_branch / mirror.w)
+        gain_cn = lookup("nfet", point, "gm_gds", ncascode.l, point.vcm - low, low, density=share_branch / ncascode.w)
+        cgd_cn = lookup("nfet", point, "cgd", ncascode.l, point.vcm - low, low,
+                        density=share_branch / ncascode.w) * ncascode.w / 5.0
+        rout_p = gain_cp / (gds_source + gds_in)
+        rout_n = gain_cn / gds_mirror
+        parallel = rout_p * rout_n / (rout_p + rout_n)
+        gain = 20 * math.log10(gm_in * parallel)
+        cgs_in = lookup("nfet", point, "cgs", mos["input"].l, fold - tail, tail,
+                        density=share_in / mos["input"].w) * mos["input"].w / 5.0
+        output = load_f + cgd_cp + cgd_cn + cgs_in / 2 + cgd_in + junction * (cascode.w + ncascode.w)
+        folding = cgs_cp + cgd_source + cgd_in + junction * (mos["input"].w + source.w + cascode.w)
+        ugf = gm_in / (2 * math.pi * output)
+        fold_pole = gm_cp / (2 * math.pi * folding)
+        worst["ugf_mhz"] = min(worst["ugf_mhz"], ugf / 1e6)
+        worst["gain_db"] = min(worst["gain_db"], gain)
+        worst["fold_ratio"] = min(worst["fold_ratio"], fold_pole / ugf)
+        if point.corner == "tt" and point.temperature == 27:
+            rout = {"rout_p": rout_p, "rout_n": rout_n, "gain_tt_db": gain, "ugf_tt_mhz": ugf / 1e6,
+                    "fold_pole_tt_mhz": fold_pole / 1e6, "fold_capacitance_tt_ff": folding * 1e15,
+                    "output_capacitance_tt_pf": output * 1e12,
+                    "gm_cp_tt": gm_cp, "gm_in_tt": gm_in}
+    worst.update(rout)
+    worst["rout_ratio"] = rout["rout_p"] / rout["rout_n"]
+    return worst
+
+
+def predictions(design, devices, point, bias, levels, branch, current_in, current_source, lookup):
+    """ID and gm of every MOS device in saturation at tt, 27 C, from the tables and the bias levels."""
+    vdd = levels["vdd"]
+    vcm = point.vcm
+    mos = design.mos
+    found = {}
+
+    def predict(name, kind, size, vgs, vds, vsb=0.0):
+        density = lookup(kind, point, "id_w", size.l, vds, vsb, vgs=vgs)
+        current = density * size.w
+        found[name] = {"id": current, "gm": current * lookup(kind, point, "gmid", size.l, vds, vsb, vgs=vgs)}
+
+    def from_current(name, kind, size, current, vds, vsb=0.0):
+        density = current / size.w
+        found[name] = {"id": current, "gm": current * lookup(kind, point, "gmid", size.l, vds, vsb, density=density)}
+        return lookup(kind, point, "vgs", size.l, vds, vsb, density=density)
+
+    # OTA
+    tail = vcm - lookup("nfet", point, "vgs", mos["input"].l, 1.0, 0.3, density=current_in / mos["input"].w)
+    fold = vdd - 0.4
+    predict("MT", "nfet", mos["tail"], levels["nbias"], tail)
+    for name in ("M1", "M2"):
+        from_current(name, "nfet", mos["input"], current_in, fold - tail, tail)
+    for name in ("MP1", "MP2"):
+        predict(name, "pfet", mos["psource"], vdd - levels["pbias"], vdd - fold)
+    for name, drain in (("MCP1", vcm), ("MCP2", vcm)):
+        from_current(name, "pfet", mos["pcascode"], branch, fold - drain, vdd - fold)
+    gate = lookup("nfet", point, "vgs", mos["nmirror"].l, 0.3, 0.0, density=branch / mos["nmirror"].w)
+    low = levels["ncas"] - lookup("nfet", point, "vgs", mos["ncascode"].l, vcm - 0.2, 0.2,
+                                  density=branch / mos["ncascode"].w)
+    for name, drain in (("MCN1", gate), ("MCN2", vcm)):
+        from_current(name, "nfet", mos["ncascode"], branch, drain - low, low)
+    for name in ("MN1", "MN2"):
+        from_current(name, "nfet", mos["nmirror"], branch, low)
+
+    # BIAS
+    sizes = {name: item for name, item in ((device.name, device) for device in bias.devices())}
+    nbias, pbias, ncas, pcas, rs = (levels[name] for name in ("nbias", "pbias", "ncas", "pcas", "rs"))
+    plan = [("M1", "nfet", nbias, nbias, 0.0), ("M2", "nfet", nbias - rs, pbias - rs, rs),
+            ("M3", "pfet", vdd - pbias, vdd - pbias, 0.0), ("M4", "pfet", vdd - pbias, vdd - nbias, 0.0),
+            ("MC1", "pfet", vdd - pbias, vdd - ncas, 0.0), ("MC2", "nfet", ncas, ncas, 0.0),
+            ("MC3", "nfet", nbias, pcas, 0.0), ("MC4", "pfet", vdd - pcas, vdd - pcas, 0.0)]
+    for name, kind, vgs, vds, vsb in plan:
+        device = sizes[name]
+        predict(f"BIAS.{name}", kind, Mos(device.w, device.l, device.nf), vgs, vds, vsb)
+    return found

@@ -30,7 +30,8 @@ class CheckError(RuntimeError):
     pass
 
 
-def _load(path, name):
+def _load(path, name=None):
+    """The named cell, flattened, or the one top cell of the GDS when no name is given."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such layout")
@@ -39,9 +40,15 @@ def _load(path, name):
         layout.read(str(path))
     except RuntimeError as error:
         raise CheckError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from error
+    if name is None:
+        tops = [cell.name for cell in layout.top_cells()]
+        if len(tops) != 1:
+            raise CheckError(f"{path}: {len(tops)} top cells ({', '.join(tops) or 'none'}); name one with --cell")
+        name = tops[0]
     cell = layout.cell(name)
     if cell is None:
-        raise CheckError(f"{path}: no cell {name}")
+        tops = sorted(cell.name for cell in layout.top_cells())
+        raise CheckError(f"{path}: no cell {name} (top cells: {', '.join(tops)})")
     cell.flatten(-1, True)
     return layout, cell
 
@@ -85,10 +92,11 @@ def _net_of(layout, cell, region):
     return found
 
 
-def guard(path, name="cgmbias", net="VSS"):
-    """Every device of the cell lies in the hole of a closed p+ tap ring that is tied to the net. A block
-    with a placed cell (fcota with its bias) has one ring for each part."""
+def guard(path, name=None, net="VSS"):
+    """Every device of the cell (by default the top cell) lies in the hole of a closed p+ tap ring that is tied
+    to the net. A block with a placed cell (fcota with its bias) has one ring for each part."""
     layout, cell = _load(path, name)
+    name = cell.name
     devices = _region(layout, cell, DIFF) + _region(layout, cell, POLY_RES)
     if devices.is_empty():
         raise CheckError(f"{name}: no device to enclose")
@@ -273,7 +281,7 @@ def parse_pair(text):
         raise CheckError(f"pair {text!r} is not GATE:NET,NET/GATE:NET,NET") from error
 
 
-def centroid(path, name="fcota", pairs=FCOTA_PAIRS):
+def centroid(path, name=None, pairs=FCOTA_PAIRS):
     """The area-weighted centroids of the gate regions of each pair of groups coincide to within a grid step.
 
     A group is every non-dummy gate region whose poly is on the gate net and whose two diffusions are on the two
@@ -291,6 +299,7 @@ def centroid(path, name="fcota", pairs=FCOTA_PAIRS):
         seen.add(key)
 
     layout, cell = _load(path, name)
+    name = cell.name
     found, carriers = _fingers(layout, cell)
     groups = {}
     for finger in found:
@@ -335,13 +344,13 @@ def centroid(path, name="fcota", pairs=FCOTA_PAIRS):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.layout.check")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("guard", help="the bias core lies inside a closed p+ tap ring tied to VSS")
-    command.add_argument("gds")
-    command.add_argument("--cell", default="cgmbias")
-    command.add_argument("--net", default="VSS")
+    command = commands.add_parser("guard", help="every device lies inside a closed p+ tap ring tied to VSS")
+    command.add_argument("gds", help="the layout to check")
+    command.add_argument("--cell", help="the cell to check (default: the top cell of the GDS)")
+    command.add_argument("--net", default="VSS", help="the net of the rings (default: VSS)")
     command = commands.add_parser("centroid", help="matched groups of gate regions share their centroid")
-    command.add_argument("gds")
-    command.add_argument("--cell", default="fcota")
+    command.add_argument("gds", help="the layout to check")
+    command.add_argument("--cell", help="the cell to check (default: the top cell of the GDS)")
     command.add_argument("--pair", action="append", metavar="GATE:NET,NET/GATE:NET,NET",
                          help="two groups to compare, repeatable; the input pair, PMOS sources and NMOS mirror "
                               "of fcota when none is given")
@@ -353,7 +362,8 @@ def main(argv=None):
     except CheckError as error:
         print(f"guard: FAIL {error}")
         return 1
-    print(f"guard: PASS {arguments.cell} lies inside a closed p+ tap ring tied to {arguments.net}")
+    print(f"guard: PASS every device of {arguments.cell or 'the top cell'} lies inside a closed p+ tap ring tied to "
+          f"{arguments.net}")
     return 0
 
 

@@ -1,0 +1,199 @@
+import math
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .cell import SizeError
+from .gmid import GridError, load
+from .lut import LutError
+from .netlist import subckt
+from .spice import model_header, run
+from .trim import physical
+
+SPEC_KEYS = {"block": str, "vdd": float, "load_pf": float, "common_mode": float, "temperatures": list,
+             "corners": list, "trim_code": int}
+TARGET_KEYS = ("ugf_mhz", "dc_gain_db", "fold_pole_ratio", "rout_ratio", "current_ua", "compliance_v")
+CHOICE_KEYS = ("lengths", "input_gmid", "input_max_w", "cascode_gmid", "source_over_tail", "junction_ff_per_um")
+TABLE_DEVICES = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+
+
+class Unmet(SizeError):
+    """A specification that no choice meets: the message names the constraint that binds."""
+
+
+# SPECIFICATION
+def read_spec(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path}: no specification file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: not a TOML file ({error})") from None
+    missing = [key for key in SPEC_KEYS if key not in data]
+    missing += [f"targets.{key}" for key in TARGET_KEYS if key not in data.get("targets", {})]
+    missing += [f"choices.{key}" for key in CHOICE_KEYS if key not in data.get("choices", {})]
+    if missing:
+        raise SizeError(f"{path}: incomplete specification, no {', '.join(missing)}")
+    for key, kind in SPEC_KEYS.items():
+        if kind is float and isinstance(data[key], int):
+            data[key] = float(data[key])
+        if not isinstance(data[key], kind):
+            raise SizeError(f"{path}: {key} = {data[key]!r} is not a {kind.__name__}")
+    numbers = [data["targets"][key] for key in TARGET_KEYS if key != "current_ua"]
+    numbers += [data["choices"][key] for key in ("input_max_w", "source_over_tail", "junction_ff_per_um")]
+    lists = [data["targets"]["current_ua"], data["choices"]["lengths"], data["choices"]["input_gmid"],
+             data["choices"]["cascode_gmid"], data["temperatures"]]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in numbers) or \
+            not all(isinstance(items, list) and items and all(isinstance(value, (int, float)) for value in items)
+                    for items in lists):
+        raise SizeError(f"{path}: a target or choice is not a number or a list of numbers")
+    if len(data["targets"]["current_ua"]) != 2:
+        raise SizeError(f"{path}: targets.current_ua must give a lower and an upper bound")
+    if not 0 < data["common_mode"] < 1:
+        raise SizeError(f"{path}: common_mode is a fraction of VDD")
+    if not data["load_pf"] > 0:
+        raise SizeError(f"{path}: load_pf = {data['load_pf']:g}, but the load must be above 0 pF")
+    return data
+
+
+# BIAS LEVELS
+def bias_levels(kit, bias, corners, temperatures, code, folder):
+    """Bias outputs, the top of Rb, the core current and the bias supply current, one ngspice process a corner."""
+    cell = bias.cell()
+    model = kit.model("nfet")
+    folder = Path(folder)
+
+    def one(corner):
+        supply = kit.corner(corner).vdd
+        trims = " ".join("VDD" if code >> bit & 1 else "0" for bit in range(3))
+        lines = [f"cgmbias levels at {corner}", model_header(kit, corner), subckt(cell, kit), f"Vdd VDD 0 {supply}",
+                 f"Xdut VDD 0 {trims} NBIAS PBIAS NCAS PCAS cgmbias",
+                 f".nodeset v(NBIAS)=0.7 v(PBIAS)={supply - 1.25} v(NCAS)=0.88 v(PCAS)={supply - 1.4}",
+                 ".control", "set num_threads=1"]
+        names = []
+        for index, temperature in enumerate(temperatures):
+            lines += [f"option temp={temperature}", "op"]
+            values = {"nbias": "v(NBIAS)", "pbias": "v(PBIAS)", "ncas": "v(NCAS)", "pcas": "v(PCAS)",
+                      "rs": "v(xdut.RS)", "idd": "-i(vdd)", "ib": f"@m.xdut.xm1.m{model}[id]"}
+            for name, vector in values.items():
+                lines.append(f"let {name}_{index} = {vector}")
+                names.append(f"{name}_{index}")
+            lines.append("print " + " ".join(f"{name}_{index}" for name in values))
+        lines += [".endc", ".end", ""]
+        figures = run("\n".join(lines), folder / corner, kit, name="levels.sp", expect=names)
+        result = {}
+        for index, temperature in enumerate(temperatures):
+            levels = {name: figures[f"{name}_{index}"] for name in ("nbias", "pbias", "ncas", "pcas", "rs", "idd", "ib")}
+            levels["vdd"] = supply
+            nodes = [levels[name] for name in ("nbias", "pbias", "ncas", "pcas", "rs")]
+            if not physical([None, *nodes], supply) or levels["ib"] <= 0:
+                raise SizeError(f"cgmbias at {corner}, {temperature} C has no physical operating point: {levels}")
+            result[(corner, temperature)] = levels
+        return result
+
+    with ThreadPoolExecutor(min(len(corners), 8)) as pool:
+        found = {}
+        for part in pool.map(one, corners):
+            found.update(part)
+    return found
+
+
+# TABLE LOOKUPS
+class Devices:
+    """The nfet and pfet tables of the kit, keyed by the device section of each corner."""
+
+    def __init__(self, kit, folder):
+        self.kit = kit
+        self.tables = {}
+        self.folder = folder
+
+    def table(self, kind, corner):
+        section = self.kit.corner(corner).section
+        key = (kind, section)
+        if key not in self.tables:
+            self.tables[key] = load(self.kit.name, TABLE_DEVICES[kind], section, self.folder)
+        return self.tables[key]
+
+    def require(self, corners):
+        """Reads every table that the corners need, so that a missing one is named before any run."""
+        for corner in corners:
+            for kind, device in TABLE_DEVICES.items():
+                try:
+                    self.table(kind, corner)
+                except LutError as error:
+                    raise SizeError(f"{error}; build it with 'empsize lut --kit {self.kit.name} --dev {device} "
+                                    f"--temps -55,27,125' (make lut)") from None
+
+    def clamp(self, kind, corner, axis, value):
+        values = self.table(kind, corner).axes[axis]
+        return min(max(value, values[0]), values[-1])
+
+    def at(self, kind, corner, temperature, quantity, length, vds, vsb=0.0, **bias):
+        """A lookup with VDS and VSB held inside the grid, since node estimates can stray past its ends."""
+        vds = self.clamp(kind, corner, "vds", vds)
+        vsb = self.clamp(kind, corner, "vsb", vsb)
+        table = self.table(kind, corner)
+        if "density" in bias:
+            return at_density(table, quantity, length, vds, vsb, temperature, bias["density"])
+        return table.at(quantity, length, vds, vsb, temperature, **bias)
+
+    def sources(self):
+        """The tables read, by device and corner, with the hash of the model files they came from."""
+        devices = {}
+        for (kind, section), table in sorted(self.tables.items()):
+            devices.setdefault(table.meta["device"], []).append(section)
+        hashes = sorted({table.meta["model_sha256"][:12] for table in self.tables.values()})
+        read = ", ".join(f"{device} {' '.join(sorted(sections))}" for device, sections in devices.items())
+        return f"{Path(self.folder).as_posix()}/{self.kit.name} ({read}), model files sha256 {' '.join(hashes)}"
+
+
+def at_density(table, quantity, length, vds, vsb, temperature, density):
+    """A quantity at a drain current per um of width (A/um)."""
+    curves = table.curves(length, vds, vsb, temperature)
+    volts, current = table.axes["vgs"], curves["id_w"]
+    if not current[0] <= density <= current[-1]:
+        raise GridError(f"ID/W = {density:.3g} A/um is outside the table at L = {length:g} um, which spans "
+                        f"{current[0]:.3g} to {current[-1]:.3g} A/um")
+    above = int(next(index for index, value in enumerate(current) if value >= density))
+    if above == 0:
+        vgs = volts[0]
+    else:
+        low, high = current[above - 1], current[above]
+        vgs = volts[above - 1] + (math.log(density) - math.log(low)) / (math.log(high) - math.log(low)) * \
+            (volts[above] - volts[above - 1]) if low > 0 else volts[above]
+    if quantity == "vgs":
+        return float(vgs)
+    return float(table.at(quantity, length, vds, vsb, temperature, vgs=float(vgs)))
+
+
+# OPERATING POINTS
+@dataclass
+class Point:
+    corner: str
+    temperature: float
+    levels: dict
+    scale: float             # bias current over its value at tt, 27 C
+    vcm: float
+
+
+# RULES
+def even(fingers):
+    """A finger count of at least two and even, so that the two devices of a pair interleave about a centre."""
+    return 2 * max(1, math.ceil(fingers / 2 - 1e-9))
+
+
+def judge(checks):
+    """Raises Unmet for the first (name, value, sense, bound) that misses its bound."""
+    for name, value, sense, bound in checks:
+        if sense not in (">=", "<="):
+            raise SizeError(f"{name}: unknown sense {sense!r}")
+        if not math.isfinite(value) or (sense == ">=" and value < bound) or (sense == "<=" and value > bound):
+            raise Unmet(f"{name}: {value:.4g} against {sense} {bound:g}")
+
+
+def kit_grid(kit, width):
+    """A finger width rounded down to the grid, never under the kit's minimum."""
+    steps = math.floor(width / kit.grid + 1e-9)
+    return round(max(steps * kit.grid, kit.device("nfet")["min_w"]), 6)

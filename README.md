@@ -84,8 +84,36 @@ with its own code. Both forms write the same bytes (`tests/test_trim_command.py`
 The first line of every view names its command as `python3 -m empsize ...`, whichever form ran it. A wrong kit
 name fails on one line with status 2 and writes nothing (`--kit nokit`), and so do `--bits 0`, a kit without a
 second resistor material and a missing model file for `trim`. `empsize verify` fails the same way on a wrong kit, an
-unknown corner, `--mc 0`, a garbled seed and a block not built. Its verdicts are signoff's. The SG13G2 views are not
-built yet and stand on `signoff/pending`.
+unknown corner, `--mc 0`, a garbled seed and a block not built. Its verdicts are signoff's. Every command checks
+that it can write its output folders before it runs, `size` names a missing transistor table with the command that
+builds it, and `emit` writes all views or none. The SG13G2 views are not built yet and stand on `signoff/pending`.
+
+## Python
+
+With the environment active, the package can be imported from any folder, and each block object takes the
+steps of the commands and returns their data. `verify` runs on the design as `make` built it.
+
+```python
+from empsize import ConstantGmBias, FoldedCascode, Kit
+
+kit = Kit("sky130A")
+ota = FoldedCascode(kit=kit, vdd=1.8)
+report = ota.size("specs/fcota.toml")          # from the tables in build/lut
+print(report["figures"]["ugf_mhz"], report["currents"]["total"])
+views = ota.emit("build/api/fcota")            # paths of the netlist, GDS and LEF
+
+built = FoldedCascode.from_design(kit)         # designs/sky130A/fcota.toml, as make builds it
+result = built.verify(corners=["tt"], mc=2, seed=7, schematic=True)
+print([(row.name, row.worst, row.status) for row in result.rows], result.unmet)
+
+record = ConstantGmBias.from_design(kit).trim(bits=3)
+print([code["code"] for code in record["codes"]])
+```
+
+`size` returns the sizer's report (checks, figures, currents) and fills `ota.mos` and `ota.predicted`; `emit`
+returns the paths it wrote; `verify` returns signoff's rows, the unmet list, `signoff/pending` and the prediction
+check (`empsize.verify.Result`); `trim` returns the record of the code table (`build/trim/sky130A/cgmbias.json`).
+`tests/test_api.py` runs this example.
 
 ## Layout
 
