@@ -46,11 +46,13 @@ make test       # the tests
 ```
 
 Both create `.venv` with the packages of `requirements.txt` (numpy, scipy, gdstk, klayout, jinja2, spicelib,
-matplotlib and pillow for the plots of the documents, and pytest, all served by PyPI, so none stands in for another), and
-write `.venv/bin/empsize`, which runs this clone's package. After `source .venv/bin/activate` the commands run as
-typed below (`empsize trim ...`, `empsize emit ...`). The project itself is not installed in the environment: make,
-the benches and every fault build call `python3 -m empsize` from the project root, so that a patched copy builds
-with its own code. Both forms write the same bytes (`tests/test_trim_command.py`).
+matplotlib and pillow for the plots of the documents, and pytest, all served by PyPI, so none stands in for
+another), write `.venv/bin/empsize`, which runs this clone's package, and put the clone on the environment's path
+(`empsize-clone.pth`), so that `import empsize` works from any folder. After `source .venv/bin/activate` the
+commands run as typed below (`empsize trim ...`, `empsize emit ...`). The project itself is not installed in the
+environment: make, the benches and every fault build call `python3 -m empsize` from the project root, whose own
+package comes first on the path, so that a patched copy builds with its own code. Both forms write the same bytes
+(`tests/test_trim_command.py`).
 
 | Command | Does |
 | --- | --- |
