@@ -54,18 +54,25 @@ class Result:
 
 
 # CONFIGURATION
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise VerifyError(f"{path}: not a TOML file ({error})") from None
+
+
 def read_config(path):
     """Corners, benches and rows of a signoff configuration with its included limits."""
     path = Path(path)
     if not path.is_file():
         raise VerifyError(f"{path}: no signoff configuration")
-    data = tomllib.loads(path.read_text())
+    data = read_toml(path)
     parts = [data]
     if "include" in data:
         included = ROOT / data["include"]
         if not included.is_file():
             raise VerifyError(f"{included}: the included limits are missing")
-        parts.insert(0, tomllib.loads(included.read_text()))
+        parts.insert(0, read_toml(included))
     variables = data.get("vars", {})
     corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
     specs = {spec["name"]: spec for part in parts for spec in part.get("spec", [])}

@@ -89,6 +89,13 @@ def test_a_kit_without_a_configuration(capsys, tmp_path, monkeypatch):
     assert "no design point for fcota on ihp-sg13g2" in fails(capsys, tmp_path, "--kit", "ihp-sg13g2")
 
 
+@pytest.mark.parametrize("name", ["fcota.toml", "fcota.limits.toml"])
+def test_a_garbled_configuration(capsys, tmp_path, monkeypatch, name):
+    monkeypatch.setattr(verify, "ROOT", project_copy(tmp_path))
+    (verify.ROOT / "signoff" / name).write_text("[[spec]\nname = ")
+    assert f"signoff/{name}: not a TOML file" in fails(capsys, tmp_path)
+
+
 # WHICH BENCHES TAKE THE LOAD
 def test_only_the_decks_that_use_the_load_take_it():
     config = verify.read_config(ROOT / "signoff" / "fcota.toml")
