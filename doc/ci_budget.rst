@@ -202,6 +202,10 @@ Every ngspice run has its own folder and one thread, and every Monte Carlo run a
 
 Every later row or corner adds its runs here.
 
+``empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7 --jobs 5`` is not part of CI. Run once on the rc
+netlists beside other runs, it made 378 OTA runs (loop, tempco, offset and noise at three corners, each with 30
+samples at every corner) and 285 bias runs (bias, startup and biascard), and took 116 minutes.
+
 The tempco deck now destroys its plots once the gain of a temperature point is read. Each AC run had kept the
 operating point of the extracted netlist in its plot, so one run grew to 3.6 GB. The tempco run at tt alone took
 55 s on one core after the change (``signoff sim signoff/fcota.toml tempco --corner tt --samples 0 -j 1``, with its

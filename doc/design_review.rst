@@ -401,7 +401,8 @@ Found with verify, the datasheet and the crossings
    * - V1
      - The tempco decks keep the plots of every AC run. On the extracted fcota one run of ``benches/tempco.sp``
        grew to 3.6 GB, and ``empsize verify fcota --corners tt,ss,ff --mc 30`` runs it 93 times, five at a time
-       on five cores. The long deck, with 37 temperatures, reached 11.6 GB and was stopped by the kernel.
+       on five cores. The long deck, with 37 temperatures, reached 11.6 GB and was stopped by the kernel, and so
+       were 2 of the 30 tempco samples at tt in the first verify run (exit code -9).
      - medium
      - Both decks destroy their plots once the gain of a temperature point is read.
      - ``signoff run signoff/fcota.toml`` in CI (row ``gain_variation``, same figure before and after)
@@ -438,6 +439,14 @@ Found with verify, the datasheet and the crossings
      - low
      - open: the repairs of the bias bench (a point that no sweep holds solved again from its neighbour)
      - ``signoff/pending`` does not hold it, since no row is judged on the schematic of cgmbias
+   * - V7
+     - ``empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7`` draws the bias samples at ss and ff too. At ff,
+       5 of 30 samples end in an ngspice error on the res_xhigh_po string ("out of range for ^") during the
+       temperature sweeps, so ``bias_gm_spread_mc`` reads "not measured" and the command exits with 1. The bias
+       bench has no node damping, unlike the OTA benches.
+     - medium
+     - open: the repairs of the bias bench, which must find the physical point wherever one exists
+     - ``doc/fcota_verify.md`` (the run as typed); the specification's draw at tt holds in CI
    * - R2
      - The unmet stretch row offset_sigma stood on ``signoff/pending`` as a 'tool:' row, while signoff is not at
        fault. The locked list now holds ``empsize:stretch:*``.

@@ -279,6 +279,13 @@ Note that ``--mc`` makes signoff draw its samples at every chosen corner and for
 that ask for samples, so the command above runs each bench 90 times with mismatch. signoff writes into a pipe in
 blocks, so verify reads it through a pseudo-terminal to pass each line on as it comes.
 
+The report of the command as typed, with ``--jobs 5``, is ``doc/fcota_verify.md``. It took 116 minutes beside other
+runs and exited with status 1. Every binding row of the OTA holds at tt, ss and ff with 30 samples at each, and so
+do the bias rows at the corners. The row ``bias_gm_spread_mc`` has no value, because 5 of the 30 samples at ff end in
+an ngspice error on the res_xhigh_po string ("out of range for ^", the unphysical root of the string), so that row
+is not measured there. The specification draws its samples at tt alone, where all 30 hold in the sign-off run. The
+stretch row offset_sigma misses at every corner.
+
 The datasheet (``doc/datasheet_fcota.rst``) holds the specification table of the sign-off run with the Bode plot,
 the gain and the bias gm over temperature for every trim code, the offset samples and the noise spectrum.
 
