@@ -3,17 +3,48 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from .lut import AXES, QUANTITIES, LutError
 
 DERIVED = ("gmid", "gm_gds", "id_w", "ft")
 UNITS = {"temp": "degC", "length": "um", "vsb": "V", "vds": "V", "vgs": "V", "gmid": "/V"}
 NAMES = {"temp": "temperature", "length": "L", "vsb": "VSB", "vds": "VDS", "vgs": "VGS", "gmid": "gm/ID"}
+KELVIN = 273.15
+SURFACE = 0.8               # V, about 2 phiF of both kits, under the square root of the body effect
+TINY = 1e-30                # floor of a logarithm, so that an exact zero stays finite
+
+# Positive quantities that go as exp(VGS/(n UT)) in weak inversion are interpolated in their logarithm. The axes
+# are interpolated in 1/T (the exponent goes as (VGS - VT(T))/T), in 1/L (the current goes as W/L) and in
+# sqrt(2 phiF + VSB) (the body effect on VT); each map rises with its axis.
+LOGARITHMIC = ("id", "gm", "gds", "gmbs", "gmid", "gm_gds", "id_w", "ft")
+COORDINATES = {"temp": lambda values: -1 / (np.asarray(values, dtype=float) + KELVIN),
+               "length": lambda values: -1 / np.asarray(values, dtype=float),
+               "vsb": lambda values: np.sqrt(SURFACE + np.asarray(values, dtype=float)),
+               "vds": lambda values: np.asarray(values, dtype=float)}
 
 
 class GridError(LutError):
     """A lookup outside the table: the tables are never extrapolated."""
+
+
+# Nodes of the Lagrange polynomial on each axis, fewer where the axis has fewer. The SKY130 models are binned in
+# L, with a kink at each bin edge, and a cubic across a kink rings, so L takes the two nearest nodes.
+ORDER = {"temp": 4, "length": 2, "vsb": 4, "vds": 2}
+
+
+def neighbours(nodes, value, order):
+    """Indices and Lagrange weights of the nodes nearest value: with two nodes this is linear interpolation, with
+    four a cubic through the interval and one node either side, shifted inwards at the ends of the axis."""
+    count = min(order, len(nodes))
+    interval = int(np.clip(np.searchsorted(nodes, value) - 1, 0, max(len(nodes) - 2, 0)))
+    start = int(np.clip(interval - (count // 2 - 1), 0, len(nodes) - count))
+    chosen = np.arange(start, start + count)
+    weights = np.ones(count)
+    for index in range(count):
+        for other in range(count):
+            if other != index:
+                weights[index] *= (value - nodes[chosen[other]]) / (nodes[chosen[index]] - nodes[chosen[other]])
+    return chosen, weights
 
 
 def outside(axis, value, low, high):
@@ -24,7 +55,9 @@ def outside(axis, value, low, high):
 class Table:
     """gm/ID table of one device at one corner, on axes temp, length, vsb, vds and vgs (magnitudes)."""
 
-    def __init__(self, axes, data, meta):
+    def __init__(self, axes, data, meta, linear=False):
+        self.linear = linear    # the plain linear lookup of earlier versions, kept for comparison
+        self.order = dict.fromkeys(ORDER, 2) if linear else dict(ORDER)
         self.meta = dict(meta)
         self.cache = {}
         self.width = float(self.meta["width_um"])
@@ -50,16 +83,19 @@ class Table:
             for dimension, index in enumerate(order):
                 values = np.take(values, index, axis=dimension)
             self.data[name] = values
-        stacked = np.stack([self.data[name] for name in QUANTITIES], axis=-1)
-        grid = tuple(self.axes[name] for name in AXES[:-1])
-        # an axis of one point cannot be interpolated, so it is dropped and checked for equality instead
-        self.kept = [index for index, values in enumerate(grid) if len(values) > 1]
-        stacked = stacked.reshape(tuple(len(values) for values in grid if len(values) > 1) + stacked.shape[len(grid):])
-        self.interpolator = RegularGridInterpolator([grid[index] for index in self.kept], stacked) if self.kept else None
-        self.single = stacked if not self.kept else None
+        self.stack = np.stack([self.stored(name) for name in QUANTITIES], axis=-1)
+        self.nodes = [self.coordinate(name, self.axes[name]) for name in AXES[:-1]]
+
+    def stored(self, name):
+        if self.linear or name not in LOGARITHMIC:
+            return self.data[name]
+        return np.log(np.maximum(self.data[name], TINY))
+
+    def coordinate(self, axis, values):
+        return np.asarray(values, dtype=float) if self.linear else COORDINATES[axis](values)
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, linear=False):
         path = Path(path)
         if not path.is_file():
             raise LutError(f"{path}: no table")
@@ -70,7 +106,7 @@ class Table:
                 data = {name: stored[name] for name in QUANTITIES}
         except (KeyError, ValueError, OSError, EOFError) as error:
             raise LutError(f"{path}: not a readable table ({error})") from None
-        return cls(axes, data, meta)
+        return cls(axes, data, meta, linear)
 
     def check(self, axis, value):
         values = self.axes[axis]
@@ -78,7 +114,7 @@ class Table:
             raise outside(axis, value, values[0], values[-1])
 
     def curves(self, length, vds, vsb=0.0, temp=27.0):
-        """Every quantity against VGS at one point of the other axes, interpolated linearly."""
+        """Every quantity against VGS at one point of the other axes."""
         key = (float(length), float(vds), float(vsb), float(temp))
         if key not in self.cache:
             self.cache[key] = self._curves(*key)
@@ -90,11 +126,12 @@ class Table:
             self.check(axis, float(value))
             # within the check's tolerance, but the interpolator allows no rounding past an end
             point[axis] = min(max(float(value), self.axes[axis][0]), self.axes[axis][-1])
-        if self.interpolator is None:
-            values = self.single
-        else:
-            values = self.interpolator([[point[AXES[index]] for index in self.kept]])[0]
+        chosen, weights = zip(*(neighbours(nodes, float(self.coordinate(axis, point[axis])), self.order[axis])
+                                for axis, nodes in zip(AXES[:-1], self.nodes)))
+        values = np.einsum("a,b,c,d,abcdvq->vq", *weights, self.stack[np.ix_(*chosen)])
         curves = {name: values[:, index] for index, name in enumerate(QUANTITIES)}
+        if not self.linear:
+            curves.update({name: np.exp(curves[name]) for name in QUANTITIES if name in LOGARITHMIC})
         curves["gmid"] = curves["gm"] / curves["id"]
         curves["gm_gds"] = curves["gm"] / curves["gds"]
         curves["id_w"] = curves["id"] / self.width
@@ -128,11 +165,13 @@ class Table:
             self.check("vgs", float(vgs))
         if quantity == "vgs":
             return vgs
-        return float(np.interp(vgs, self.axes["vgs"], curves[quantity]))
+        if self.linear or quantity not in LOGARITHMIC:
+            return float(np.interp(vgs, self.axes["vgs"], curves[quantity]))
+        return float(np.exp(np.interp(vgs, self.axes["vgs"], np.log(np.maximum(curves[quantity], TINY)))))
 
 
-def load(kit, device, corner, folder="build/lut"):
-    return Table.load(Path(folder) / kit / device / f"{corner}.npz")
+def load(kit, device, corner, folder="build/lut", linear=False):
+    return Table.load(Path(folder) / kit / device / f"{corner}.npz", linear)
 
 
 # PLOTS
@@ -183,8 +222,21 @@ def main(argv=None):
     plotter = commands.add_parser("plot", help="the plots of doc/lut.rst from built tables")
     plotter.add_argument("--tables", default="build/lut", help="folder of the tables (default: build/lut)")
     plotter.add_argument("--out", default="doc/figures", help="folder of the figures (default: doc/figures)")
+    checker = commands.add_parser("check", help="lookups between grid points against fresh operating points")
+    checker.add_argument("--kit", required=True)
+    checker.add_argument("--dev", required=True)
+    checker.add_argument("--corner", default="tt")
+    checker.add_argument("--points", type=int, default=200)
+    checker.add_argument("--seed", type=int, default=11)
+    checker.add_argument("--tables", default="build/lut", help="folder of the tables (default: build/lut)")
+    checker.add_argument("--work", default="build/check", help="folder of the ngspice runs (default: build/check)")
+    checker.add_argument("--out", help="also write the table of worst errors to this file")
+    checker.add_argument("--linear", action="store_true", help="the plain linear lookup of earlier versions")
     arguments = parser.parse_args(argv)
     from .files import OutputError, writable
+
+    if arguments.command == "check":
+        return check_command(arguments, argv)
 
     # every table is read before a figure is written, so a missing one leaves the figures as they were
     try:
@@ -203,6 +255,36 @@ def main(argv=None):
         print(f"empsize.gmid: {error}", file=sys.stderr)
         return 2
     return 0
+
+
+def check_command(arguments, argv):
+    import shlex
+    import sys
+    from .files import OutputError, writable
+    from .kits import Kit, KitError
+    from .lutcheck import LIMIT, check, misses, report
+    from .spice import SimulationError
+    command = shlex.join(["python3", "-m", "empsize.gmid", *(sys.argv[1:] if argv is None else argv)])
+    try:
+        kit = Kit(arguments.kit)
+        writable(arguments.work)
+        if arguments.out:
+            writable(Path(arguments.out).parent)
+        rows, found = check(kit, arguments.dev, arguments.corner, arguments.points, arguments.seed,
+                            arguments.tables, arguments.work, arguments.linear)
+    except (KitError, LutError, OutputError, SimulationError) as error:
+        print(f"empsize.gmid: {error}", file=sys.stderr)
+        return 2
+    text = report(found, rows, f"Written by {command}")
+    print(text, end="")
+    if arguments.out:
+        Path(arguments.out).write_text(text)
+    missed = misses(found)
+    for quantity, name in missed:
+        error, row = found[(quantity, name)]
+        print(f"miss: {quantity} in {name} inversion is {100 * error:.2f} % off at {row['point']}, "
+              f"over {100 * LIMIT:g} %")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from empsize.gmid import GridError, Table
+from empsize.gmid import COORDINATES, GridError, Table
 from empsize.lut import AXES, QUANTITIES, LutError
 
 AXIS_VALUES = {"temp": [-55.0, 27.0, 125.0], "length": [0.5, 1.0, 2.0], "vsb": [0.0, 0.4], "vds": [0.2, 0.9],
@@ -17,12 +17,19 @@ def linear(point):
     return 1.0 + sum(WEIGHTS[axis] * point[axis] for axis in AXES)
 
 
+def physical(point):
+    """Linear in the lookup's own coordinates (1/T, 1/L, sqrt(2 phiF + VSB), VDS, VGS), so exact under it."""
+    mapped = {axis: COORDINATES[axis](point[axis]) if axis in COORDINATES else point[axis] for axis in AXES}
+    return 0.1 * sum(WEIGHTS[axis] * mapped[axis] / np.ptp(COORDINATES[axis](AXIS_VALUES[axis]))
+                     if axis in COORDINATES else WEIGHTS[axis] * mapped[axis] for axis in AXES)
+
+
 def drain_current(vgs):
     """EKV drain current, so that gm/ID falls from 1/(n UT) in weak inversion towards strong inversion."""
     return 1e-6 * np.log1p(np.exp((vgs - 0.5) / (2 * SLOPE))) ** 2
 
 
-def synthetic(descending=()):
+def synthetic(descending=(), linear_lookup=False):
     axes = {name: np.array(values) for name, values in AXIS_VALUES.items()}
     grids = np.meshgrid(*[axes[name] for name in AXES], indexing="ij")
     point = dict(zip(AXES, grids))
@@ -30,22 +37,34 @@ def synthetic(descending=()):
     current = drain_current(vgs)
     data = {name: np.full(grids[0].shape, 1e-15) for name in QUANTITIES}
     data.update(id=current, gm=current / SLOPE / (1 + np.exp(-(vgs - 0.5) / (2 * SLOPE))) / np.log1p(np.exp((vgs - 0.5) / (2 * SLOPE))),
-                gds=linear(point), cgg=np.full(grids[0].shape, 1e-14))
+                gds=linear(point) if linear_lookup else np.exp(physical(point)), vth=physical(point),
+                cgg=np.full(grids[0].shape, 1e-14))
     for name in descending:
         dimension = AXES.index(name)
         axes[name] = axes[name][::-1]
         data = {key: np.flip(value, axis=dimension) for key, value in data.items()}
-    return Table(axes, data, META)
+    return Table(axes, data, META, linear=linear_lookup)
 
 
 @pytest.mark.parametrize("descending", [(), ("temp", "length", "vsb", "vds", "vgs"), ("length",), ("vgs", "vds")])
 def test_interpolation_takes_the_right_neighbours_in_both_orders(descending):
-    table = synthetic(descending)
+    table = synthetic(descending, linear_lookup=True)
     for point in [dict(temp=0.0, length=0.75, vsb=0.1, vds=0.55, vgs=0.61),
                   dict(temp=100.0, length=1.9, vsb=0.35, vds=0.21, vgs=1.79),
                   dict(temp=-55.0, length=0.5, vsb=0.0, vds=0.2, vgs=0.0)]:
         value = table.at("gds", point["length"], point["vds"], point["vsb"], point["temp"], vgs=point["vgs"])
         assert value == pytest.approx(linear(point), rel=1e-9)
+
+
+@pytest.mark.parametrize("descending", [(), ("temp", "length", "vsb", "vds", "vgs"), ("length",), ("vgs", "vds")])
+def test_lookup_is_exact_in_its_own_coordinates_in_both_orders(descending):
+    table = synthetic(descending, linear_lookup=False)
+    for point in [dict(temp=0.0, length=0.75, vsb=0.1, vds=0.55, vgs=0.61),
+                  dict(temp=100.0, length=1.9, vsb=0.35, vds=0.21, vgs=1.79),
+                  dict(temp=-55.0, length=0.5, vsb=0.0, vds=0.2, vgs=0.0)]:
+        arguments = (point["length"], point["vds"], point["vsb"], point["temp"])
+        assert table.at("gds", *arguments, vgs=point["vgs"]) == pytest.approx(np.exp(physical(point)), rel=1e-9)
+        assert table.at("vth", *arguments, vgs=point["vgs"]) == pytest.approx(physical(point), rel=1e-9, abs=1e-12)
 
 
 @pytest.mark.parametrize("axis, low, high", [("temp", -55.0, 125.0), ("length", 0.5, 2.0), ("vsb", 0.0, 0.4),

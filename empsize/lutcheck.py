@@ -1,0 +1,134 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import lut
+from .lut import LutError
+from .spice import run
+
+COMPARED = ("id", "gm", "gds")
+LIMIT = 0.02
+FLOOR = 0.2                 # V under the nearest grid point's vth where the drawn VGS starts
+
+# gm/ID bands in 1/V, taken from the fresh operating point
+REGIONS = (("weak", 20.0, math.inf), ("moderate", 10.0, 20.0), ("strong", 0.0, 10.0))
+
+
+def region(gmid):
+    for name, low, high in REGIONS:
+        if low <= gmid < high:
+            return name
+    raise LutError(f"gm/ID = {gmid:g} /V is in no region")
+
+
+# POINTS
+def draw(table, count, seed):
+    """Points inside the grid: uniform in temperature, VSB, VDS and VGS, log-uniform in L. VGS starts FLOOR under
+    the vth of the nearest grid point, so that deep subthreshold leakage takes no share of the points."""
+    if count < 1:
+        raise LutError(f"--points {count}: at least one point is needed")
+    generator = np.random.default_rng(seed)
+    axes = table.axes
+    points = []
+    for _ in range(count):
+        temp = generator.uniform(axes["temp"][0], axes["temp"][-1])
+        length = math.exp(generator.uniform(math.log(axes["length"][0]), math.log(axes["length"][-1])))
+        vsb = generator.uniform(axes["vsb"][0], axes["vsb"][-1])
+        vds = generator.uniform(axes["vds"][0], axes["vds"][-1])
+        share = generator.uniform()
+        nearest = tuple(int(np.abs(axes[name] - value).argmin())
+                        for name, value in (("temp", temp), ("length", length), ("vsb", vsb), ("vds", vds)))
+        vth = float(np.median(table.data["vth"][nearest]))
+        low = min(max(axes["vgs"][0], vth - FLOOR), axes["vgs"][-1])
+        vgs = float(low + share * (axes["vgs"][-1] - low))
+        points.append({"temp": round(temp, 3), "length": round(length, 5), "vsb": round(vsb, 5),
+                       "vds": round(vds, 5), "vgs": round(vgs, 5)})
+    return points
+
+
+# FRESH OPERATING POINTS
+def deck(job, points):
+    """One model load, then for each point: the length by alterparam and reset, the temperature, the sources
+    and one .op, with id, gm and gds read from the device as the table build reads them."""
+    settings = job.kit.data["lut"]
+    model = job.kit.model(lut.device_kind(job.kit, job.device))
+    probes = job.probes()
+    sign = job.sign
+    lines = [f"empsize fresh operating points: {job.device} of {job.kit.name} at {job.corner}",
+             f".lib {job.library()} {job.section()}", f".param length={points[0]['length']:g}",
+             "Vd d 0 0", "Vg g 0 0", "Vs s 0 0", "Vb b 0 0",
+             settings["instance"].format(model=model, width=settings["width"]),
+             ".control", "set num_threads=1"]
+    for index, point in enumerate(points):
+        lines += [f"alterparam length={point['length']:g}", "reset", f"option temp={point['temp']:g}",
+                  f"alter vb dc={-sign * point['vsb']:g}", f"alter vd dc={sign * point['vds']:g}",
+                  f"alter vg dc={sign * point['vgs']:g}", "op"]
+        for quantity in COMPARED:
+            terms = " + ".join(f"{'-' if term.startswith('-') else ''}{probes[term.lstrip('-')]}"
+                               for term in settings["vectors"][quantity])
+            lines.append(f"let {quantity}_{index} = abs({terms})")
+        lines.append("print " + " ".join(f"{quantity}_{index}" for quantity in COMPARED))
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def fresh(kit, device, corner, points, folder):
+    job = lut.Job(kit, device, corner, None, Path(folder))
+    expect = [f"{quantity}_{index}" for index in range(len(points)) for quantity in COMPARED]
+    figures = run(deck(job, points), folder, kit, name="op.sp", expect=expect)
+    return [{quantity: figures[f"{quantity}_{index}"] for quantity in COMPARED} for index in range(len(points))]
+
+
+# COMPARISON
+def compare(table, points, references):
+    if len(points) != len(references):
+        raise LutError(f"{len(points)} points but {len(references)} operating points")
+    rows = []
+    for point, reference in zip(points, references):
+        if not all(math.isfinite(reference[name]) and reference[name] > 0 for name in COMPARED):
+            raise LutError(f"the operating point at {point} has no positive id, gm and gds")
+        looked = {name: table.at(name, point["length"], point["vds"], point["vsb"], point["temp"], vgs=point["vgs"])
+                  for name in COMPARED}
+        errors = {name: abs(looked[name] / reference[name] - 1) for name in COMPARED}
+        rows.append({"point": point, "table": looked, "op": reference, "errors": errors,
+                     "region": region(reference["gm"] / reference["id"])})
+    return rows
+
+
+def worst(rows):
+    """The largest error of each quantity in each region, with its row; a region without points has none."""
+    found = {}
+    for row in rows:
+        for name, error in row["errors"].items():
+            key = (name, row["region"])
+            if not math.isfinite(error):
+                raise LutError(f"{name} error at {row['point']} is not finite")
+            if key not in found or error > found[key][0]:
+                found[key] = (error, row)
+    return found
+
+
+def misses(found, limit=LIMIT):
+    return sorted(key for key, (error, _) in found.items() if error > limit)
+
+
+def report(found, rows, title):
+    counts = {name: sum(row["region"] == name for row in rows) for name, _, _ in REGIONS}
+    lines = [title, "", "| Region | gm/ID (1/V) | Points | id | gm | gds |", "| --- | --- | --- | --- | --- | --- |"]
+    for name, low, high in REGIONS:
+        band = f"> {low:g}" if high == math.inf else (f"< {high:g}" if low == 0 else f"{low:g} to {high:g}")
+        cells = [f"{100 * found[(quantity, name)][0]:.2f} %" if (quantity, name) in found else "none"
+                 for quantity in COMPARED]
+        lines.append(f"| {name} | {band} | {counts[name]} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def check(kit, device, corner, count, seed, tables, work, linear=False):
+    from .gmid import load
+    table = load(kit.name, device, corner, tables, linear)
+    if table.meta.get("kit") != kit.name or table.meta.get("device") != device:
+        raise LutError(f"table {tables}/{kit.name}/{device}/{corner}.npz holds {table.meta.get('kit')} "
+                       f"{table.meta.get('device')}")
+    points = draw(table, count, seed)
+    rows = compare(table, points, fresh(kit, device, corner, points, Path(work) / kit.name / device / corner))
+    return rows, worst(rows)
