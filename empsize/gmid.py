@@ -14,13 +14,15 @@ SURFACE = 0.8               # V, about 2 phiF of both kits, under the square roo
 TINY = 1e-30                # floor of a logarithm, so that an exact zero stays finite
 
 # Positive quantities that go as exp(VGS/(n UT)) in weak inversion are interpolated in their logarithm. The axes
-# are interpolated in 1/T (the exponent goes as (VGS - VT(T))/T), in 1/L (the current goes as W/L) and in
-# sqrt(2 phiF + VSB) (the body effect on VT); each map rises with its axis.
+# are interpolated in 1/T (the exponent goes as (VGS - VT(T))/T), in 1/L (the current goes as W/L), in
+# sqrt(2 phiF + VSB) (the body effect on VT) and in log(VDS) (id and gm rise as VDS in the linear region); each
+# map rises with its axis. gds falls as exp(-VDS/UT) in weak inversion, so it takes VDS itself.
 LOGARITHMIC = ("id", "gm", "gds", "gmbs", "gmid", "gm_gds", "id_w", "ft")
 COORDINATES = {"temp": lambda values: -1 / (np.asarray(values, dtype=float) + KELVIN),
                "length": lambda values: -1 / np.asarray(values, dtype=float),
                "vsb": lambda values: np.sqrt(SURFACE + np.asarray(values, dtype=float)),
-               "vds": lambda values: np.asarray(values, dtype=float)}
+               "vds": lambda values: np.log(np.asarray(values, dtype=float))}
+PLAIN_VDS = ("gds",)
 
 
 class GridError(LutError):
@@ -29,7 +31,7 @@ class GridError(LutError):
 
 # Nodes of the Lagrange polynomial on each axis, fewer where the axis has fewer. The SKY130 models are binned in
 # L, with a kink at each bin edge, and a cubic across a kink rings, so L takes the two nearest nodes.
-ORDER = {"temp": 4, "length": 2, "vsb": 4, "vds": 2}
+ORDER = {"temp": 4, "length": 2, "vsb": 4, "vds": 4}
 
 
 def neighbours(nodes, value, order):
@@ -84,7 +86,10 @@ class Table:
                 values = np.take(values, index, axis=dimension)
             self.data[name] = values
         self.stack = np.stack([self.stored(name) for name in QUANTITIES], axis=-1)
-        self.nodes = [self.coordinate(name, self.axes[name]) for name in AXES[:-1]]
+        plain = np.array([name in PLAIN_VDS for name in QUANTITIES])
+        self.groups = [(np.flatnonzero(~plain), self.coordinate, self.order),
+                       (np.flatnonzero(plain), lambda axis, values: np.asarray(values, dtype=float) if axis == "vds"
+                        else self.coordinate(axis, values), {**self.order, "vds": 2})]
 
     def stored(self, name):
         if self.linear or name not in LOGARITHMIC:
@@ -126,9 +131,11 @@ class Table:
             self.check(axis, float(value))
             # within the check's tolerance, but the interpolator allows no rounding past an end
             point[axis] = min(max(float(value), self.axes[axis][0]), self.axes[axis][-1])
-        chosen, weights = zip(*(neighbours(nodes, float(self.coordinate(axis, point[axis])), self.order[axis])
-                                for axis, nodes in zip(AXES[:-1], self.nodes)))
-        values = np.einsum("a,b,c,d,abcdvq->vq", *weights, self.stack[np.ix_(*chosen)])
+        values = np.empty(self.stack.shape[-2:])
+        for columns, mapped, order in self.groups:
+            chosen, weights = zip(*(neighbours(mapped(axis, self.axes[axis]), float(mapped(axis, point[axis])),
+                                               order[axis]) for axis in AXES[:-1]))
+            values[:, columns] = np.einsum("a,b,c,d,abcdvq->vq", *weights, self.stack[np.ix_(*chosen)][..., columns])
         curves = {name: values[:, index] for index, name in enumerate(QUANTITIES)}
         if not self.linear:
             curves.update({name: np.exp(curves[name]) for name in QUANTITIES if name in LOGARITHMIC})

@@ -17,11 +17,12 @@ def linear(point):
     return 1.0 + sum(WEIGHTS[axis] * point[axis] for axis in AXES)
 
 
-def physical(point):
-    """Linear in the lookup's own coordinates (1/T, 1/L, sqrt(2 phiF + VSB), VDS, VGS), so exact under it."""
-    mapped = {axis: COORDINATES[axis](point[axis]) if axis in COORDINATES else point[axis] for axis in AXES}
-    return 0.1 * sum(WEIGHTS[axis] * mapped[axis] / np.ptp(COORDINATES[axis](AXIS_VALUES[axis]))
-                     if axis in COORDINATES else WEIGHTS[axis] * mapped[axis] for axis in AXES)
+def physical(point, plain_vds=False):
+    """Linear in the lookup's own coordinates (1/T, 1/L, sqrt(2 phiF + VSB), log VDS or VDS, VGS), so exact."""
+    maps = {**COORDINATES, "vgs": np.asarray}
+    if plain_vds:
+        maps["vds"] = np.asarray
+    return 0.1 * sum(WEIGHTS[axis] * maps[axis](point[axis]) / np.ptp(maps[axis](AXIS_VALUES[axis])) for axis in AXES)
 
 
 def drain_current(vgs):
@@ -37,7 +38,7 @@ def synthetic(descending=(), linear_lookup=False):
     current = drain_current(vgs)
     data = {name: np.full(grids[0].shape, 1e-15) for name in QUANTITIES}
     data.update(id=current, gm=current / SLOPE / (1 + np.exp(-(vgs - 0.5) / (2 * SLOPE))) / np.log1p(np.exp((vgs - 0.5) / (2 * SLOPE))),
-                gds=linear(point) if linear_lookup else np.exp(physical(point)), vth=physical(point),
+                gds=linear(point) if linear_lookup else np.exp(physical(point, plain_vds=True)), vth=physical(point),
                 cgg=np.full(grids[0].shape, 1e-14))
     for name in descending:
         dimension = AXES.index(name)
@@ -63,7 +64,7 @@ def test_lookup_is_exact_in_its_own_coordinates_in_both_orders(descending):
                   dict(temp=100.0, length=1.9, vsb=0.35, vds=0.21, vgs=1.79),
                   dict(temp=-55.0, length=0.5, vsb=0.0, vds=0.2, vgs=0.0)]:
         arguments = (point["length"], point["vds"], point["vsb"], point["temp"])
-        assert table.at("gds", *arguments, vgs=point["vgs"]) == pytest.approx(np.exp(physical(point)), rel=1e-9)
+        assert table.at("gds", *arguments, vgs=point["vgs"]) == pytest.approx(np.exp(physical(point, True)), rel=1e-9)
         assert table.at("vth", *arguments, vgs=point["vgs"]) == pytest.approx(physical(point), rel=1e-9, abs=1e-12)
 
 
