@@ -3,6 +3,7 @@ VENV := .venv
 KIT := sky130A
 OUT := build
 JOBS ?= $(shell nproc)
+LUT_JOBS ?= 3
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -28,10 +29,10 @@ primitives:
 
 # TRANSISTOR TABLES (outside CI)
 lut: venv
-	$(PYTHON) -m empsize lut --kit sky130A --dev nfet_01v8 --temps -55,27,125
-	$(PYTHON) -m empsize lut --kit sky130A --dev pfet_01v8 --temps -55,27,125
-	$(PYTHON) -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_nmos
-	$(PYTHON) -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos
+	$(PYTHON) -m empsize lut --kit sky130A --dev nfet_01v8 --jobs $(LUT_JOBS)
+	$(PYTHON) -m empsize lut --kit sky130A --dev pfet_01v8 --jobs $(LUT_JOBS)
+	$(PYTHON) -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_nmos --jobs $(LUT_JOBS)
+	$(PYTHON) -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos --jobs $(LUT_JOBS)
 	$(PYTHON) -m empsize.gmid plot
 
 # DESIGN POINT (outside CI, from the tables of make lut)

@@ -7,8 +7,8 @@ drain-source voltage VDS and gate-source voltage VGS. The device is a single fin
 
 .. code-block:: none
 
-   python3 -m empsize lut --kit sky130A --dev nfet_01v8 --temps -55,27,125
-   python3 -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos
+   python3 -m empsize lut --kit sky130A --dev nfet_01v8 --jobs 3
+   python3 -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos --jobs 3
 
 Each command writes ``build/lut/<kit>/<device>/<corner>.npz`` for the corners tt, ss, ff, sf and fs, which both
 kits have. Tables are built outside CI and never committed, except the small ones under ``tests/cases/lut/``
@@ -26,9 +26,10 @@ raw file, which is read with spicelib. The reader checks the count of sweeps and
 and bulk voltages follow the grid, so a sweep out of order fails the build. No table is written until every
 corner has finished, and a failed corner leaves none behind.
 
-The command prints its progress on standard error, one line per length and corner. The default grid takes
-about 22 s per corner on this machine (``python3 -m empsize lut --kit sky130A --dev nfet_01v8 --corners tt``,
-1716 sweeps).
+The command prints its progress on standard error, one line per length and corner. ``make lut`` builds the four
+devices with three ngspice processes at a time (``LUT_JOBS=3``). On this machine, with other jobs on most of its
+cores, the five corners of one SKY130 device (7020 sweeps each) took 110.5 s (nfet_01v8) and 106.9 s
+(pfet_01v8), and those of one SG13G2 device (4180 sweeps each) 41.9 s (sg13_lv_nmos) and 46.8 s (sg13_lv_pmos).
 
 Contents
 --------
@@ -90,12 +91,13 @@ Grids
      - SG13G2, default
      - Short grid (``--short``)
    * - temperature (degC)
-     - -55, 27, 125
-     - -55, 27, 125
+     - -55, -15, 27, 75, 125
+     - -55, -15, 27, 75, 125
      - as given
    * - L (um)
-     - 0.15, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.5, 2, 3, 4
-     - 0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.5, 2, 3, 4
+     - 0.15, 0.16, 0.17, 0.18, 0.182, 0.19, 0.2, 0.22, 0.25, 0.253, 0.3, 0.35, 0.42, 0.5, 0.505, 0.6, 0.7, 0.85,
+       1, 1.01, 1.25, 1.5, 2, 2.02, 2.5, 3, 4
+     - 0.13, 0.15, 0.18, 0.21, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.7, 0.85, 1, 1.25, 1.5, 2, 2.5, 3, 4
      - minimum, 0.5, 1, 2, 4
    * - VSB (V)
      - 0, 0.2, 0.4, 0.6
@@ -110,13 +112,35 @@ Grids
      - 0 to 1.2 by 0.01
      - 0 to VDD by 0.025
 
+The SKY130 models are binned in L. nfet_01v8 jumps by about 7 % between 0.181 and 0.182 um, and both devices
+have a kink at 0.25, 0.5, 1 and 2 um, so each of these edges has a second node just above it. The lookup then
+never interpolates across a jump or a kink. The nodes under 0.25 um are dense because the weak-inversion current
+of pfet_01v8 at fixed VGS falls by a factor of about six from 0.15 to 0.18 um.
+
 Lookup
 ------
 
-``empsize.gmid`` reads a table and interpolates linearly (``scipy.interpolate.RegularGridInterpolator``) in
-temperature, L, VSB and VDS, which gives every quantity as a curve over VGS. A bias given as gm/ID is turned into
-VGS on the falling side of the gm/ID curve, at its first crossing after the weak-inversion peak. Any quantity is
-then read at that VGS.
+``empsize.gmid`` reads a table and interpolates in temperature, L, VSB and VDS, which gives every quantity as a
+curve over VGS. The interpolation follows the device physics, so that it holds from weak to strong inversion:
+
+- id, gm, gds, gmbs and the derived quantities are interpolated in their logarithm, because they go as
+  exp(VGS/(n UT)) in weak inversion. Capacitances, vth and vdsat are interpolated as they are.
+- Temperature is mapped to 1/T (kelvin), because the exponent goes as (VGS - VT(T))/T with VT linear in T.
+- L is mapped to 1/L, because the current goes as W/L.
+- VSB is mapped to sqrt(0.8 V + VSB), so that the body effect on VT is linear.
+- VDS is mapped to log(VDS) for every quantity except gds, because id and gm rise as VDS in the linear region.
+  gds falls as exp(-VDS/UT) in weak inversion and takes VDS itself.
+
+Each axis takes a Lagrange polynomial through the nearest nodes: four (a cubic) in temperature, VSB and VDS,
+fewer where the axis has fewer, and two in L, because a cubic rings across the SKY130 bin edges. gds takes two
+nodes in VDS as well. A cubic in VDS holds gds to 3 to 9 % on the default grid, but on the short grid of the
+test tables, with its five VDS points, it moves the output resistance of the sized OTA below its target, so the
+linear form is kept until the short grid is refined. Along VGS every quantity is interpolated linearly, in the
+logarithm for the first group. ``Table(..., linear=True)`` and ``check --linear`` keep the plain linear lookup
+of earlier versions for comparison.
+
+A bias given as gm/ID is turned into VGS on the falling side of the gm/ID curve, at its first crossing after the
+weak-inversion peak. Any quantity is then read at that VGS.
 
 .. code-block:: python
 
@@ -141,7 +165,248 @@ central differences of the drain source's current and cgg from the gate's AC cur
   temperature or a factor of 2 fails.
 
 The same file counts one ngspice process and one ``.lib`` line per corner, and checks the refusals of bad
-input. ``tests/test_gmid.py`` holds the lookup to a synthetic table in both orders of every axis.
+input. ``tests/test_gmid.py`` holds the lookup to a synthetic table in both orders of every axis, with a
+quantity that is linear in the lookup's own coordinates and so must be read exactly.
+
+Between grid points
+-------------------
+
+The checks above compare a table with a second simulation only at grid points, while the sizer reads the
+tables between them. ``python3 -m empsize.gmid check`` draws random points inside the grid of a built table
+(numpy ``default_rng`` with the given seed, uniform in temperature, VSB, VDS and VGS and uniform in log L, with
+VGS from 0.2 V under the vth of the nearest node to the top of the grid). It runs one ngspice process per device
+and corner that loads the models once and then takes one ``.op`` per point (``alterparam`` of L and ``reset``,
+``option temp`` and ``alter`` of the sources), reading id, gm and gds from the device as the table build does.
+Each point is put in a region by the gm/ID of its operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - gm/ID (1/V)
+   * - weak inversion
+     - 20 and above
+   * - moderate inversion
+     - 10 to 20
+   * - strong inversion
+     - under 10
+
+The command prints the worst error of id, gm and gds in each region and lists every one over 2 %, with its
+point. It returns 1 when there is such a miss and 2 when it cannot run (a missing or unreadable table, a failed
+or silent simulation, no points). ``tests/test_lutcheck.py`` runs the same check with 24 points (seed 11) on
+each of the small test tables, one test per device and region, and tests the check itself.
+
+The tables below are worst errors at 200 points, tt, seed 11, each made by
+``python3 -m empsize.gmid check --kit KIT --dev DEVICE --points 200 --seed 11`` with the options given.
+*Before* is the plain linear lookup (``--linear``) on the previous default grid (11 lengths, temperatures -55,
+27 and 125 degC). *Lookup only* is the present lookup on that grid, and *after* the present lookup on the present
+default grid (the tables of ``make lut``). The previous grid is rebuilt by
+``python3 -m empsize lut --kit KIT --dev DEVICE --corners tt --temps -55,27,125 --lengths L --out build/lut_old``
+with L the old list of the grid table above (``0.15,0.18,0.25,0.35,0.5,0.7,1,1.5,2,3,4`` on SKY130 and
+``0.13,0.18,0.25,0.35,0.5,0.7,1,1.5,2,3,4`` on SG13G2), and read with ``--tables build/lut_old``. The VGS of a
+point depends on the vth at its nearest node, so the point counts of the two grids differ slightly.
+
+.. list-table:: nfet_01v8 of sky130A at tt, worst error, over 2 % in bold
+   :header-rows: 1
+
+   * - Region
+     - Points (previous, present grid)
+     - id before
+     - gm before
+     - gds before
+     - id lookup only
+     - gm lookup only
+     - gds lookup only
+     - id after
+     - gm after
+     - gds after
+   * - weak
+     - 32, 31
+     - **145.61 %**
+     - **107.30 %**
+     - **128.17 %**
+     - **32.16 %**
+     - **31.02 %**
+     - **48.42 %**
+     - **3.02 %**
+     - **2.98 %**
+     - **11.59 %**
+   * - moderate
+     - 27, 28
+     - **14.16 %**
+     - **11.43 %**
+     - **60.68 %**
+     - **14.70 %**
+     - **12.17 %**
+     - **38.37 %**
+     - 1.18 %
+     - 1.66 %
+     - **8.20 %**
+   * - strong
+     - 141, 141
+     - **7.21 %**
+     - **6.99 %**
+     - **46.07 %**
+     - **6.84 %**
+     - **3.32 %**
+     - **25.76 %**
+     - 1.13 %
+     - 1.43 %
+     - **13.22 %**
+
+.. list-table:: pfet_01v8 of sky130A at tt, worst error, over 2 % in bold
+   :header-rows: 1
+
+   * - Region
+     - Points (previous, present grid)
+     - id before
+     - gm before
+     - gds before
+     - id lookup only
+     - gm lookup only
+     - gds lookup only
+     - id after
+     - gm after
+     - gds after
+   * - weak
+     - 11, 14
+     - **331.46 %**
+     - **249.29 %**
+     - **659.60 %**
+     - **10.42 %**
+     - **15.21 %**
+     - **50.06 %**
+     - 1.52 %
+     - 1.99 %
+     - **5.40 %**
+   * - moderate
+     - 70, 65
+     - **355.36 %**
+     - **252.27 %**
+     - **451.50 %**
+     - **7.83 %**
+     - **15.37 %**
+     - **24.66 %**
+     - 1.14 %
+     - 1.81 %
+     - **18.10 %**
+   * - strong
+     - 119, 121
+     - **20.31 %**
+     - **11.44 %**
+     - **172.50 %**
+     - **9.84 %**
+     - **12.53 %**
+     - **25.30 %**
+     - 1.28 %
+     - 1.59 %
+     - **11.18 %**
+
+.. list-table:: sg13_lv_nmos of ihp-sg13g2 at tt, worst error, over 2 % in bold
+   :header-rows: 1
+
+   * - Region
+     - Points (previous, present grid)
+     - id before
+     - gm before
+     - gds before
+     - id lookup only
+     - gm lookup only
+     - gds lookup only
+     - id after
+     - gm after
+     - gds after
+   * - weak
+     - 40, 42
+     - **252.22 %**
+     - **207.61 %**
+     - **239.82 %**
+     - **8.22 %**
+     - **9.64 %**
+     - **20.58 %**
+     - 1.86 %
+     - 1.69 %
+     - **21.08 %**
+   * - moderate
+     - 30, 30
+     - **10.29 %**
+     - **9.74 %**
+     - **30.63 %**
+     - **3.98 %**
+     - **3.75 %**
+     - **9.49 %**
+     - 0.97 %
+     - 1.23 %
+     - **6.89 %**
+   * - strong
+     - 130, 128
+     - **5.48 %**
+     - **7.29 %**
+     - **31.54 %**
+     - **2.24 %**
+     - **3.03 %**
+     - **10.92 %**
+     - 1.00 %
+     - 1.34 %
+     - **9.93 %**
+
+.. list-table:: sg13_lv_pmos of ihp-sg13g2 at tt, worst error, over 2 % in bold
+   :header-rows: 1
+
+   * - Region
+     - Points (previous, present grid)
+     - id before
+     - gm before
+     - gds before
+     - id lookup only
+     - gm lookup only
+     - gds lookup only
+     - id after
+     - gm after
+     - gds after
+   * - weak
+     - 46, 48
+     - **255.52 %**
+     - **207.06 %**
+     - **483.03 %**
+     - **5.85 %**
+     - **6.26 %**
+     - **32.30 %**
+     - 1.90 %
+     - 1.83 %
+     - **14.27 %**
+   * - moderate
+     - 33, 30
+     - **30.53 %**
+     - **16.36 %**
+     - **64.51 %**
+     - **3.02 %**
+     - **2.94 %**
+     - **10.56 %**
+     - 1.07 %
+     - 1.23 %
+     - **6.37 %**
+   * - strong
+     - 121, 122
+     - **8.97 %**
+     - **7.56 %**
+     - **39.02 %**
+     - **3.27 %**
+     - **3.39 %**
+     - **11.12 %**
+     - 1.14 %
+     - 1.20 %
+     - **7.61 %**
+
+With the present lookup and grid, id and gm hold 2 % in every region of pfet_01v8, sg13_lv_nmos and
+sg13_lv_pmos, and in moderate and strong inversion of nfet_01v8, whose worst weak-inversion point is 3.0 % off
+in id and gm. gds misses on every device, by 5 to 21 %. Most of the gds error lies along VDS, where gds falls as
+exp(-VDS/UT) and then bends to the level set by DIBL and channel-length modulation, a bend that the linear form
+does not follow. Of the remaining steps, the logarithm removes most of the weak-inversion error, and the finer L
+grid with its nodes at the bin edges and the two added temperatures remove most of the rest.
+
+The small test tables keep their short grid, and the tests list their lookups between grid points as known
+misses (10 to 96 % with 24 points), because five lengths, two VSB and five VDS points are far too few for 2 %.
 
 Plots
 -----

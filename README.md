@@ -58,12 +58,13 @@ package comes first on the path, so that a patched copy builds with its own code
 | --- | --- |
 | `empsize trim cgmbias --kit sky130A --bits 3` | resistor TCs from ngspice sweeps and from the model card, the drift of the core with an ideal Rb, the trim range placed from both, and the code table in `build/trim/sky130A/` (`doc/constant_gm_study.rst`) |
 | `python3 -m empsize emit cgmbias --kit sky130A --out build/cgmbias` | SPICE netlist, GDS and LEF of cgmbias from `designs/sky130A/cgmbias.toml` |
-| `python3 -m empsize lut --kit sky130A --dev nfet_01v8 --temps -55,27,125` | gm/ID tables of one device, one per corner, in `build/lut/` (`doc/lut.rst`) |
+| `python3 -m empsize lut --kit sky130A --dev nfet_01v8 --jobs 3` | gm/ID tables of one device, one per corner, in `build/lut/` (`doc/lut.rst`) |
 | `python3 -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos` | the same for SG13G2; `--short` selects the short grid of the tests |
 | `python3 -m empsize size fcota --kit sky130A --spec specs/fcota.toml` | sizes fcota from the tables, prints every device and constraint, writes `designs/sky130A/fcota.toml` and prints the prediction list (`make size`); `--rst` writes the sizing tables of `doc/fcota.rst` |
 | `python3 -m empsize predict fcota --kit sky130A` | predicted gm and ID of the design point against an `.op` of its schematic at tt, 27 degC |
 | `python3 -m empsize emit fcota --kit sky130A --out build/fcota` | SPICE netlist, GDS and LEF of fcota with its bias |
 | `python3 -m empsize.gmid plot` | the plots of `doc/lut.rst` from the built tables |
+| `python3 -m empsize.gmid check --kit sky130A --dev nfet_01v8 --points 200 --seed 11` | lookups between grid points against fresh `.op` runs, the worst error of id, gm and gds by region; status 1 on an error over 2 % |
 | `python3 -m empsize.bench lut` | one model load per corner against one per length, side by side (`doc/performance.rst`) |
 | `make views` | refreshes the committed netlist and LEF in `views/sky130A/` |
 | `make primitives` | the test cells of the layout primitives, signed off alone by `signoff run signoff/primitives.toml --only drc,lvs` |
