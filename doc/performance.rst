@@ -5,14 +5,31 @@ Transistor tables
 -----------------
 
 A table build loads the models of a corner once and runs every sweep of that corner in the same ngspice
-process (``doc/lut.rst``). In the benchmark below each of the 33 one-length processes costs about 10 s of processor
-time for 156 sweeps (354.9 s in all), and most of that is the load of the SKY130 models through the ``.lib`` line of the
-combined library, since a VGS sweep of 181 points takes milliseconds. The same corner read through the
-``.include`` lines of its section, as the benches and the sizer read it, loads far faster:
-``python3 -m empsize predict fcota --kit sky130A`` solves the whole OTA in under a second. The table decks keep
-the single ``.lib`` line, which the tests count as the one load of a corner.
+process (Transistor tables, section How a table is built). In the benchmark below each of the 81 one-length
+processes of the default grid costs about 7 s of processor time for 260 sweeps (575.0 s in all), and most of that
+is the load of the SKY130 models through the ``.lib`` line of the combined library, since a VGS sweep of 181
+points takes milliseconds. The same corner read through the ``.include`` lines of its section, as the benches and
+the sizer read it, loads far faster: ``python3 -m empsize predict fcota --kit sky130A`` solves the whole OTA in
+under a second. The table decks keep the single ``.lib`` line, which the tests count as the one load of a corner.
 
-.. list-table:: ``python3 -m empsize.bench lut`` (sky130A, nfet_01v8, corners tt, ss and ff, -55, 27 and 125 degC, default grid)
+.. list-table:: ``python3 -m empsize.bench lut --jobs 3`` (sky130A, nfet_01v8, corners tt, ss and ff, default grid with five temperatures and 27 lengths)
+   :header-rows: 1
+
+   * - Cores (workers)
+     - Per corner: processes, elapsed, processor time
+     - Per length: processes, elapsed, processor time
+     - Ratio elapsed
+     - Ratio processor time
+   * - 8 (3), with other jobs on most cores
+     - 3, 69.7 s, 128.6 s
+     - 81, 208.4 s, 575.0 s
+     - 2.99
+     - 4.47
+
+The previous default grid (11 lengths, -55, 27 and 125 degC) gave these figures with the same command at
+``--temps -55,27,125``:
+
+.. list-table:: ``python3 -m empsize.bench lut`` on the previous default grid
    :header-rows: 1
 
    * - Cores (workers)
@@ -31,6 +48,107 @@ the single ``.lib`` line, which the tests count as the one load of a corner.
      - 3.14
      - 4.31
 
-With eight cores the per-length build spreads its 33 processes over all of them, while the per-corner build
-keeps five idle, so the elapsed ratio understates the work saved. The ratio of processor time is the measure
-of the model loads avoided.
+With more cores than corners the per-length build spreads its processes over all of them, while the per-corner
+build keeps some idle, so the elapsed ratio understates the work saved. The ratio of processor time is the
+measure of the model loads avoided.
+
+By hand
+-------
+
+Without this tool a table is usually built with one ngspice run per bias point, or at best one per length. The
+same benchmark builds a small grid all three ways side by side (tt, 27 degC, L of 0.5 and 1 um, VSB = 0, VDS of
+0.2 and 0.9 V, VGS from 0 to 1.8 V by 0.2 V, 40 bias points) and checks that the tables agree. A lone operating
+point starts from its own initial guess, so that table is held to 1e-4 of the sweep's, and the per-length table
+must be equal.
+
+.. list-table:: ``python3 -m empsize.bench lut --jobs 3``, small grid (sky130A, nfet_01v8)
+   :header-rows: 1
+
+   * - Build
+     - Processes
+     - Elapsed
+     - Processor time
+     - Ratio elapsed
+     - Ratio processor time
+   * - one process per corner
+     - 1
+     - 4.7 s
+     - 4.6 s
+     - 1
+     - 1
+   * - one process per length
+     - 2
+     - 6.2 s
+     - 12.1 s
+     - 1.33
+     - 2.63
+   * - one process per bias point
+     - 40
+     - 79.4 s
+     - 231.1 s
+     - 16.97
+     - 50.35
+
+Lookups between grid points
+---------------------------
+
+The lookup that holds id and gm to about 2 % between grid points (Transistor tables, section Between grid points)
+needs a finer grid: five temperatures instead of three, 27 lengths instead of 11 on SKY130 and 19 on SG13G2. The
+build of ``make lut`` grows by about 2.9 times and the tables by about 3.7 times. Each present figure is one
+``python3 -m empsize lut --kit KIT --dev DEVICE --jobs 3`` over the five corners, and each previous one the same
+command with ``--temps -55,27,125`` on the previous kit grid. Processor time is that of the ngspice processes.
+
+.. list-table:: Build of the five corners, previous and present default grid
+   :header-rows: 1
+
+   * - Device
+     - Sweeps per corner
+     - Elapsed
+     - Processor time
+     - Five tables
+   * - nfet_01v8, previous
+     - 1716
+     - 33.9 s
+     - 73.3 s
+     - 46.3 MB
+   * - nfet_01v8, present
+     - 7020
+     - 110.5 s
+     - 227.2 s
+     - 189.9 MB
+   * - pfet_01v8, previous
+     - 1716
+     - 34.4 s
+     - 73.1 s
+     - 45.7 MB
+   * - pfet_01v8, present
+     - 7020
+     - 106.9 s
+     - 239.5 s
+     - 188.7 MB
+   * - sg13_lv_nmos, previous
+     - 1452
+     - 17.0 s
+     - 36.6 s
+     - 24.4 MB
+   * - sg13_lv_nmos, present
+     - 4180
+     - 41.9 s
+     - 85.3 s
+     - 70.1 MB
+   * - sg13_lv_pmos, previous
+     - 1452
+     - 21.1 s
+     - 42.0 s
+     - 27.4 MB
+   * - sg13_lv_pmos, present
+     - 4180
+     - 46.8 s
+     - 95.1 s
+     - 79.0 MB
+
+In all, the four devices took 106.4 s (225.0 s of processor time, 143.7 MB) and now take 306.1 s (647.0 s,
+527.7 MB). The lookup costs more too. On the tt table of nfet_01v8 the previous code loaded the table in 0.16 s
+and gave the curves of one (L, VDS, VSB, temperature) in 0.51 ms, and the present code takes 0.90 s and 3.15 ms
+(200 random points, measured in one Python process). The curves of each point are cached, so the sizer feels
+little of it.

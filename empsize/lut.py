@@ -330,6 +330,25 @@ def merge(parts):
     return {quantity: np.concatenate([part[quantity] for part in parts], axis=1) for quantity in QUANTITIES}
 
 
+def split_points(job):
+    """The same job as one ngspice process for each bias point, as a table is built by hand, for the benchmark."""
+    grid = job.grid
+    axes = (grid.temperatures, grid.lengths, grid.vsb, grid.vds, grid.vgs)
+    return [Job(job.kit, job.device, job.corner, Grid(*((axes[axis][place],) for axis, place in enumerate(index))),
+                job.folder.parent / f"{job.corner}_p{number}")
+            for number, index in enumerate(np.ndindex(*(len(values) for values in axes)))]
+
+
+def merge_points(job, parts):
+    grid = job.grid
+    shape = (len(grid.temperatures), len(grid.lengths), len(grid.vsb), len(grid.vds), len(grid.vgs))
+    data = {quantity: np.empty(shape) for quantity in QUANTITIES}
+    for index, part in zip(np.ndindex(*shape), parts):
+        for quantity in QUANTITIES:
+            data[quantity][index] = part[quantity].reshape(())
+    return data
+
+
 def metadata(job, command, version):
     library = job.library()
     files = model_files(library, job.section())
@@ -349,7 +368,7 @@ def save(path, data, grid, meta):
         np.savez_compressed(stream, meta=np.array(json.dumps(meta)), **arrays)
 
 
-def build(jobs, command, workers=None, per_length=False, progress=None):
+def build(jobs, command, workers=None, per_length=False, progress=None, per_point=False):
     """Runs every job in parallel, then writes one table per corner; a failure leaves no table behind."""
     version = ngspice_version()
     lock = threading.Lock()
@@ -359,12 +378,14 @@ def build(jobs, command, workers=None, per_length=False, progress=None):
             with lock:
                 progress(text)
 
-    groups = [split(job) if per_length else [job] for job in jobs]
+    groups = [split_points(job) if per_point else split(job) if per_length else [job] for job in jobs]
     units = [part for group in groups for part in group]
     workers = workers or os.cpu_count() or 1
+    alone = per_length or per_point
     with ThreadPoolExecutor(max(1, min(workers, len(units)))) as pool:
-        results = iter(pool.map(lambda part: run_job(part, None if per_length else report), units))
-        data = [merge([next(results) for _ in group]) for group in groups]
+        results = iter(pool.map(lambda part: run_job(part, None if alone else report), units))
+        data = [merge_points(job, [next(results) for _ in group]) if per_point else merge([next(results) for _ in group])
+                for job, group in zip(jobs, groups)]
     written, partial = [], []
     try:
         for job, values in zip(jobs, data):

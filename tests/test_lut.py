@@ -233,3 +233,19 @@ def test_committed_small_tables_name_their_command():
         assert table.meta["command"] in commands
         assert (table.meta["kit"], table.meta["device"], table.meta["corner"]) == (path.parts[-3], path.parts[-2], path.stem)
         assert table.meta["temperatures"] == TEMPERATURES
+
+
+def test_one_process_per_bias_point_puts_every_point_back_in_place(tmp_path):
+    job = small_jobs("sky130A", "nfet_01v8", tmp_path)[0]
+    grid = lut.Grid((27.0,), (0.5, 1.0), (0.0,), (0.2, 0.9), (0.0, 0.9, 1.8))
+    job = lut.Job(job.kit, job.device, job.corner, grid, job.folder)
+    parts = lut.split_points(job)
+    assert len(parts) == 12 and len({part.folder for part in parts}) == 12
+    assert all(part.grid.count() == 1 and len(part.grid.vgs) == 1 for part in parts)
+    values = [{name: np.full((1, 1, 1, 1, 1), 100 * part.grid.lengths[0] + 10 * part.grid.vds[0] + part.grid.vgs[0])
+               for name in lut.QUANTITIES} for part in parts]
+    merged = lut.merge_points(job, values)
+    expected = 100 * np.array(grid.lengths)[:, None, None] + 10 * np.array(grid.vds)[None, :, None] + \
+        np.array(grid.vgs)[None, None, :]
+    assert merged["gm"].shape == (1, 2, 1, 2, 3)
+    assert np.allclose(merged["gm"][0, :, 0], expected)
