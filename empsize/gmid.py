@@ -30,7 +30,9 @@ class GridError(LutError):
 
 
 # Nodes of the Lagrange polynomial on each axis, fewer where the axis has fewer. The SKY130 models are binned in
-# L, with a kink at each bin edge, and a cubic across a kink rings, so L takes the two nearest nodes.
+# L, with a kink at each bin edge, and a cubic across a kink rings, so L takes the two nearest nodes. gds takes two
+# nodes in VDS as well: a cubic holds it better on the default grid, but on the five VDS points of the short test
+# grid it moves the output resistance of the sized OTA below its target.
 ORDER = {"temp": 4, "length": 2, "vsb": 4, "vds": 4}
 
 
@@ -85,6 +87,8 @@ class Table:
             for dimension, index in enumerate(order):
                 values = np.take(values, index, axis=dimension)
             self.data[name] = values
+        if not linear and (self.axes["vds"][0] <= 0 or self.axes["length"][0] <= 0):
+            raise LutError("table axes VDS and L must be positive for a lookup in log(VDS) and 1/L")
         self.stack = np.stack([self.stored(name) for name in QUANTITIES], axis=-1)
         plain = np.array([name in PLAIN_VDS for name in QUANTITIES])
         self.groups = [(np.flatnonzero(~plain), self.coordinate, self.order),

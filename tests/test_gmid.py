@@ -153,3 +153,13 @@ def test_garbled_or_missing_tables_fail(tmp_path):
     repeated = dict(arrays, length=np.array([0.5, 0.5, 2.0]))
     with pytest.raises(LutError, match="repeats"):
         Table.load(write(tmp_path / "repeat.npz", **repeated))
+
+
+def test_a_table_with_zero_vds_needs_the_linear_lookup():
+    axes = {name: np.array(values) for name, values in AXIS_VALUES.items()}
+    axes["vds"] = np.array([0.0, 0.9])
+    shape = tuple(len(axes[name]) for name in AXES)
+    data = {name: np.ones(shape) for name in QUANTITIES}
+    with pytest.raises(LutError, match="must be positive"):
+        Table(axes, data, META)
+    assert Table(axes, data, META, linear=True).at("gm", 1.0, 0.45, vgs=0.5) == 1.0
