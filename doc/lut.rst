@@ -172,7 +172,7 @@ Between grid points
 -------------------
 
 The checks above compare a table with a second simulation only at grid points, while the sizer reads the
-tables between them. ``python3 -m empsize.gmid check`` draws random points inside the grid of a built table
+tables between them. ``python3 -m empsize.lutcheck`` draws random points inside the grid of a built table
 (numpy ``default_rng`` with the given seed, uniform in temperature, VSB, VDS and VGS and uniform in log L, with
 VGS from 0.2 V under the vth of the nearest node to the top of the grid). It runs one ngspice process per device
 and corner that loads the models once and then takes one ``.op`` per point (``alterparam`` of L and ``reset``,
@@ -197,7 +197,7 @@ or silent simulation, no points). ``tests/test_lutcheck.py`` runs the same check
 each of the small test tables, one test per device and region, and tests the check itself.
 
 The tables below are worst errors at 200 points, tt, seed 11, each made by
-``python3 -m empsize.gmid check --kit KIT --dev DEVICE --points 200 --seed 11`` with the options given.
+``python3 -m empsize.lutcheck --kit KIT --dev DEVICE --points 200 --seed 11`` with the options given.
 *Before* is the plain linear lookup (``--linear``) on the previous default grid (11 lengths, temperatures -55,
 27 and 125 degC). *Lookup only* is the present lookup on that grid, and *after* the present lookup on the present
 default grid (the tables of ``make lut``). The previous grid is rebuilt by

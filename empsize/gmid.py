@@ -233,21 +233,8 @@ def main(argv=None):
     plotter = commands.add_parser("plot", help="the plots of doc/lut.rst from built tables")
     plotter.add_argument("--tables", default="build/lut", help="folder of the tables (default: build/lut)")
     plotter.add_argument("--out", default="doc/figures", help="folder of the figures (default: doc/figures)")
-    checker = commands.add_parser("check", help="lookups between grid points against fresh operating points")
-    checker.add_argument("--kit", required=True)
-    checker.add_argument("--dev", required=True)
-    checker.add_argument("--corner", default="tt")
-    checker.add_argument("--points", type=int, default=200)
-    checker.add_argument("--seed", type=int, default=11)
-    checker.add_argument("--tables", default="build/lut", help="folder of the tables (default: build/lut)")
-    checker.add_argument("--work", default="build/check", help="folder of the ngspice runs (default: build/check)")
-    checker.add_argument("--out", help="also write the table of worst errors to this file")
-    checker.add_argument("--linear", action="store_true", help="the plain linear lookup of earlier versions")
     arguments = parser.parse_args(argv)
     from .files import OutputError, writable
-
-    if arguments.command == "check":
-        return check_command(arguments, argv)
 
     # every table is read before a figure is written, so a missing one leaves the figures as they were
     try:
@@ -266,36 +253,6 @@ def main(argv=None):
         print(f"empsize.gmid: {error}", file=sys.stderr)
         return 2
     return 0
-
-
-def check_command(arguments, argv):
-    import shlex
-    import sys
-    from .files import OutputError, writable
-    from .kits import Kit, KitError
-    from .lutcheck import LIMIT, check, misses, report
-    from .spice import SimulationError
-    command = shlex.join(["python3", "-m", "empsize.gmid", *(sys.argv[1:] if argv is None else argv)])
-    try:
-        kit = Kit(arguments.kit)
-        writable(arguments.work)
-        if arguments.out:
-            writable(Path(arguments.out).parent)
-        rows, found = check(kit, arguments.dev, arguments.corner, arguments.points, arguments.seed,
-                            arguments.tables, arguments.work, arguments.linear)
-    except (KitError, LutError, OutputError, SimulationError) as error:
-        print(f"empsize.gmid: {error}", file=sys.stderr)
-        return 2
-    text = report(found, rows, f"Written by {command}")
-    print(text, end="")
-    if arguments.out:
-        Path(arguments.out).write_text(text)
-    missed = misses(found)
-    for quantity, name in missed:
-        error, row = found[(quantity, name)]
-        print(f"miss: {quantity} in {name} inversion is {100 * error:.2f} % off at {row['point']}, "
-              f"over {100 * LIMIT:g} %")
-    return 1 if missed else 0
 
 
 if __name__ == "__main__":

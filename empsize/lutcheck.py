@@ -132,3 +132,49 @@ def check(kit, device, corner, count, seed, tables, work, linear=False):
     points = draw(table, count, seed)
     rows = compare(table, points, fresh(kit, device, corner, points, Path(work) / kit.name / device / corner))
     return rows, worst(rows)
+
+
+def main(argv=None):
+    import argparse
+    import shlex
+    import sys
+    from .files import OutputError, writable
+    from .kits import Kit, KitError
+    from .spice import SimulationError
+    parser = argparse.ArgumentParser(prog="python3 -m empsize.lutcheck",
+                                     description="lookups between grid points against fresh operating points")
+    parser.add_argument("--kit", required=True, help="process kit: sky130A or ihp-sg13g2")
+    parser.add_argument("--dev", required=True, help="device, e.g. nfet_01v8 or sg13_lv_pmos")
+    parser.add_argument("--corner", default="tt", help="process corner (default: tt)")
+    parser.add_argument("--points", type=int, default=200, help="random points inside the grid (default: 200)")
+    parser.add_argument("--seed", type=int, default=11, help="seed of the draw (default: 11)")
+    parser.add_argument("--tables", default="build/lut", help="folder of the tables (default: build/lut)")
+    parser.add_argument("--work", default="build/check", help="folder of the ngspice runs (default: build/check)")
+    parser.add_argument("--out", help="also write the table of worst errors to this file")
+    parser.add_argument("--linear", action="store_true", help="the plain linear lookup of earlier versions")
+    arguments = parser.parse_args(argv)
+    command = shlex.join(["python3", "-m", "empsize.lutcheck", *(sys.argv[1:] if argv is None else argv)])
+    try:
+        kit = Kit(arguments.kit)
+        writable(arguments.work)
+        if arguments.out:
+            writable(Path(arguments.out).parent)
+        rows, found = check(kit, arguments.dev, arguments.corner, arguments.points, arguments.seed,
+                            arguments.tables, arguments.work, arguments.linear)
+    except (KitError, LutError, OutputError, SimulationError) as error:
+        print(f"empsize.lutcheck: {error}", file=sys.stderr)
+        return 2
+    text = report(found, rows, f"Written by {command}")
+    print(text, end="")
+    if arguments.out:
+        Path(arguments.out).write_text(text)
+    missed = misses(found)
+    for quantity, name in missed:
+        error, row = found[(quantity, name)]
+        print(f"miss: {quantity} in {name} inversion is {100 * error:.2f} % off at {row['point']}, "
+              f"over {100 * LIMIT:g} %")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

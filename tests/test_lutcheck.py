@@ -137,7 +137,7 @@ def test_a_silent_simulation_fails(tmp_path, monkeypatch):
 
 
 def command(*words):
-    return subprocess.run([sys.executable, "-m", "empsize.gmid", "check", *words], capture_output=True, text=True,
+    return subprocess.run([sys.executable, "-m", "empsize.lutcheck", *words], capture_output=True, text=True,
                           cwd=ROOT)
 
 
@@ -156,7 +156,7 @@ def test_command_writes_its_table(tmp_path):
     done = command("--kit", "sky130A", "--dev", "nfet_01v8", "--tables", str(TABLES), "--points", "3", "--seed",
                    str(SEED), "--work", str(tmp_path / "work"), "--out", str(out))
     text = out.read_text()
-    assert text.splitlines()[0].startswith("Written by python3 -m empsize.gmid check --kit sky130A")
+    assert text.splitlines()[0].startswith("Written by python3 -m empsize.lutcheck --kit sky130A")
     assert done.stdout.startswith(text)
     assert done.returncode == (1 if "miss:" in done.stdout else 0), done.stderr
     assert sum(int(line.split("|")[3]) for line in text.splitlines()[4:]) == 3

@@ -135,10 +135,13 @@ def test_bits_other_than_the_trim_pins(capsys, tmp_path, bits):
 
 # PLOTS OF THE TABLES
 def test_plot_rewrites_no_figure_when_a_table_is_missing(capsys, tmp_path):
+    tables = tmp_path / "tables"
+    shutil.copytree(TABLES, tables)
+    (tables / "ihp-sg13g2" / "sg13_lv_nmos" / "tt.npz").unlink()
     out = tmp_path / "figures"
     out.mkdir()
     (out / "lut_sky130A_nfet_01v8.png").write_bytes(b"old")
-    assert gmid.main(["plot", "--tables", str(TABLES), "--out", str(out)]) == 2
+    assert gmid.main(["plot", "--tables", str(tables), "--out", str(out)]) == 2
     captured = capsys.readouterr()
     assert captured.out == "" and len(captured.err.strip().splitlines()) == 1
     assert "sg13_lv_nmos/tt.npz: no table; build it with 'empsize lut --kit ihp-sg13g2 --dev sg13_lv_nmos'" \
