@@ -67,8 +67,16 @@ Design point
 ------------
 
 The tables below are written by ``python3 -m empsize size fcota --kit sky130A --spec specs/fcota.toml --rst
-doc/fcota_sizing.rst`` from the tables of the default grid (tt, ss and ff), which reproduces the committed design
-point. ID, gm/ID and gm are the sizer's predictions at tt and 27 degC. The devices of the bias are those of
+doc/fcota_sizing.rst`` from the tables of the first default grid (tt, ss and ff) with the linear lookup, which
+reproduce the committed design point.
+
+Note that the committed point is no longer what ``make size`` writes. With the lookup between grid points of
+``doc/lut.rst`` and its finer grid, the same command gives a tail of 50/1 um, an input pair of 233.64/1 um (24
+fingers), PMOS sources of 100/2 um and an NMOS mirror of 9.34/0.5 um (``python3 -m empsize size fcota --kit sky130A
+--spec specs/fcota.toml --out /tmp/new_fcota.toml --no-predict`` on the tables of ``make lut``). Which lookup
+differences ask for the larger currents has not been traced yet. The committed point stays until the sizer's figures are held
+against the loop bench and the new point is signed off; the layout, the views and every figure of this note
+belong to the committed point. ID, gm/ID and gm are the sizer's predictions at tt and 27 degC. The devices of the bias are those of
 ``doc/cgmbias.rst``. ``tests/test_size.py`` holds the predicted gain and unity-gain frequency against the loop bench
 on the design of the small tables, and the folding pole against a hand calculation from the table's capacitances.
 
