@@ -3,17 +3,52 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from .lut import AXES, QUANTITIES, LutError
 
 DERIVED = ("gmid", "gm_gds", "id_w", "ft")
 UNITS = {"temp": "degC", "length": "um", "vsb": "V", "vds": "V", "vgs": "V", "gmid": "/V"}
 NAMES = {"temp": "temperature", "length": "L", "vsb": "VSB", "vds": "VDS", "vgs": "VGS", "gmid": "gm/ID"}
+KELVIN = 273.15
+SURFACE = 0.8               # V, about 2 phiF of both kits, under the square root of the body effect
+TINY = 1e-30                # floor of a logarithm, so that an exact zero stays finite
+
+# Positive quantities that go as exp(VGS/(n UT)) in weak inversion are interpolated in their logarithm. The axes
+# are interpolated in 1/T (the exponent goes as (VGS - VT(T))/T), in 1/L (the current goes as W/L), in
+# sqrt(2 phiF + VSB) (the body effect on VT) and in log(VDS) (id and gm rise as VDS in the linear region); each
+# map rises with its axis. gds falls as exp(-VDS/UT) in weak inversion, so it takes VDS itself.
+LOGARITHMIC = ("id", "gm", "gds", "gmbs", "gmid", "gm_gds", "id_w", "ft")
+COORDINATES = {"temp": lambda values: -1 / (np.asarray(values, dtype=float) + KELVIN),
+               "length": lambda values: -1 / np.asarray(values, dtype=float),
+               "vsb": lambda values: np.sqrt(SURFACE + np.asarray(values, dtype=float)),
+               "vds": lambda values: np.log(np.asarray(values, dtype=float))}
+PLAIN_VDS = ("gds",)
 
 
 class GridError(LutError):
     """A lookup outside the table: the tables are never extrapolated."""
+
+
+# Nodes of the Lagrange polynomial on each axis, fewer where the axis has fewer. The SKY130 models are binned in
+# L, with a kink at each bin edge, and a cubic across a kink rings, so L takes the two nearest nodes. gds takes two
+# nodes in VDS as well: a cubic holds it better on the default grid, but on the five VDS points of the short test
+# grid it moves the output resistance of the sized OTA below its target.
+ORDER = {"temp": 4, "length": 2, "vsb": 4, "vds": 4}
+
+
+def neighbours(nodes, value, order):
+    """Indices and Lagrange weights of the nodes nearest value: with two nodes this is linear interpolation, with
+    four a cubic through the interval and one node either side, shifted inwards at the ends of the axis."""
+    count = min(order, len(nodes))
+    interval = int(np.clip(np.searchsorted(nodes, value) - 1, 0, max(len(nodes) - 2, 0)))
+    start = int(np.clip(interval - (count // 2 - 1), 0, len(nodes) - count))
+    chosen = np.arange(start, start + count)
+    weights = np.ones(count)
+    for index in range(count):
+        for other in range(count):
+            if other != index:
+                weights[index] *= (value - nodes[chosen[other]]) / (nodes[chosen[index]] - nodes[chosen[other]])
+    return chosen, weights
 
 
 def outside(axis, value, low, high):
@@ -24,7 +59,9 @@ def outside(axis, value, low, high):
 class Table:
     """gm/ID table of one device at one corner, on axes temp, length, vsb, vds and vgs (magnitudes)."""
 
-    def __init__(self, axes, data, meta):
+    def __init__(self, axes, data, meta, linear=False):
+        self.linear = linear    # the plain linear lookup of earlier versions, kept for comparison
+        self.order = dict.fromkeys(ORDER, 2) if linear else dict(ORDER)
         self.meta = dict(meta)
         self.cache = {}
         self.width = float(self.meta["width_um"])
@@ -50,16 +87,24 @@ class Table:
             for dimension, index in enumerate(order):
                 values = np.take(values, index, axis=dimension)
             self.data[name] = values
-        stacked = np.stack([self.data[name] for name in QUANTITIES], axis=-1)
-        grid = tuple(self.axes[name] for name in AXES[:-1])
-        # an axis of one point cannot be interpolated, so it is dropped and checked for equality instead
-        self.kept = [index for index, values in enumerate(grid) if len(values) > 1]
-        stacked = stacked.reshape(tuple(len(values) for values in grid if len(values) > 1) + stacked.shape[len(grid):])
-        self.interpolator = RegularGridInterpolator([grid[index] for index in self.kept], stacked) if self.kept else None
-        self.single = stacked if not self.kept else None
+        if not linear and (self.axes["vds"][0] <= 0 or self.axes["length"][0] <= 0):
+            raise LutError("table axes VDS and L must be positive for a lookup in log(VDS) and 1/L")
+        self.stack = np.stack([self.stored(name) for name in QUANTITIES], axis=-1)
+        plain = np.array([name in PLAIN_VDS for name in QUANTITIES])
+        self.groups = [(np.flatnonzero(~plain), self.coordinate, self.order),
+                       (np.flatnonzero(plain), lambda axis, values: np.asarray(values, dtype=float) if axis == "vds"
+                        else self.coordinate(axis, values), {**self.order, "vds": 2})]
+
+    def stored(self, name):
+        if self.linear or name not in LOGARITHMIC:
+            return self.data[name]
+        return np.log(np.maximum(self.data[name], TINY))
+
+    def coordinate(self, axis, values):
+        return np.asarray(values, dtype=float) if self.linear else COORDINATES[axis](values)
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, linear=False):
         path = Path(path)
         if not path.is_file():
             raise LutError(f"{path}: no table")
@@ -70,7 +115,7 @@ class Table:
                 data = {name: stored[name] for name in QUANTITIES}
         except (KeyError, ValueError, OSError, EOFError) as error:
             raise LutError(f"{path}: not a readable table ({error})") from None
-        return cls(axes, data, meta)
+        return cls(axes, data, meta, linear)
 
     def check(self, axis, value):
         values = self.axes[axis]
@@ -78,7 +123,7 @@ class Table:
             raise outside(axis, value, values[0], values[-1])
 
     def curves(self, length, vds, vsb=0.0, temp=27.0):
-        """Every quantity against VGS at one point of the other axes, interpolated linearly."""
+        """Every quantity against VGS at one point of the other axes."""
         key = (float(length), float(vds), float(vsb), float(temp))
         if key not in self.cache:
             self.cache[key] = self._curves(*key)
@@ -90,11 +135,14 @@ class Table:
             self.check(axis, float(value))
             # within the check's tolerance, but the interpolator allows no rounding past an end
             point[axis] = min(max(float(value), self.axes[axis][0]), self.axes[axis][-1])
-        if self.interpolator is None:
-            values = self.single
-        else:
-            values = self.interpolator([[point[AXES[index]] for index in self.kept]])[0]
+        values = np.empty(self.stack.shape[-2:])
+        for columns, mapped, order in self.groups:
+            chosen, weights = zip(*(neighbours(mapped(axis, self.axes[axis]), float(mapped(axis, point[axis])),
+                                               order[axis]) for axis in AXES[:-1]))
+            values[:, columns] = np.einsum("a,b,c,d,abcdvq->vq", *weights, self.stack[np.ix_(*chosen)][..., columns])
         curves = {name: values[:, index] for index, name in enumerate(QUANTITIES)}
+        if not self.linear:
+            curves.update({name: np.exp(curves[name]) for name in QUANTITIES if name in LOGARITHMIC})
         curves["gmid"] = curves["gm"] / curves["id"]
         curves["gm_gds"] = curves["gm"] / curves["gds"]
         curves["id_w"] = curves["id"] / self.width
@@ -128,11 +176,13 @@ class Table:
             self.check("vgs", float(vgs))
         if quantity == "vgs":
             return vgs
-        return float(np.interp(vgs, self.axes["vgs"], curves[quantity]))
+        if self.linear or quantity not in LOGARITHMIC:
+            return float(np.interp(vgs, self.axes["vgs"], curves[quantity]))
+        return float(np.exp(np.interp(vgs, self.axes["vgs"], np.log(np.maximum(curves[quantity], TINY)))))
 
 
-def load(kit, device, corner, folder="build/lut"):
-    return Table.load(Path(folder) / kit / device / f"{corner}.npz")
+def load(kit, device, corner, folder="build/lut", linear=False):
+    return Table.load(Path(folder) / kit / device / f"{corner}.npz", linear)
 
 
 # PLOTS
