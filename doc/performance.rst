@@ -52,8 +52,8 @@ With more cores than corners the per-length build spreads its processes over all
 build keeps some idle, so the elapsed ratio understates the work saved. The ratio of processor time is the
 measure of the model loads avoided.
 
-By hand
--------
+Without the tool
+----------------
 
 Without this tool a table is usually built with one ngspice run per bias point, or at best one per length. The
 same benchmark builds a small grid all three ways side by side (tt, 27 degC, L of 0.5 and 1 um, VSB = 0, VDS of

@@ -68,7 +68,7 @@ def lookup_tables(args):
     side_by_side({mode: lut.plan(kit, args.dev, corners, temperatures, None, args.short, out / f"per_{mode}")
                   for mode in ("corner", "length")}, workers)
 
-    # SMALL GRID, ALSO BY HAND
+    # SMALL GRID, ALSO ONE RUN PER BIAS POINT
     small = []
     for job in lut.plan(kit, args.dev, corners[:1], SMALL["temperatures"], SMALL["lengths"], True, out):
         stop = job.grid.vgs[-1]

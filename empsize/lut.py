@@ -331,7 +331,8 @@ def merge(parts):
 
 
 def split_points(job):
-    """The same job as one ngspice process for each bias point, as a table is built by hand, for the benchmark."""
+    """The same job as one ngspice process for each bias point, as a table is built without this tool, for the
+    benchmark."""
     grid = job.grid
     axes = (grid.temperatures, grid.lengths, grid.vsb, grid.vds, grid.vgs)
     return [Job(job.kit, job.device, job.corner, Grid(*((axes[axis][place],) for axis, place in enumerate(index))),
