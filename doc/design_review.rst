@@ -379,7 +379,7 @@ Found in the repairs
      - ``signoff/pending``, printed by CI
    * - P5
      - ``doc/fcota.rst`` held figures of older design points (46.4 dB at 225 degC on the schematic, 128 mV of
-       PMOS-side VDS - VDSAT), typed by hand.
+       PMOS-side VDS - VDSAT), typed into the note rather than written by a command.
      - low
      - Every table of figures is written by the command that made its run (``python3 -m empsize.tables``,
        ``empsize size --rst``, ``python3 -m empsize.margins --rst``, ``python3 -m empsize.wires --rst``), and
