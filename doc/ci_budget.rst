@@ -75,6 +75,27 @@ their times are pessimistic. The configuration was changed in the clone alone: `
 rc on both cells with KLU fits on two cores with about 15 minutes to spare, and Sparse does not fit. The tests
 took 136 to 155 s of each run, ``empsize trim`` about 7 s and the constant-gm study about 8 s.
 
+Later runs of ``bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true``, with rc on both cells and KLU:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Cores
+     - Beside it
+     - Time
+     - tests, spec, faults
+   * - verify, datasheet, API and the new-user failures
+     - 8
+     - ``empsize verify`` on five cores and table builds on three
+     - 1993 s
+     - 212 s, 1095 s, 625 s
+   * - the same with the lookup between grid points
+     - 8
+     - nothing
+     - 1445 s
+     - 223 s, 522 s, 637 s
+
 The runs of the spec and faults checks that cost the most on two cores with rc and KLU, as the sum of the times of
 their ngspice runs (from the run folders of the first two-core run above):
 
