@@ -95,6 +95,15 @@ Later runs of ``bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true
      - nothing
      - 1445 s
      - 223 s, 522 s, 637 s
+   * - the same, pinned with ``taskset -c 0,1``
+     - 2
+     - nothing
+     - 3560 s
+     - 291 s, 2043 s, 1148 s
+
+The two-core run ends 40 s inside the budget of 60 minutes, which leaves no room for another row or corner. The
+faults cost more a run than the rows, because a patched design starts far from the typed nodeset of the benches,
+so the nodeset written from the design's own operating point is the next cut in the time of a run.
 
 The runs of the spec and faults checks that cost the most on two cores with rc and KLU, as the sum of the times of
 their ngspice runs (from the run folders of the first two-core run above):
