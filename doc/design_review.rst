@@ -447,6 +447,16 @@ Found with verify, the datasheet and the crossings
      - medium
      - open: the repairs of the bias bench, which must find the physical point wherever one exists
      - ``doc/fcota_verify.md`` (the run as typed); the specification's draw at tt holds in CI
+   * - V8
+     - The rc extraction of cgmbias is not repeatable either: two CI runs of the same GDS attach the wire pieces of
+       PCAS, PBIAS and NBIAS differently. With one of them the 10 ms supply ramp of the startup bench at
+       ss_rlow_lv and -55 degC ends on the unphysical root of the res_xhigh_po string (442 uA against 5.2 uA at
+       the operating point, start ratio 0.0117), and the row startup fails; three other runs of the same design
+       passed it.
+     - high
+     - open: the startup and bias benches must reject a state with a node outside the supply and find the
+       physical one, with the repairs of the bias bench
+     - ``signoff run signoff/fcota.toml`` in CI, which fails when it happens
    * - R2
      - The unmet stretch row offset_sigma stood on ``signoff/pending`` as a 'tool:' row, while signoff is not at
        fault. The locked list now holds ``empsize:stretch:*``.
