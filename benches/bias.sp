@@ -19,9 +19,12 @@ Edrain drain 0 NBIAS 0 1
 Egate gate 0 NBIAS 0 1
 Vstep gstep gate 1m
 XR drain gstep VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
-.nodeset v(NBIAS)=0.7 v(PBIAS)={vdd-1.25} v(NCAS)=0.88 v(PCAS)={vdd-1.4}
+* Every node of the cell that a device sets starts at the design's own operating point, written by the
+* build; with the four outputs alone the first .op of a sweep fell back on gmin stepping, and on the
+* schematic it could overflow the resistor model. Node damping limits each Newton step to 10 V.
+.include $ROOT/build/cgmbias/cgmbias_nodeset.spice
 * a tighter reltol than the default, as a margin for the 1 mV steps
-.options reltol=1e-5
+.options reltol=1e-5 nodedamping
 
 .control
 set num_threads=1

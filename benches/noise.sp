@@ -18,7 +18,7 @@ CL OUT 0 {cload}
 * OPERATING POINT
 * Node damping, keepopinfo and the checks of the op as in the loop bench, against the roots of the
 * bias cell outside the supply. The noise run keeps its op in the plot before its spectrum.
-.include $ROOT/benches/fcota_nodeset.spice
+.include $ROOT/build/fcota/fcota_nodeset.spice
 .options nodedamping keepopinfo
 * ngspice runs no .noise with KLU, so this deck takes Sparse whatever the configuration asks for.
 .options sparse

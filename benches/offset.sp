@@ -18,7 +18,7 @@ CL OUT 0 {cload}
 * OPERATING POINT
 * Node damping and the checks of the op as in the loop bench, against the roots of the bias cell
 * outside the supply.
-.include $ROOT/benches/fcota_nodeset.spice
+.include $ROOT/build/fcota/fcota_nodeset.spice
 .options nodedamping
 
 .control

@@ -55,6 +55,26 @@ alterparam ramp = 10e-3
 reset
 tran 1u 10.05m 0 10u uic
 meas tran i_slow find i(vmeas) at=10.05m
+* An end with the string outside the supply is the unphysical root of res_xhigh_po, reached by a Newton
+* step between two time points, not by the circuit: that ramp is run again with steps ten times as fine.
+* An end outside the supply again is no operating point of the cell, so the ramp counts as not started.
+meas tran supply_end find v(vdd) at=10.05m
+meas tran rs_end find v(xdut.RS) at=10.05m
+meas tran rx_end find v(xdut.RX) at=10.05m
+let outside = rs_end lt -0.05 or rs_end gt supply_end + 0.05 or rx_end lt -0.05 or rx_end gt supply_end + 0.05
+if outside
+  echo slow ramp ends with RS at $&rs_end V and RX at $&rx_end V and runs again with finer steps
+  tran 0.1u 10.05m 0 1u uic
+  meas tran i_slow find i(vmeas) at=10.05m
+  meas tran supply_end find v(vdd) at=10.05m
+  meas tran rs_end find v(xdut.RS) at=10.05m
+  meas tran rx_end find v(xdut.RX) at=10.05m
+  let outside = rs_end lt -0.05 or rs_end gt supply_end + 0.05 or rx_end lt -0.05 or rx_end gt supply_end + 0.05
+  if outside
+    echo slow ramp ends with the string outside the supply also with finer steps and counts as not started
+    let i_slow = 0
+  end
+end
 set slow = "$&i_slow"
 
 let iop = $reference

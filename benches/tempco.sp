@@ -20,7 +20,7 @@ Iprobe 0 INN dc 0 ac 0
 * OPERATING POINT
 * Node damping, keepopinfo and the checks of the op as in the loop bench, against the roots of the
 * bias cell outside the supply.
-.include $ROOT/benches/fcota_nodeset.spice
+.include $ROOT/build/fcota/fcota_nodeset.spice
 .options nodedamping keepopinfo
 
 .control

@@ -183,7 +183,7 @@ every corner) meets 10 % with the card TC too, and a trim on silicon finds its o
 Results
 -------
 
-The tables below are written by ``python3 -m empsize.tables fcota --parts bias,single`` (the command is in the
+The tables below are written by ``python3 -m empsize.results fcota --parts bias,single`` (the command is in the
 first line of ``doc/cgmbias_results.rst``) from signoff's ``spec/values.csv`` of the runs they name, on the design as
 committed. CI extracts the cell with wire resistance, and the same run with capacitance only is given beside it.
 The spreads are peak to peak over the mid value, from -55 to 125 degC in 5 degC
@@ -191,6 +191,14 @@ steps, at the code that the bench chose (code 7 at every corner). The worst of t
 the row ``bias_gm_spread_mc`` in ``doc/fcota_results.rst``.
 
 .. include:: cgmbias_results.rst
+
+A draw with another seed is a score, not a gate, and CI keeps its fixed seed. In the draw below, with the bench as
+first written, sample 8 ended without a value: for code 4 and the +1 mV step both temperature sweeps landed on the
+unphysical root of the string at -35 degC (RS near -1.0 V, RX near 4.8 V, 531 uA through the replica). With the
+nodeset of the cell and the re-solve, every one of the 30 samples gives a value, and none needed a re-solve. The
+table is written by ``python3 -m empsize.results fcota --parts samples`` from the run that its first line names.
+
+.. include:: cgmbias_draw.rst
 
 Against the thesis equations at one point, the replica gm at tt and 27 degC lies within 25 % of equation 2.6
 with the simulated Rb (``tests/test_cgmbias.py``). The closed trim switches add under 1 % of Rb at slow devices,
@@ -449,9 +457,19 @@ shorted by its switch then has unphysical DC solutions with about 10 V across it
 through the switch, and the string nodes far outside the supply. A ``.dc temp`` sweep steps onto
 them at single temperatures, and so does an operating point that starts from scratch. The bias bench therefore
 sweeps every code up and down in temperature and writes RS, RX, NBIAS and PBIAS beside the current. The post script
-takes at each temperature a sweep whose nodes stay within the supply, fails the run where both sweeps agree on no
-physical point, and fails it where the two physical sweeps disagree by more than 0.1 %. On the schematic netlist
-both sweeps often fail at the same points, so only the extracted runs give figures.
+takes at each temperature a sweep whose nodes stay within the supply, and fails the run where the two physical
+sweeps disagree by more than 0.1 %. A temperature that neither sweep holds is solved again from its nearest
+physical neighbour: the post script runs the run's own deck once more for that code and step, as a DC sweep of
+temperature from the neighbour to the lost point in 0.5 degC steps, so that each Newton solve starts next to the
+physical branch. The neighbour's current must come back within 0.1 %, and the run fails where the lost point
+stays unphysical or no temperature of either sweep is physical.
+
+Every node of the cell that a device sets starts from the design's own operating point
+(``build/cgmbias/cgmbias_nodeset.spice``, written by ``empsize emit cgmbias`` from an ``.op`` at ss and -55 degC
+at 1.62 and 1.98 V, as a line in VDD). With the four outputs alone, as first written, the first ``.op`` of every
+sweep went through gmin stepping, and on the schematic it overflowed the resistor model at tt, so only the
+extracted runs gave figures. With the whole nodeset the schematic runs at every corner and the ``.op`` converges
+directly. The bench also sets ``nodedamping``, which limits each Newton step to 10 V.
 
 Two ngspice settings are part of the benches. The bias bench sets ``reltol=1e-5`` as a margin for the 1 mV step;
 at tt the eight spreads agree to six digits with and without it (``signoff sim signoff/fcota.toml bias --corner tt

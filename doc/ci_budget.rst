@@ -156,6 +156,39 @@ The faults on the design point cost more a run than the rows, because a patched 
 nodeset of the benches and its ``.op`` falls back on gmin stepping. With capacitance only and the benches of the
 release before, the whole run took 781 s on eight cores and 1650 s on two.
 
+Nodesets from the design's own point
+------------------------------------
+
+The OTA benches now start from ``build/fcota/fcota_nodeset.spice`` and the bias bench from
+``build/cgmbias/cgmbias_nodeset.spice``, both written by ``make all`` from the design's operating point, so that a
+fault's patched design starts from its own point. Both versions ran ``signoff run -j 4 signoff/fcota.toml`` side by
+side on the eight-core machine, each in its own clone after ``make all``, with the test suite running beside them
+for the first six minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - spec
+     - faults
+   * - before, typed nodeset of the OTA benches and four nodes in the bias bench (commit 45f5aa4)
+     - 1069 s
+     - 538 s
+   * - after, nodesets written by the build
+     - 957 s
+     - 495 s
+   * - ratio
+     - 0.90
+     - 0.92
+
+The gain is small, because on the extracted netlists the typed nodeset already let every ``.op`` of the rows
+converge directly (no run of the loop and bias benches of either version went through gmin stepping). In the
+faults, the patched runs that fell back on gmin stepping went from 7 to 4 of 54 (``cascode_length_cut`` from 3 to
+0, ``mirror_ratio_up`` stays at 4, all at 125 degC, where its sources four times too wide push FN to within 30 mV of
+VDD). Each fault's ``make all`` now also solves three operating points for each nodeset, about 4 s. In the run
+after, the fault ``startup_disabled`` ended in an error at ff and -55 degC, where its slow ramp left the string
+outside the supply twice (E1 and V8 in ``doc/design_review.rst``); the bench now counts such a ramp as not started.
+
 ngspice runs
 ------------
 

@@ -352,7 +352,8 @@ Found in the repairs
        closed trim switches still stalled Newton at -55 degC on the schematic.
      - medium
      - ``benches/fcota_nodeset.spice`` holds every node that a device sets, the nodes of Rb included, and each OTA
-       deck includes it. The code is set on the trim sources by ``alter``. One loop run at tt went from 9.0 to 3.1 s.
+       deck includes it (since replaced by the nodeset that the build writes, E2). The code is set on the trim
+       sources by ``alter``. One loop run at tt went from 9.0 to 3.1 s.
      - ``tests/test_benches.py`` (no gmin or source stepping at tt, 27 degC and at ss, ss_rlow and ff at the
        temperature extremes; the code reaches the trim pins with no reload)
    * - P2
@@ -381,10 +382,10 @@ Found in the repairs
      - ``doc/fcota.rst`` held figures of older design points (46.4 dB at 225 degC on the schematic, 128 mV of
        PMOS-side VDS - VDSAT), typed into the note rather than written by a command.
      - low
-     - Every table of figures is written by the command that made its run (``python3 -m empsize.tables``,
+     - Every table of figures is written by the command that made its run (``python3 -m empsize.results``,
        ``empsize size --rst``, ``python3 -m empsize.margins --rst``, ``python3 -m empsize.wires --rst``), and
        names it in its first line.
-     - ``tests/test_tables.py``; ``doc/fcota_results.rst``, ``doc/fcota_sizing.rst``, ``doc/fcota_margins.rst``
+     - ``tests/test_results.py``; ``doc/fcota_results.rst``, ``doc/fcota_sizing.rst``, ``doc/fcota_margins.rst``
 
 Found with verify, the datasheet and the crossings
 --------------------------------------------------
@@ -418,7 +419,7 @@ Found with verify, the datasheet and the crossings
      - low
      - Settings other than the supply stay in the name of the corner, and a temperature or supply that is no
        number fails.
-     - ``tests/test_tables.py``
+     - ``tests/test_results.py``
    * - V4
      - The prediction check of verify wrote its ``.op`` under the current folder, while signoff's runs go under
        the project root.
@@ -437,16 +438,19 @@ Found with verify, the datasheet and the crossings
      - On the schematic the bias bench finds no physical point at tt (the res_xhigh_po string reaches its
        unphysical root), so ``empsize verify --schematic`` reports the bias rows as not measured.
      - low
-     - open: the repairs of the bias bench (a point that no sweep holds solved again from its neighbour)
-     - ``signoff/pending`` does not hold it, since no row is judged on the schematic of cgmbias
+     - The bias bench starts every node of the cell from the design's own operating point
+       (``build/cgmbias/cgmbias_nodeset.spice``, E1), and sets node damping.
+     - ``signoff sim -j 6 signoff/fcota.toml bias --schematic``: every corner and all 30 samples give a value
    * - V7
      - ``empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7`` draws the bias samples at ss and ff too. At ff,
        5 of 30 samples end in an ngspice error on the res_xhigh_po string ("out of range for ^") during the
        temperature sweeps, so ``bias_gm_spread_mc`` reads "not measured" and the command exits with 1. The bias
        bench has no node damping, unlike the OTA benches.
      - medium
-     - open: the repairs of the bias bench, which must find the physical point wherever one exists
-     - ``doc/fcota_verify.md`` (the run as typed); the specification's draw at tt holds in CI
+     - The nodeset of the cell and node damping (E1), and a point that neither sweep holds is solved again from
+       its physical neighbour.
+     - ``signoff sim -j 4 --samples 30 --seed 7 signoff/fcota.toml bias --corner ff`` on the extracted
+       netlists: all 30 samples give a value (worst 6.22 %), none needed a re-solve
    * - V8
      - The rc extraction of cgmbias is not repeatable either: two CI runs of the same GDS attach the wire pieces of
        PCAS, PBIAS and NBIAS differently. With one of them the 10 ms supply ramp of the startup bench at
@@ -454,15 +458,99 @@ Found with verify, the datasheet and the crossings
        the operating point, start ratio 0.0117), and the row startup fails; three other runs of the same design
        passed it.
      - high
-     - open: the startup and bias benches must reject a state with a node outside the supply and find the
-       physical one, with the repairs of the bias bench
-     - ``signoff run signoff/fcota.toml`` in CI, which fails when it happens
+     - The slow ramp of the startup bench reads RS and RX at its end. Outside the supply it runs again with steps
+       ten times as fine, and if the string is still outside, the ramp counts as not started, which fails the
+       row. The extraction that gave the failing state could not be made again, so the second ramp has not been
+       seen on it. With the fault ``startup_disabled`` the slow ramp at ff and -55 degC ends outside the supply
+       both times. A first version stopped the run with an error there, and the fault was then caught by an error
+       rather than by the row, which signoff rightly counts as not caught.
+     - ``tests/test_benches.py`` (an end taken as outside runs again, and twice outside counts as not
+       started); the fault ``startup_disabled`` and the row ``startup`` in ``signoff run signoff/fcota.toml``
    * - R2
      - The unmet stretch row offset_sigma stood on ``signoff/pending`` as a 'tool:' row, while signoff is not at
        fault. The locked list now holds ``empsize:stretch:*``.
      - low
      - The row is ``empsize:stretch:offset_sigma`` without 'tool:', with its figure and run.
      - ``signoff lock`` and ``signoff run signoff/fcota.toml`` in CI
+
+Found in the fifth review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ``signoff sim -j 4 --samples 30 --seed 583914 signoff/fcota.toml bias`` on the extracted netlists ended
+       with ``bias_gm_spread_mc`` not measured. In sample 8, code 4 with the +1 mV step, both temperature sweeps
+       landed on the unphysical root of the resistor string at -35 degC (RS near -1.0 V, RX near 4.8 V, 531 uA
+       through the replica), so the post script failed, as it must. The bench started only the four outputs of the
+       cell, and every sweep's first ``.op`` went through gmin stepping.
+     - high
+     - The build writes ``build/cgmbias/cgmbias_nodeset.spice`` from the cell's own operating point at ss and
+       -55 degC, and the bias bench includes it. A temperature that neither sweep holds is solved again by the
+       post script, as a DC sweep of temperature in 0.5 degC steps from its nearest physical neighbour, whose
+       current must come back within 0.1 %. The run still fails where no physical point is found.
+     - ``tests/test_trim.py`` (a pair unphysical at one shared temperature, at every temperature, a re-solve
+       that misses its start or stays unphysical, sweeps that disagree, and a re-solve on the bench itself);
+       the draw again, every sample with a value, worst 8.67 % (``doc/cgmbias_draw.rst``)
+   * - E2
+     - The fault runs took more time than the rows, 858 s of the run on 8 cores, because a patched design started
+       from ``benches/fcota_nodeset.spice``, whose voltages were typed for the committed point, and its ``.op``
+       fell back on gmin stepping.
+     - medium
+     - ``empsize emit`` writes the nodeset of each cell from its own operating point (E1, ``empsize.nodeset``), and
+       fails where a node of that point lies outside the supply. A patched design starts from its own point.
+     - ``tests/test_nodeset.py``, ``tests/test_benches.py``; the spec and fault seconds before and after in
+       ``doc/ci_budget.rst``; the fault ``startup_disabled`` in CI, whose bench starts from 0 V and takes no
+       nodeset of the cell
+   * - E3
+     - ``empsize/tables.py`` wrote the results tables of the documents, while "tables" elsewhere means the
+       transistor tables.
+     - low
+     - The module is ``empsize/results.py`` (``python3 -m empsize.results``), and the first line of every
+       document that it wrote names it.
+     - ``tests/test_results.py``
+
+Found while holding the sizer to the loop bench
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The emitted schematic gave no drain or source areas, so the SKY130 models took zero junction capacitance,
+       while the sizer counted 0.5 fF per um of the whole width.
+     - medium
+     - The schematic carries ad, as, pd and ps from the finger count and a 0.29 um diffusion, and the sizer counts
+       the same diffusions. LVS drops these properties.
+     - ``tests/test_sizecheck.py``; ``signoff run signoff/fcota.toml`` (LVS) in CI
+   * - G2
+     - The sizer's worst unity-gain frequency lay about 10 % above the loop bench. It left out the gate-bulk
+       capacitance of the input device, the tail current lost at the tail's lower VDS, and the body effect of the
+       cascodes, and took cgs and cgd where a node sees css and cdd.
+     - medium
+     - Each term is in the sizer, the tables hold css and cdd, and the input pair is sized again while the full
+       figures fall short of the target.
+     - ``python3 -m empsize.sizecheck`` (``doc/fcota.rst``, Sizer against the loop bench);
+       ``tests/test_sizecheck.py`` with its listed misses
+   * - G3
+     - Lookups between grid points missed gds by 5 to 21 %.
+     - medium
+     - Cubics in L within a model bin and in VDS for gds, and a grid with VDS nodes at the bend into saturation
+       and nine temperatures.
+     - ``python3 -m empsize.lutcheck`` (``doc/lut.rst``); ``tests/test_lutcheck.py`` with its listed misses
 
 Found by a new user
 -------------------

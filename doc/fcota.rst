@@ -51,9 +51,11 @@ The sizer takes the bias levels and the core current of cgmbias from one ngspice
 temperature (code 7), and then works role by role:
 
 - Input pair: for each gm/ID from 26 down and each L from the longest, the current that meets the unity-gain
-  target at the weakest corner and temperature, with half the gate-source and all the gate-drain capacitance of
-  the input device added to the 2 pF load (OUT drives INN in the buffer). The first choice that fits in 200 um and
-  leaves the tail at least 50 mV of VDS - VDSAT at every point is kept.
+  target at the weakest corner and temperature, with the gate load of the input device (cgg - cgs/2, since OUT
+  drives INN in the buffer and the tail follows half its swing) added to the 2 pF load. The first choice that fits
+  in 200 um and leaves the tail at least 50 mV of VDS - VDSAT at every point is kept. When the figures below,
+  with every capacitance and the folding pole, fall short of the target, the pass is repeated with a target raised
+  by the shortfall (at most four passes).
 - Tail and PMOS sources: whole copies of the bias devices M1 and M3, rounded up.
 - PMOS cascode: the shortest L, and the gm/ID with the largest worst-case VDS - VDSAT of the source and the
   cascode, with the cascode gate on PCAS.
@@ -63,6 +65,28 @@ temperature (code 7), and then works role by role:
 
 A constraint that no choice meets ends the command with one line naming it and status 2.
 
+The figures that the sizer checks are computed at every corner and temperature of the specification:
+
+- Currents: the tail carries the core current of M1 times its width ratio, and each PMOS source the current of M3
+  times its ratio, each scaled by the table's ID at the copy's own VDS over ID at the diode's VDS. The tail runs
+  at a lower VDS than M1, which alone takes about 4 % off the tail current at tt.
+- DC gain: gm of the input device times the parallel output resistances, each (gm + gmbs) ro of the cascode on top
+  of the resistance below it. The body effect of both cascodes adds about a quarter to their gain.
+- Unity-gain frequency: gm of the input device over the output capacitance (the load, the drain self-capacitance
+  cdd of both cascodes, the gate load of the input device and the drain junctions at OUT), reduced by the folding
+  pole's share of the loop gain's magnitude at the crossing.
+- Folding pole: gm + gmbs + gds of the PMOS cascode over the capacitance of FP (the cascode's source
+  self-capacitance css, the cdd of the source and of the input device, and the junctions of the input device's
+  and the source's drains and the cascode's source). A node takes the self-capacitance of each terminal on it,
+  because the other terminals of these devices stay still.
+- Supply current: twice the source current plus the supply current of cgmbias.
+
+The tables leave out the junctions, so the sizer adds 0.5 fF per um of diffusion width (``junction_ff_per_um``),
+with the drain and source diffusions of a row of fingers counted as the schematic counts them
+(``empsize/netlist.py``: (nf + 1)/2 drains and (nf + 2)/2 sources, rounded down, each 0.29 um long). The emitted
+schematic carries these areas and perimeters (ad, as, pd, ps), so that its benches see junctions before layout.
+Without them the SKY130 device models take zero areas, and the schematic had no junction capacitance at all.
+
 Design point
 ------------
 
@@ -71,17 +95,17 @@ doc/fcota_sizing.rst`` from the tables of the first default grid (tt, ss and ff)
 reproduce the committed design point.
 
 Note that the committed point is no longer what ``make size`` writes. With the lookup between grid points of
-``doc/lut.rst`` and its finer grid, the same command gives a tail of 50/1 um, an input pair of 233.64/1 um (24
-fingers), PMOS sources of 100/2 um and an NMOS mirror of 9.34/0.5 um (``python3 -m empsize size fcota --kit sky130A
---spec specs/fcota.toml --out /tmp/new_fcota.toml --no-predict`` on the tables of ``make lut``). Which lookup
-differences ask for the larger currents has not been traced yet. The committed point stays until the sizer's figures are held
-against the loop bench and the new point is signed off; the layout, the views and every figure of this note
-belong to the committed point. ID, gm/ID and gm are the sizer's predictions at tt and 27 degC. The devices of the bias are those of
+``doc/lut.rst``, its finer grid and the figures of the next section, the same command gives a tail of 50/1 um
+(five copies of M1), an input pair of 166.86/0.5 um (18 fingers), PMOS sources of 100/2 um, PMOS cascodes of
+32.8/0.5 um, NMOS cascodes of 16.45/0.5 um and an NMOS mirror of 3.54/0.5 um (``python3 -m empsize size fcota
+--kit sky130A --spec specs/fcota.toml --out /tmp/new_fcota.toml`` on the tables of ``make lut``). The fifth copy
+of M1 comes from the unity-gain frequency: the committed point reaches 12.92 MHz at its worst corner (ff_rhigh,
+125 degC) on the loop bench of its schematic (``signoff sim signoff/fcota.toml loop --schematic``), under the
+sizer's own target of 14 MHz, and the sizer now predicts that figure within 5 %. The committed
+point stays until it is signed off again with the margins of the SKY130 margins work; the layout, the views and
+every figure of this note belong to it. ID, gm/ID and gm are the sizer's predictions at tt and 27 degC. The devices of the bias are those of
 ``doc/cgmbias.rst``. ``tests/test_size.py`` holds the predicted gain and unity-gain frequency against the loop bench
 on the design of the small tables, and the folding pole against a hand calculation from the table's capacitances.
-
-The tables leave out drain junctions, so the sizer adds 0.5 fF per um of drain width at the folding nodes and at
-OUT.
 
 .. include:: fcota_sizing.rst
 
@@ -94,6 +118,48 @@ its schematic name, and lists each one that misses by more than 20 % (the last t
 operating-point value fails the command. The two misses are diodes of the cascode generator, 0.42 and 0.84 um wide.
 The tables are drawn at 5 um per finger, so they miss the narrow-width effects of these devices. Every device of
 the OTA lies within 20 %.
+
+Sizer against the loop bench
+----------------------------
+
+``python3 -m empsize.sizecheck`` sizes a specification, emits the schematic and runs two decks at tt and 27 degC
+and at the worst point of each figure by the sizer's own figures. The first is the loop bench of signoff
+(``benches/loop.sp``) at the specification's trim code and load, which gives the DC gain, the unity-gain frequency
+and the supply current. The second drives an AC current into FP with OUT and both inputs held at the common mode.
+The current that reaches OUT, over its value at 1 kHz, is H = (1 + jf/fz)/(1 + jf/fp), with the pole of FP and a
+zero from the feedforward through the cascode's capacitances. The zero lifts the 3 dB point about 7 % above the
+pole, so the deck takes the pole from H at the 3 dB point, fp = f Im(H)/(Re(H) - 1). The gain is compared as a
+ratio, so 5 % is 0.42 dB. A figure that misses by more than 5 % is listed and the command returns 1. It returns 2
+when a run fails or prints no figure.
+
+``tests/test_sizecheck.py`` runs the committed specification and two of our own
+(``tests/cases/size/fcota_5pf_8mhz.toml`` and ``fcota_1pf_25mhz.toml``) on the small test tables, and holds the
+folding pole of the deck within 5 % of (gm + gmbs + gds)/(2 pi C) of FP from the devices' own operating point
+(css, cdd, overlaps and junction capacitances). The misses on the small tables are listed in
+``tests/known_misses.toml``.
+
+Before this check the sizer's worst unity-gain frequency lay about 10 % above the loop bench (14.3 against
+12.9 MHz on the committed specification). These terms made the difference:
+
+- The gate-bulk capacitance of the input device, which the sizer left out of the load at OUT (54 fF at tt, or
+  2.5 % of the node).
+- The tail current, which the sizer took as a whole multiple of the core current, while the tail runs at a lower
+  VDS than M1 (4 % less current and 3 % less gm).
+- The body effect of both cascodes, which the sizer left out of their gain and of the folding pole (gmbs is about
+  a fifth of gm).
+- The capacitance of a node, for which the sizer took cgs and cgd where the node sees the self-capacitances css
+  and cdd (45 against 67 fF at the source of the PMOS cascode at tt). The tables now hold css and cdd.
+- The drain junctions, which the sizer counted as 0.5 fF per um of the whole width, while the schematic had none.
+
+The tables below are made on the tables of ``make lut`` by the command in their first line.
+
+.. include:: fcota_sizecheck.rst
+
+Every figure holds 5 % except the folding pole at ff_rhigh and -55 degC, which the sizer puts 5.0 to 5.6 % low,
+on the safe side. There the operating point's own (gm + gmbs + gds)/(2 pi C) gives 169.9 MHz against 172.1 MHz
+of the deck, so the formula holds, and the remaining 4.4 % sits in the capacitance of FP. At 1.62 V the PMOS source
+MP2 runs at a VDS of 0.17 V, near its knee, where its cdd has risen to 51 fF from 10 fF at tt, and the sizer reads
+it at its own estimate of the folding node's voltage.
 
 Layout
 ------
@@ -171,13 +237,17 @@ The short forms in ``benches/`` run in CI. The long forms in ``benches/long/`` s
 characterisation (100 points a decade to 10 GHz, 5 degC steps, a sweep of the input common mode and the whole
 noise spectrum), selected by ``signoff run signoff/fcota.toml -D benches=benches/long``.
 
-Every ``.op`` starts from ``benches/fcota_nodeset.spice``, which every OTA deck includes. It holds every node that
-a device sets, with its value near tt written against VDD where the node follows the supply, and the nodes of Rb
-on either side of the trim switches. With the four bias outputs alone, as first written, every ``.op`` went
-through dynamic gmin stepping (about 380 Newton iterations). With the OTA nodes but without those of Rb, the
-closed switches still stalled Newton at -55 degC. Now every ``.op`` of the loop bench converges in under 20
-iterations at every corner and at -55, 27 and 125 degC, on the schematic (``tests/test_benches.py``) and on the
-extracted netlists (the logs of ``signoff sim signoff/fcota.toml loop``). The trim code is set on the three trim
+Every ``.op`` starts from ``build/fcota/fcota_nodeset.spice``, which every OTA deck includes. The build writes
+it (``empsize emit fcota``, ``empsize.nodeset``) from the design's own operating point in the unity-gain buffer at
+code 7, ss and -55 degC, solved at 1.62 and 1.98 V, so that each node is a line in VDD. It holds every net that a
+MOS device touches, the nodes of Rb on either side of the trim switches included, but not the outputs of the trim
+inverters, which the code moves by the whole supply. The build fails where a node of that point lies outside the
+supply, which is the resistor string's unphysical root. A patched design, such as a fault's, thus starts from its
+own point. With the four bias outputs alone, as first written, every ``.op`` went through dynamic gmin stepping
+(about 380 Newton iterations). With the OTA nodes but without those of Rb, the closed switches still stalled Newton
+at -55 degC. From the point at tt, as first generated, Newton fell back on gmin stepping at ss and ss_rlow at
+-55 degC and at ff at -55 degC. From the point at ss and -55 degC every ``.op`` of the loop bench converges
+directly at every corner and at -55, 27 and 125 degC, on the schematic (``tests/test_benches.py``). The trim code is set on the three trim
 sources by ``alter`` in the control section, because ``alterparam`` needs a ``reset`` that loads the models again.
 At tt and 27 degC one loop run on the netlist with capacitance only took 9.0 s before and 3.1 s after, with the
 same figures to within 0.05 % (the run deck of ``signoff sim signoff/fcota.toml loop --corner tt`` with each
@@ -194,7 +264,7 @@ with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the n
 Results
 -------
 
-The tables below are written by ``python3 -m empsize.tables fcota`` (the command is in the first line of
+The tables below are written by ``python3 -m empsize.results fcota`` (the command is in the first line of
 ``doc/fcota_results.rst``) from signoff's ``spec/values.csv`` and ``report.json`` of the runs they name, all on
 the design as committed. Each loop figure is the worst over the eight trim codes. CI extracts both cells with wire
 resistance (see Wire resistance below). The same run with capacitance only, and the schematic, are given beside

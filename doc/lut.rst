@@ -63,6 +63,10 @@ Every quantity is stored as a magnitude, so PMOS tables read like NMOS ones.
      - F
      - ``-cgd + cgdo``
      - ``cgd + cgdol``
+   * - css, cdd
+     - F
+     - ``css + cgso``, ``cdd + cgdo``
+     - ``css + cgsol``, ``cdd + cgdol``
    * - vth, vdsat
      - V
      - ``vth``, ``vdsat``
@@ -72,7 +76,10 @@ BSIM4 in ngspice reports cgs and cgd as terms of the Maxwell capacitance matrix,
 the overlap capacitances out of cgg. PSP reports its intrinsic capacitances as positive values. The mapping
 lives in the kit files under ``[lut.vectors]``. Note that a short SKY130 device in saturation has a negative
 intrinsic cgd at some biases, so cgd (and cgs) may be negative at a few points of a table, while cgg must be
-positive everywhere.
+positive everywhere. The diagonal terms css and cdd (the charge of a terminal against its own voltage) are
+positive in both models and take the overlap of their side. They are the capacitance that a device adds to a
+node when its other terminals stay still, such as the source of a cascode or the drain of a current source,
+and in saturation cdd is little more than the overlap.
 
 Derived on lookup: gm/ID, gm/gds, ID/W (A/um) and ft = gm/(2 pi cgg).
 
@@ -91,8 +98,8 @@ Grids
      - SG13G2, default
      - Short grid (``--short``)
    * - temperature (degC)
-     - -55, -15, 27, 75, 125
-     - -55, -15, 27, 75, 125
+     - -55, -35, -15, 5, 27, 50, 75, 100, 125
+     - -55, -35, -15, 5, 27, 50, 75, 100, 125
      - as given
    * - L (um)
      - 0.15, 0.16, 0.17, 0.18, 0.182, 0.19, 0.2, 0.22, 0.25, 0.253, 0.3, 0.35, 0.42, 0.5, 0.505, 0.6, 0.7, 0.85,
@@ -104,8 +111,8 @@ Grids
      - 0, 0.15, 0.3, 0.45
      - 0, 0.4 (SG13G2: 0, 0.3)
    * - VDS (V)
-     - 0.05 to 0.2 by 0.05, then 0.3 to 0.6 by 0.1, 0.8 to 1.2 by 0.2, 1.5, 1.8
-     - 0.05 to 0.2 by 0.05, then 0.3 to 0.6 by 0.1, 0.8 to 1.2 by 0.2
+     - 0.05 to 0.15 by 0.025, then 0.2 to 0.4 by 0.05, 0.5 to 1.0 by 0.1, 1.2, 1.5, 1.8
+     - 0.05 to 0.15 by 0.025, then 0.2 to 0.4 by 0.05, 0.5 to 1.0 by 0.1, 1.2
      - 0.1, 0.2, 0.4, 0.9, 1.5 (SG13G2: 0.1, 0.2, 0.4, 0.6, 1.0)
    * - VGS (V)
      - 0 to 1.8 by 0.01
@@ -129,15 +136,16 @@ curve over VGS. The interpolation follows the device physics, so that it holds f
 - L is mapped to 1/L, because the current goes as W/L.
 - VSB is mapped to sqrt(0.8 V + VSB), so that the body effect on VT is linear.
 - VDS is mapped to log(VDS) for every quantity except gds, because id and gm rise as VDS in the linear region.
-  gds falls as exp(-VDS/UT) in weak inversion and takes VDS itself.
+  gds falls steeply from the linear region into saturation, where log(VDS) crowds the nodes, so it takes VDS itself.
 
-Each axis takes a Lagrange polynomial through the nearest nodes: four (a cubic) in temperature, VSB and VDS,
-fewer where the axis has fewer, and two in L, because a cubic rings across the SKY130 bin edges. gds takes two
-nodes in VDS as well. A cubic in VDS holds gds to 3 to 9 % on the default grid, but on the short grid of the
-test tables, with its five VDS points, it moves the output resistance of the sized OTA below its target, so the
-linear form is kept until the short grid is refined. Along VGS every quantity is interpolated linearly, in the
-logarithm for the first group. ``Table(..., linear=True)`` and ``check --linear`` keep the plain linear lookup
-of earlier versions for comparison.
+Each axis takes a Lagrange polynomial through the nearest nodes: four (a cubic) in temperature, L, VSB and VDS,
+fewer where the axis has fewer. The SKY130 bin edges in L are jumps or kinks, and a cubic across one rings. We
+therefore split the L axis at every node that lies within 2 % above the one before (the second node of a bin edge)
+and at every step wider than a factor of 1.5, and the cubic stays inside its segment, shifted inwards at its ends.
+A point between the two nodes of a bin edge, or in a wider step, is interpolated linearly between them. On the
+default grids no step is wider than 1.34, while every step of the short grid is, so the test tables keep the
+linear form in L. Along VGS every quantity is interpolated linearly, in the logarithm for the first group.
+``Table(..., linear=True)`` and ``check --linear`` keep the plain linear lookup of earlier versions for comparison.
 
 A bias given as gm/ID is turned into VGS on the falling side of the gm/ID curve, at its first crossing after the
 weak-inversion peak. Any quantity is then read at that VGS.
@@ -199,8 +207,9 @@ each of the small test tables, one test per device and region, and tests the che
 The tables below are worst errors at 200 points, tt, seed 11, each made by
 ``python3 -m empsize.lutcheck --kit KIT --dev DEVICE --points 200 --seed 11`` with the options given.
 *Before* is the plain linear lookup (``--linear``) on the previous default grid (11 lengths, temperatures -55,
-27 and 125 degC). *Lookup only* is the present lookup on that grid, and *after* the present lookup on the present
-default grid (the tables of ``make lut``). The previous grid is rebuilt by
+27 and 125 degC). *Lookup only* is the first logarithmic lookup on that grid, which was linear in L and took gds
+linearly in VDS. *After* is the present lookup, with its cubics in L and in VDS for gds, on the present default
+grid (the tables of ``make lut``). The previous grid is rebuilt by
 ``python3 -m empsize lut --kit KIT --dev DEVICE --corners tt --temps -55,27,125 --lengths L --out build/lut_old``
 with L the old list of the grid table above (``0.15,0.18,0.25,0.35,0.5,0.7,1,1.5,2,3,4`` on SKY130 and
 ``0.13,0.18,0.25,0.35,0.5,0.7,1,1.5,2,3,4`` on SG13G2), and read with ``--tables build/lut_old``. The VGS of a
@@ -221,27 +230,27 @@ point depends on the vth at its nearest node, so the point counts of the two gri
      - gm after
      - gds after
    * - weak
-     - 32, 31
+     - 32, 32
      - **145.61 %**
      - **107.30 %**
      - **128.17 %**
      - **32.16 %**
      - **31.02 %**
      - **48.42 %**
-     - **3.02 %**
-     - **2.98 %**
-     - **11.59 %**
+     - 0.18 %
+     - 0.32 %
+     - 0.68 %
    * - moderate
-     - 27, 28
+     - 27, 27
      - **14.16 %**
      - **11.43 %**
      - **60.68 %**
      - **14.70 %**
      - **12.17 %**
      - **38.37 %**
-     - 1.18 %
-     - 1.66 %
-     - **8.20 %**
+     - 0.47 %
+     - 0.45 %
+     - 1.10 %
    * - strong
      - 141, 141
      - **7.21 %**
@@ -250,9 +259,9 @@ point depends on the vth at its nearest node, so the point counts of the two gri
      - **6.84 %**
      - **3.32 %**
      - **25.76 %**
-     - 1.13 %
-     - 1.43 %
-     - **13.22 %**
+     - 0.32 %
+     - 0.28 %
+     - 1.54 %
 
 .. list-table:: pfet_01v8 of sky130A at tt, worst error, over 2 % in bold
    :header-rows: 1
@@ -269,38 +278,38 @@ point depends on the vth at its nearest node, so the point counts of the two gri
      - gm after
      - gds after
    * - weak
-     - 11, 14
+     - 11, 12
      - **331.46 %**
      - **249.29 %**
      - **659.60 %**
      - **10.42 %**
      - **15.21 %**
      - **50.06 %**
-     - 1.52 %
-     - 1.99 %
-     - **5.40 %**
+     - 0.21 %
+     - 0.36 %
+     - 0.87 %
    * - moderate
-     - 70, 65
+     - 70, 68
      - **355.36 %**
      - **252.27 %**
      - **451.50 %**
      - **7.83 %**
      - **15.37 %**
      - **24.66 %**
-     - 1.14 %
-     - 1.81 %
-     - **18.10 %**
+     - 0.18 %
+     - 0.29 %
+     - 1.28 %
    * - strong
-     - 119, 121
+     - 119, 120
      - **20.31 %**
      - **11.44 %**
      - **172.50 %**
      - **9.84 %**
      - **12.53 %**
      - **25.30 %**
-     - 1.28 %
-     - 1.59 %
-     - **11.18 %**
+     - 0.13 %
+     - 0.30 %
+     - 1.84 %
 
 .. list-table:: sg13_lv_nmos of ihp-sg13g2 at tt, worst error, over 2 % in bold
    :header-rows: 1
@@ -317,38 +326,38 @@ point depends on the vth at its nearest node, so the point counts of the two gri
      - gm after
      - gds after
    * - weak
-     - 40, 42
+     - 40, 41
      - **252.22 %**
      - **207.61 %**
      - **239.82 %**
      - **8.22 %**
      - **9.64 %**
      - **20.58 %**
-     - 1.86 %
-     - 1.69 %
-     - **21.08 %**
+     - 0.26 %
+     - 0.28 %
+     - 1.56 %
    * - moderate
-     - 30, 30
+     - 30, 33
      - **10.29 %**
      - **9.74 %**
      - **30.63 %**
      - **3.98 %**
      - **3.75 %**
      - **9.49 %**
-     - 0.97 %
-     - 1.23 %
-     - **6.89 %**
+     - 0.18 %
+     - 0.13 %
+     - 1.36 %
    * - strong
-     - 130, 128
+     - 130, 126
      - **5.48 %**
      - **7.29 %**
      - **31.54 %**
      - **2.24 %**
      - **3.03 %**
      - **10.92 %**
-     - 1.00 %
-     - 1.34 %
-     - **9.93 %**
+     - 0.15 %
+     - 0.33 %
+     - 1.85 %
 
 .. list-table:: sg13_lv_pmos of ihp-sg13g2 at tt, worst error, over 2 % in bold
    :header-rows: 1
@@ -365,27 +374,27 @@ point depends on the vth at its nearest node, so the point counts of the two gri
      - gm after
      - gds after
    * - weak
-     - 46, 48
+     - 46, 46
      - **255.52 %**
      - **207.06 %**
      - **483.03 %**
      - **5.85 %**
      - **6.26 %**
      - **32.30 %**
-     - 1.90 %
-     - 1.83 %
-     - **14.27 %**
+     - 0.26 %
+     - 0.34 %
+     - 1.80 %
    * - moderate
-     - 33, 30
+     - 33, 32
      - **30.53 %**
      - **16.36 %**
      - **64.51 %**
      - **3.02 %**
      - **2.94 %**
      - **10.56 %**
-     - 1.07 %
-     - 1.23 %
-     - **6.37 %**
+     - 0.14 %
+     - 0.13 %
+     - **2.73 %**
    * - strong
      - 121, 122
      - **8.97 %**
@@ -394,19 +403,36 @@ point depends on the vth at its nearest node, so the point counts of the two gri
      - **3.27 %**
      - **3.39 %**
      - **11.12 %**
-     - 1.14 %
-     - 1.20 %
-     - **7.61 %**
+     - 0.11 %
+     - 0.29 %
+     - 1.15 %
 
-With the present lookup and grid, id and gm hold 2 % in every region of pfet_01v8, sg13_lv_nmos and
-sg13_lv_pmos, and in moderate and strong inversion of nfet_01v8, whose worst weak-inversion point is 3.0 % off
-in id and gm. gds misses on every device, by 5 to 21 %. Most of the gds error lies along VDS, where gds falls as
-exp(-VDS/UT) and then bends to the level set by DIBL and channel-length modulation, a bend that the linear form
-does not follow. Of the remaining steps, the logarithm removes most of the weak-inversion error, and the finer L
-grid with its nodes at the bin edges and the two added temperatures remove most of the rest.
+With the present lookup and grid, id, gm and gds hold 2 % in every region of every device but one: gds of
+sg13_lv_pmos in moderate inversion misses by 2.73 % at one point (L 2.66 um, VDS 0.173 V, -5.9 degC), between the
+VDS nodes at 0.15 and 0.2 V. The worst id is 0.47 % and the worst gm 0.45 %, both of nfet_01v8 in moderate
+inversion. The first logarithmic lookup held id and gm of nfet_01v8 in weak inversion to 3.0 % only, and gds to
+5 to 21 %.
+
+We traced the gds misses by moving every coordinate of each point but one to its nearest node (200 points, seed
+11, tt). Along VGS and VSB alone gds stays within 0.8 %. Along L the linear form missed by up to 6.5 % on SKY130
+and 2.3 % on SG13G2, because DIBL and channel-length modulation make gds bend in 1/L. The cubic inside a bin
+follows it to 1.6 %, and brings id and gm under 0.5 % along L as well. Most of the rest lay along VDS, at the bend
+of gds from the linear region into saturation: under 0.1 V in weak and moderate inversion, where the bend is two
+to three UT wide and the nodes were 0.05 V apart, and near vdsat in strong inversion, where the SKY130 nodes were
+0.2 V apart above 0.6 V. Along temperature alone gds of pfet_01v8 missed by up to 5.2 % and that of sg13_lv_pmos
+by 3.2 % with five temperatures. With the cubics on the previous nodes gds still missed by 2.5 to 6.4 %. The
+present grid adds VDS nodes at the bend and four temperatures, which brought the worst gds to 0.68 to 1.85 % on
+every device and region but the one point above. The cost is in ``doc/performance.rst``: the build takes 2.6
+times as long and the tables 3.1 times the room.
+
+We also tried gds in log(VDS), the Early voltage id/gds and gm/gds in place of gds, 1/L squared as the L
+coordinate, monotone and spline interpolants along VDS, and gds split into its weak-inversion linear-region term
+(taken from id) and the rest, all on the previous nodes. None held the four devices better than the cubic in VDS.
+The split fails where gds of the model differs from the slope of its id, which it does by up to 23 % for
+sg13_lv_pmos in weak inversion.
 
 The small test tables keep their short grid, and the tests list their lookups between grid points as known
-misses (10 to 96 % with 24 points), because five lengths, two VSB and five VDS points are far too few for 2 %.
+misses (7 to 99 % with 24 points), because five lengths, two VSB and five VDS points are far too few for 2 %.
 
 Plots
 -----

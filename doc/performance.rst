@@ -93,12 +93,12 @@ Lookups between grid points
 ---------------------------
 
 The lookup that holds id and gm to about 2 % between grid points (Transistor tables, section Between grid points)
-needs a finer grid: five temperatures instead of three, 27 lengths instead of 11 on SKY130 and 19 on SG13G2. The
-build of ``make lut`` grows by about 2.9 times and the tables by about 3.7 times. Each present figure is one
+first needed a finer grid: five temperatures instead of three, 27 lengths instead of 11 on SKY130 and 19 on SG13G2.
+The build of ``make lut`` grew by about 2.9 times and the tables by about 3.7 times. Each figure of that grid is one
 ``python3 -m empsize lut --kit KIT --dev DEVICE --jobs 3`` over the five corners, and each previous one the same
 command with ``--temps -55,27,125`` on the previous kit grid. Processor time is that of the ngspice processes.
 
-.. list-table:: Build of the five corners, previous and present default grid
+.. list-table:: Build of the five corners, previous grid and the grid of 27 and 19 lengths
    :header-rows: 1
 
    * - Device
@@ -111,7 +111,7 @@ command with ``--temps -55,27,125`` on the previous kit grid. Processor time is 
      - 33.9 s
      - 73.3 s
      - 46.3 MB
-   * - nfet_01v8, present
+   * - nfet_01v8, 27 or 19 lengths
      - 7020
      - 110.5 s
      - 227.2 s
@@ -121,7 +121,7 @@ command with ``--temps -55,27,125`` on the previous kit grid. Processor time is 
      - 34.4 s
      - 73.1 s
      - 45.7 MB
-   * - pfet_01v8, present
+   * - pfet_01v8, 27 or 19 lengths
      - 7020
      - 106.9 s
      - 239.5 s
@@ -131,7 +131,7 @@ command with ``--temps -55,27,125`` on the previous kit grid. Processor time is 
      - 17.0 s
      - 36.6 s
      - 24.4 MB
-   * - sg13_lv_nmos, present
+   * - sg13_lv_nmos, 27 or 19 lengths
      - 4180
      - 41.9 s
      - 85.3 s
@@ -141,14 +141,56 @@ command with ``--temps -55,27,125`` on the previous kit grid. Processor time is 
      - 21.1 s
      - 42.0 s
      - 27.4 MB
-   * - sg13_lv_pmos, present
+   * - sg13_lv_pmos, 27 or 19 lengths
      - 4180
      - 46.8 s
      - 95.1 s
      - 79.0 MB
 
-In all, the four devices took 106.4 s (225.0 s of processor time, 143.7 MB) and now take 306.1 s (647.0 s,
-527.7 MB). The lookup costs more too. On the tt table of nfet_01v8 the previous code loaded the table in 0.16 s
-and gave the curves of one (L, VDS, VSB, temperature) in 0.51 ms, and the present code takes 0.90 s and 3.15 ms
-(200 random points, measured in one Python process). The curves of each point are cached, so the sizer feels
-little of it.
+In all, the four devices took 106.4 s (225.0 s of processor time, 143.7 MB) on the previous grid and 306.1 s
+(647.0 s, 527.7 MB) on the grid of 27 and 19 lengths.
+
+The cubics of the lookup left gds 2.5 to 6.4 % off, along VDS at the bend from the linear region into saturation
+and along temperature (Transistor tables, section Between grid points). The present grid therefore adds VDS nodes
+at that bend (0.075, 0.125 and 0.25 V, and 0.35, 0.7 and 0.9 V), 19 of them on SKY130 and 17 on SG13G2, and nine
+temperatures (-55 to 125 degC by about 20 degC) in place of five, and the tables hold two more quantities (css
+and cdd, for the sizer's node capacitances). Each figure below is
+``/usr/bin/time -f '%e %U %S' python3 -m empsize lut --kit KIT --dev DEVICE --jobs 3`` over the five corners,
+run one device after the other beside other jobs on the eight-core machine. Processor time is user and system
+time of the command and its ngspice processes, and the size is that of the five tables.
+
+.. list-table:: Build of the five corners on the present grid
+   :header-rows: 1
+
+   * - Device
+     - Sweeps per corner
+     - Elapsed
+     - Processor time
+     - Five tables
+   * - nfet_01v8
+     - 18468
+     - 273.3 s
+     - 550.6 s
+     - 584 MB
+   * - pfet_01v8
+     - 18468
+     - 252.7 s
+     - 499.0 s
+     - 584 MB
+   * - sg13_lv_nmos
+     - 11628
+     - 123.3 s
+     - 246.6 s
+     - 230 MB
+   * - sg13_lv_pmos
+     - 11628
+     - 141.2 s
+     - 282.5 s
+     - 252 MB
+
+In all, ``make lut`` now takes 790.5 s (1578.7 s of processor time) and writes 1650 MB, 2.6 times the time and
+3.1 times the size of the grid before it. The lookup costs more as well. On the tt table of nfet_01v8 the previous
+code loaded the table in 0.16 s and gave the curves of one (L, VDS, VSB, temperature) in 0.51 ms. The present code
+takes 1.94 s and 5.19 ms (200 random points, measured in one Python process), because the cubics read four nodes
+on each axis where the linear form read two. The curves of each point are cached, so the sizer feels little of
+it: ``empsize size fcota`` reads six tables and runs in about 20 s, most of it in the ngspice runs of the bias.

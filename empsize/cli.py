@@ -19,8 +19,13 @@ def emit(arguments):
     from . import views
     from .blocks import generate
     writable(arguments.out)
+    from . import nodeset
+    from .blocks import design_class
+    command = " ".join(["python3 -m empsize", *arguments.argv])
+    design = design_class(arguments.block).from_design(kit)
+    start = {nodeset.name(design): nodeset.generate(design, command)} if arguments.block in nodeset.BENCHES else {}
     written = views.emit(generate(arguments.block, kit), kit, Path(arguments.out), gds=not arguments.no_gds,
-                         command=" ".join(["python3 -m empsize", *arguments.argv]), layout=not arguments.netlist_only)
+                         command=command, layout=not arguments.netlist_only, extra=start)
     for path in written:
         print(path)
 
@@ -139,6 +144,8 @@ def parser():
     sizer.add_argument("--no-predict", action="store_true", help="skip the comparison of the predicted gm and ID "
                        "with an .op of the schematic")
     sizer.add_argument("--rst", help="also write the sizing tables of doc/fcota.rst to this file")
+    sizer.add_argument("--jobs", type=int, help="parallel ngspice processes of the bias levels (default: one a "
+                       "corner, at most 8)")
 
     checker = command("predict", "compare the design point's predicted gm and ID with an .op of its schematic",
                       predicting)

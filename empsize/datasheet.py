@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .resistors import TEMPERATURES
-from .tables import TableError, list_table, read_report, read_values, rows_table
+from .results import TableError, list_table, read_report, read_values, rows_table
 from .trim import STEP, TrimError, replica_current
 from .verify import VerifyError, read_config
 

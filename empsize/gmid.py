@@ -16,13 +16,16 @@ TINY = 1e-30                # floor of a logarithm, so that an exact zero stays 
 # Positive quantities that go as exp(VGS/(n UT)) in weak inversion are interpolated in their logarithm. The axes
 # are interpolated in 1/T (the exponent goes as (VGS - VT(T))/T), in 1/L (the current goes as W/L), in
 # sqrt(2 phiF + VSB) (the body effect on VT) and in log(VDS) (id and gm rise as VDS in the linear region); each
-# map rises with its axis. gds falls as exp(-VDS/UT) in weak inversion, so it takes VDS itself.
+# map rises with its axis. gds falls steeply towards saturation, where log(VDS) squeezes the nodes together, so it
+# takes VDS itself.
 LOGARITHMIC = ("id", "gm", "gds", "gmbs", "gmid", "gm_gds", "id_w", "ft")
 COORDINATES = {"temp": lambda values: -1 / (np.asarray(values, dtype=float) + KELVIN),
                "length": lambda values: -1 / np.asarray(values, dtype=float),
                "vsb": lambda values: np.sqrt(SURFACE + np.asarray(values, dtype=float)),
                "vds": lambda values: np.log(np.asarray(values, dtype=float))}
 PLAIN_VDS = ("gds",)
+EDGE = 1.02                 # a length within 2 % above the one before marks a bin edge of the models
+SPAN = 1.5                  # the widest step in L that a cubic may span
 
 
 class GridError(LutError):
@@ -30,18 +33,25 @@ class GridError(LutError):
 
 
 # Nodes of the Lagrange polynomial on each axis, fewer where the axis has fewer. The SKY130 models are binned in
-# L, with a kink at each bin edge, and a cubic across a kink rings, so L takes the two nearest nodes. gds takes two
-# nodes in VDS as well: a cubic holds it better on the default grid, but on the five VDS points of the short test
-# grid it moves the output resistance of the sized OTA below its target.
-ORDER = {"temp": 4, "length": 2, "vsb": 4, "vds": 4}
+# L with a jump or a kink at each bin edge, and the grid places a second node just above every edge. A polynomial
+# in L stays between two such edges, so it never crosses one. Steps in L wider than SPAN are treated as edges too,
+# because the short-channel effects change on the scale of L itself and a cubic over the short test grid rings.
+ORDER = {"temp": 4, "length": 4, "vsb": 4, "vds": 4}
 
 
-def neighbours(nodes, value, order):
+def neighbours(nodes, value, order, edges=()):
     """Indices and Lagrange weights of the nodes nearest value: with two nodes this is linear interpolation, with
-    four a cubic through the interval and one node either side, shifted inwards at the ends of the axis."""
-    count = min(order, len(nodes))
-    interval = int(np.clip(np.searchsorted(nodes, value) - 1, 0, max(len(nodes) - 2, 0)))
-    start = int(np.clip(interval - (count // 2 - 1), 0, len(nodes) - count))
+    four a cubic through the interval and one node either side, shifted inwards at the ends of the axis and at the
+    edges (intervals given by their first node). An edge interval itself takes its own two nodes."""
+    last = len(nodes) - 1
+    interval = int(np.clip(np.searchsorted(nodes, value) - 1, 0, max(last - 1, 0)))
+    if interval in edges:
+        low, high = interval, interval + 1
+    else:
+        low = max((edge + 1 for edge in edges if edge < interval), default=0)
+        high = min((edge for edge in edges if edge > interval), default=last)
+    count = min(order, high - low + 1)
+    start = int(np.clip(interval - (count // 2 - 1), low, high - count + 1))
     chosen = np.arange(start, start + count)
     weights = np.ones(count)
     for index in range(count):
@@ -89,11 +99,15 @@ class Table:
             self.data[name] = values
         if not linear and (self.axes["vds"][0] <= 0 or self.axes["length"][0] <= 0):
             raise LutError("table axes VDS and L must be positive for a lookup in log(VDS) and 1/L")
+        self.edges = {axis: () for axis in AXES}
+        if not linear:
+            ratios = self.axes["length"][1:] / self.axes["length"][:-1]
+            self.edges["length"] = tuple(int(index) for index in np.flatnonzero((ratios < EDGE) | (ratios > SPAN)))
         self.stack = np.stack([self.stored(name) for name in QUANTITIES], axis=-1)
         plain = np.array([name in PLAIN_VDS for name in QUANTITIES])
-        self.groups = [(np.flatnonzero(~plain), self.coordinate, self.order),
+        self.groups = [(np.flatnonzero(~plain), self.coordinate),
                        (np.flatnonzero(plain), lambda axis, values: np.asarray(values, dtype=float) if axis == "vds"
-                        else self.coordinate(axis, values), {**self.order, "vds": 2})]
+                        else self.coordinate(axis, values))]
 
     def stored(self, name):
         if self.linear or name not in LOGARITHMIC:
@@ -136,9 +150,9 @@ class Table:
             # within the check's tolerance, but the interpolator allows no rounding past an end
             point[axis] = min(max(float(value), self.axes[axis][0]), self.axes[axis][-1])
         values = np.empty(self.stack.shape[-2:])
-        for columns, mapped, order in self.groups:
+        for columns, mapped in self.groups:
             chosen, weights = zip(*(neighbours(mapped(axis, self.axes[axis]), float(mapped(axis, point[axis])),
-                                               order[axis]) for axis in AXES[:-1]))
+                                               self.order[axis], self.edges[axis]) for axis in AXES[:-1]))
             values[:, columns] = np.einsum("a,b,c,d,abcdvq->vq", *weights, self.stack[np.ix_(*chosen)][..., columns])
         curves = {name: values[:, index] for index, name in enumerate(QUANTITIES)}
         if not self.linear:

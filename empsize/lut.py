@@ -16,8 +16,8 @@ import numpy as np
 from .kits import KitError
 from .spice import FATAL, prepare
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth", "vdsat")
-CAPACITANCES = ("cgg", "cgs", "cgd")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "css", "cdd", "vth", "vdsat")
+CAPACITANCES = ("cgg", "cgs", "cgd", "css", "cdd")
 AXES = ("temp", "length", "vsb", "vds", "vgs")
 RAW = "table.raw"
 DONE = re.compile(r"^lut length (\S+) done\s*$", re.M)

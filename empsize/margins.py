@@ -184,7 +184,7 @@ def main(argv=None):
     for name in table[corners[0]]:
         print(f"| {name} | " + " | ".join(f"{table[key][name] * 1e3:.0f}" for key in corners) + " |")
     if arguments.rst:
-        from .tables import list_table
+        from .results import list_table
         command = " ".join(["python3 -m empsize.margins", *(sys.argv[1:] if argv is None else argv)])
         rows = [(name, *(f"{table[key][name] * 1e3:.0f}" for key in corners)) for name in table[corners[0]]]
         header = ("Device", *(f"{corner}, {temperature} degC" for corner, temperature in corners))

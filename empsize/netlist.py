@@ -18,7 +18,24 @@ def params(device, kit):
             text = f"w={number(device.w)}e-6 l={number(device.l)}e-6"
         return text + (f" mult={device.m}" if device.m > 1 else "")
     text = f"W={number(device.w)} L={number(device.l)} nf={device.nf}"
+    diffusion = kit.data.get("netlist", {}).get("diffusion_um")
+    if diffusion:
+        text += " " + junctions(device.w, device.nf, diffusion)
     return text + (f" m={device.m}" if device.m > 1 else "")
+
+
+def regions(fingers):
+    """Drain and source diffusions of a row of fingers, with a source at each end."""
+    return (fingers + 1) // 2, (fingers + 2) // 2
+
+
+def junctions(width, fingers, diffusion):
+    """Drain and source areas (um2) and perimeters (um) of the fingers, as the schematic estimates them before
+    layout; the extracted netlist carries the drawn ones."""
+    finger = width / fingers
+    drains, sources = regions(fingers)
+    return (f"ad={number(drains * finger * diffusion)} pd={number(2 * drains * (finger + diffusion))} "
+            f"as={number(sources * finger * diffusion)} ps={number(2 * sources * (finger + diffusion))}")
 
 
 def subckt(cell, kit):

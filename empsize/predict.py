@@ -6,7 +6,7 @@ from .cell import SizeError
 from .spice import model_header, run
 
 LIMIT = 0.20                # relative miss of a prediction against the operating point
-NODESET = Path(__file__).resolve().parent.parent / "benches" / "fcota_nodeset.spice"
+NODESET = Path(__file__).resolve().parent.parent / "build" / "fcota" / "fcota_nodeset.spice"
 QUANTITIES = ("id", "gm")
 LINE = re.compile(r"^(\S+)\s+(id|gm)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
@@ -21,37 +21,46 @@ def vector(kit, name, kind, quantity):
     return f"@m.xdut.{path}.m{kit.model(kind)}[{quantity}]"
 
 
-def nodeset(flat=False):
-    """The start of every .op of the OTA benches. A flat extracted netlist names the bias nets xbias_NET, as
-    signoff writes them for the benches."""
-    if not NODESET.is_file():
-        raise PredictError(f"{NODESET}: no nodeset of the benches")
-    text = NODESET.read_text()
+def nodeset(flat=False, path=NODESET):
+    """The start of every .op of the OTA benches, as the build wrote it for the built design. A flat extracted
+    netlist names the bias nets xbias_NET, as signoff writes them for the benches."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictError(f"{path}: no nodeset of the benches (make all writes it)")
+    text = path.read_text()
     if ".nodeset" not in text:
-        raise PredictError(f"{NODESET}: no .nodeset line")
+        raise PredictError(f"{path}: no .nodeset line")
     return text.replace("xdut.xbias.", "xdut.xbias_") if flat else text
 
 
-def buffer(kit, netlist, corner="tt", temperature=27, code=7, flat=False):
-    """Lines of an .op of fcota in the unity-gain buffer with 2 pF, up to the op, for any netlist of the cell."""
+def buffer(kit, netlist, corner="tt", temperature=27, code=7, flat=False, start=None):
+    """Lines of an .op of fcota in the unity-gain buffer with 2 pF, up to the op, for any netlist of the cell,
+    from the built nodeset or the given one."""
     supply = kit.corner(corner).vdd
     trims = " ".join("VDD" if code >> bit & 1 else "0" for bit in range(3))
     return [f"fcota operating point at {corner}, {temperature} C", model_header(kit, corner), netlist,
             f".temp {temperature}", f".param vdd={supply}", "Vdd VDD 0 {vdd}", "Vin INP 0 {vdd/2}", "CL OUT 0 2p",
-            f"Xdut VDD 0 INP OUT OUT {trims} fcota", nodeset(flat).strip(),
+            f"Xdut VDD 0 INP OUT OUT {trims} fcota", (start or nodeset(flat)).strip(),
             # the bias core has roots outside the supply, which undamped Newton steps can reach
             ".options nodedamping klu", ".control", "set num_threads=1", "op"]
 
 
-def deck(design, corner="tt", temperature=27, code=7):
-    from .netlist import subckt
-    kit = design.kit
+def kinds_of(design):
+    """The device kind of every predicted device; a name that the schematic does not have fails."""
     kinds = {item.name: item.kind for item in design.devices()}
     kinds.update({f"BIAS.{item.name}": item.kind for item in design.bias().devices()})
     unknown = sorted(set(design.predicted) - set(kinds))
     if unknown:
         raise PredictError(f"predicted devices that the schematic does not have: {', '.join(unknown)}")
-    lines = buffer(kit, "\n".join(subckt(cell, kit) for cell in design.cells()), corner, temperature, code)
+    return kinds
+
+
+def deck(design, corner="tt", temperature=27, code=7, start=None):
+    from .netlist import subckt
+    kit = design.kit
+    kinds = kinds_of(design)
+    lines = buffer(kit, "\n".join(subckt(cell, kit) for cell in design.cells()), corner, temperature, code,
+                   start=start)
     names = {}
     for index, name in enumerate(design.predicted):
         for quantity in QUANTITIES:
@@ -63,8 +72,12 @@ def deck(design, corner="tt", temperature=27, code=7):
 
 
 def operating_point(design, folder, corner="tt", temperature=27, code=7):
-    """ID and gm of every predicted device from an .op of the schematic, written to op.txt in the run folder."""
-    text, names = deck(design, corner, temperature, code)
+    """ID and gm of every predicted device from an .op of the schematic, written to op.txt in the run folder. The
+    .op starts from the design's own nodeset."""
+    from .nodeset import text as nodeset_text
+    kinds_of(design)
+    start = nodeset_text(design, Path(folder) / "nodeset", "empsize.predict")
+    text, names = deck(design, corner, temperature, code, start)
     figures = run(text, folder, design.kit, name="op.sp", expect=list(names))
     path = Path(folder) / "op.txt"
     path.write_text("".join(f"{names[label][0]} {names[label][1]} {figures[label]:.6e}\n" for label in names))

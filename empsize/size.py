@@ -25,7 +25,8 @@ def main(arguments, command, progress=None):
     writable(out.parent)
     design = design_class(arguments.block)(kit=kit, vdd=spec["vdd"])
     say = progress or (lambda text: print(text, flush=True))
-    report = design.size(spec, tables=arguments.tables, folder=Path(arguments.work), progress=say)
+    report = design.size(spec, tables=arguments.tables, folder=Path(arguments.work), progress=say,
+                         jobs=getattr(arguments, "jobs", None))
     design.header = [line.replace("{command}", command) for line in design.header]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(design.design_text())
@@ -56,7 +57,7 @@ def main(arguments, command, progress=None):
 
 def rst(design, report, command, misses=None):
     """The device, constraint and prediction tables of a sizing run, for doc/fcota.rst."""
-    from .tables import list_table
+    from .results import list_table
     rows = []
     for name, role, width, length, fingers, _, predicted in device_table(design, design.bias().cell()):
         if predicted:

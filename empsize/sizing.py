@@ -59,7 +59,7 @@ def read_spec(path):
 
 
 # BIAS LEVELS
-def bias_levels(kit, bias, corners, temperatures, code, folder):
+def bias_levels(kit, bias, corners, temperatures, code, folder, jobs=None):
     """Bias outputs, the top of Rb, the core current and the bias supply current, one ngspice process a corner."""
     cell = bias.cell()
     model = kit.model("nfet")
@@ -76,7 +76,8 @@ def bias_levels(kit, bias, corners, temperatures, code, folder):
         for index, temperature in enumerate(temperatures):
             lines += [f"option temp={temperature}", "op"]
             values = {"nbias": "v(NBIAS)", "pbias": "v(PBIAS)", "ncas": "v(NCAS)", "pcas": "v(PCAS)",
-                      "rs": "v(xdut.RS)", "idd": "-i(vdd)", "ib": f"@m.xdut.xm1.m{model}[id]"}
+                      "rs": "v(xdut.RS)", "idd": "-i(vdd)", "ib": f"@m.xdut.xm1.m{model}[id]",
+                      "ib3": f"abs(@m.xdut.xm3.m{kit.model('pfet')}[id])"}
             for name, vector in values.items():
                 lines.append(f"let {name}_{index} = {vector}")
                 names.append(f"{name}_{index}")
@@ -85,15 +86,18 @@ def bias_levels(kit, bias, corners, temperatures, code, folder):
         figures = run("\n".join(lines), folder / corner, kit, name="levels.sp", expect=names)
         result = {}
         for index, temperature in enumerate(temperatures):
-            levels = {name: figures[f"{name}_{index}"] for name in ("nbias", "pbias", "ncas", "pcas", "rs", "idd", "ib")}
+            levels = {name: figures[f"{name}_{index}"]
+                      for name in ("nbias", "pbias", "ncas", "pcas", "rs", "idd", "ib", "ib3")}
             levels["vdd"] = supply
             nodes = [levels[name] for name in ("nbias", "pbias", "ncas", "pcas", "rs")]
-            if not physical([None, *nodes], supply) or levels["ib"] <= 0:
+            if not physical([None, *nodes], supply) or levels["ib"] <= 0 or levels["ib3"] <= 0:
                 raise SizeError(f"cgmbias at {corner}, {temperature} C has no physical operating point: {levels}")
             result[(corner, temperature)] = levels
         return result
 
-    with ThreadPoolExecutor(min(len(corners), 8)) as pool:
+    if jobs is not None and jobs < 1:
+        raise SizeError(f"jobs = {jobs}: at least one ngspice process is needed")
+    with ThreadPoolExecutor(min(len(corners), jobs or 8)) as pool:
         found = {}
         for part in pool.map(one, corners):
             found.update(part)

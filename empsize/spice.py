@@ -59,10 +59,16 @@ def prepare(folder, kit):
     return environment
 
 
-def assemble(deck, header, netlist, vdd=None, temperature=None):
+BUILT_NODESET = re.compile(r"\$ROOT/build/\w+/\w+_nodeset\.spice")
+
+
+def assemble(deck, header, netlist, vdd=None, temperature=None, nodeset=None):
     """A bench deck of the project with its models and cells in place, as signoff assembles it: $ROOT is the
-    project root, and the supply given last overrides the deck's own."""
+    project root, and the supply given last overrides the deck's own. A nodeset file given here stands in for the
+    one that the build writes, for a design that was not built."""
     lines = Path(deck).read_text().splitlines()
+    if nodeset is not None:
+        lines = [BUILT_NODESET.sub(str(nodeset), line) for line in lines]
     title, body = lines[0], [line.replace("$ROOT", str(ROOT)) for line in lines[1:] if line.strip().lower() != ".end"]
     return "\n".join([title, header.strip(), netlist.strip(),
                       *([f".temp {temperature}"] if temperature is not None else []), *body,

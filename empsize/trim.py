@@ -16,6 +16,7 @@ from .spread import TrimError, choose_code, gm_spread
 
 SPREADS = "spreads.txt"
 STEP = 1e-3                 # gate step of the replica, each way
+RESOLVE_STEP = 0.5          # degC, sweep that follows the physical branch to a temperature both sweeps lost
 COLUMNS = ["temp-sweep", "-i(edrain)", "v(xdut.RS)", "v(xdut.RX)", "v(NBIAS)", "v(PBIAS)"]
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "bias.sp"
@@ -48,8 +49,8 @@ def read_spreads(path, bits=3):
     return spreads
 
 
-def read_sweep(path):
-    """A wrdata file of the bias bench: a header, then temperature, drain current and node voltages."""
+def read_rows(path):
+    """A wrdata file of the bias bench: a header, then temperature, drain current and node voltages, by temperature."""
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"{path}: no sweep file")
@@ -68,6 +69,12 @@ def read_sweep(path):
         if len(values) != width or not all(math.isfinite(value) for value in values):
             raise TrimError(f"{path}:{number}: expected {width} finite numbers")
         rows[round(values[0], 6)] = values[1:]
+    return rows
+
+
+def read_sweep(path):
+    """A temperature sweep of the bias bench, -55 to 125 C in 5 C steps."""
+    rows = read_rows(path)
     if sorted(rows) != TEMPERATURES:
         raise TrimError(f"{path}: temperatures are not -55 to 125 C in 5 C steps")
     return rows
@@ -78,14 +85,62 @@ def physical(values, vdd):
     return all(-0.05 <= volts <= vdd + 0.05 for volts in values[1:])
 
 
-def replica_current(folder, side, code, vdd):
-    """Drain current of the replica at each temperature, from whichever sweep stayed physical."""
+def resolve(folder, side, code, start, target, vdd):
+    """The bias bench's deck of the folder run again for one code and step, as a DC sweep of temperature from a
+    physical neighbour to the temperature that both sweeps lost, in RESOLVE_STEP steps, so that each Newton solve
+    starts next to the physical branch. Returns the rows at start and target."""
+    import subprocess
+    from .spice import FATAL
+    folder = Path(folder)
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise TrimError(f"{deck}: no bias bench deck to solve again")
+    text = deck.read_text()
+    head = re.split(r"^\.control\s*$", text, maxsplit=1, flags=re.M | re.I)[0]
+    if head == text:
+        raise TrimError(f"{deck}: no control section")
+    name = f"resolve_{side}_{code}_{target:g}"
+    step = RESOLVE_STEP if target > start else -RESOLVE_STEP
+    lines = [head.rstrip(), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             *(f"alter vt{bit} dc = {vdd * (code >> bit & 1):g}" for bit in range(3)),
+             f"alter vstep dc = {STEP if side == 'plus' else -STEP:g}", f"dc temp {start:g} {target:g} {step:g}",
+             f"wrdata {name} {' '.join(COLUMNS[1:])}", ".endc", ".end", ""]
+    (folder / f"{name}.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    fatal = [match[0].strip() for match in FATAL.finditer(log) if "warning" not in match[0].lower()]
+    if done.returncode or fatal:
+        raise TrimError(f"{folder / name}.sp: ngspice failed ({done.returncode}): "
+                        f"{fatal[0] if fatal else log.strip()[-200:]}")
+    rows = read_rows(folder / name)
+    if round(start, 6) not in rows or round(target, 6) not in rows:
+        raise TrimError(f"{folder / name}: no rows at {start:g} and {target:g} C")
+    return rows[round(start, 6)], rows[round(target, 6)]
+
+
+def replica_current(folder, side, code, vdd, resolver=resolve):
+    """Drain current of the replica at each temperature, from whichever sweep stayed physical. A temperature that
+    neither sweep holds is solved again from its nearest physical neighbour, whose own value must come back."""
     sweeps = [read_sweep(Path(folder) / f"{side}_{direction}_{code}") for direction in ("up", "down")]
+    held = {temperature: [sweep[temperature] for sweep in sweeps if physical(sweep[temperature], vdd)]
+            for temperature in TEMPERATURES}
+    if not any(held.values()):
+        raise TrimError(f"code {code}, {side} 1 mV: no physical operating point at any temperature")
     currents = []
     for temperature in TEMPERATURES:
-        found = [sweep[temperature] for sweep in sweeps if physical(sweep[temperature], vdd)]
+        found = held[temperature]
         if not found:
-            raise TrimError(f"code {code}, {side} 1 mV: no physical operating point at {temperature} C")
+            start = min((item for item in TEMPERATURES if held[item]),
+                        key=lambda item: (abs(item - temperature), item))
+            again, row = resolver(folder, side, code, start, temperature, vdd)
+            if not math.isclose(again[0], held[start][0][0], rel_tol=1e-3):
+                raise TrimError(f"code {code}, {side} 1 mV: solved again from {start:g} C, the replica carries "
+                                f"{again[0]:.4g} A there, not {held[start][0][0]:.4g} A")
+            if not physical(row, vdd):
+                raise TrimError(f"code {code}, {side} 1 mV: no physical operating point at {temperature} C, also "
+                                f"when solved again from {start:g} C")
+            found = [row]
         if len(found) == 2 and not math.isclose(found[0][0], found[1][0], rel_tol=1e-3):
             raise TrimError(f"code {code}, {side} 1 mV: the sweeps disagree at {temperature} C "
                             f"({found[0][0]:.4g} and {found[1][0]:.4g} A)")
@@ -93,13 +148,13 @@ def replica_current(folder, side, code, vdd):
     return currents
 
 
-def spreads_from_sweeps(folder, vdd, bits=3):
+def spreads_from_sweeps(folder, vdd, bits=3, resolver=resolve):
     """gm from the replica's +1 mV and -1 mV sweeps of each code; the spreads are written beside them."""
     folder = Path(folder)
     spreads = {}
     for code in range(2 ** bits):
-        plus = replica_current(folder, "plus", code, vdd)
-        minus = replica_current(folder, "minus", code, vdd)
+        plus = replica_current(folder, "plus", code, vdd, resolver)
+        minus = replica_current(folder, "minus", code, vdd, resolver)
         spreads[code] = gm_spread([(high - low) / (2 * STEP) for high, low in zip(plus, minus)])
     (folder / SPREADS).write_text("".join(f"{code} {value:.6g}\n" for code, value in spreads.items()))
     return spreads
@@ -127,10 +182,11 @@ def audit(path, bits=3):
 
 
 # BIAS RUNS OUTSIDE SIGNOFF
-def bias_deck(header, netlist, vdd):
-    """The bias bench with its cells and models in place, as signoff would assemble it."""
+def bias_deck(header, netlist, vdd, nodeset=None):
+    """The bias bench with its cells and models in place, as signoff would assemble it, from the built nodeset or
+    the given one."""
     from .spice import assemble
-    return assemble(BENCH, header, netlist, vdd)
+    return assemble(BENCH, header, netlist, vdd, nodeset=nodeset)
 
 
 def run_bias(header, netlist, vdd, folder, bits=3):

@@ -7,9 +7,11 @@ from .cell import SizeError
 LAYOUTS = ("cgmbias", "fcota")      # blocks whose layout generator exists
 
 
-def emit(cells, kit, out, gds=True, command="python3 -m empsize emit", layout=True):
-    """Netlist, GDS and LEF of the top cell, the last of cells. Every view is written to a temporary name first and
-    renamed when all of them are written, so a failure leaves no view beside an old or missing one."""
+def emit(cells, kit, out, gds=True, command="python3 -m empsize emit", layout=True, extra=None):
+    """Netlist, GDS and LEF of the top cell, the last of cells, and the extra files (name: text). Every view is
+    written to a temporary name first and renamed when all of them are written, so a failure leaves no view beside
+    an old or missing one."""
+    extra = extra or {}
     for cell in cells:
         cell.check(kit)
     top = cells[-1]
@@ -17,7 +19,7 @@ def emit(cells, kit, out, gds=True, command="python3 -m empsize emit", layout=Tr
         raise SizeError(f"{top.name} has no layout generator yet; emit its netlist alone with --netlist-only")
     out = Path(out)
     names = [f"{top.name}.spice"] + ([f"{top.name}.gds"] if layout and gds else []) + \
-        ([f"{top.name}.lef"] if layout else [])
+        ([f"{top.name}.lef"] if layout else []) + list(extra)
     written = [out / name for name in names]
     for path in written:
         if path.is_dir():
@@ -36,6 +38,8 @@ def emit(cells, kit, out, gds=True, command="python3 -m empsize emit", layout=Tr
             if gds:
                 drawing.write_gds(temporary[out / f"{top.name}.gds"])
             drawing.write_lef(temporary[out / f"{top.name}.lef"], command)
+        for name, text in extra.items():
+            temporary[out / name].write_text(text)
         for path in written:
             os.replace(temporary[path], path)
     finally:

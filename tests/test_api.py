@@ -6,6 +6,9 @@ import subprocess
 import sys
 
 from conftest import ROOT
+from empsize import Kit, nodeset
+from empsize.blocks.cgmbias import ConstantGmBias
+from empsize.blocks.fcota import FoldedCascode
 from test_build import copy_project
 
 
@@ -24,6 +27,8 @@ def test_the_readme_example_runs_from_another_folder(tmp_path):
     for cell in ("cgmbias", "fcota"):
         (copy / "build" / cell).mkdir(parents=True)
         shutil.copy(ROOT / "views" / "sky130A" / f"{cell}.spice", copy / "build" / cell)
+    nodeset.write(FoldedCascode.from_design(Kit("sky130A")), copy / "build" / "fcota", "tests/test_api.py")
+    nodeset.write(ConstantGmBias.from_design(Kit("sky130A")), copy / "build" / "cgmbias", "tests/test_api.py")
     script = tmp_path / "elsewhere" / "example.py"
     script.parent.mkdir()
     script.write_text(f"import os\nos.chdir({str(copy)!r})\n" + readme_example())
@@ -36,9 +41,9 @@ def test_the_readme_example_runs_from_another_folder(tmp_path):
     # size: the report's figures and the sized devices
     ugf, total = (float(word) for word in lines[0].split())
     assert ugf >= 14.0 and 45e-6 <= total <= 105e-6
-    # emit: the three views
+    # emit: the three views and the nodeset of the benches
     assert sorted(path.name for path in (copy / "build" / "api" / "fcota").iterdir()) == \
-        ["fcota.gds", "fcota.lef", "fcota.spice"]
+        ["fcota.gds", "fcota.lef", "fcota.spice", "fcota_nodeset.spice"]
     # verify: signoff's rows of both calls, and the unmet list as a list
     assert "('dc_gain', " in lines[1] and "('startup', " in lines[1]
     # trim: one row a code

@@ -1,7 +1,13 @@
+import functools
+import tempfile
+from pathlib import Path
+
 import pytest
 
 from empsize import Kit
 from empsize.blocks import generate
+from empsize.blocks.fcota import FoldedCascode
+from empsize.nodeset import write
 from empsize.netlist import subckt
 from empsize.spice import assemble, model_header, run
 
@@ -10,9 +16,16 @@ from conftest import ROOT
 KIT = Kit("sky130A")
 
 
+@functools.cache
+def start():
+    """The nodeset that the build writes for the committed design."""
+    folder = Path(tempfile.mkdtemp(prefix="benches_"))
+    return write(FoldedCascode.from_design(KIT), folder, "tests/test_benches.py")
+
+
 def assembled(deck, corner, temperature):
     cells = "\n".join(subckt(cell, KIT) for cell in generate("fcota", KIT))
-    return assemble(ROOT / deck, model_header(KIT, corner), cells, KIT.corner(corner).vdd, temperature)
+    return assemble(ROOT / deck, model_header(KIT, corner), cells, KIT.corner(corner).vdd, temperature, start())
 
 
 # The nodeset of the OTA benches lets every .op converge from it, so no run pays for gmin or source stepping.
@@ -35,3 +48,27 @@ def test_the_code_reaches_the_trim_pins_without_a_reset(tmp_path):
     log = (tmp_path / "run.log").read_text()
     assert "code 5 trims 1.8 0 1.8" in log and "code 6 trims 0 1.8 1.8" in log
     assert "Reset re-loads circuit" not in log
+
+
+# START-UP: AN END OUTSIDE THE SUPPLY IS RUN AGAIN
+def startup_deck(first, second):
+    """The start-up bench on the schematic of cgmbias at tt, with the test of each end of the slow ramp replaced."""
+    from empsize.blocks.cgmbias import ConstantGmBias
+    cells = subckt(ConstantGmBias.from_design(KIT).cell(), KIT)
+    text = assemble(ROOT / "benches" / "startup.sp", model_header(KIT, "tt"), cells, 1.8, 27)
+    test = "let outside = rs_end lt -0.05 or rs_end gt supply_end + 0.05 or rx_end lt -0.05 or rx_end gt supply_end + 0.05"
+    assert text.count(test) == 2
+    head, middle, tail = text.split(test)
+    return head + (test if first else "let outside = 1") + middle + (test if second else "let outside = 1") + tail
+
+
+def test_slow_ramp_that_ends_outside_the_supply_runs_again(tmp_path):
+    figures = run(startup_deck(first=False, second=True), tmp_path, KIT, name="startup.sp", expect=["start_ratio"])
+    assert "V and runs again with finer steps" in (tmp_path / "run.log").read_text()
+    assert figures["start_ratio"] > 0.95
+
+
+def test_slow_ramp_that_ends_outside_the_supply_twice_counts_as_not_started(tmp_path):
+    figures = run(startup_deck(first=False, second=False), tmp_path, KIT, name="startup.sp", expect=["start_ratio"])
+    assert "also with finer steps and counts as not started" in (tmp_path / "run.log").read_text()
+    assert figures["start_ratio"] == 0

@@ -7,7 +7,7 @@ from empsize import datasheet
 from empsize.datasheet import (DatasheetError, Run, bias_gm, compare, greatest_swing, loop_figures, margin,
                                noise_at, offset_samples, read_bode, read_tempco, read_wrdata, signoff_figure,
                                spec_rows, spread_pct, worst, worst_over_codes)
-from empsize.tables import TableError
+from empsize.results import TableError
 from empsize.verify import read_config
 
 from conftest import ROOT

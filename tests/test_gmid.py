@@ -163,3 +163,48 @@ def test_a_table_with_zero_vds_needs_the_linear_lookup():
     with pytest.raises(LutError, match="must be positive"):
         Table(axes, data, META)
     assert Table(axes, data, META, linear=True).at("gm", 1.0, 0.45, vgs=0.5) == 1.0
+
+
+# POLYNOMIALS IN L AND VDS
+def shaped(lengths, vds, function, descending=()):
+    axes = {**{name: np.array(values) for name, values in AXIS_VALUES.items()}, "length": np.array(lengths),
+            "vds": np.array(vds)}
+    grids = np.meshgrid(*[axes[name] for name in AXES], indexing="ij")
+    data = {name: np.ones(grids[0].shape) for name in QUANTITIES}
+    data["vth"] = function(grids[1], np.log(grids[3]))
+    data["gds"] = np.exp(function(grids[1], grids[3]))
+    for name in descending:
+        dimension = AXES.index(name)
+        axes[name] = axes[name][::-1]
+        data = {key: np.flip(value, axis=dimension) for key, value in data.items()}
+    return Table(axes, data, META)
+
+
+def binned(length, drain):
+    """A cubic in 1/L with a step at a bin edge between 1 and 1.01 um, and a cubic in the VDS coordinate."""
+    inverse = 1 / length
+    return (0.3 * inverse ** 3 - 0.2 * inverse ** 2 + np.where(length > 1.005, 0.1, 0.0)
+            + 0.04 * drain ** 3 - 0.05 * drain ** 2 + 0.2 * drain)
+
+
+@pytest.mark.parametrize("descending", [(), ("length",), ("length", "vds")])
+def test_cubic_in_length_stays_inside_its_bin_in_both_orders(descending):
+    table = shaped([0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.01, 1.1, 1.2, 1.3], [0.1, 0.2, 0.4, 0.6, 0.9], binned,
+                   descending)
+    assert table.edges["length"] == (5,)
+    for length in (0.55, 0.93, 0.99, 1.02, 1.15, 1.29):
+        for vds in (0.13, 0.5, 0.85):
+            assert table.at("vth", length, vds, vgs=0.6) == pytest.approx(binned(length, np.log(vds)), abs=1e-9)
+            assert table.at("gds", length, vds, vgs=0.6) == pytest.approx(np.exp(binned(length, vds)), rel=1e-9)
+    drain = np.log(0.2)
+    inside = table.at("vth", 1.005, 0.2, vgs=0.6)
+    assert inside == pytest.approx((binned(1.0, drain) * (1 / 1.005 - 1 / 1.01)
+                                    + binned(1.01, drain) * (1 - 1 / 1.005)) / (1 - 1 / 1.01), abs=1e-9)
+
+
+def test_wide_steps_in_length_take_two_nodes():
+    lengths = [0.15, 0.5, 1.0, 2.0, 4.0]
+    table = shaped(lengths, [0.1, 0.9], lambda length, vds: 1 / length ** 2)
+    assert table.edges["length"] == (0, 1, 2, 3)
+    expected = np.interp(-1 / 0.7, -1 / np.array(lengths), 1 / np.array(lengths) ** 2)
+    assert table.at("vth", 0.7, 0.9, vgs=0.6) == pytest.approx(expected, rel=1e-9)

@@ -56,7 +56,9 @@ def test_api_takes_the_same_step(tmp_path):
 
 
 def test_folding_pole_against_a_hand_calculation(tmp_path):
-    """gm of the PMOS cascode over the folding node's capacitance, each read from the tables here."""
+    """gm + gmbs of the PMOS cascode over the folding node's capacitance (the cascode's css, the cdd of the source and
+    of the input device), each read from the tables here, with the junctions of the diffusions that the schematic
+    gives FP."""
     from empsize.gmid import load
     design = FoldedCascode(kit=Kit("sky130A"), vdd=1.8)
     report = design.size(read_spec(SPEC), tables=TABLES, folder=tmp_path)
@@ -68,15 +70,23 @@ def test_folding_pole_against_a_hand_calculation(tmp_path):
     density = branch / cascode.w
     curves = pfet.curves(cascode.l, fold - 0.9, vdd - fold, 27.0)
     vgs = float(__import__("numpy").interp(density, curves["id_w"], pfet.axes["vgs"]))
-    gm = branch * pfet.at("gmid", cascode.l, fold - 0.9, vdd - fold, 27.0, vgs=vgs)
     scale = lambda width: width / 5.0
-    capacitance = pfet.at("cgs", cascode.l, fold - 0.9, vdd - fold, 27.0, vgs=vgs) * scale(cascode.w)
+    conductance = sum(pfet.at(name, cascode.l, fold - 0.9, vdd - fold, 27.0, vgs=vgs) for name in ("gm", "gmbs")) * \
+        scale(cascode.w)
+    capacitance = pfet.at("css", cascode.l, fold - 0.9, vdd - fold, 27.0, vgs=vgs) * scale(cascode.w)
     pbias = 1.8 - 1.13
-    capacitance += pfet.at("cgd", source.l, vdd - fold, 0.0, 27.0, vgs=vdd - pbias) * scale(source.w)
-    capacitance += nfet.at("cgd", pair.l, 1.1, 0.3, 27.0, gmid=20) * scale(pair.w)
-    capacitance += 0.5e-15 * (pair.w + source.w + cascode.w)
-    pole = gm / (2 * math.pi * capacitance) / 1e6
+    capacitance += pfet.at("cdd", source.l, vdd - fold, 0.0, 27.0, vgs=vdd - pbias) * scale(source.w)
+    capacitance += nfet.at("cdd", pair.l, 1.1, 0.3, 27.0, gmid=20) * scale(pair.w)
+    drains = lambda size: (size.nf + 1) // 2 * size.w / size.nf
+    capacitance += 0.5e-15 * (drains(pair) + drains(source) + (cascode.nf + 2) // 2 * cascode.w / cascode.nf)
+    pole = conductance / (2 * math.pi * capacitance) / 1e6
     assert figures["fold_pole_tt_mhz"] == pytest.approx(pole, rel=0.25)
+
+
+@pytest.mark.parametrize("jobs", ["0", "-2"])
+def test_jobs_below_one_fail(tmp_path, jobs):
+    done, _ = size_command(tmp_path, extra=("--jobs", jobs))
+    assert done.returncode == 2 and "at least one" in done.stderr
 
 
 @pytest.mark.parametrize("change, says", [
@@ -123,9 +133,13 @@ def loop_bench(design, folder, corner="tt", temperature=27):
     """The loop bench on a design, assembled with its cells and models as signoff would."""
     from empsize.netlist import subckt
     from empsize.spice import assemble, model_header, run
+    from empsize.nodeset import write
     kit = design.kit
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    start = write(design, folder, "tests/test_size.py")
     text = assemble(ROOT / "benches" / "loop.sp", model_header(kit, corner),
-                    "\n".join(subckt(cell, kit) for cell in design.cells()), kit.corner(corner).vdd, temperature)
+                    "\n".join(subckt(cell, kit) for cell in design.cells()), kit.corner(corner).vdd, temperature,
+                    start)
     return run(text, folder, kit, name="loop.sp", expect=["dc_gain_db", "ugf_mhz", "pm_deg", "idd_ua"])
 
 

@@ -3,6 +3,7 @@ import sys
 
 import pytest
 
+from empsize import Kit
 from empsize.trim import TEMPERATURES, TrimError, audit, choose_code, gm_spread, physical, read_spreads, spreads_from_sweeps
 
 ROOT = __import__("pathlib").Path(__file__).resolve().parent.parent
@@ -147,12 +148,86 @@ def test_unphysical_point_in_one_sweep_takes_the_other(tmp_path):
     assert max(spreads.values()) < 1e-6
 
 
-def test_unphysical_point_in_both_sweeps_fails(tmp_path):
+def test_unphysical_point_in_both_sweeps_without_a_deck_fails(tmp_path):
     nodes = [(0.05, 0.04, 0.65, 0.6)] * len(TEMPERATURES)
     nodes[11] = (17.8, -2.3, 1.3, -1.3)
     bench_folder(tmp_path, plus_nodes=nodes, down_nodes=nodes)
-    with pytest.raises(TrimError, match="no physical operating point at 0 C"):
+    with pytest.raises(TrimError, match="no bias bench deck to solve again"):
         spreads_from_sweeps(tmp_path, 1.8)
+
+
+def stub(current_at_start=None, target_nodes=(0.05, 0.04, 0.65, 0.6), calls=None):
+    """A re-solve that returns the held row at its start and a row of the flat bench at its target."""
+    def resolver(folder, side, code, start, target, vdd):
+        if calls is not None:
+            calls.append((side, code, start, target))
+        base = 5e-6 + 1e-8 * target + (100e-6 if side == "plus" else -100e-6) * 1e-3
+        held = 5e-6 + 1e-8 * start + (100e-6 if side == "plus" else -100e-6) * 1e-3
+        return [current_at_start or held, 0.05, 0.04, 0.65, 0.6], [base, *target_nodes]
+    return resolver
+
+
+def test_point_that_both_sweeps_lose_is_solved_again_from_its_neighbour(tmp_path):
+    nodes = [(0.05, 0.04, 0.65, 0.6)] * len(TEMPERATURES)
+    nodes[4] = (-1.0, 4.8, 0.7, 0.6)
+    bench_folder(tmp_path, plus_nodes=nodes, down_nodes=nodes)
+    calls = []
+    spreads = spreads_from_sweeps(tmp_path, 1.8, resolver=stub(calls=calls))
+    assert max(spreads.values()) < 1e-6
+    # -35 C from the nearer of -40 and -30, the lower on a tie
+    assert ("plus", 0, -40, -35) in calls and all(call[2:] == (-40, -35) for call in calls)
+    assert len(calls) == 8
+
+
+def test_point_solved_again_that_stays_unphysical_fails(tmp_path):
+    nodes = [(0.05, 0.04, 0.65, 0.6)] * len(TEMPERATURES)
+    nodes[4] = (-1.0, 4.8, 0.7, 0.6)
+    bench_folder(tmp_path, plus_nodes=nodes, down_nodes=nodes)
+    with pytest.raises(TrimError, match="no physical operating point at -35 C, also when solved again from -40 C"):
+        spreads_from_sweeps(tmp_path, 1.8, resolver=stub(target_nodes=(-1.0, 4.8, 0.7, 0.6)))
+
+
+def test_re_solve_that_misses_its_start_fails(tmp_path):
+    nodes = [(0.05, 0.04, 0.65, 0.6)] * len(TEMPERATURES)
+    nodes[4] = (-1.0, 4.8, 0.7, 0.6)
+    bench_folder(tmp_path, plus_nodes=nodes, down_nodes=nodes)
+    with pytest.raises(TrimError, match="solved again from -40 C"):
+        spreads_from_sweeps(tmp_path, 1.8, resolver=stub(current_at_start=7e-6))
+
+
+def test_unphysical_at_every_point_fails(tmp_path):
+    nodes = [(-1.0, 4.8, 0.7, 0.6)] * len(TEMPERATURES)
+    bench_folder(tmp_path, plus_nodes=nodes, down_nodes=nodes)
+    with pytest.raises(TrimError, match="no physical operating point at any temperature"):
+        spreads_from_sweeps(tmp_path, 1.8, resolver=stub())
+
+
+def test_re_solve_on_the_bench_finds_the_point_that_both_sweeps_lost(tmp_path):
+    """The bias bench on the schematic at tt; both sweeps of code 4, +1 mV, are marked unphysical at -35 C, and the
+    re-solve from -40 C must give back the current that the sweeps had there."""
+    from empsize.blocks.cgmbias import ConstantGmBias
+    from empsize.netlist import subckt
+    from empsize.nodeset import write
+    from empsize.spice import model_header, run
+    from empsize.trim import bias_deck, replica_current
+    kit = Kit("sky130A")
+    bias = ConstantGmBias.from_design(kit)
+    start = write(bias, tmp_path, "tests/test_trim.py")
+    deck = bias_deck(model_header(kit, "tt"), subckt(bias.cell(), kit), 1.8, start)
+    run(deck, tmp_path, kit, name="run.sp")
+    before = replica_current(tmp_path, "plus", 4, 1.8)
+    for direction in ("up", "down"):
+        path = tmp_path / f"plus_{direction}_4"
+        lines = path.read_text().splitlines()
+        for index, line in enumerate(lines[1:], 1):
+            words = line.split()
+            if round(float(words[0])) == -35:
+                words[2], words[3] = "-1.0", "4.8"
+                lines[index] = " ".join(words)
+        path.write_text("\n".join(lines) + "\n")
+    after = replica_current(tmp_path, "plus", 4, 1.8)
+    assert (tmp_path / "resolve_plus_4_-35").is_file()
+    assert after == pytest.approx(before, rel=1e-4)
 
 
 def test_sweeps_that_disagree_fail(tmp_path):

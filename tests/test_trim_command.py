@@ -49,7 +49,7 @@ def test_emit_as_typed_and_as_a_module_write_the_same_bytes(tmp_path):
     subprocess.run([sys.executable, "-m", "empsize", "emit", "cgmbias", "--kit", "sky130A", "--out", "views"],
                    cwd=tmp_path / "module", check=True, capture_output=True, env=environment)
     names = sorted(path.name for path in (tmp_path / "typed" / "views").iterdir())
-    assert names == ["cgmbias.gds", "cgmbias.lef", "cgmbias.spice"]
+    assert names == ["cgmbias.gds", "cgmbias.lef", "cgmbias.spice", "cgmbias_nodeset.spice"]
     for name in names:
         assert (tmp_path / "typed" / "views" / name).read_bytes() == (tmp_path / "module" / "views" / name).read_bytes()
 

@@ -1,3 +1,4 @@
+import functools
 import os
 import shutil
 import sys
@@ -27,7 +28,17 @@ def project_copy(tmp_path, built=True):
         for cell in ("cgmbias", "fcota"):
             (root / "build" / cell).mkdir(parents=True)
             shutil.copy(ROOT / "views" / "sky130A" / f"{cell}.spice", root / "build" / cell)
+        for cell in ("cgmbias", "fcota"):
+            (root / "build" / cell / f"{cell}_nodeset.spice").write_text(built_nodeset(cell))
     return root
+
+
+@functools.cache
+def built_nodeset(block):
+    """The nodeset that the build writes beside the committed design's views."""
+    from empsize import Kit, nodeset
+    from empsize.blocks import design_class
+    return nodeset.generate(design_class(block).from_design(Kit("sky130A")), "tests/test_verify.py")
 
 
 # BAD INPUT: ONE LINE, STATUS 2, NOTHING WRITTEN

@@ -29,7 +29,7 @@ Iprobe 0 INN dc 0 ac 0
 * One such root keeps the four bias outputs inside the supply, so the checks include RS, the top
 * of Rb. keepopinfo keeps the op that each ac run solves for itself: a separate op with the same
 * options does not always reach the same root.
-.include $ROOT/benches/fcota_nodeset.spice
+.include $ROOT/build/fcota/fcota_nodeset.spice
 .options nodedamping keepopinfo
 
 .control

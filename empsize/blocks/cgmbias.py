@@ -157,9 +157,12 @@ class ConstantGmBias:
 
     # STEPS
     def emit(self, out, gds=True, command="python3 -m empsize emit cgmbias"):
-        """Netlist, GDS and LEF in out; returns their paths."""
+        """Netlist, GDS and LEF in out, and the nodeset of the benches from its operating point; returns their
+        paths."""
+        from .. import nodeset
         from ..views import emit
-        return emit(self.cells(), self.kit, out, gds=gds, command=command)
+        start = {nodeset.name(self): nodeset.generate(self, command)}
+        return emit(self.cells(), self.kit, out, gds=gds, command=command, extra=start)
 
     def trim(self, bits=BITS, out="build/trim", work="build/trim/work", jobs=None, progress=None):
         """Places the trim range from simulated resistor TCs; returns the record of the code table."""

@@ -7,12 +7,14 @@ from ..cell import Array, Cell, Device, Instance, Port, Row, SizeError
 from ..gmid import GridError
 from ..kits import Kit, KitError
 from ..lut import LutError
+from ..netlist import regions
 from ..sizing import Devices, Point, Unmet, bias_levels, even, judge, kit_grid, read_spec
 from ..units import unit
 from .cgmbias import PORTS as BIAS_PORTS
 from .cgmbias import ConstantGmBias, Mos
 
 DESIGNS = Path(__file__).resolve().parents[2] / "designs"
+PASSES = 4
 ROLES = ("tail", "input", "psource", "pcascode", "ncascode", "nmirror")
 
 PORTS = [
@@ -68,9 +70,10 @@ class FoldedCascode:
     def bias(self):
         return ConstantGmBias.from_design(self.kit)
 
-    def size(self, spec, tables=None, folder=None, progress=None):
-        """Sizes every role from the transistor tables and returns the sizer's report."""
-        return size_design(self, spec, tables=tables, folder=folder, progress=progress)
+    def size(self, spec, tables=None, folder=None, progress=None, jobs=None):
+        """Sizes every role from the transistor tables and returns the sizer's report; jobs limits the ngspice
+        processes of the bias levels."""
+        return size_design(self, spec, tables=tables, folder=folder, progress=progress, jobs=jobs)
 
     # SCHEMATIC
     def devices(self):
@@ -131,9 +134,12 @@ class FoldedCascode:
 
     # STEPS
     def emit(self, out, gds=True, command="python3 -m empsize emit fcota"):
-        """Netlist, GDS and LEF of fcota with its bias in out; returns their paths."""
+        """Netlist, GDS and LEF of fcota with its bias in out, and the nodeset of the benches from its operating
+        point; returns their paths."""
+        from .. import nodeset
         from ..views import emit
-        return emit(self.cells(), self.kit, out, gds=gds, command=command)
+        start = {nodeset.name(self): nodeset.generate(self, command)}
+        return emit(self.cells(), self.kit, out, gds=gds, command=command, extra=start)
 
     def verify(self, corners=None, mc=None, seed=None, schematic=False, spec=None, jobs=None, work="build/verify",
                progress=None):
@@ -156,7 +162,7 @@ class FoldedCascode:
 
 
 # SIZING
-def size_design(design, spec, tables=None, folder=None, progress=None):
+def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None):
     """Sizes every role of the folded cascode and fills design.mos and design.predicted; returns the report."""
     kit = design.kit
     say = progress or (lambda text: None)
@@ -177,7 +183,8 @@ def size_design(design, spec, tables=None, folder=None, progress=None):
 
     # BIAS
     say("bias levels of cgmbias at every corner")
-    levels = bias_levels(kit, bias, spec["corners"], spec["temperatures"], spec["trim_code"], folder / "bias")
+    levels = bias_levels(kit, bias, spec["corners"], spec["temperatures"], spec["trim_code"], folder / "bias",
+                         jobs=jobs)
     nominal = levels.get(("tt", 27))
     if nominal is None:
         raise SizeError("the specification must hold corner tt and 27 C")
@@ -196,168 +203,177 @@ def size_design(design, spec, tables=None, folder=None, progress=None):
         except (GridError, LutError) as error:
             raise SizeError(f"{kind} at {point.corner}, {point.temperature} C: {error}") from None
 
-    # INPUT PAIR
-    # In the unity-gain buffer OUT drives INN, so half the gate-source and all the gate-drain capacitance of the
-    # input device load the output too. The current is raised until the weakest point meets the target.
-    chosen = None
-    tried = []
-    # the longest L that fits, since the input pair's own gds loads the PMOS side of the output
-    for gmid in choices["input_gmid"]:
-        for length in sorted(choices["lengths"], reverse=True):
-            try:
-                density = lookup("nfet", reference, "id_w", length, 1.0, 0.3, gmid=gmid)
-                gate = (lookup("nfet", reference, "cgs", length, 1.0, 0.3, gmid=gmid) / 2 +
-                        lookup("nfet", reference, "cgd", length, 1.0, 0.3, gmid=gmid)) / 5.0
-            except SizeError:
-                continue
-            current = 2 * math.pi * targets["ugf_mhz"] * 1e6 * load_f / gmid
-            for _ in range(4):
+    # The input pair is first sized for the load alone; the pass is repeated with a higher target while the
+    # figures with every capacitance and the folding pole fall short of it.
+    boost = 1.0
+    for _ in range(PASSES):
+        # INPUT PAIR
+        # In the unity-gain buffer OUT drives INN, so half the gate-source and all the gate-drain capacitance of the
+        # input device load the output too. The current is raised until the weakest point meets the target.
+        chosen = None
+        tried = []
+        # the longest L that fits, since the input pair's own gds loads the PMOS side of the output
+        for gmid in choices["input_gmid"]:
+            for length in sorted(choices["lengths"], reverse=True):
+                try:
+                    density = lookup("nfet", reference, "id_w", length, 1.0, 0.3, gmid=gmid)
+                    gate = (lookup("nfet", reference, "cgg", length, 1.0, 0.3, gmid=gmid) -
+                            lookup("nfet", reference, "cgs", length, 1.0, 0.3, gmid=gmid) / 2) / 5.0
+                except SizeError:
+                    continue
+                current = 2 * math.pi * targets["ugf_mhz"] * boost * 1e6 * load_f / gmid
+                for _ in range(4):
+                    width = current / density
+                    gm_needed = 2 * math.pi * targets["ugf_mhz"] * boost * 1e6 * (load_f + gate * width)
+                    worst_gm, worst_margin = math.inf, math.inf
+                    for point in points:
+                        share = current * point.scale
+                        vtail = 0.3
+                        for _ in range(3):
+                            vgs = lookup("nfet", point, "vgs", length, point.levels["vdd"] - 0.5 - vtail, vtail,
+                                         density=share / width)
+                            vtail = point.vcm - vgs
+                        tail_density = point.levels["ib"] / core.w
+                        vdsat = lookup("nfet", point, "vdsat", core.l, max(vtail, 0.05), 0.0, density=tail_density)
+                        worst_margin = min(worst_margin, vtail - vdsat)
+                        gm = share * lookup("nfet", point, "gmid", length, point.levels["vdd"] - 0.5 - vtail, vtail,
+                                            density=share / width)
+                        worst_gm = min(worst_gm, gm)
+                    current *= gm_needed / worst_gm
                 width = current / density
-                gm_needed = 2 * math.pi * targets["ugf_mhz"] * 1e6 * (load_f + gate * width)
-                worst_gm, worst_margin = math.inf, math.inf
-                for point in points:
-                    share = current * point.scale
-                    vtail = 0.3
-                    for _ in range(3):
-                        vgs = lookup("nfet", point, "vgs", length, point.levels["vdd"] - 0.5 - vtail, vtail,
-                                     density=share / width)
-                        vtail = point.vcm - vgs
-                    tail_density = point.levels["ib"] / core.w
-                    vdsat = lookup("nfet", point, "vdsat", core.l, max(vtail, 0.05), 0.0, density=tail_density)
-                    worst_margin = min(worst_margin, vtail - vdsat)
-                    gm = share * lookup("nfet", point, "gmid", length, point.levels["vdd"] - 0.5 - vtail, vtail,
-                                        density=share / width)
-                    worst_gm = min(worst_gm, gm)
-                current *= gm_needed / worst_gm
-            width = current / density
-            tried.append((gmid, length, width, worst_margin))
-            if width <= choices["input_max_w"] and worst_margin >= compliance:
-                chosen = (gmid, length, current, worst_margin)
+                tried.append((gmid, length, width, worst_margin))
+                if width <= choices["input_max_w"] and worst_margin >= compliance:
+                    chosen = (gmid, length, current, worst_margin)
+                    break
+            if chosen:
                 break
-        if chosen:
+        if not chosen:
+            fitting = [item for item in tried if item[2] <= choices["input_max_w"]]
+            best = max(fitting, key=lambda item: item[3]) if fitting else None
+            raise Unmet("tail headroom: no input gm/ID and L leaves the tail "
+                        f"{compliance * 1e3:.0f} mV of VDS - VDSAT within {choices['input_max_w']:g} um"
+                        + (f" (best {best[3] * 1e3:.0f} mV at gm/ID {best[0]:g}, L {best[1]:g} um)" if best else ""))
+        gmid_in, length_in, current_in, headroom = chosen
+        ratio_tail = max(1, math.ceil(2 * current_in / ib - 0.05))
+        current_in = ratio_tail * ib / 2
+        density_in = lookup("nfet", reference, "id_w", length_in, 1.0, 0.3, gmid=gmid_in)
+        fingers_in = even(current_in / density_in / 10.0)
+        width_in = round(kit_grid(kit, current_in / density_in / fingers_in) * fingers_in, 6)
+        design.mos["tail"] = Mos(round(core.w * ratio_tail, 6), core.l, core.nf * ratio_tail)
+        design.mos["input"] = Mos(width_in, length_in, fingers_in)
+        ratio_source = max(1, round(ratio_tail * choices["source_over_tail"]))
+        design.mos["psource"] = Mos(round(mirror.w * ratio_source, 6), mirror.l, mirror.nf * ratio_source)
+        say(f"input pair: gm/ID {gmid_in:g} at L {length_in:g} um, tail {ratio_tail} x M1, sources {ratio_source} x M3")
+
+        # CASCODES
+        branch = ratio_source * ib - current_in
+
+        def node_margins(role, length, width):
+            """Worst VDS - VDSAT of the devices around one cascode, over every point."""
+            worst = math.inf
+            for point in points:
+                vdd = point.levels["vdd"]
+                share = branch * point.scale
+                if role == "pcascode":
+                    vsb = 0.4
+                    for _ in range(3):
+                        vsg = lookup("pfet", point, "vgs", length, vdd / 2, vsb, density=share / width)
+                        fold = point.levels["pcas"] + vsg
+                        vsb = vdd - fold
+                    source = design.mos["psource"]
+                    vdsat_source = lookup("pfet", point, "vdsat", source.l, vdd - fold, 0.0,
+                                          vgs=vdd - point.levels["pbias"])
+                    vdsat_cascode = lookup("pfet", point, "vdsat", length, fold - point.vcm, vsb, density=share / width)
+                    worst = min(worst, vdd - fold - vdsat_source, fold - point.vcm - vdsat_cascode)
+                else:
+                    mirror_size = design.mos.get("nmirror_trial")
+                    gate = lookup("nfet", point, "vgs", mirror_size.l, 0.3, 0.0, density=share / mirror_size.w)
+                    low = 0.2
+                    for _ in range(3):
+                        vgs = lookup("nfet", point, "vgs", length, point.vcm - low, low, density=share / width)
+                        low = point.levels["ncas"] - vgs
+                    vdsat_mirror = lookup("nfet", point, "vdsat", mirror_size.l, max(low, 0.05), 0.0,
+                                          density=share / mirror_size.w)
+                    vdsat_cascode = lookup("nfet", point, "vdsat", length, gate - low, low, density=share / width)
+                    worst = min(worst, low - vdsat_mirror, gate - low - vdsat_cascode)
+            return worst
+
+        def cascode(role, kind, lengths):
+            """The smallest cascode, lowest gm/ID first, that keeps half as much again as the compliance target at every
+            point, since a wider one only loads its nodes and the tables only estimate the node voltages; failing that,
+            the one with the most margin."""
+            best = None
+            for length in lengths:
+                for gmid in sorted(choices["cascode_gmid"]):
+                    try:
+                        density = lookup(kind, reference, "id_w", length, 0.5, 0.2, gmid=gmid)
+                    except SizeError:
+                        continue
+                    fingers = max(1, math.ceil(branch / density / 10.0))
+                    width = round(kit_grid(kit, branch / density / fingers) * fingers, 6)
+                    try:
+                        margin = node_margins(role, length, width)
+                    except SizeError:
+                        continue
+                    if margin >= 1.5 * compliance:
+                        return margin, length, gmid, width, fingers
+                    if best is None or margin > best[0]:
+                        best = (margin, length, gmid, width, fingers)
+                if best and best[0] >= compliance:
+                    return best
+            raise Unmet(f"{role} compliance: no gm/ID and L gives {compliance * 1e3:.0f} mV of VDS - VDSAT at every point"
+                        + (f" (best {best[0] * 1e3:.0f} mV)" if best else ""))
+
+        margin_p, length_cp, gmid_cp, width_cp, fingers_cp = cascode("pcascode", "pfet", sorted(choices["lengths"]))
+        design.mos["pcascode"] = Mos(width_cp, length_cp, fingers_cp)
+        say(f"PMOS cascode: gm/ID {gmid_cp:g} at L {length_cp:g} um, worst margin {margin_p * 1e3:.0f} mV")
+
+        # NMOS side: the longest L that still leaves the PMOS side the larger output resistance
+        candidates = []
+        for length in sorted(choices["lengths"]):
+            for gmid_mirror in choices["cascode_gmid"]:
+                try:
+                    density = lookup("nfet", reference, "id_w", length, 0.3, 0.0, gmid=gmid_mirror)
+                except SizeError:
+                    continue
+                fingers = even(branch / density / 10.0)
+                design.mos["nmirror_trial"] = Mos(round(kit_grid(kit, branch / density / fingers) * fingers, 6), length, fingers)
+                try:
+                    margin, _, gmid_cn, width_cn, fingers_cn = cascode("ncascode", "nfet", [length])
+                except Unmet:
+                    continue
+                design.mos["ncascode"] = Mos(width_cn, length, fingers_cn)
+                design.mos["nmirror"] = design.mos["nmirror_trial"]
+                figures = small_signal(design, devices, points, branch, current_in, load_f, junction, lookup)
+                candidates.append((length, gmid_mirror, gmid_cn, margin, figures, Mos(width_cn, length, fingers_cn),
+                                   design.mos["nmirror_trial"]))
+        design.mos.pop("nmirror_trial", None)
+        for item in candidates:
+            say(f"  NMOS side L {item[0]:g}, mirror gm/ID {item[1]:g}, cascode gm/ID {item[2]:g}: "
+                f"{item[4]['gain_db']:.1f} dB worst, output resistance ratio {item[4]['rout_ratio']:.2f}, "
+                f"margin {item[3] * 1e3:.0f} mV")
+        if not candidates:
+            raise Unmet(f"ncascode compliance: no gm/ID and L gives {compliance * 1e3:.0f} mV of VDS - VDSAT")
+        meeting = [item for item in candidates if item[4]["rout_ratio"] >= targets["rout_ratio"]
+                   and item[4]["gain_db"] >= targets["dc_gain_db"]]
+        if not meeting:
+            best = max(candidates, key=lambda item: min(item[4]["rout_ratio"] / targets["rout_ratio"],
+                                                        item[4]["gain_db"] / targets["dc_gain_db"]))
+            raise Unmet(f"output resistance: no NMOS side gives both {targets['dc_gain_db']:g} dB and a PMOS side "
+                        f"{targets['rout_ratio']:g} times larger (best {best[4]['gain_db']:.1f} dB, ratio "
+                        f"{best[4]['rout_ratio']:.2f})")
+        length_n, gmid_mirror, gmid_cn, margin_n, figures, ncascode, nmirror = max(
+            meeting, key=lambda item: (item[4]["gain_db"], item[3]))
+        design.mos["ncascode"], design.mos["nmirror"] = ncascode, nmirror
+        say(f"NMOS side: L {length_n:g} um, mirror gm/ID {gmid_mirror:g}, cascode gm/ID {gmid_cn:g}")
+        if figures["ugf_mhz"] >= targets["ugf_mhz"]:
             break
-    if not chosen:
-        fitting = [item for item in tried if item[2] <= choices["input_max_w"]]
-        best = max(fitting, key=lambda item: item[3]) if fitting else None
-        raise Unmet("tail headroom: no input gm/ID and L leaves the tail "
-                    f"{compliance * 1e3:.0f} mV of VDS - VDSAT within {choices['input_max_w']:g} um"
-                    + (f" (best {best[3] * 1e3:.0f} mV at gm/ID {best[0]:g}, L {best[1]:g} um)" if best else ""))
-    gmid_in, length_in, current_in, headroom = chosen
-    ratio_tail = max(1, math.ceil(2 * current_in / ib - 0.05))
-    current_in = ratio_tail * ib / 2
-    density_in = lookup("nfet", reference, "id_w", length_in, 1.0, 0.3, gmid=gmid_in)
-    fingers_in = even(current_in / density_in / 10.0)
-    width_in = kit_grid(kit, current_in / density_in / fingers_in) * fingers_in
-    design.mos["tail"] = Mos(core.w / core.nf * ratio_tail * core.nf, core.l, core.nf * ratio_tail)
-    design.mos["input"] = Mos(width_in, length_in, fingers_in)
-    ratio_source = max(1, round(ratio_tail * choices["source_over_tail"]))
-    design.mos["psource"] = Mos(mirror.w * ratio_source, mirror.l, mirror.nf * ratio_source)
-    say(f"input pair: gm/ID {gmid_in:g} at L {length_in:g} um, tail {ratio_tail} x M1, sources {ratio_source} x M3")
-
-    # CASCODES
-    branch = ratio_source * ib - current_in
-
-    def node_margins(role, length, width):
-        """Worst VDS - VDSAT of the devices around one cascode, over every point."""
-        worst = math.inf
-        for point in points:
-            vdd = point.levels["vdd"]
-            share = branch * point.scale
-            if role == "pcascode":
-                vsb = 0.4
-                for _ in range(3):
-                    vsg = lookup("pfet", point, "vgs", length, vdd / 2, vsb, density=share / width)
-                    fold = point.levels["pcas"] + vsg
-                    vsb = vdd - fold
-                source = design.mos["psource"]
-                vdsat_source = lookup("pfet", point, "vdsat", source.l, vdd - fold, 0.0,
-                                      vgs=vdd - point.levels["pbias"])
-                vdsat_cascode = lookup("pfet", point, "vdsat", length, fold - point.vcm, vsb, density=share / width)
-                worst = min(worst, vdd - fold - vdsat_source, fold - point.vcm - vdsat_cascode)
-            else:
-                mirror_size = design.mos.get("nmirror_trial")
-                gate = lookup("nfet", point, "vgs", mirror_size.l, 0.3, 0.0, density=share / mirror_size.w)
-                low = 0.2
-                for _ in range(3):
-                    vgs = lookup("nfet", point, "vgs", length, point.vcm - low, low, density=share / width)
-                    low = point.levels["ncas"] - vgs
-                vdsat_mirror = lookup("nfet", point, "vdsat", mirror_size.l, max(low, 0.05), 0.0,
-                                      density=share / mirror_size.w)
-                vdsat_cascode = lookup("nfet", point, "vdsat", length, gate - low, low, density=share / width)
-                worst = min(worst, low - vdsat_mirror, gate - low - vdsat_cascode)
-        return worst
-
-    def cascode(role, kind, lengths):
-        """The smallest cascode, lowest gm/ID first, that keeps half as much again as the compliance target at every
-        point, since a wider one only loads its nodes and the tables only estimate the node voltages; failing that,
-        the one with the most margin."""
-        best = None
-        for length in lengths:
-            for gmid in sorted(choices["cascode_gmid"]):
-                try:
-                    density = lookup(kind, reference, "id_w", length, 0.5, 0.2, gmid=gmid)
-                except SizeError:
-                    continue
-                fingers = max(1, math.ceil(branch / density / 10.0))
-                width = kit_grid(kit, branch / density / fingers) * fingers
-                try:
-                    margin = node_margins(role, length, width)
-                except SizeError:
-                    continue
-                if margin >= 1.5 * compliance:
-                    return margin, length, gmid, width, fingers
-                if best is None or margin > best[0]:
-                    best = (margin, length, gmid, width, fingers)
-            if best and best[0] >= compliance:
-                return best
-        raise Unmet(f"{role} compliance: no gm/ID and L gives {compliance * 1e3:.0f} mV of VDS - VDSAT at every point"
-                    + (f" (best {best[0] * 1e3:.0f} mV)" if best else ""))
-
-    margin_p, length_cp, gmid_cp, width_cp, fingers_cp = cascode("pcascode", "pfet", sorted(choices["lengths"]))
-    design.mos["pcascode"] = Mos(width_cp, length_cp, fingers_cp)
-    say(f"PMOS cascode: gm/ID {gmid_cp:g} at L {length_cp:g} um, worst margin {margin_p * 1e3:.0f} mV")
-
-    # NMOS side: the longest L that still leaves the PMOS side the larger output resistance
-    candidates = []
-    for length in sorted(choices["lengths"]):
-        for gmid_mirror in choices["cascode_gmid"]:
-            try:
-                density = lookup("nfet", reference, "id_w", length, 0.3, 0.0, gmid=gmid_mirror)
-            except SizeError:
-                continue
-            fingers = even(branch / density / 10.0)
-            design.mos["nmirror_trial"] = Mos(kit_grid(kit, branch / density / fingers) * fingers, length, fingers)
-            try:
-                margin, _, gmid_cn, width_cn, fingers_cn = cascode("ncascode", "nfet", [length])
-            except Unmet:
-                continue
-            design.mos["ncascode"] = Mos(width_cn, length, fingers_cn)
-            design.mos["nmirror"] = design.mos["nmirror_trial"]
-            figures = small_signal(design, devices, points, branch, current_in, load_f, junction, lookup)
-            candidates.append((length, gmid_mirror, gmid_cn, margin, figures, Mos(width_cn, length, fingers_cn),
-                               design.mos["nmirror_trial"]))
-    design.mos.pop("nmirror_trial", None)
-    for item in candidates:
-        say(f"  NMOS side L {item[0]:g}, mirror gm/ID {item[1]:g}, cascode gm/ID {item[2]:g}: "
-            f"{item[4]['gain_db']:.1f} dB worst, output resistance ratio {item[4]['rout_ratio']:.2f}, "
-            f"margin {item[3] * 1e3:.0f} mV")
-    if not candidates:
-        raise Unmet(f"ncascode compliance: no gm/ID and L gives {compliance * 1e3:.0f} mV of VDS - VDSAT")
-    meeting = [item for item in candidates if item[4]["rout_ratio"] >= targets["rout_ratio"]
-               and item[4]["gain_db"] >= targets["dc_gain_db"]]
-    if not meeting:
-        best = max(candidates, key=lambda item: min(item[4]["rout_ratio"] / targets["rout_ratio"],
-                                                    item[4]["gain_db"] / targets["dc_gain_db"]))
-        raise Unmet(f"output resistance: no NMOS side gives both {targets['dc_gain_db']:g} dB and a PMOS side "
-                    f"{targets['rout_ratio']:g} times larger (best {best[4]['gain_db']:.1f} dB, ratio "
-                    f"{best[4]['rout_ratio']:.2f})")
-    length_n, gmid_mirror, gmid_cn, margin_n, figures, ncascode, nmirror = max(
-        meeting, key=lambda item: (item[4]["gain_db"], item[3]))
-    design.mos["ncascode"], design.mos["nmirror"] = ncascode, nmirror
-    say(f"NMOS side: L {length_n:g} um, mirror gm/ID {gmid_mirror:g}, cascode gm/ID {gmid_cn:g}")
+        boost *= targets["ugf_mhz"] / figures["ugf_mhz"] * 1.005
+        say(f"unity-gain frequency {figures['ugf_mhz']:.2f} MHz with every capacitance; sizing again for "
+            f"{targets['ugf_mhz'] * boost:.2f} MHz")
 
     # CHECKS
-    total = 2 * ratio_source * ib + nominal["idd"]
+    total = figures["supply_tt_ua"] * 1e-6
     checks = [
         ("unity-gain frequency, worst (MHz)", figures["ugf_mhz"], ">=", targets["ugf_mhz"]),
         ("DC gain, worst (dB)", figures["gain_db"], ">=", targets["dc_gain_db"]),
@@ -383,63 +399,92 @@ def size_design(design, spec, tables=None, folder=None, progress=None):
 
 
 def small_signal(design, devices, points, branch, current_in, load_f, junction, lookup):
-    """Unity-gain frequency, DC gain, folding pole and the two output resistances from the tables, with the drain
-    junctions, which the tables leave out, as a capacitance per um of drain width."""
+    """Unity-gain frequency, DC gain, folding pole, supply current and the two output resistances from the tables,
+    at the currents that the mirrors give at their own VDS. A node takes the self-capacitance (cdd, css) of each
+    device terminal on it, since the other terminals stay still. The junctions, which the tables leave out, are a
+    capacitance per um of diffusion width, with the diffusions counted as the schematic counts them."""
     mos = design.mos
+    bias = design.bias()
+    core, reference = bias.mos["core"], bias.mos["mirror"]
     worst = {"ugf_mhz": math.inf, "gain_db": math.inf, "fold_ratio": math.inf}
     rout = {}
+    each = {}
+
+    def at(kind, point, quantity, size, vds, vsb, current):
+        return lookup(kind, point, quantity, size.l, vds, vsb, density=current / size.w)
+
+    def diffusion(role, side):
+        size = mos[role]
+        return regions(size.nf)[side] * size.w / size.nf
+
     for point in points:
-        vdd, scale = point.levels["vdd"], point.scale
-        share_in, share_branch = current_in * scale, branch * scale
-        share_source = share_in + share_branch
-        fold = vdd - 0.4
-        tail = point.vcm - lookup("nfet", point, "vgs", mos["input"].l, fold - 0.3, 0.3,
-                                  density=share_in / mos["input"].w)
-        gm_in = share_in * lookup("nfet", point, "gmid", mos["input"].l, fold - tail, tail,
-                                  density=share_in / mos["input"].w)
-        gds_in = gm_in / lookup("nfet", point, "gm_gds", mos["input"].l, fold - tail, tail,
-                                density=share_in / mos["input"].w)
-        cgd_in = lookup("nfet", point, "cgd", mos["input"].l, fold - tail, tail,
-                        density=share_in / mos["input"].w) * mos["input"].w / 5.0
-        source = mos["psource"]
-        gds_source = share_source * lookup("pfet", point, "gmid", source.l, vdd - fold, 0.0,
-                                           vgs=vdd - point.levels["pbias"]) / \
-            lookup("pfet", point, "gm_gds", source.l, vdd - fold, 0.0, vgs=vdd - point.levels["pbias"])
-        cgd_source = lookup("pfet", point, "cgd", source.l, vdd - fold, 0.0, vgs=vdd - point.levels["pbias"]) * \
-            source.w / 5.0
-        cascode = mos["pcascode"]
-        density = share_branch / cascode.w
-        gm_cp = share_branch * lookup("pfet", point, "gmid", cascode.l, fold - point.vcm, vdd - fold, density=density)
-        gain_cp = lookup("pfet", point, "gm_gds", cascode.l, fold - point.vcm, vdd - fold, density=density)
-        cgs_cp = lookup("pfet", point, "cgs", cascode.l, fold - point.vcm, vdd - fold, density=density) * cascode.w / 5.0
-        cgd_cp = lookup("pfet", point, "cgd", cascode.l, fold - point.vcm, vdd - fold, density=density) * cascode.w / 5.0
-        mirror, ncascode = mos["nmirror"], mos["ncascode"]
-        low = point.levels["ncas"] - lookup("nfet", point, "vgs", ncascode.l, point.vcm - 0.2, 0.2,
-                                            density=share_branch / ncascode.w)
-        gds_mirror = share_branch * lookup("nfet", point, "gmid", mirror.l, low, 0.0, density=share_branch / mirror.w) / \
-            lookup("nfet", point, "gm_gds", mirror.l, low, 0.0, density=share_branch / mirror.w)
-        gain_cn = lookup("nfet", point, "gm_gds", ncascode.l, point.vcm - low, low, density=share_branch / ncascode.w)
-        cgd_cn = lookup("nfet", point, "cgd", ncascode.l, point.vcm - low, low,
-                        density=share_branch / ncascode.w) * ncascode.w / 5.0
-        rout_p = gain_cp / (gds_source + gds_in)
-        rout_n = gain_cn / gds_mirror
+        levels, vdd, vcm = point.levels, point.levels["vdd"], point.vcm
+        tail_size, source, cascode = mos["tail"], mos["psource"], mos["pcascode"]
+        ncascode, mirror, pair = mos["ncascode"], mos["nmirror"], mos["input"]
+
+        # CURRENTS AND NODES
+        tail, fold = vcm - 0.6, vdd - 0.4
+        for _ in range(3):
+            tail_current = levels["ib"] * tail_size.w / core.w * \
+                lookup("nfet", point, "id_w", core.l, max(tail, 0.05), 0.0, vgs=levels["nbias"]) / \
+                lookup("nfet", point, "id_w", core.l, levels["nbias"], 0.0, vgs=levels["nbias"])
+            source_current = levels["ib3"] * source.w / reference.w * \
+                lookup("pfet", point, "id_w", reference.l, vdd - fold, 0.0, vgs=vdd - levels["pbias"]) / \
+                lookup("pfet", point, "id_w", reference.l, vdd - levels["pbias"], 0.0, vgs=vdd - levels["pbias"])
+            share_in = tail_current / 2
+            share_branch = source_current - share_in
+            tail = vcm - at("nfet", point, "vgs", pair, fold - tail, tail, share_in)
+            fold = levels["pcas"] + at("pfet", point, "vgs", cascode, fold - vcm, vdd - fold, share_branch)
+        low = 0.2
+        for _ in range(3):
+            low = levels["ncas"] - at("nfet", point, "vgs", ncascode, vcm - low, low, share_branch)
+
+        # INPUT PAIR
+        gm_in = at("nfet", point, "gm", pair, fold - tail, tail, share_in) * pair.w / 5.0
+        gds_in = at("nfet", point, "gds", pair, fold - tail, tail, share_in) * pair.w / 5.0
+        cgg_in, cgs_in, cdd_in = (at("nfet", point, name, pair, fold - tail, tail, share_in) * pair.w / 5.0
+                                  for name in ("cgg", "cgs", "cdd"))
+
+        # PMOS SIDE
+        gds_source = at("pfet", point, "gds", source, vdd - fold, 0.0, source_current) * source.w / 5.0
+        cdd_source = at("pfet", point, "cdd", source, vdd - fold, 0.0, source_current) * source.w / 5.0
+        gm_cp, gmb_cp, gds_cp, css_cp, cdd_cp = (
+            at("pfet", point, name, cascode, fold - vcm, vdd - fold, share_branch) * cascode.w / 5.0
+            for name in ("gm", "gmbs", "gds", "css", "cdd"))
+
+        # NMOS SIDE
+        gm_cn, gmb_cn, gds_cn, cdd_cn = (at("nfet", point, name, ncascode, vcm - low, low, share_branch) *
+                                         ncascode.w / 5.0 for name in ("gm", "gmbs", "gds", "cdd"))
+        gds_mirror = at("nfet", point, "gds", mirror, low, 0.0, share_branch) * mirror.w / 5.0
+
+        # FIGURES
+        below_p = 1 / (gds_source + gds_in)
+        rout_p = 1 / gds_cp + below_p + (gm_cp + gmb_cp) / gds_cp * below_p
+        rout_n = 1 / gds_cn + 1 / gds_mirror + (gm_cn + gmb_cn) / gds_cn / gds_mirror
         parallel = rout_p * rout_n / (rout_p + rout_n)
         gain = 20 * math.log10(gm_in * parallel)
-        cgs_in = lookup("nfet", point, "cgs", mos["input"].l, fold - tail, tail,
-                        density=share_in / mos["input"].w) * mos["input"].w / 5.0
-        output = load_f + cgd_cp + cgd_cn + cgs_in / 2 + cgd_in + junction * (cascode.w + ncascode.w)
-        folding = cgs_cp + cgd_source + cgd_in + junction * (mos["input"].w + source.w + cascode.w)
-        ugf = gm_in / (2 * math.pi * output)
-        fold_pole = gm_cp / (2 * math.pi * folding)
+        # OUT drives INN: the tail follows half its swing, and the drain FP and the bulk stay still
+        output = load_f + cdd_cp + cdd_cn + cgg_in - cgs_in / 2 + \
+            junction * (diffusion("pcascode", 0) + diffusion("ncascode", 0))
+        folding = css_cp + cdd_source + cdd_in + \
+            junction * (diffusion("input", 0) + diffusion("psource", 0) + diffusion("pcascode", 1))
+        fold_pole = (gm_cp + gmb_cp + gds_cp) / (2 * math.pi * folding)
+        single = gm_in / (2 * math.pi * output)
+        # the folding pole takes its share of the loop gain's magnitude at the crossing
+        ugf = fold_pole * math.sqrt((math.sqrt(1 + 4 * single ** 2 / fold_pole ** 2) - 1) / 2)
         worst["ugf_mhz"] = min(worst["ugf_mhz"], ugf / 1e6)
         worst["gain_db"] = min(worst["gain_db"], gain)
         worst["fold_ratio"] = min(worst["fold_ratio"], fold_pole / ugf)
+        each[(point.corner, point.temperature)] = {
+            "ugf_mhz": ugf / 1e6, "gain_db": gain, "fold_pole_mhz": fold_pole / 1e6,
+            "supply_ua": (2 * source_current + levels["idd"]) * 1e6}
         if point.corner == "tt" and point.temperature == 27:
             rout = {"rout_p": rout_p, "rout_n": rout_n, "gain_tt_db": gain, "ugf_tt_mhz": ugf / 1e6,
                     "fold_pole_tt_mhz": fold_pole / 1e6, "fold_capacitance_tt_ff": folding * 1e15,
-                    "output_capacitance_tt_pf": output * 1e12,
-                    "gm_cp_tt": gm_cp, "gm_in_tt": gm_in}
+                    "output_capacitance_tt_pf": output * 1e12, "gm_cp_tt": gm_cp, "gm_in_tt": gm_in,
+                    "supply_tt_ua": each[(point.corner, point.temperature)]["supply_ua"]}
     worst.update(rout)
+    worst["points"] = each
     worst["rout_ratio"] = rout["rout_p"] / rout["rout_n"]
     return worst
 

@@ -1,11 +1,12 @@
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 from pathlib import Path
 
-PROGRAM = "python3 -m empsize.tables"
+PROGRAM = "python3 -m empsize.results"
 WHERE = re.compile(r"^(?P<corner>[\w-]+)(?P<settings>(?: \w+=[^\s,=]+)*)(?: sample (?P<sample>\d+))?$")
 NUMBER = re.compile(r"^-?\d+(?:\.\d+)?$")
 COLUMNS = ("row", "where", "value", "unit", "netlist")
@@ -186,6 +187,27 @@ def single_table(values, title):
     return list_table(("Row", "Where", "Value", "Unit"), rows, title) if rows else ""
 
 
+def samples_table(values, title):
+    """Each row drawn over mismatch samples: the count, the least and the largest value with its sample, the mean
+    and the standard deviation of the samples."""
+    drawn = {}
+    for row, corner, temperature, sample, value, unit in values:
+        if isinstance(sample, int) and corner is not None:
+            drawn.setdefault((row, corner, unit), []).append((value, sample))
+    rows = []
+    for (row, corner, unit), found in drawn.items():
+        numbers = [value for value, _ in found]
+        if len(numbers) < 2:
+            raise TableError(f"{row} at {corner}: {len(numbers)} sample, too few for a deviation")
+        largest = max(found)
+        mean = sum(numbers) / len(numbers)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in numbers) / (len(numbers) - 1))
+        rows.append((f"``{row}``", corner, len(numbers), f"{min(numbers):.4g}", f"{largest[0]:.4g}",
+                     str(largest[1]), f"{mean:.4g}", f"{sigma:.3g}", unit))
+    header = ("Row", "Corner", "Samples", "Least", "Largest", "Sample of the largest", "Mean", "Sigma", "Unit")
+    return list_table(header, rows, title) if rows else ""
+
+
 def rows_table(runs, title):
     """Signoff's own line for every row, one column for each run."""
     names = list(runs)
@@ -213,7 +235,7 @@ def read_faults(path):
     return lines
 
 
-PARTS = ("loop", "bias", "single", "rows")
+PARTS = ("loop", "bias", "single", "rows", "samples")
 
 
 def fcota(runs, out, faults=None, parts_wanted=PARTS):
@@ -249,6 +271,9 @@ def fcota(runs, out, faults=None, parts_wanted=PARTS):
         single = single_table(values, f"Single figures, {label}") if "single" in parts_wanted else ""
         if single:
             parts.append(single)
+        drawn = samples_table(values, f"Mismatch samples, {label}") if "samples" in parts_wanted else ""
+        if drawn:
+            parts.append(drawn)
     if reports and "rows" in parts_wanted:
         parts.append(rows_table(reports, "Rows as signoff printed them"))
     if faults:

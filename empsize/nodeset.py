@@ -1,0 +1,171 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .cell import SizeError
+from .files import OutputError, writable
+from .netlist import subckt
+from .spice import SimulationError, model_header, run
+
+MARGIN = 0.05               # V outside a rail that still counts as inside the supply
+SPREAD = (0.9, 1.1)         # supplies of the operating points, over the kit's nominal
+
+# Newton converges directly from the point of the slow devices at the coldest temperature at every corner and
+# temperature of the benches, while from the point at tt it falls back on gmin stepping on the cold, slow side.
+CORNER = "ss"
+TEMPERATURE = -55
+PER_LINE = 4
+
+
+class NodesetError(SizeError):
+    pass
+
+
+def bias_start(supply):
+    """The four outputs of cgmbias near their design point, the start of any .op that holds the bias."""
+    return {"NBIAS": 0.7, "PBIAS": supply - 1.25, "NCAS": 0.88, "PCAS": supply - 1.4}
+
+
+# block: the lines of its benches around it, and the nets that the benches name at the top
+BENCHES = {
+    "fcota": (["Vin INP 0 {half}", "CL OUT 0 2p", "Xdut VDD 0 INP OUT OUT {trims} fcota"], ("OUT",)),
+    "cgmbias": (["Xdut VDD 0 {trims} NBIAS PBIAS NCAS PCAS cgmbias"], ("NBIAS", "PBIAS", "NCAS", "PCAS")),
+}
+
+
+def path(net, top):
+    return net if net in top else f"xdut.{net}"
+
+
+def nets(cells, kit):
+    """Every net of the top cell that a MOS device touches, and every such net of the instances, with their paths
+    below Xdut, but the supplies and inputs. Nets between resistor units alone need no start."""
+    top = cells[-1]
+    named = BENCHES[top.name][1]
+    driven = {port.name for port in top.ports} - set(named)
+    by_name = {cell.name: cell for cell in cells}
+    found = []
+
+    def add(item):
+        if item not in found:
+            found.append(item)
+
+    def mos(device):
+        return kit.device(device.kind)["kind"] in ("nmos", "pmos")
+
+    for device in filter(mos, top.devices):
+        for net in device.nets.values():
+            if net not in driven:
+                add(path(net, named))
+    for instance in top.instances:
+        for net in instance.nets.values():
+            if net not in driven:
+                add(path(net, named))
+        for device in filter(mos, by_name[instance.cell].devices):
+            for net in device.nets.values():
+                if net not in instance.nets:
+                    add(f"xdut.x{instance.name.lower()}.{net}")
+    return found
+
+
+def deck(design, supply, code, names, corner="tt", temperature=27):
+    kit = design.kit
+    top = design.cell().name
+    lines, named = BENCHES[top]
+    trims = " ".join("VDD" if code >> bit & 1 else "0" for bit in range(3))
+    start = " ".join(f"v({path(name, named)})={value:.3f}" for name, value in bias_start(supply).items())
+    deck = [f"{top} operating point at {supply:g} V for the nodeset", model_header(kit, corner),
+            "\n".join(subckt(cell, kit) for cell in design.cells()), f".temp {temperature}", f"Vdd VDD 0 {supply}",
+            *(line.format(half=supply / 2, trims=trims) for line in lines), f".nodeset {start}",
+            # the bias core has roots outside the supply, which undamped Newton steps can reach
+            ".options nodedamping", ".control", "set num_threads=1", "op"]
+    deck += [f"let node_{index} = v({name})" for index, name in enumerate(names)]
+    deck += ["print " + " ".join(f"node_{index}" for index in range(len(names))), ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def solve(design, folder, code=7):
+    """The node voltages of the OTA at the start corner at the lowest and highest supply, each inside the supply,
+    and the nets that the trim code moves by more than half the supply, found against code 0."""
+    names = nets(design.cells(), design.kit)
+    supplies = [round(design.kit.vdd * factor, 4) for factor in SPREAD]
+    points = {}
+    for supply, trim in [(supplies[0], code), (supplies[-1], code), (design.kit.vdd, 0)]:
+        figures = run(deck(design, supply, trim, names, CORNER, TEMPERATURE), Path(folder) / f"vdd_{supply:g}_code_{trim}",
+                      design.kit, name="op.sp", expect=[f"node_{index}" for index in range(len(names))])
+        values = {name: figures[f"node_{index}"] for index, name in enumerate(names)}
+        outside = [(name, volts) for name, volts in values.items() if not -MARGIN <= volts <= supply + MARGIN]
+        if outside:
+            listed = ", ".join(f"{name} at {volts:.3f} V" for name, volts in outside)
+            raise NodesetError(f"the operating point at {CORNER}, {TEMPERATURE} C, {supply:g} V and code {trim} "
+                               f"leaves the supply ({listed}); no nodeset written")
+        points[(supply, trim)] = values
+    low, high, other = points.values()
+    middle = {name: (low[name] + high[name]) / 2 for name in names}
+    logic = {name for name in names if abs(other[name] - middle[name]) > design.kit.vdd / 2}
+    return supplies[0], supplies[-1], low, high, logic
+
+
+def text(design, folder, command, code=7):
+    """.nodeset lines with each node as a line in VDD through its operating points at the lowest and highest
+    supply."""
+    low, high, at_low, at_high, logic = solve(design, folder, code)
+    entries = []
+    for name in at_low:
+        if name in logic:
+            continue
+        slope = (at_high[name] - at_low[name]) / (high - low)
+        offset = round(at_low[name] - slope * low, 4) + 0.0
+        slope = round(slope, 4) + 0.0
+        entries.append(f"v({name})={{{offset:.4f}{slope:+.4f}*vdd}}")
+    lines = [f"* generated by {command}", f"* Operating point of {design.cell().name} at {CORNER}, {TEMPERATURE} C "
+             f"and code {code}, a start for every .op"]
+    for index in range(0, len(entries), PER_LINE):
+        lines.append(".nodeset " + " ".join(entries[index:index + PER_LINE]))
+    return "\n".join(lines) + "\n"
+
+
+def name(design):
+    return f"{design.cell().name}_nodeset.spice"
+
+
+def generate(design, command):
+    """The nodeset text of the design, from runs in a temporary folder."""
+    import tempfile
+    with tempfile.TemporaryDirectory(prefix="nodeset_") as folder:
+        return text(design, folder, command)
+
+
+def write(design, out, command):
+    """The nodeset beside the views of the design in out."""
+    written = Path(out) / name(design)
+    written.write_text(generate(design, command))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m empsize.nodeset",
+                                     description="The nodeset of a block's benches from the design's own operating "
+                                                 "point.")
+    parser.add_argument("block", choices=tuple(BENCHES), help="the block")
+    parser.add_argument("--kit", required=True, help="kit name")
+    parser.add_argument("--out", required=True, help="nodeset file to write")
+    parser.add_argument("--work", default="build/nodeset", help="run folder")
+    arguments = parser.parse_args(argv)
+    command = " ".join(["python3 -m empsize.nodeset", *(sys.argv[1:] if argv is None else argv)])
+    from .blocks import design_class
+    from .kits import Kit, KitError
+    try:
+        writable(Path(arguments.out).parent)
+        design = design_class(arguments.block).from_design(Kit(arguments.kit))
+        written = text(design, arguments.work, command)
+    except (SizeError, KitError, SimulationError, OutputError, OSError) as error:
+        print(f"nodeset: {error}", file=sys.stderr)
+        return 2
+    Path(arguments.out).write_text(written)
+    print(f"nodeset written to {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,25 @@
+# A sizing case of the tests: the committed specification with another load and unity-gain frequency.
+# The limits are the specification's (signoff/fcota.limits.toml); the targets carry our own margins.
+block = "fcota"
+vdd = 1.8
+load_pf = 1.0
+common_mode = 0.5           # input common mode, fraction of VDD
+temperatures = [-55, 27, 125]
+corners = ["tt", "ss", "ff", "ss_rlow", "ff_rhigh", "ss_rlow_lv"]
+trim_code = 7               # the code chosen in simulation at every corner
+
+[targets]
+ugf_mhz = 25.0               # at the worst corner and temperature
+dc_gain_db = 66.0           # limit 60 dB, at the worst corner and temperature
+fold_pole_ratio = 2.5       # folding-node pole over the unity-gain frequency
+rout_ratio = 1.25           # PMOS-side over NMOS-side output resistance at tt, 27 C
+current_ua = [20.0, 150.0]  # whole OTA with its bias at tt, 27 C
+compliance_v = 0.05         # VDS - VDSAT of every current source and cascode
+
+[choices]
+lengths = [0.5, 1.0, 2.0]
+input_gmid = [26.0, 24.0, 22.0, 20.0, 18.0, 16.0]
+input_max_w = 200.0         # um
+cascode_gmid = [8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0]
+source_over_tail = 1.0      # current of each PMOS source over the tail current
+junction_ff_per_um = 0.5    # drain junction per um of width, which the tables leave out

@@ -57,12 +57,14 @@ package comes first on the path, so that a patched copy builds with its own code
 | Command | Does |
 | --- | --- |
 | `empsize trim cgmbias --kit sky130A --bits 3` | resistor TCs from ngspice sweeps and from the model card, the drift of the core with an ideal Rb, the trim range placed from both, and the code table in `build/trim/sky130A/` (`doc/constant_gm_study.rst`) |
-| `python3 -m empsize emit cgmbias --kit sky130A --out build/cgmbias` | SPICE netlist, GDS and LEF of cgmbias from `designs/sky130A/cgmbias.toml` |
+| `python3 -m empsize emit cgmbias --kit sky130A --out build/cgmbias` | SPICE netlist, GDS and LEF of cgmbias from `designs/sky130A/cgmbias.toml`, and `cgmbias_nodeset.spice` for the bias bench |
 | `python3 -m empsize lut --kit sky130A --dev nfet_01v8 --jobs 3` | gm/ID tables of one device, one per corner, in `build/lut/` (`doc/lut.rst`) |
 | `python3 -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos` | the same for SG13G2; `--short` selects the short grid of the tests |
-| `python3 -m empsize size fcota --kit sky130A --spec specs/fcota.toml` | sizes fcota from the tables, prints every device and constraint, writes `designs/sky130A/fcota.toml` and prints the prediction list (`make size`); `--rst` writes the sizing tables of `doc/fcota.rst` |
+| `python3 -m empsize size fcota --kit sky130A --spec specs/fcota.toml` | sizes fcota from the tables, prints every device and constraint, writes `designs/sky130A/fcota.toml` and prints the prediction list (`make size`); `--rst` writes the sizing tables of `doc/fcota.rst`, `--jobs` limits the ngspice processes |
+| `python3 -m empsize.sizecheck --kit sky130A --spec specs/fcota.toml --jobs 4` | sizes the specification and compares the predicted DC gain, unity-gain frequency, folding pole and supply current with the loop bench at tt and at each figure's worst point; status 1 on a miss over 5 % (`doc/fcota.rst`) |
+| `python3 -m empsize.nodeset fcota --kit sky130A --out FILE` | the nodeset of a block's benches from its design point alone (`emit` writes it beside the views): its operating point at ss, -55 degC and code 7 at 0.9 and 1.1 times VDD, each node a line in VDD; fails where a node lies outside the supply |
 | `python3 -m empsize predict fcota --kit sky130A` | predicted gm and ID of the design point against an `.op` of its schematic at tt, 27 degC |
-| `python3 -m empsize emit fcota --kit sky130A --out build/fcota` | SPICE netlist, GDS and LEF of fcota with its bias |
+| `python3 -m empsize emit fcota --kit sky130A --out build/fcota` | SPICE netlist, GDS and LEF of fcota with its bias, and `fcota_nodeset.spice`, the start of every `.op` of the OTA benches, from the design's own operating point at three supplies |
 | `python3 -m empsize.gmid plot` | the plots of `doc/lut.rst` from the built tables |
 | `python3 -m empsize.lutcheck --kit sky130A --dev nfet_01v8 --points 200 --seed 11` | lookups between grid points against fresh `.op` runs, the worst error of id, gm and gds by region; status 1 on an error over 2 % |
 | `python3 -m empsize.bench lut --jobs 3` | one model load per corner against one per length, side by side, and on a small grid also one ngspice run per bias point (`doc/performance.rst`) |
@@ -81,7 +83,7 @@ package comes first on the path, so that a patched copy builds with its own code
 | `python3 -m empsize.datasheet ...` | `doc/datasheet_fcota.rst` and its figures from a named sign-off run and the long benches (the command is the first line of the datasheet) |
 | `python3 -m empsize.margins` | VDS - VDSAT of every current source, cascode and bias device on the extracted fcota, with or without wire resistance (after `signoff extract signoff/fcota.toml fcota`); `--rst` writes the table of `doc/fcota.rst` |
 | `python3 -m empsize.wires` | supply current of the rc-extracted cgmbias with the wire pieces of each net shorted in turn (after `signoff extract signoff/fcota.toml cgmbias`) |
-| `python3 -m empsize.tables fcota --run LABEL COMMAND FOLDER ...` | the tables of figures of `doc/fcota.rst` and `doc/cgmbias.rst` from signoff's `spec/values.csv` and `report.json` of the named runs |
+| `python3 -m empsize.results fcota --run LABEL COMMAND FOLDER ...` | the tables of figures of `doc/fcota.rst` and `doc/cgmbias.rst` from signoff's `spec/values.csv` and `report.json` of the named runs; `--parts samples` tabulates a mismatch draw |
 | `python3 -m empsize.layout.check centroid GDS` | fails unless each matched pair of fcota (input pair, PMOS sources, NMOS mirror) shares the centroid of its gate areas to within 0.005 um; `--cell` and repeatable `--pair INP:FN,TAIL/INN:FP,TAIL` choose others |
 
 The first line of every view names its command as `python3 -m empsize ...`, whichever form ran it. A wrong kit
@@ -103,7 +105,7 @@ kit = Kit("sky130A")
 ota = FoldedCascode(kit=kit, vdd=1.8)
 report = ota.size("specs/fcota.toml")          # from the tables in build/lut
 print(report["figures"]["ugf_mhz"], report["currents"]["total"])
-views = ota.emit("build/api/fcota")            # paths of the netlist, GDS and LEF
+views = ota.emit("build/api/fcota")            # paths of the netlist, GDS, LEF and nodeset
 
 built = FoldedCascode.from_design(kit)         # designs/sky130A/fcota.toml, as make builds it
 result = built.verify(corners=["tt"], mc=2, seed=7, schematic=True)
