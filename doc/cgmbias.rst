@@ -465,8 +465,8 @@ physical branch. The neighbour's current must come back within 0.1 %, and the ru
 stays unphysical or no temperature of either sweep is physical.
 
 Every node of the cell that a device sets starts from the design's own operating point
-(``build/cgmbias/cgmbias_nodeset.spice``, written by ``empsize emit cgmbias`` from an ``.op`` at ss and -55 degC
-at 1.62 and 1.98 V, as a line in VDD). With the four outputs alone, as first written, the first ``.op`` of every
+(``build/cgmbias/cgmbias_nodeset.spice``, written by ``empsize emit cgmbias`` midway between its ``.op`` at tt
+and 27 degC and at ss and -55 degC, each at 1.62 and 1.98 V, as a line in VDD). With the four outputs alone, as first written, the first ``.op`` of every
 sweep went through gmin stepping, and on the schematic it overflowed the resistor model at tt, so only the
 extracted runs gave figures. With the whole nodeset the schematic runs at every corner and the ``.op`` converges
 directly. The bench also sets ``nodedamping``, which limits each Newton step to 10 V.

@@ -100,10 +100,22 @@ Later runs of ``bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true
      - nothing
      - 3560 s
      - 291 s, 2043 s, 1148 s
+   * - tables and sizer between grid points, nodesets from the design's point at ss and -55 degC (commit 00ea7bf),
+       pinned with ``taskset -c 0,1``
+     - 2
+     - the same commit on the six other cores (``taskset -c 2-7``)
+     - 2777 s
+     - 425 s, 1501 s, 770 s
+   * - the same commit, pinned with ``taskset -c 2-7``
+     - 6
+     - the two-core run above
+     - 1533 s, failed (the fault ``mirror_ratio_up``, E2 in ``doc/design_review.rst``)
+     - 392 s, 565 s, 510 s
 
-The two-core run ends 40 s inside the budget of 60 minutes, which leaves no room for another row or corner. The
-faults cost more a run than the rows, because a patched design starts far from the typed nodeset of the benches,
-so the nodeset written from the design's own operating point is the next cut in the time of a run.
+The two-core run of the lookup work ended 40 s inside the budget of 60 minutes. With the nodesets written by the
+build the two-core run ends 823 s inside it, although the tests take 134 s more (the sizer against the loop bench,
+the nodesets, the re-solve and the start-up checks). The spec check fell from 2043 to 1501 s, mostly in the bias
+bench, whose sweeps no longer start with gmin stepping, and the faults from 1148 to 770 s.
 
 The runs of the spec and faults checks that cost the most on two cores with rc and KLU, as the sum of the times of
 their ngspice runs (from the run folders of the first two-core run above):
@@ -187,7 +199,8 @@ faults, the patched runs that fell back on gmin stepping went from 7 to 4 of 54 
 0, ``mirror_ratio_up`` stays at 4, all at 125 degC, where its sources four times too wide push FN to within 30 mV of
 VDD). Each fault's ``make all`` now also solves three operating points for each nodeset, about 4 s. In the run
 after, the fault ``startup_disabled`` ended in an error at ff and -55 degC, where its slow ramp left the string
-outside the supply twice (E1 and V8 in ``doc/design_review.rst``); the bench now counts such a ramp as not started.
+outside the supply twice (E1 and V8 in ``doc/design_review.rst``); the bench now counts such a ramp as not started. Both runs used the nodeset from
+the point at ss and -55 degC alone, before the midpoint (E2).
 
 ngspice runs
 ------------

@@ -492,8 +492,8 @@ Found in the fifth review
        through the replica), so the post script failed, as it must. The bench started only the four outputs of the
        cell, and every sweep's first ``.op`` went through gmin stepping.
      - high
-     - The build writes ``build/cgmbias/cgmbias_nodeset.spice`` from the cell's own operating point at ss and
-       -55 degC, and the bias bench includes it. A temperature that neither sweep holds is solved again by the
+     - The build writes ``build/cgmbias/cgmbias_nodeset.spice`` from the cell's own operating points (midway
+       between tt at 27 degC and ss at -55 degC), and the bias bench includes it. A temperature that neither sweep holds is solved again by the
        post script, as a DC sweep of temperature in 0.5 degC steps from its nearest physical neighbour, whose
        current must come back within 0.1 %. The run still fails where no physical point is found.
      - ``tests/test_trim.py`` (a pair unphysical at one shared temperature, at every temperature, a re-solve
@@ -504,8 +504,11 @@ Found in the fifth review
        from ``benches/fcota_nodeset.spice``, whose voltages were typed for the committed point, and its ``.op``
        fell back on gmin stepping.
      - medium
-     - ``empsize emit`` writes the nodeset of each cell from its own operating point (E1, ``empsize.nodeset``), and
-       fails where a node of that point lies outside the supply. A patched design starts from its own point.
+     - ``empsize emit`` writes the nodeset of each cell from its own operating points (E1, ``empsize.nodeset``),
+       and fails where a node of them lies outside the supply. A patched design starts from its own point. From
+       the point at ss and -55 degC alone, one CI run lost the fault ``mirror_ratio_up``: the first Newton
+       iteration of its loop run at tt and 125 degC overflowed the resistor model, which voids the run. The
+       midpoint with the point at tt and 27 degC solves that deck and the committed loop bench directly.
      - ``tests/test_nodeset.py``, ``tests/test_benches.py``; the spec and fault seconds before and after in
        ``doc/ci_budget.rst``; the fault ``startup_disabled`` in CI, whose bench starts from 0 V and takes no
        nodeset of the cell

@@ -238,16 +238,20 @@ characterisation (100 points a decade to 10 GHz, 5 degC steps, a sweep of the in
 noise spectrum), selected by ``signoff run signoff/fcota.toml -D benches=benches/long``.
 
 Every ``.op`` starts from ``build/fcota/fcota_nodeset.spice``, which every OTA deck includes. The build writes
-it (``empsize emit fcota``, ``empsize.nodeset``) from the design's own operating point in the unity-gain buffer at
-code 7, ss and -55 degC, solved at 1.62 and 1.98 V, so that each node is a line in VDD. It holds every net that a
+it (``empsize emit fcota``, ``empsize.nodeset``) from the design's own operating points in the unity-gain buffer
+at code 7, midway between tt at 27 degC and ss at -55 degC, each solved at 1.62 and 1.98 V, so that each node is a
+line in VDD. It holds every net that a
 MOS device touches, the nodes of Rb on either side of the trim switches included, but not the outputs of the trim
 inverters, which the code moves by the whole supply. The build fails where a node of that point lies outside the
 supply, which is the resistor string's unphysical root. A patched design, such as a fault's, thus starts from its
 own point. With the four bias outputs alone, as first written, every ``.op`` went through dynamic gmin stepping
 (about 380 Newton iterations). With the OTA nodes but without those of Rb, the closed switches still stalled Newton
 at -55 degC. From the point at tt, as first generated, Newton fell back on gmin stepping at ss and ss_rlow at
--55 degC and at ff at -55 degC. From the point at ss and -55 degC every ``.op`` of the loop bench converges
-directly at every corner and at -55, 27 and 125 degC, on the schematic (``tests/test_benches.py``). The trim code is set on the three trim
+-55 degC and at ff at -55 degC. From the point at ss and -55 degC alone every ``.op`` of the committed design
+converged directly, but in one CI run the fault ``mirror_ratio_up`` (PMOS sources four times too wide) overflowed
+the resistor model in the first Newton iteration of its loop run at tt and 125 degC, which voids the run. From the
+midpoint that run and every ``.op`` of the committed loop bench at eleven corner and temperature points converge
+directly, the latter on the schematic (``tests/test_benches.py`` holds four of them). The trim code is set on the three trim
 sources by ``alter`` in the control section, because ``alterparam`` needs a ``reset`` that loads the models again.
 At tt and 27 degC one loop run on the netlist with capacitance only took 9.0 s before and 3.1 s after, with the
 same figures to within 0.05 % (the run deck of ``signoff sim signoff/fcota.toml loop --corner tt`` with each
