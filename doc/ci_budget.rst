@@ -112,10 +112,12 @@ Later runs of ``bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true
      - 1533 s, failed (the fault ``mirror_ratio_up``, E2 in ``doc/design_review.rst``)
      - 392 s, 565 s, 510 s
 
-The two-core run of the lookup work ended 40 s inside the budget of 60 minutes. With the nodesets written by the
-build the two-core run ends 823 s inside it, although the tests take 134 s more (the sizer against the loop bench,
-the nodesets, the re-solve and the start-up checks). The spec check fell from 2043 to 1501 s, mostly in the bias
-bench, whose sweeps no longer start with gmin stepping, and the faults from 1148 to 770 s.
+The two-core run of the lookup work ended 40 s inside the budget of 60 minutes. The two-core run of commit
+00ea7bf ends 823 s inside it, although its tests take 134 s more (the sizer against the loop bench, the nodesets,
+the re-solve and the start-up checks). Its spec check took 1501 s against 2043 s and its faults 770 s against
+1148 s. The runs side by side on four cores each (below) put the gain of the nodesets at 10 % and 8 %, so they
+explain only part of that difference, and the rest has not been traced. The two-core runs also differ in what
+ran beside them.
 
 The runs of the spec and faults checks that cost the most on two cores with rc and KLU, as the sum of the times of
 their ngspice runs (from the run folders of the first two-core run above):
