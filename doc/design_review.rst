@@ -440,7 +440,7 @@ Found with verify, the datasheet and the crossings
      - low
      - The bias bench starts every node of the cell from the design's own operating point
        (``build/cgmbias/cgmbias_nodeset.spice``, E1), and sets node damping.
-     - ``signoff sim -j 6 signoff/fcota.toml bias --schematic``: every corner and all 30 samples give a value
+     - ``signoff sim -j 3 signoff/fcota.toml bias --schematic``: every corner and all 30 samples give a value
    * - V7
      - ``empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7`` draws the bias samples at ss and ff too. At ff,
        5 of 30 samples end in an ngspice error on the res_xhigh_po string ("out of range for ^") during the
@@ -449,7 +449,7 @@ Found with verify, the datasheet and the crossings
      - medium
      - The nodeset of the cell and node damping (E1), and a point that neither sweep holds is solved again from
        its physical neighbour.
-     - ``signoff sim -j 4 --samples 30 --seed 7 signoff/fcota.toml bias --corner ff`` on the extracted
+     - ``signoff sim -j 3 --samples 30 --seed 7 signoff/fcota.toml bias --corner ff`` on the extracted
        netlists: all 30 samples give a value (worst 6.22 %), none needed a re-solve
    * - V8
      - The rc extraction of cgmbias is not repeatable either: two CI runs of the same GDS attach the wire pieces of
