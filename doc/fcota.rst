@@ -139,7 +139,11 @@ folding pole of the deck within 5 % of (gm + gmbs + gds)/(2 pi C) of FP from the
 ``tests/known_misses.toml``.
 
 Before this check the sizer's worst unity-gain frequency lay about 10 % above the loop bench (14.3 against
-12.9 MHz on the committed specification). These terms made the difference:
+12.9 MHz on the committed specification, the figures of commit 45f5aa4 as the issue of this check gave them; they
+were not run again). These terms made the difference. Each figure in the list was read from the device operating
+points (``print @m...[...]`` added to the deck) of the ``.op`` of the folding-pole deck at tt and 27 degC, in
+``python3 -m empsize.sizecheck --kit sky130A --spec specs/fcota.toml --tables tests/cases/lut``, against the
+sizer's own values:
 
 - The gate-bulk capacitance of the input device, which the sizer left out of the load at OUT (54 fF at tt, or
   2.5 % of the node).
@@ -157,7 +161,8 @@ The tables below are made on the tables of ``make lut`` by the command in their 
 
 Every figure holds 5 % except the folding pole at ff_rhigh and -55 degC, which the sizer puts 5.0 to 5.6 % low,
 on the safe side. There the operating point's own (gm + gmbs + gds)/(2 pi C) gives 169.9 MHz against 172.1 MHz
-of the deck, so the formula holds, and the remaining 4.4 % sits in the capacitance of FP. At 1.62 V the PMOS source
+of the deck (device values printed from the ``.op`` of the folding-pole deck at ff_rhigh and -55 degC of the first
+command above, with the committed specification), so the formula holds, and the remaining 4.4 % sits in the capacitance of FP. At 1.62 V the PMOS source
 MP2 runs at a VDS of 0.17 V, near its knee, where its cdd has risen to 51 fF from 10 fF at tt, and the sizer reads
 it at its own estimate of the folding node's voltage.
 

@@ -413,8 +413,8 @@ VDS nodes at 0.15 and 0.2 V. The worst id is 0.47 % and the worst gm 0.45 %, bot
 inversion. The first logarithmic lookup held id and gm of nfet_01v8 in weak inversion to 3.0 % only, and gds to
 5 to 21 %.
 
-We traced the gds misses by moving every coordinate of each point but one to its nearest node (200 points, seed
-11, tt). Along VGS and VSB alone gds stays within 0.8 %. Along L the linear form missed by up to 6.5 % on SKY130
+We traced the gds misses by moving every coordinate of each point but one to its nearest node (the 200 points,
+seed 11, tt, of the command above, with fresh ``.op`` runs, in a script that is not part of the project). Along VGS and VSB alone gds stays within 0.8 %. Along L the linear form missed by up to 6.5 % on SKY130
 and 2.3 % on SG13G2, because DIBL and channel-length modulation make gds bend in 1/L. The cubic inside a bin
 follows it to 1.6 %, and brings id and gm under 0.5 % along L as well. Most of the rest lay along VDS, at the bend
 of gds from the linear region into saturation: under 0.1 V in weak and moderate inversion, where the bend is two

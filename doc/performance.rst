@@ -191,6 +191,7 @@ time of the command and its ngspice processes, and the size is that of the five 
 In all, ``make lut`` now takes 790.5 s (1578.7 s of processor time) and writes 1650 MB, 2.6 times the time and
 3.1 times the size of the grid before it. The lookup costs more as well. On the tt table of nfet_01v8 the previous
 code loaded the table in 0.16 s and gave the curves of one (L, VDS, VSB, temperature) in 0.51 ms. The present code
-takes 1.94 s and 5.19 ms (200 random points, measured in one Python process), because the cubics read four nodes
+takes 1.94 s and 5.19 ms (``gmid.load`` and then ``Table.curves`` at 200 random points, seed 11, timed with
+``time.perf_counter`` in one Python process, a script that is not part of the project), because the cubics read four nodes
 on each axis where the linear form read two. The curves of each point are cached, so the sizer feels little of
 it: ``empsize size fcota`` reads six tables and runs in about 20 s, most of it in the ngspice runs of the bias.

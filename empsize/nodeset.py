@@ -85,7 +85,7 @@ def deck(design, supply, code, names, corner="tt", temperature=27):
 
 
 def solve(design, folder, code=7):
-    """The node voltages of the OTA at each start point at the lowest and highest supply, each inside the supply,
+    """The node voltages of the block at each start point at the lowest and highest supply, each inside the supply,
     and the nets that the trim code moves by more than half the supply, found against code 0 at tt."""
     names = nets(design.cells(), design.kit)
     supplies = [round(design.kit.vdd * factor, 4) for factor in SPREAD]

@@ -81,16 +81,15 @@ def loop_deck(code, load_pf):
     return text.replace(CODES, f"foreach code {code}").replace(LOAD, f".param cload={load_pf:g}p")
 
 
-def simulate(design, spec, corner, temperature, folder):
-    """DC gain, unity-gain frequency and supply current of the loop bench, and the folding pole, at one point."""
+def simulate(design, spec, corner, temperature, folder, start):
+    """DC gain, unity-gain frequency and supply current of the loop bench, and the folding pole, at one point, from
+    the design's nodeset file start."""
     kit = design.kit
     netlist = "\n".join(subckt(cell, kit) for cell in design.cells())
     supply = kit.corner(corner).vdd
     header = model_header(kit, corner)
     folder = Path(folder) / f"{corner}_{temperature:g}"
     folder.mkdir(parents=True, exist_ok=True)
-    start = folder / "nodeset.spice"
-    start.write_text(nodeset_text(design, folder / "nodeset", "python3 -m empsize.sizecheck"))
     loop_file = folder / "loop_code.sp"
     loop_file.write_text(loop_deck(spec["trim_code"], spec["load_pf"]))
     loop = run(assemble(loop_file, header, netlist, supply, temperature, start), folder / "loop", kit,
@@ -150,8 +149,12 @@ def check(kit, spec_path, tables, work, jobs, progress=print):
     points = list(worst_points(each))
     progress(f"{Path(spec_path).name}: sized, loop and folding-pole runs at "
              + ", ".join(f"{corner} {temperature:g} C" for corner, temperature in points))
+    start = work / "bench" / "nodeset.spice"
+    start.parent.mkdir(parents=True, exist_ok=True)
+    start.write_text(nodeset_text(design, work / "bench" / "nodeset", "python3 -m empsize.sizecheck"))
     with ThreadPoolExecutor(max(1, min(jobs, len(points)))) as pool:
-        found = dict(zip(points, pool.map(lambda point: simulate(design, spec, *point, work / "bench"), points)))
+        found = dict(zip(points, pool.map(lambda point: simulate(design, spec, *point, work / "bench", start),
+                                          points)))
     return design, compare(each, found)
 
 

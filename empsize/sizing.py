@@ -8,6 +8,7 @@ from .cell import SizeError
 from .gmid import GridError, load
 from .lut import LutError
 from .netlist import subckt
+from .nodeset import bias_start
 from .spice import model_header, run
 from .trim import physical
 
@@ -70,7 +71,7 @@ def bias_levels(kit, bias, corners, temperatures, code, folder, jobs=None):
         trims = " ".join("VDD" if code >> bit & 1 else "0" for bit in range(3))
         lines = [f"cgmbias levels at {corner}", model_header(kit, corner), subckt(cell, kit), f"Vdd VDD 0 {supply}",
                  f"Xdut VDD 0 {trims} NBIAS PBIAS NCAS PCAS cgmbias",
-                 f".nodeset v(NBIAS)=0.7 v(PBIAS)={supply - 1.25} v(NCAS)=0.88 v(PCAS)={supply - 1.4}",
+                 ".nodeset " + " ".join(f"v({net})={volts:.3f}" for net, volts in bias_start(supply).items()),
                  ".control", "set num_threads=1"]
         names = []
         for index, temperature in enumerate(temperatures):

@@ -68,6 +68,8 @@ def assemble(deck, header, netlist, vdd=None, temperature=None, nodeset=None):
     one that the build writes, for a design that was not built."""
     lines = Path(deck).read_text().splitlines()
     if nodeset is not None:
+        if not any(BUILT_NODESET.search(line) for line in lines):
+            raise SimulationError(f"{deck} includes no nodeset of the build to stand {nodeset} in for")
         lines = [BUILT_NODESET.sub(str(nodeset), line) for line in lines]
     title, body = lines[0], [line.replace("$ROOT", str(ROOT)) for line in lines[1:] if line.strip().lower() != ".end"]
     return "\n".join([title, header.strip(), netlist.strip(),

@@ -107,3 +107,23 @@ def test_bad_input_fails(tmp_path, capsys, arguments, says):
     assert nodeset.main(["fcota", *arguments, "--work", str(tmp_path / "work")]) == 2
     assert says in capsys.readouterr().err
 
+
+
+@pytest.mark.parametrize("typical, cold", [(0.4, 0.6), (0.6, 0.4)])
+def test_start_lies_midway_between_the_two_points(monkeypatch, tmp_path, typical, cold):
+    """A net at 0.4 V at one start point and 0.6 V at the other starts at 0.5 V, in either order."""
+    def run(deck, folder, kit, name, expect):
+        names = re.findall(r"^let node_(\d+) = v\(([\w.]+)\)$", deck, re.M)
+        temperature = float(re.search(r"^\.temp (\S+)$", deck, re.M)[1])
+        volts = typical if temperature == 27 else cold
+        return {f"node_{index}": volts if net == "xdut.X" else 0.3 for index, net in names}
+    monkeypatch.setattr(nodeset, "run", run)
+    found = values(nodeset.text(FoldedCascode.from_design(KIT), tmp_path, "test"))
+    assert at(found["xdut.X"], 1.8) == pytest.approx(0.5, abs=1e-4)
+    assert at(found["xdut.X"], 1.62) == pytest.approx(0.5, abs=1e-4)
+
+
+def test_a_nodeset_for_a_deck_that_includes_none_fails(tmp_path):
+    from empsize.spice import ROOT, assemble
+    with pytest.raises(SimulationError, match="includes no nodeset"):
+        assemble(ROOT / "benches" / "startup.sp", "", "", nodeset=tmp_path / "n.spice")

@@ -173,7 +173,7 @@ def test_largest_sample_in_both_orders(order):
     text = samples_table(drawn([(11, 2.0), (12, 8.5), (13, 4.0)][::order]), "draw")
     cells = [line.strip().lstrip("* ")[2:] for line in text.splitlines() if line.strip().lstrip("* ").startswith("- ")]
     row = cells[cells.index("``bias_gm_spread_mc``"):]
-    # count, least, largest, its sample, mean, sigma: (2, 8.5, 4) has mean 4.833 and sigma 3.329 by hand
+    # count, least, largest, its sample, mean, sigma: (2, 8.5, 4) has mean 4.833 and, with n - 1, sigma 3.329
     assert row[2:8] == ["3", "2", "8.5", "12", "4.833", "3.33"]
 
 
