@@ -24,6 +24,7 @@ class Device:
     nf: int = 1
     m: int = 1
     role: str = ""
+    bends: int = 0          # resistor: bends of the body, as the PCell counts them
 
     @property
     def finger_w(self):
@@ -35,6 +36,8 @@ class Device:
             raise SizeError(f"{self.name}: terminals {list(self.nets)} are not {spec['terminals']}")
         if self.nf < 1 or self.m < 1:
             raise SizeError(f"{self.name}: nf and m must be 1 or more")
+        if self.bends < 0:
+            raise SizeError(f"{self.name}: bends = {self.bends}, but a body has 0 or more")
         values = {"l": self.l, "w": self.w}
         if spec["kind"] != "resistor":
             values["w per finger"] = self.finger_w

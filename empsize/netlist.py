@@ -2,6 +2,8 @@ from pathlib import Path
 
 import jinja2
 
+from .kits import KitError
+
 ENVIRONMENT = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
@@ -10,8 +12,19 @@ def number(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
+def formatted(kit, form, **values):
+    try:
+        return form.format(**values)
+    except (KeyError, IndexError, ValueError) as error:
+        raise KitError(f"kit {kit.name}: the netlist form '{form}' takes only {', '.join(values)} ({error})") from None
+
+
 def params(device, kit):
     spec = kit.device(device.kind)
+    form = kit.data.get("netlist", {}).get("resistor" if spec["kind"] == "resistor" else "mos")
+    if form:
+        return formatted(kit, form, w=number(device.w), l=number(device.l), nf=device.nf, bends=device.bends) + \
+            (f" m={device.m}" if device.m > 1 else "")
     if spec["kind"] == "resistor":
         text = f"l={number(device.l)}"
         if not spec["widths"]:
@@ -22,6 +35,15 @@ def params(device, kit):
     if diffusion:
         text += " " + junctions(device.w, device.nf, diffusion)
     return text + (f" m={device.m}" if device.m > 1 else "")
+
+
+def sizes(kit, kind, w, l, nf=1):
+    """Size parameters of a bench instance, in the kit's netlist form where it has one."""
+    spec = kit.device(kind)
+    form = kit.data.get("netlist", {}).get("resistor" if spec["kind"] == "resistor" else "mos")
+    if form:
+        return formatted(kit, form, w=number(w), l=number(l), nf=nf, bends=0)
+    return f"l={l}" if spec["kind"] == "resistor" else f"W={w} L={l} nf={nf}"
 
 
 def regions(fingers):

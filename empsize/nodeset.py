@@ -21,9 +21,17 @@ class NodesetError(SizeError):
     pass
 
 
-def bias_start(supply):
-    """The four outputs of cgmbias near their design point, the start of any .op that holds the bias."""
-    return {"NBIAS": 0.7, "PBIAS": supply - 1.25, "NCAS": 0.88, "PCAS": supply - 1.4}
+def bias_start(supply, kit=None):
+    """The four outputs of cgmbias near their design point, the start of any .op that holds the bias. A kit can
+    give its own levels, NBIAS and NCAS above VSS and PBIAS and PCAS below VDD."""
+    levels = (kit.data.get("bias_start") if kit else None) or {"NBIAS": 0.7, "PBIAS": 1.25, "NCAS": 0.88, "PCAS": 1.4}
+    wrong = [name for name in ("NBIAS", "PBIAS", "NCAS", "PCAS")
+             if not isinstance(levels.get(name), (int, float)) or not 0 < levels[name] < supply]
+    if wrong:
+        raise NodesetError(f"[bias_start] of kit {kit.name if kit else '(default)'} needs NBIAS, PBIAS, NCAS and PCAS between 0 and "
+                           f"{supply:g} V; {', '.join(wrong)} is not")
+    return {"NBIAS": levels["NBIAS"], "PBIAS": supply - levels["PBIAS"], "NCAS": levels["NCAS"],
+            "PCAS": supply - levels["PCAS"]}
 
 
 # block: the lines of its benches around it, and the nets that the benches name at the top
@@ -73,7 +81,7 @@ def deck(design, supply, code, names, corner="tt", temperature=27):
     top = design.cell().name
     lines, named = BENCHES[top]
     trims = " ".join("VDD" if code >> bit & 1 else "0" for bit in range(3))
-    start = " ".join(f"v({path(name, named)})={value:.3f}" for name, value in bias_start(supply).items())
+    start = " ".join(f"v({path(name, named)})={value:.3f}" for name, value in bias_start(supply, kit).items())
     deck = [f"{top} operating point at {supply:g} V for the nodeset", model_header(kit, corner),
             "\n".join(subckt(cell, kit) for cell in design.cells()), f".temp {temperature}", f"Vdd VDD 0 {supply}",
             *(line.format(half=supply / 2, trims=trims) for line in lines), f".nodeset {start}",

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import sizes
 from .spice import model_header, run
 
 TEMPERATURES = [-55 + 5 * index for index in range(37)]
@@ -165,7 +166,8 @@ def sweep_deck(kit, corner, units, cards, plain=None, header=None):
     that lists the linear resistors inside the units."""
     lines = [f"resistor units at {corner}", (header or model_header(kit, corner)).strip()]
     for index, unit in enumerate(units):
-        lines += [f"VU{index} u{index} 0 {PROBE}", f"XU{index} u{index} 0 0 {kit.model(unit.kind, unit.width)} l={unit.length}"]
+        lines += [f"VU{index} u{index} 0 {PROBE}", f"XU{index} u{index} 0 0 {kit.model(unit.kind, unit.width)} "
+                  f"{sizes(kit, unit.kind, unit.width, unit.length)}"]
     for index, (_, card) in enumerate(cards):
         lines += [f"BT{index}A t{index}a 0 V={{{card.tc1}}}", f"BT{index}B t{index}b 0 V={{{card.tc2}}}"]
     if plain:

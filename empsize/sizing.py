@@ -8,6 +8,7 @@ from .cell import SizeError
 from .gmid import GridError, load
 from .lut import LutError
 from .netlist import subckt
+from .nodeset import bias_start
 from .spice import model_header, run
 from .trim import physical
 
@@ -62,7 +63,6 @@ def read_spec(path):
 def bias_levels(kit, bias, corners, temperatures, code, folder, jobs=None):
     """Bias outputs, the top of Rb, the core current and the bias supply current, one ngspice process a corner."""
     cell = bias.cell()
-    model = kit.model("nfet")
     folder = Path(folder)
 
     def one(corner):
@@ -70,14 +70,16 @@ def bias_levels(kit, bias, corners, temperatures, code, folder, jobs=None):
         trims = " ".join("VDD" if code >> bit & 1 else "0" for bit in range(3))
         lines = [f"cgmbias levels at {corner}", model_header(kit, corner), subckt(cell, kit), f"Vdd VDD 0 {supply}",
                  f"Xdut VDD 0 {trims} NBIAS PBIAS NCAS PCAS cgmbias",
+                 ".nodeset " + " ".join(f"v({name})={value:g}" for name, value in bias_start(supply, kit).items())
+                 if "bias_start" in kit.data else
                  f".nodeset v(NBIAS)=0.7 v(PBIAS)={supply - 1.25} v(NCAS)=0.88 v(PCAS)={supply - 1.4}",
                  ".control", "set num_threads=1"]
         names = []
         for index, temperature in enumerate(temperatures):
             lines += [f"option temp={temperature}", "op"]
             values = {"nbias": "v(NBIAS)", "pbias": "v(PBIAS)", "ncas": "v(NCAS)", "pcas": "v(PCAS)",
-                      "rs": "v(xdut.RS)", "idd": "-i(vdd)", "ib": f"@m.xdut.xm1.m{model}[id]",
-                      "ib3": f"abs(@m.xdut.xm3.m{kit.model('pfet')}[id])"}
+                      "rs": "v(xdut.RS)", "idd": "-i(vdd)", "ib": kit.probe("xdut.xm1", "nfet", "id"),
+                      "ib3": f"abs({kit.probe('xdut.xm3', 'pfet', 'id')})"}
             for name, vector in values.items():
                 lines.append(f"let {name}_{index} = {vector}")
                 names.append(f"{name}_{index}")

@@ -46,13 +46,68 @@ def resistor_tc(kit, kind, width, length, folder, corner="tt"):
             "tc_ppm": (ohms[125] - ohms[-55]) / (180 * ohms[25]) * 1e6}
 
 
-def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125)):
+def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125), jobs=None):
     """Output voltages of the schematic at each corner and temperature, one ngspice process a corner."""
     from .blocks.cgmbias import ConstantGmBias
     from .sizing import bias_levels
-    levels = bias_levels(kit, ConstantGmBias.from_design(kit), list(kit.corners), list(temperatures), code, folder)
+    levels = bias_levels(kit, ConstantGmBias.from_design(kit), list(kit.corners), list(temperatures), code, folder,
+                         jobs)
     return [(corner, temperature, levels[(corner.name, temperature)])
             for corner in kit.corners.values() for temperature in temperatures]
+
+
+# HEADROOM
+HEADROOM_POINTS = (("ss_rlow_lv", 125), ("ff_rhigh", -55), ("ss", -55))
+HEADROOM_DEVICES = ("M1", "M2", "M3", "M4", "MC1", "MC2", "MC3", "MC4")
+
+
+def headroom_deck(kit, bias, corner, temperature, code=7):
+    from .netlist import subckt
+    from .nodeset import bias_start
+    from .spice import model_header
+    supply = kit.corner(corner).vdd
+    trims = " ".join("VDD" if code >> bit & 1 else "0" for bit in range(3))
+    cell = bias.cell()
+    kinds = {item.name: item.kind for item in cell.devices}
+    start = " ".join(f"v({name})={value:g}" for name, value in bias_start(supply, kit).items())
+    lines = [f"cgmbias headroom at {corner}, {temperature} C", model_header(kit, corner).strip(), subckt(cell, kit),
+             f"Vdd VDD 0 {supply}", f"Xdut VDD 0 {trims} NBIAS PBIAS NCAS PCAS cgmbias", f".nodeset {start}",
+             f".temp {temperature}", ".options nodedamping", ".control", "set num_threads=1", "op"]
+    for name in HEADROOM_DEVICES:
+        path = f"xdut.x{name.lower()}"
+        vds, vdsat = kit.probe(path, kinds[name], "vds"), kit.probe(path, kinds[name], "vdsat")
+        lines += [f"let vds_{name} = abs({vds})", f"let vdsat_{name} = abs({vdsat})",
+                  f"print vds_{name} vdsat_{name}"]
+    lines += ["let level_nbias = v(NBIAS)", "let level_pbias = v(PBIAS)", "let level_ncas = v(NCAS)",
+              "let level_pcas = v(PCAS)", "let level_rs = v(xdut.RS)",
+              "print level_nbias level_pbias level_ncas level_pcas level_rs", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def headroom(kit, folder, points=HEADROOM_POINTS, code=7, jobs=2):
+    """VDS, VDSAT and their difference of every core and cascode-generator device, one .op a point."""
+    from .blocks.cgmbias import ConstantGmBias
+    from .spice import run
+    bias = ConstantGmBias.from_design(kit)
+    expect = [f"{quantity}_{name.lower()}" for name in HEADROOM_DEVICES for quantity in ("vds", "vdsat")]
+
+    def one(point):
+        corner, temperature = point
+        figures = run(headroom_deck(kit, bias, corner, temperature, code), Path(folder) / f"{corner}_{temperature}",
+                      kit, name="headroom.sp", expect=expect + ["level_nbias"])
+        return {name: (figures[f"vds_{name.lower()}"], figures[f"vdsat_{name.lower()}"]) for name in HEADROOM_DEVICES}, \
+            {name: figures[f"level_{name}"] for name in ("nbias", "pbias", "ncas", "pcas", "rs")}
+
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(zip(points, pool.map(one, points)))
+
+
+def headroom_misses(results, limit=None):
+    """(margin, device, corner, temperature) of every device under the limit of design review T3."""
+    from .margins import LIMIT
+    limit = LIMIT if limit is None else limit
+    return sorted((vds - vdsat, name, *point) for point, (devices, _) in results
+                  for name, (vds, vdsat) in devices.items() if vds - vdsat < limit)
 
 
 # CONSTANT-GM STUDY
@@ -62,13 +117,14 @@ STUDY_TEMPERATURES = list(range(-55, 126, 20))
 def code_string(kit, bias, kinds, code, index, bits):
     """Rb of one code as the units that stay in the string, from rs<index> to rb<index>; the shorted units and the
     switches are left out."""
+    from .netlist import sizes
     from .trim import string_units
     units, fixed_count = string_units(bias, kinds)
     fixed, first, second = units[:3]
     parts = [second] * code + [first] * (2 ** bits - 1 - code) + [fixed] * fixed_count
     nodes = [f"rs{index}"] + [f"s{index}_{number}" for number in range(len(parts) - 1)] + [f"rb{index}"]
     return "\n".join(f"XS{index}_{number} {nodes[number]} {nodes[number + 1]} 0 {kit.model(part.kind, part.width)} "
-                     f"l={part.length}" for number, part in enumerate(parts))
+                     f"{sizes(kit, part.kind, part.width, part.length)}" for number, part in enumerate(parts))
 
 
 def study_corner(kit, bias, kinds, name, folder, bits):
@@ -227,19 +283,24 @@ def plot_codes(results, path, corner="tt"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.study")
-    parser.add_argument("what", choices=("first-sizing", "core-length", "resistor-tc", "bias-points", "constant-gm"))
+    parser.add_argument("what", choices=("first-sizing", "core-length", "resistor-tc", "bias-points", "headroom",
+                                         "constant-gm"))
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--out", default="build/study")
     parser.add_argument("--sizes", default="5/0.5,10/1,20/2,5/1,5/2", help="W/L of M1 in um, for core-length")
     parser.add_argument("--plot", help="PNG of gm against temperature for every code at tt, for constant-gm")
     parser.add_argument("--rst", help="the tables of doc/constant_gm_study.rst, for constant-gm")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice processes at once, for core-length, "
+                        "headroom and bias-points (default: 4)")
     arguments = parser.parse_args(argv)
     try:
         kit = Kit(arguments.kit)
         out = Path(arguments.out) / arguments.what
+        if arguments.jobs < 1:
+            raise SizeError(f"jobs = {arguments.jobs}: at least one ngspice process is needed")
         if arguments.what == "core-length":
             sizes = [tuple(float(value) for value in size.split("/")) for size in arguments.sizes.split(",")]
-            with ThreadPoolExecutor(4) as pool:
+            with ThreadPoolExecutor(arguments.jobs) as pool:
                 results = list(pool.map(lambda size: core_drift(kit, *size, out / f"{size[0]:g}_{size[1]:g}"), sizes))
             print("| M1 W/L (um) | gm -55 C (uS) | gm 25 C (uS) | gm 125 C (uS) | drift (%) | peak to peak (%) |")
             print("|---|---|---|---|---|---|")
@@ -259,10 +320,30 @@ def main(argv=None):
             print(f"Rb from equation 2.6 for 100 uS, K = 4: {rb / 1e3:.3f} kohm")
             print(f"gm of the core with that ideal Rb at tt and 25 C: {gm * 1e6:.2f} uS")
             print(f"Rb corrected to 100 uS: {corrected / 1e3:.3f} kohm")
+        elif arguments.what == "headroom":
+            results = headroom(kit, out, jobs=arguments.jobs)
+            print("| device | " + " | ".join(f"{corner}, {temperature} C: VDS / VDSAT / margin (mV)"
+                                           for (corner, temperature), _ in results) + " |")
+            print("|---|" + "---|" * len(results))
+            for name in HEADROOM_DEVICES:
+                cells = [f"{devices[name][0] * 1e3:.0f} / {devices[name][1] * 1e3:.0f} / "
+                         f"{(devices[name][0] - devices[name][1]) * 1e3:.0f}" for _, (devices, _) in results]
+                print(f"| {name} | " + " | ".join(cells) + " |")
+            for (corner, temperature), (_, levels) in results:
+                print(f"{corner}, {temperature} C: " + ", ".join(f"{name.upper()} {value:.3f} V"
+                                                               for name, value in levels.items()))
+            least = min((devices[name][0] - devices[name][1], name, point) for point, (devices, _) in results
+                        for name in HEADROOM_DEVICES)
+            print(f"least margin {least[0] * 1e3:.0f} mV ({least[1]} at {least[2][0]}, {least[2][1]} C)")
+            missed = headroom_misses(results)
+            if missed:
+                print("headroom: FAIL " + ", ".join(f"{name} {margin * 1e3:.0f} mV at {corner}, {temperature} C"
+                                                    for margin, name, corner, temperature in missed))
+                return 1
         elif arguments.what == "bias-points":
             print("| corner | T (C) | VDD | RS | NBIAS | PBIAS | NCAS | PCAS | NCAS - NBIAS | PBIAS - PCAS | IDD (uA) |")
             print("|---|---|---|---|---|---|---|---|---|---|---|")
-            for corner, temperature, figures in bias_points(kit, out):
+            for corner, temperature, figures in bias_points(kit, out, jobs=arguments.jobs):
                 print(f"| {corner.name} | {temperature} | {corner.vdd:.2f} | {figures['rs']:.3f} | {figures['nbias']:.3f} | {figures['pbias']:.3f} | "
                       f"{figures['ncas']:.3f} | {figures['pcas']:.3f} | {figures['ncas'] - figures['nbias']:+.3f} | "
                       f"{figures['pbias'] - figures['pcas']:+.3f} | {figures['idd'] * 1e6:.2f} |")

@@ -306,25 +306,30 @@ def string_units(bias, kinds):
 def core_deck(kit, bias, corner, strings):
     """One beta-multiplier core for each Rb netlist (from node rs<i> to rb<i>, which a 0 V source ties to ground),
     each with a replica of M1 whose gate sits 1 mV above and 1 mV below NBIAS, swept over temperature."""
+    from .netlist import sizes
+    from .nodeset import bias_start
     from .spice import model_header
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     core, mirror = bias.mos["core"], bias.mos["mirror"]
     nfet, pfet = kit.model("nfet"), kit.model("pfet")
+    start = bias_start(corner.vdd, kit) if "bias_start" in kit.data else {"NBIAS": 0.65, "PBIAS": corner.vdd - 1.2}
     lines = [f"cgmbias core at {corner.name}", model_header(kit, corner).strip(), f"Vdd vdd 0 {corner.vdd}"]
     columns = []
     for index, string in enumerate(strings):
-        replica = f"{nfet} W={core.w} L={core.l} nf={core.nf}"
+        replica = f"{nfet} {sizes(kit, 'nfet', core.w, core.l, core.nf)}"
+        mirrored = f"{pfet} {sizes(kit, 'pfet', mirror.w, mirror.l, mirror.nf)}"
         lines += [f"XM1_{index} nb{index} nb{index} 0 0 {replica}",
-                  f"XM2_{index} pb{index} nb{index} rs{index} 0 {nfet} W={core.w * bias.k} L={core.l} nf={core.nf * bias.k}",
-                  f"XM3_{index} pb{index} pb{index} vdd vdd {pfet} W={mirror.w} L={mirror.l} nf={mirror.nf}",
-                  f"XM4_{index} n{index} pb{index} vdd vdd {pfet} W={mirror.w} L={mirror.l} nf={mirror.nf}",
+                  f"XM2_{index} pb{index} nb{index} rs{index} 0 {nfet} "
+                  f"{sizes(kit, 'nfet', core.w * bias.k, core.l, core.nf * bias.k)}",
+                  f"XM3_{index} pb{index} pb{index} vdd vdd {mirrored}",
+                  f"XM4_{index} n{index} pb{index} vdd vdd {mirrored}",
                   f"VI{index} n{index} nb{index} 0",
                   string.strip(), f"VR{index} rb{index} 0 0",
                   f"EP{index} dp{index} 0 nb{index} 0 1", f"EM{index} dm{index} 0 nb{index} 0 1",
                   f"EG{index} g{index} 0 nb{index} 0 1",
                   f"VP{index} gp{index} g{index} {STEP}", f"VM{index} gm{index} g{index} {-STEP}",
                   f"XRP{index} dp{index} gp{index} 0 0 {replica}", f"XRM{index} dm{index} gm{index} 0 0 {replica}",
-                  f".nodeset v(nb{index})=0.65 v(pb{index})={corner.vdd - 1.2}"]
+                  f".nodeset v(nb{index})={start['NBIAS']} v(pb{index})={start['PBIAS']}"]
         columns += [f"(i(em{index})-i(ep{index}))/{2 * STEP}", f"i(vi{index})", f"i(vr{index})", f"v(rs{index})",
                     f"v(nb{index})", f"v(pb{index})"]
     # the 1 mV step moves the replica current by about 4 %, so the default reltol would show in gm
@@ -436,6 +441,15 @@ def rb_by_code(sweeps, lengths, fixed_count, bits):
     return [fixed + (units - code) * first + code * second for code in range(2 ** bits)]
 
 
+def rb_limits(kit):
+    """The limit on Rb over the codes at each corner: RB_LIMIT at the corners of the kit's [trim] rb_corners (every
+    corner by default), none elsewhere."""
+    checked = kit.data.get("trim", {}).get("rb_corners", list(kit.corners))
+    if not isinstance(checked, list) or not checked or any(name not in kit.corners for name in checked):
+        raise TrimError(f"kit {kit.name}: [trim] rb_corners must list corners of the kit, not {checked!r}")
+    return {name: RB_LIMIT if name in checked else math.inf for name in kit.corners}
+
+
 def rb_over_codes(values, corner, limit=RB_LIMIT):
     """How far Rb at 27 C moves over the codes, in % of the least; past the limit fails."""
     if not values or not all(math.isfinite(value) and value > 0 for value in values):
@@ -464,6 +478,7 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
     writable(work)
     _, fixed_count = string_units(bias, kinds)
     corners = list(kit.corners)
+    limits = rb_limits(kit)
     total, done = 2 * len(corners), [0]
 
     def step(text):
@@ -542,7 +557,7 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
               "spread card (%) | best code card | Rb 27 C over codes (%) |", "|---|---|---|---|---|---|---|---|"]
     ends = []
     for name, outcome in zip(corners, outcomes):
-        rb_spread = rb_over_codes(rb_by_code(data[name][1], lengths, fixed_count, bits), name)
+        rb_spread = rb_over_codes(rb_by_code(data[name][1], lengths, fixed_count, bits), name, limits[name])
         best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
         lines.append(f"| {name} | {outcome.optimum['simulated'] * 100:.2f} % | {outcome.optimum['card'] * 100:.2f} % | "
                      f"{outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
@@ -570,7 +585,7 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
     lines += ["", "| corner | chosen code (sim) | spread sim (%) | spread card (%) | best code card | "
               "Rb 27 C over codes (%) |", "|---|---|---|---|---|---|"]
     for name, outcome in zip(corners, committed):
-        moved = rb_over_codes(rb_by_code(data[name][1], drawn_lengths, fixed_count, bits), name)
+        moved = rb_over_codes(rb_by_code(data[name][1], drawn_lengths, fixed_count, bits), name, limits[name])
         best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
         lines.append(f"| {name} | {outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
                      f"{outcome.spreads['card'][outcome.code]:.2f} | {best} | {moved:.2f} |")

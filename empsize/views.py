@@ -5,6 +5,7 @@ from . import netlist
 from .cell import SizeError
 
 LAYOUTS = ("cgmbias", "fcota")      # blocks whose layout generator exists
+LAYOUT_KITS = ("sky130A",)          # kits whose primitives the layout generator draws
 
 
 def emit(cells, kit, out, gds=True, command="python3 -m empsize emit", layout=True, extra=None):
@@ -17,6 +18,8 @@ def emit(cells, kit, out, gds=True, command="python3 -m empsize emit", layout=Tr
     top = cells[-1]
     if layout and top.name not in LAYOUTS:
         raise SizeError(f"{top.name} has no layout generator yet; emit its netlist alone with --netlist-only")
+    if layout and kit.name not in LAYOUT_KITS:
+        raise SizeError(f"{top.name} has no layout on {kit.name} yet; emit its netlist alone with --netlist-only")
     out = Path(out)
     names = [f"{top.name}.spice"] + ([f"{top.name}.gds"] if layout and gds else []) + \
         ([f"{top.name}.lef"] if layout else []) + list(extra)

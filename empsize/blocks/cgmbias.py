@@ -38,6 +38,8 @@ class String:
     fixed: int = 0          # segments that are never shorted
     fixed_width: float = um(0.0)
     fixed_l: float = um(0.0)
+    bends: int = 0
+    fixed_bends: int = 0
 
 
 @dataclass
@@ -102,10 +104,10 @@ class ConstantGmBias:
         devices, node, index = [], top, 0
         switch = self.mos["switch"]
 
-        def resistor(net, width, length, role):
+        def resistor(net, width, length, role, bends):
             nonlocal index, node
             devices.append(Device(f"R{tag}{index}", string.kind, {"p": node, "n": net, "b": "VSS"}, width, length,
-                                  role=role))
+                                  role=role, bends=bends))
             index += 1
             node = net
 
@@ -114,12 +116,12 @@ class ConstantGmBias:
             end = f"R{tag}B{bit + 1}" if bit < BITS - 1 or string.fixed else bottom
             for step in range(2 ** bit):
                 resistor(end if step == 2 ** bit - 1 else f"R{tag}B{bit}S{step}", string.width, string.unit_l,
-                         f"{string.kind} unit, bit {bit}")
+                         f"{string.kind} unit, bit {bit}", string.bends)
             devices.append(Device(f"MS{tag}{bit}", "nfet", {"d": start, "g": gate(bit), "s": end, "b": "VSS"},
                                   switch.w, switch.l, switch.nf, role=f"trim switch, bit {bit}"))
         for number in range(string.fixed):
             resistor(bottom if number == string.fixed - 1 else f"R{tag}F{number}", string.fixed_width, string.fixed_l,
-                     f"{string.kind} fixed")
+                     f"{string.kind} fixed", string.fixed_bends)
         return devices
 
     # LAYOUT

@@ -52,6 +52,12 @@ class Kit:
             return entry["model"].format(width=f"{width:.2f}".replace(".", "p"))
         return entry["model"]
 
+    def probe(self, path, kind, quantity):
+        """The ngspice vector of one operating-point quantity of a MOS instance at path (xdut.xm1)."""
+        form = self.data.get("netlist", {})
+        name = form.get("names", {}).get(quantity, quantity)
+        return form.get("probe", "@m.{path}.m{model}[{name}]").format(path=path, model=self.model(kind), name=name)
+
     def corner(self, name):
         if name not in self.corners:
             raise KitError(f"kit {self.name} has no corner '{name}'; it has {', '.join(self.corners)}")
