@@ -10,6 +10,7 @@ import numpy as np
 
 from .files import writable
 from .kits import KitError
+from .placement import RB_LIMIT
 from .resistors import TEMPERATURES
 from .spice import SimulationError
 from .spread import TrimError, choose_code, gm_spread
@@ -265,7 +266,7 @@ def cardtc(kit, folder, header, netlist, vdd, bits=3):
 
 # TRIM COMMAND
 SENSITIVITY_STEP = 0.02     # Rb moved by 2 % for d ln gm / d ln Rb
-RB_LIMIT = 1.0              # % that Rb at 27 C may move over the codes
+PENDING = ROOT / "signoff" / "pending"
 CORE_COLUMNS = ("gm", "ib", "ir", "rs", "nbias", "pbias")   # ib into M1, ir through Rb
 CORE_CURRENT = 1e-7         # A, least current of a core that runs
 
@@ -287,14 +288,31 @@ def materials(kit):
     return found
 
 
-def string_units(bias, kinds):
-    """Unit of each material, the fixed segment, and each unit again at twice its length for the slope."""
-    from .resistors import Unit
+def strings(bias, kinds):
+    """The string of each material, first the one that holds the fixed segments."""
     first, second = (bias.high, bias.xhigh) if bias.high.kind == kinds[0] else (bias.xhigh, bias.high)
     if first.kind != kinds[0] or second.kind != kinds[1]:
         raise TrimError(f"the design's strings are {bias.high.kind} and {bias.xhigh.kind}, not {kinds}")
-    if not first.fixed or second.fixed:
-        raise TrimError(f"the fixed part of Rb must be {kinds[0]} alone")
+    return first, second
+
+
+def fixed_second(bias, kinds):
+    """Units of the second material that no code moves: fixed segments drawn exactly as its unit."""
+    _, second = strings(bias, kinds)
+    if second.fixed and (second.fixed_width != second.width or second.fixed_l != second.unit_l
+                         or second.fixed_bends != second.bends):
+        raise TrimError(f"the fixed part of {kinds[1]} must be whole units of it "
+                        f"({second.width:g} x {second.unit_l:g} um), not {second.fixed_width:g} x {second.fixed_l:g} um")
+    return second.fixed
+
+
+def string_units(bias, kinds):
+    """Unit of each material, the fixed segment, and each unit again at twice its length for the slope."""
+    from .resistors import Unit
+    first, second = strings(bias, kinds)
+    if not first.fixed:
+        raise TrimError(f"the fixed segments of Rb must be {kinds[0]}")
+    fixed_second(bias, kinds)
     return [Unit("fixed", first.kind, first.fixed_width, first.fixed_l),
             Unit("first", first.kind, first.width, first.unit_l),
             Unit("second", second.kind, second.width, second.unit_l),
@@ -306,25 +324,30 @@ def string_units(bias, kinds):
 def core_deck(kit, bias, corner, strings):
     """One beta-multiplier core for each Rb netlist (from node rs<i> to rb<i>, which a 0 V source ties to ground),
     each with a replica of M1 whose gate sits 1 mV above and 1 mV below NBIAS, swept over temperature."""
+    from .netlist import sizes
+    from .nodeset import bias_start
     from .spice import model_header
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     core, mirror = bias.mos["core"], bias.mos["mirror"]
     nfet, pfet = kit.model("nfet"), kit.model("pfet")
+    start = bias_start(corner.vdd, kit) if "bias_start" in kit.data else {"NBIAS": 0.65, "PBIAS": corner.vdd - 1.2}
     lines = [f"cgmbias core at {corner.name}", model_header(kit, corner).strip(), f"Vdd vdd 0 {corner.vdd}"]
     columns = []
     for index, string in enumerate(strings):
-        replica = f"{nfet} W={core.w} L={core.l} nf={core.nf}"
+        replica = f"{nfet} {sizes(kit, 'nfet', core.w, core.l, core.nf)}"
+        mirrored = f"{pfet} {sizes(kit, 'pfet', mirror.w, mirror.l, mirror.nf)}"
         lines += [f"XM1_{index} nb{index} nb{index} 0 0 {replica}",
-                  f"XM2_{index} pb{index} nb{index} rs{index} 0 {nfet} W={core.w * bias.k} L={core.l} nf={core.nf * bias.k}",
-                  f"XM3_{index} pb{index} pb{index} vdd vdd {pfet} W={mirror.w} L={mirror.l} nf={mirror.nf}",
-                  f"XM4_{index} n{index} pb{index} vdd vdd {pfet} W={mirror.w} L={mirror.l} nf={mirror.nf}",
+                  f"XM2_{index} pb{index} nb{index} rs{index} 0 {nfet} "
+                  f"{sizes(kit, 'nfet', core.w * bias.k, core.l, core.nf * bias.k)}",
+                  f"XM3_{index} pb{index} pb{index} vdd vdd {mirrored}",
+                  f"XM4_{index} n{index} pb{index} vdd vdd {mirrored}",
                   f"VI{index} n{index} nb{index} 0",
                   string.strip(), f"VR{index} rb{index} 0 0",
                   f"EP{index} dp{index} 0 nb{index} 0 1", f"EM{index} dm{index} 0 nb{index} 0 1",
                   f"EG{index} g{index} 0 nb{index} 0 1",
                   f"VP{index} gp{index} g{index} {STEP}", f"VM{index} gm{index} g{index} {-STEP}",
                   f"XRP{index} dp{index} gp{index} 0 0 {replica}", f"XRM{index} dm{index} gm{index} 0 0 {replica}",
-                  f".nodeset v(nb{index})=0.65 v(pb{index})={corner.vdd - 1.2}"]
+                  f".nodeset v(nb{index})={start['NBIAS']} v(pb{index})={start['PBIAS']}"]
         columns += [f"(i(em{index})-i(ep{index}))/{2 * STEP}", f"i(vi{index})", f"i(vr{index})", f"v(rs{index})",
                     f"v(nb{index})", f"v(pb{index})"]
     # the 1 mV step moves the replica current by about 4 %, so the default reltol would show in gm
@@ -372,7 +395,8 @@ def measure_corner(kit, bias, corner, kinds, folder, progress=None):
     if progress:
         progress(f"{corner}: resistor units swept")
     fixed, first, second = sweeps[:3]
-    rb = fixed_count * fixed.room + (2 ** bias.bits - 1) * (first.room + second.room) / 2
+    rb = (fixed_count * fixed.room + (2 ** bias.bits - 1) * (first.room + second.room) / 2
+          + fixed_second(bias, kinds) * second.room)
     strings = [f"RB{index} rs{index} rb{index} {rb * scale:.6g}" for index, scale in enumerate((1, 1 + SENSITIVITY_STEP))]
     temperatures, (plain, moved) = run_core(kit, bias, corner, strings, folder / "core")
     if progress:
@@ -402,11 +426,11 @@ def resistance(sweeps, name, drawn):
     return ohms + slope * (drawn - length)
 
 
-def drawn_placement(sweeps, rb, bits):
+def drawn_placement(sweeps, rb, bits, fixed=0):
     """The placement of the committed string: a unit the mean of the two materials' units at 27 C."""
     from .placement import Placement
     units = {item.unit.name: item for item in sweeps}
-    return Placement(bits, (units["first"].room + units["second"].room) / 2 / rb)
+    return Placement(bits, (units["first"].room + units["second"].room) / 2 / rb, fixed)
 
 
 def summarize(sweeps, names=("fixed", "first", "second")):
@@ -418,32 +442,68 @@ def summarize(sweeps, names=("fixed", "first", "second")):
     return rows
 
 
-def drawn_string(sweeps, step, rb, grid, fixed_count, bits):
+def drawn_string(sweeps, step, rb, grid, fixed_count, bits, second_fixed=0):
     """Unit and fixed lengths that give a unit of step * Rb in both materials and keep Rb at 27 C."""
     target = step * rb
-    fixed = (rb - (2 ** bits - 1) * target) / fixed_count
+    fixed = (rb - (2 ** bits - 1 + second_fixed) * target) / fixed_count
     if fixed <= 0:
         raise TrimError(f"a unit of {target:.1f} ohm leaves no fixed part in {rb:.1f} ohm")
     return {"first": unit_length(sweeps, "first", target, grid), "second": unit_length(sweeps, "second", target, grid),
             "fixed": unit_length(sweeps, "fixed", fixed, grid), "unit_ohms": target, "fixed_ohms": fixed}
 
 
-def rb_by_code(sweeps, lengths, fixed_count, bits):
+def rb_by_code(sweeps, lengths, fixed_count, bits, second_fixed=0):
     """Rb at 27 C of every code with the drawn lengths."""
     fixed = resistance(sweeps, "fixed", lengths["fixed"]) * fixed_count
     first, second = resistance(sweeps, "first", lengths["first"]), resistance(sweeps, "second", lengths["second"])
     units = 2 ** bits - 1
-    return [fixed + (units - code) * first + code * second for code in range(2 ** bits)]
+    return [fixed + (units - code) * first + (second_fixed + code) * second for code in range(2 ** bits)]
+
+
+def rb_moved(values, corner):
+    """How far Rb at 27 C moves over the codes, in % of the least."""
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise TrimError(f"{corner}: Rb of the codes is not a list of positive resistances: {values}")
+    return (max(values) - min(values)) / min(values) * 100
 
 
 def rb_over_codes(values, corner, limit=RB_LIMIT):
     """How far Rb at 27 C moves over the codes, in % of the least; past the limit fails."""
-    if not values or not all(math.isfinite(value) and value > 0 for value in values):
-        raise TrimError(f"{corner}: Rb of the codes is not a list of positive resistances: {values}")
-    moved = (max(values) - min(values)) / min(values) * 100
+    moved = rb_moved(values, corner)
     if moved > limit:
         raise TrimError(f"{corner}: Rb at 27 C moves by {moved:.2f} % over the codes, over {limit:g} %")
     return moved
+
+
+def pending_row(kit, path=None):
+    """The reason of the kit's row for Rb over the codes in signoff/pending, or None without one."""
+    path = Path(path or PENDING)
+    if not path.is_file():
+        raise TrimError(f"{path} is missing")
+    key = f"empsize:trim_rb:{kit.name}"
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0] == key:
+            if len(words) < 2 or not words[1].strip():
+                raise TrimError(f"{path}: {key} gives no reason")
+            return words[1].strip()
+    return None
+
+
+def rb_verdict(kit, misses, path=None):
+    """Lines on Rb over the codes: a miss fails unless the kit's pending row lists it, and a row with no miss
+    under it fails."""
+    key, reason = f"empsize:trim_rb:{kit.name}", pending_row(kit, path)
+    worst = max(misses, key=lambda miss: miss[1]) if misses else None
+    if not misses:
+        if reason is not None:
+            raise TrimError(f"Rb holds {RB_LIMIT:g} % over the codes at every corner, so remove {key} from signoff/pending")
+        return [f"Rb at 27 C holds {RB_LIMIT:g} % over the codes at every corner."]
+    text = (f"Rb at 27 C moves by more than {RB_LIMIT:g} % over the codes at {len(misses)} corner(s) of the placement "
+            f"and the committed string, worst {worst[1]:.2f} % ({worst[0]})")
+    if reason is None:
+        raise TrimError(f"{text}, and signoff/pending has no {key}")
+    return [f"MISS: {text}. Listed in signoff/pending as {key}: {reason}"]
 
 
 def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progress=None):
@@ -463,6 +523,8 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
     writable(out)
     writable(work)
     _, fixed_count = string_units(bias, kinds)
+    drawn_fixed = fixed_second(bias, kinds)
+    pending_row(kit)
     corners = list(kit.corners)
     total, done = 2 * len(corners), [0]
 
@@ -480,13 +542,16 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
     data = {item[0].name: item for item in measured}
     typical = "tt" if "tt" in data else corners[0]
     _, sweeps, rb, _ = data[typical]
+    rooms = {name: [item.room for item in data[name][1][:3]] for name in corners}
+    for name in corners:
+        data[name][0].scale = tuple(value / base for value, base in zip(rooms[name], rooms[typical]))
     try:
         placement, outcomes = place([item[0] for item in measured], bits)
-        drawn = drawn_placement(sweeps, rb, bias.bits)
+        drawn = drawn_placement(sweeps, rb, bias.bits, drawn_fixed)
         committed = [judge(drawn, item[0]) for item in measured]
     except PlacementError as error:
         raise TrimError(str(error)) from None
-    lengths = drawn_string(sweeps, placement.step, rb, kit.grid, fixed_count, bits)
+    lengths = drawn_string(sweeps, placement.step, rb, kit.grid, fixed_count, bits, placement.fixed)
 
     # REPORT
     lines = [f"cgmbias trim on {kit.name}, {bits} bits, {kinds[0]} and {kinds[1]}", ""]
@@ -517,9 +582,12 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
     # CODE TABLE
     codes = 2 ** bits
     corner = data[typical][0]
-    rbs = rb_by_code(sweeps, lengths, fixed_count, bits)
-    lines += ["", f"Placement: a unit of {placement.step * 100:.3f} % of Rb ({lengths['unit_ohms']:.1f} ohm), code 0 all "
-              f"{kinds[0]}, code {codes - 1} puts {placement.top * 100:.2f} % of Rb in {kinds[1]}. Drawn: {kinds[0]} unit "
+    rbs = rb_by_code(sweeps, lengths, fixed_count, bits, placement.fixed)
+    start = (f"code 0 all {kinds[0]}" if not placement.fixed else
+             f"{placement.fixed} units of {kinds[1]} outside the trim, so code 0 puts {placement.offset * 100:.2f} % of "
+             f"Rb in {kinds[1]}")
+    lines += ["", f"Placement: a unit of {placement.step * 100:.3f} % of Rb ({lengths['unit_ohms']:.1f} ohm), {start}, "
+              f"code {codes - 1} puts {placement.share(codes - 1) * 100:.2f} % of Rb in {kinds[1]}. Drawn: {kinds[0]} unit "
               f"L = {lengths['first']:g} um, {kinds[1]} unit L = {lengths['second']:g} um, {fixed_count} fixed segments "
               f"L = {lengths['fixed']:g} um.", "",
               f"| code | {kinds[1]} share | {kinds[0]} share | Rb 27 C {typical} (ohm) | TC of Rb sim (ppm/K) | "
@@ -527,7 +595,7 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
               "|---|---|---|---|---|---|---|---|"]
     table = []
     for code in range(codes):
-        share = code * placement.step
+        share = placement.share(code)
         ratios = {tcs: placement.ratio(corner, share, tcs) for tcs in ("simulated", "card")}
         row = {"code": code, "second_share": share, "first_share": 1 - share, "rb_ohms": rbs[code],
                "tc_simulated": mean_tc(ratios["simulated"], corner.temperatures),
@@ -540,9 +608,11 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
                      f"{row['spread_card']:.2f} |")
     lines += ["", "| corner | optimum share sim | optimum share card | chosen code (sim) | spread sim (%) | "
               "spread card (%) | best code card | Rb 27 C over codes (%) |", "|---|---|---|---|---|---|---|---|"]
-    ends = []
+    ends, misses = [], []
     for name, outcome in zip(corners, outcomes):
-        rb_spread = rb_over_codes(rb_by_code(data[name][1], lengths, fixed_count, bits), name)
+        rb_spread = rb_moved(rb_by_code(data[name][1], lengths, fixed_count, bits, placement.fixed), name)
+        if rb_spread > RB_LIMIT:
+            misses.append((f"placement, {name}", rb_spread))
         best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
         lines.append(f"| {name} | {outcome.optimum['simulated'] * 100:.2f} % | {outcome.optimum['card'] * 100:.2f} % | "
                      f"{outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
@@ -557,36 +627,49 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
         lines.append("The simulated choice lies inside the range at every corner.")
 
     # COMMITTED STRING
-    apart = (placement.top - drawn.top) / drawn.step
-    lines += ["", f"Committed string (designs/{kit.name}/cgmbias.toml): a unit of {drawn.step * 100:.3f} % of Rb, range "
-              f"0 to {drawn.top * 100:.2f} %; the placement's range ends {apart:+.2f} units from it."]
-    reproduced = abs(apart) <= 1
-    lines.append("The placement reproduces the committed string within one unit." if reproduced else
+    apart = (placement.share(codes - 1) - drawn.share(codes - 1)) / drawn.step
+    lines += ["", f"Committed string (designs/{kit.name}/cgmbias.toml): a unit of {drawn.step * 100:.3f} % of Rb, "
+              f"{drawn.fixed} fixed units of {kinds[1]}, range {drawn.share(0) * 100:.2f} to "
+              f"{drawn.share(codes - 1) * 100:.2f} %; the placement's range ends {apart:+.2f} units from it."]
+    reproduced = abs(apart) <= 1 and drawn.fixed == placement.fixed
+    lines.append("The placement reproduces the committed string within one unit, with the same fixed units."
+                 if reproduced else
                  "THE PLACEMENT DOES NOT REPRODUCE THE COMMITTED STRING within one unit; regenerate the design point.")
-    faults = [fault for outcome in committed for fault in outcome.faults]
+    faults = [fault for outcome in committed for fault in outcome.faults if not fault.startswith("Rb over the codes")]
     lines.append("The committed string keeps every rule." if not faults else
                  "The committed string breaks: " + "; ".join(faults))
     drawn_lengths = {item.unit.name: item.unit.length for item in sweeps}
     lines += ["", "| corner | chosen code (sim) | spread sim (%) | spread card (%) | best code card | "
               "Rb 27 C over codes (%) |", "|---|---|---|---|---|---|"]
     for name, outcome in zip(corners, committed):
-        moved = rb_over_codes(rb_by_code(data[name][1], drawn_lengths, fixed_count, bits), name)
+        moved = rb_moved(rb_by_code(data[name][1], drawn_lengths, fixed_count, bits, drawn_fixed), name)
+        if moved > RB_LIMIT:
+            misses.append((f"committed, {name}", moved))
         best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
         lines.append(f"| {name} | {outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
                      f"{outcome.spreads['card'][outcome.code]:.2f} | {best} | {moved:.2f} |")
 
     # FILES
+    try:
+        lines += [""] + rb_verdict(kit, misses)
+        failure = None
+    except TrimError as error:
+        lines += ["", f"FAIL: {error}"]
+        failure = error
     folder = Path(out) / kit.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cgmbias.txt").write_text("\n".join(lines) + "\n")
-    record = {"kit": kit.name, "bits": bits, "materials": kinds, "step": placement.step, "rb_ohms": rb,
+    record = {"kit": kit.name, "bits": bits, "materials": kinds, "step": placement.step, "fixed": placement.fixed,
+              "rb_ohms": rb, "rb_misses": misses,
               "lengths": lengths, "codes": table, "reproduced": reproduced,
               "corners": {name: {"optimum": outcome.optimum, "code": outcome.code, "spreads": outcome.spreads}
                           for name, outcome in zip(corners, outcomes)},
-              "committed": {"step": drawn.step,
+              "committed": {"step": drawn.step, "fixed": drawn.fixed,
                             "corners": {name: {"optimum": outcome.optimum, "code": outcome.code,
                                                "spreads": outcome.spreads} for name, outcome in zip(corners, committed)}}}
     (folder / "cgmbias.json").write_text(json.dumps(record, indent=1) + "\n")
+    if failure:
+        raise TrimError(f"{failure} (table in {folder / 'cgmbias.txt'})")
     return lines, folder, record
 
 

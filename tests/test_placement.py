@@ -120,3 +120,52 @@ def test_garbled_corner_fails(damage):
         gm[0] = 0.0
     with pytest.raises(PlacementError):
         Corner("a", TEMPERATURES, gm, good.sensitivity, resistors)
+
+
+# RB OVER THE CODES
+def scaled(name, optimum, second):
+    """A corner whose second material sits at 1 + second of its typical value at 27 C."""
+    item = corner(name, optimum, simulated=CARD)
+    item.scale = (1.0, 1.0, 1.0 + second)
+    return item
+
+
+@pytest.mark.parametrize("second, holds", [(0.0099 / 0.175, True), (0.0101 / 0.175, False)])
+def test_rb_just_past_its_limit(second, holds):
+    placement = Placement(3, 0.025)                 # range 17.5 % of Rb
+    for corners in ([scaled("moved", 0.0875, second), corner("tt", 0.0875)],
+                    [corner("tt", 0.0875), scaled("moved", 0.0875, second)]):
+        faults = review(placement, corners)
+        assert (not faults) == holds
+        assert all(fault.startswith("Rb over the codes") and "moved" in fault for fault in faults)
+
+
+def test_rb_against_the_hand_calculation():
+    # codes 0 and 7 differ by the range times the second material's move: 0.175 x 0.1 over Rb at code 0
+    assert Placement(3, 0.025).rb_moved(scaled("a", 0.0875, 0.1)) == pytest.approx(1.75)
+    assert Placement(3, 0.025).rb_moved(scaled("a", 0.0875, -0.1)) == pytest.approx(1.75 / 0.9825)
+
+
+def test_rb_held_by_second_material_outside_the_trim():
+    # a range from zero must reach 30 %, which moves Rb by 1.05 %; units kept out of the trim shorten it
+    corners = [scaled("low", 0.2, 0.03), scaled("high", 0.3, 0.03)]
+    placement, outcomes = place(corners, 3)
+    assert placement.fixed > 0 and not any(outcome.faults for outcome in outcomes)
+    assert placement.share(1) <= 0.2 and placement.share(6) >= 0.3
+
+
+def test_rb_out_of_reach_returns_the_least_move_with_its_faults():
+    corners = [scaled("low", 0.2, 0.15), scaled("high", 0.37, 0.15)]
+    placement, outcomes = place(corners, 3)
+    faults = [fault for outcome in outcomes for fault in outcome.faults]
+    assert faults and all(fault.startswith("Rb over the codes") for fault in faults)
+    assert placement.fixed > 0 and placement.share(1) <= 0.2 and placement.share(6) >= 0.37
+    # a range from zero moves Rb by at least 6/5 of the span more
+    assert max(placement.rb_moved(item) for item in corners) < Placement(3, 0.37 / 6).rb_moved(corners[0])
+
+
+@pytest.mark.parametrize("scale", [(1.0, 1.0), (1.0, 0.0, 1.0), (1.0, float("nan"), 1.0)])
+def test_garbled_scale_fails(scale):
+    good = corner("a", 0.08)
+    with pytest.raises(PlacementError, match="scale"):
+        Corner("a", TEMPERATURES, good.gm, good.sensitivity, good.resistors, scale)

@@ -182,8 +182,8 @@ def test_kit_without_the_model_file_entry(capsys, tmp_path, monkeypatch):
     assert "res_xhigh names no model_file and subckt" in fails(capsys, tmp_path, "--kit", "sky130A")
 
 
-@pytest.mark.parametrize("change, message", [("fixed second", "must be res_high alone"),
-                                              ("no fixed", "must be res_high alone"),
+@pytest.mark.parametrize("change, message", [("fixed second", "must be whole units of it"),
+                                              ("no fixed", "must be res_high"),
                                               ("one material", "are res_xhigh and res_xhigh")])
 def test_string_that_the_trim_cannot_place(change, message):
     import dataclasses
