@@ -1,13 +1,18 @@
-Constant-gm study: cgmbias on SKY130
-====================================
+Constant-gm study: cgmbias on SKY130 and SG13G2
+===============================================
 
 Design
 ------
 
 The bias cell is the beta-multiplier of Wide-Temperature Range CMOS Interface Circuits for Capacitive MEMS Sensors
-(Section 2.2), drawn as described in ``doc/cgmbias.rst``. M1 is 10/1 um, M2 is K = 4 copies of M1, and Rb is a
-string of ``res_high_po`` and ``res_xhigh_po`` whose share the 3-bit trim moves. The thesis gives the gm of a copy of
-M1 in two forms:
+(Section 2.2), drawn as described in ``doc/cgmbias.rst``. M2 is K = 4 copies of M1, and Rb is a string of two
+resistor materials whose share the 3-bit trim moves:
+
+- on SKY130, M1 is 10/1 um and Rb is made of ``res_high_po`` and ``res_xhigh_po``,
+- on SG13G2, M1 is 4/1 um and Rb is made of ``rppd`` and ``rhigh``, with four ``rhigh`` units outside the trim
+  (cgmbias on SG13G2: first design point).
+
+The thesis gives the gm of a copy of M1 in two forms:
 
 - equation 2.6, without body effect: gm = (2 / Rb) sqrt(W/L) (sqrt(L1/W1) - sqrt(L2/W2)), which is 1/Rb for K = 4,
 - equation 2.11, with the body effect of M2: gm of equation 2.6 divided by 1 + B.
@@ -24,15 +29,27 @@ Method
 ------
 
 We take every parameter from ngspice at the temperature in question, and none from a constant
-(``empsize/constgm.py``, one ngspice process per corner):
+(``empsize/constgm.py``, one ngspice process per corner). M1 is biased as set in the ``[constgm]`` section of each
+kit file. The extraction refuses a bias that puts two terminals further apart than the highest corner supply of the
+kit, so the SKY130 sweeps cannot run on SG13G2.
 
-- VT0 is BSIM4's ``vth`` of M1 (10/1 um) at VSB = 0 and VDS = 0.6 V.
-- gamma and 2phiF are fitted to ``vth`` with VSB swept from 0 to 1.0 V at VGS = 0.9 V. The rms residual is 0.10 to
-  0.14 mV over a shift of about 190 mV, so BSIM4 follows the form of equation 2.7 closely. Both fitted values rise
-  with temperature, while the physical 2phiF falls, so they are a fitted pair and not the physical constants. The
-  residual is the column "fit rms" of the table below.
-- muCox is fitted to sqrt(ID) against VGS at VDS = 1.2 V over VGS - VT0 = 0.2 to 0.5 V, with the line held through
-  VT0, so muCox and VT0 together reproduce ID in the square law. It includes mobility degradation.
+==================================  ======================  ======================
+Bias of M1 (V)                      SKY130 (BSIM4)          SG13G2 (PSP 103, OSDI)
+==================================  ======================  ======================
+VDS of the body sweep               0.6                     0.6
+VGS of the body sweep               0.9                     0.6
+VSB of the body sweep               0 to 1.0 in 0.1 steps   0 to 0.6 in 0.05 steps
+VDS of the square-law sweep         1.2                     1.2
+VGS of the square-law sweep         0 to 1.8 in 0.01 steps  0 to 1.2 in 0.01 steps
+==================================  ======================  ======================
+
+- VT0 is the model's ``vth`` of M1 at VSB = 0, read in the body sweep.
+- gamma and 2phiF are fitted to ``vth`` over the body sweep. On SKY130 the rms residual is 0.10 to 0.14 mV over a
+  shift of about 190 mV, so BSIM4 follows the form of equation 2.7 closely. Both fitted values rise with
+  temperature, while the physical 2phiF falls, so they are a fitted pair and not the physical constants. The
+  residual is the column "fit rms" of the tables.
+- muCox is fitted to sqrt(ID) against VGS in the square-law sweep over VGS - VT0 = 0.2 to 0.5 V, with the line held
+  through VT0, so muCox and VT0 together reproduce ID in the square law. It includes mobility degradation.
 
 The simulated gm is that of a replica of M1 whose drain follows NBIAS and whose gate sits 1 mV above and below it,
 in a core of M1 to M4 with the kit's resistors at each code (the units shorted by a code, and the switches, are left
@@ -63,8 +80,8 @@ Among the unit sizes that keep these rules, the command takes the one that centr
 (``empsize/placement.py``). An optimum at 0 or 100 % of Rb fails with the rule named, and so does a set of corners
 that no unit size can hold with a code to spare.
 
-Results
--------
+Results on SKY130
+-----------------
 
 Trim placement
 ~~~~~~~~~~~~~~
@@ -129,21 +146,21 @@ The bias currents at tt against equations 2.5 and 2.10, with the same parameters
    :start-after: .. table of currents
    :end-before: .. table of codes
 
-What the gap means
-------------------
+What the gap means on SKY130
+----------------------------
 
 - Equation 2.6 holds to within -5.6 to +2.5 % at every corner and temperature. Its gap is the drift of the core
   itself: gm sits a little above 1/Rb when cold and falls below it when hot. That drift (2.3 to 5.8 % peak to peak
   with an ideal Rb, in the table of ideal-Rb cores that ``empsize trim`` prints) is what the resistor TC must
   cancel, and it is why the optimum Rb TC is positive. At tt the card optimum (8.78 %) lies between codes 3 and 4
   of the placed range, whose Rb TCs with the card are +270 and +205 ppm/K in the code table of the same command.
-- Equation 2.11 is 18 to 26 % low everywhere. B, computed from gamma and 2phiF of the table, is 0.26 to 0.27, and
-  nothing of that factor appears in the
-  simulated gm. In a model whose drain current carries the slope factor n (BSIM4, or the EKV form), the body effect
-  of M2 raises the current that the gate voltage difference gives by n, and the gm of the replica falls by the
-  same n, so the two cancel and gm stays 2 (1 - 1/sqrt(K)) / Rb. The thesis's square law has no n, so it keeps only
-  the threshold shift of M2. The body effect therefore does not lower gm here, and its temperature dependence
-  (through 2phiF) is not a term the trim must cancel.
+- Equation 2.11 is 18 to 26 % low everywhere, although its body term is right. B, computed from gamma and 2phiF
+  of the table, is 0.26 to 0.27. ``python3 -m empsize.study gm-gap --kit sky130A --jobs 3`` runs the core at the
+  chosen code again with the bulk of M2 on its source, and gm Rb then rises by 21 to 23 %, close to 1 + B. Without
+  the body effect the core gives gm Rb = 1.20 to 1.28 instead of the 1 of the square law, because M1 runs near
+  moderate inversion (next point). The two factors nearly cancel on SKY130, which is why equation 2.6 holds, while
+  equation 2.11 takes out the body effect and keeps the square law. The mirror of the core is exact to 0.5 % in
+  the same runs (I(M1) / I(M2) = 0.996 to 1.005).
 - At tt, equation 2.5 gives 28 to 41 % of the simulated Ib and equation 2.10 18 to 25 %. M1 runs at 4 to 6 uA in
   10/1 um. With n = 1 + B = 1.27 and muCox = 263 uA/V2 at 25 degC (the table at tt), 2 n muCox UT^2 W/L is about
   4.4 uA, so M1 runs at an inversion coefficient near 1, where the square law with a strong-inversion muCox
@@ -151,6 +168,123 @@ What the gap means
   the same core gives gm = ln(K) / (n Rb), about 1.09/Rb for n = 1.27, which matches the sign of the cold gap.
 - For the design this means that Rb is sized from equation 2.6 and corrected by one simulation (``doc/cgmbias.rst``,
   First sizing), and that the trim range is placed from simulation and the card, not from equation 2.11.
+
+Results on SG13G2
+-----------------
+
+We ran the same study on the SG13G2 design point at all six corners of the kit and every 20 degC from -55 to
+125 degC. Unless another command is named, every figure in this section comes from
+
+::
+
+   python3 -m empsize.study constant-gm --kit ihp-sg13g2 --jobs 3 --plot doc/constant_gm_study_sg13g2.png --rst doc/constant_gm_tables_sg13g2.rst
+
+with ngspice 45, the models of the kit's ``mos_<corner>``, ``res_<corner>`` and ``cap_<corner>`` sections, and PSP
+103 and ``r3_cmc`` loaded through OSDI by the kit's ``.spiceinit``.
+
+Resistor TCs
+~~~~~~~~~~~~
+
+``rppd`` and ``rhigh`` are ``r3_cmc`` devices loaded through OSDI. Their TCs are parameters of the compact model
+(tc1 = -2300 ppm/K for ``rhigh``), so ngspice keeps them, and no card TC is dropped on SG13G2.
+``python3 -m empsize trim cgmbias --kit ihp-sg13g2 --bits 3 --jobs 3`` lists no card under "Model cards whose TC
+ngspice drops", its simulated and card TCs are the same at every corner, and both panels of the figure below are
+identical.
+
+Prediction against simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: constant_gm_tables_sg13g2.rst
+   :start-after: .. table of codes
+
+At tt the trim's prediction meets the core to within 0.01 points and both choose code 4. At the other corners the
+prediction is off by 0.69 to 0.93 points, and at ff, ss_rlow and ss_rlow_lv the core's best code is one above the
+predicted one. The trim gives a unit of either material the same share of Rb. That holds at tt, where the units are
+drawn equal (444.0 ohm of ``rppd`` and 444.2 ohm of ``rhigh`` at 27 degC), but the resistor corners move a
+``rhigh`` unit by +23 and -23 % (ss and ff) and an ``rppd`` unit by only +9 and -9 %. The same prediction fed
+with the simulated R(T) of each string (V(RS) / I(Rb) of the core run) meets the core to within 0.07 points at tt,
+ss and ff, so the miss lies in the trim's model of the string and not in its model of the core.
+
+gm against temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: constant_gm_study_sg13g2.png
+
+   gm of the replica at tt for every code on SG13G2. Left: the core with the kit's resistors (solid) and the trim's
+   prediction (dotted). Right: the prediction with the card TCs, the same as the simulated ones here.
+
+Unlike SKY130, the codes fan out from a common point at 27 degC with the simulated TCs. Code 4 spreads by 1.10 %
+from -55 to 125 degC at tt, and codes 0 and 7 fall and rise by 4 to 5 %.
+
+Equations against simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the chosen code, every 20 degC and each corner. A gap is (equation - simulation) / simulation.
+
+.. include:: constant_gm_tables_sg13g2.rst
+   :end-before: .. table of currents
+
+The bias currents at tt:
+
+.. include:: constant_gm_tables_sg13g2.rst
+   :start-after: .. table of currents
+   :end-before: .. table of codes
+
+What the gap means on SG13G2
+----------------------------
+
+Equation 2.6 is 3.1 to 24.8 % low and equation 2.11 14.0 to 32.4 % low. Both gaps shrink with temperature at every
+corner, because the trimmed gm is nearly flat while Rb falls (12.39 to 11.12 kohm at tt). That fall is the negative
+Rb TC that cancels the core's own drift, and gm of the core with an ideal Rb falls with temperature on SG13G2
+(8.5 % peak to peak at tt in the ideal-Rb table of ``empsize trim``), the opposite of SKY130.
+
+To separate the causes, ``python3 -m empsize.study gm-gap --kit ihp-sg13g2 --jobs 3`` runs the core at the code of
+least spread again with the bulk of M2 on its source, with M4 replaced by an ideal copy of the current of M3, and
+with both. At 25 degC, gm Rb is:
+
+==========  ====  ========  =================  ============  =====  ===============
+Corner      Code  As drawn  M2 bulk on source  Ideal mirror  Both   I(M1) / I(M2)
+==========  ====  ========  =================  ============  =====  ===============
+tt          4     1.208     1.326              1.164         1.280  1.0296
+ss          1     1.131     1.243              1.105         1.217  1.0180
+ff          7     1.255     1.374              1.197         1.314  1.0391
+ss_rlow     5     1.174     1.287              1.136         1.249  1.0262
+ff_rhigh    3     1.236     1.357              1.187         1.305  1.0329
+ss_rlow_lv  3     1.081     1.188              1.060         1.168  1.0145
+==========  ====  ========  =================  ============  =====  ===============
+
+Equation 2.6 gives 1 for K = 4. We read the gap as three terms:
+
+- Tying the bulk of M2 to its source raises gm by 9.2 to 10.6 % at every corner and temperature of the command,
+  a little less than 1 + B = 1.11 to 1.13 from the extracted gamma and 2phiF, because B is taken at VSB = 0 and M2
+  sits at 47 to 124 mV. The body term of equation 2.11 is therefore close. It is half that of SKY130 because
+  gamma is 0.23 instead of 0.39 to 0.44.
+- The PMOS mirror is not exact. M4's drain sits at NBIAS, well below M3's drain at PBIAS, so M1 carries 1.3 to 5.1 %
+  more current than M2 from -55 to 125 degC, which raises gm by 1.6 to 6.3 %. The error grows with VDD (ss_rlow
+  at 1.32 V against ss_rlow_lv at 1.08 V, with the same models). Neither equation has a term for it.
+- With both removed, gm Rb is still 1.12 to 1.37. This is the square law itself. At tt and 25 degC,
+  2 n muCox UT^2 W/L is about 2.2 uA with n = 1.12 and muCox = 370 uA/V2, and M1 carries 6.7 uA, so M1 runs at an
+  inversion coefficient near 3 (2.5 at -55 degC, 4.4 at 125 degC). PSP is continuous from weak to strong
+  inversion and puts gm Rb between the 2 (1 - 1/sqrt(K)) = 1 of the square law and the ln K = 1.39 of weak
+  inversion. This term also moves with VDD (1.249 at ss_rlow against 1.168 at ss_rlow_lv), because M2's drain
+  follows PBIAS while M1's stays at NBIAS, and the DIBL of M2 lowers its threshold against M1's. We did not
+  separate the two.
+
+On SKY130 the body effect (a factor of 1.22) cancels most of the moderate-inversion rise and the mirror is exact.
+On SG13G2 the body effect is a factor of 1.10 and the mirror adds 2 to 6 %, so equation 2.6 is up to 25 % low. The
+first sizing on SG13G2 shows the same: Rb from equation 2.6 for 100 uS gives 117 uS in the core and had to be
+raised by 17 % (cgmbias on SG13G2: first design point, First sizing).
+
+The extraction on PSP differs from BSIM4 in the following ways:
+
+- PSP's ``vth`` follows the body-effect form of equation 2.7 to within 0.01 mV, so the column "fit rms" reads 0.00.
+  gamma is 0.225 to 0.239 and flat with temperature, and 2phiF falls from 1.02 to 1.09 V at -55 degC to 0.80 to
+  0.87 V at 125 degC, as the physical 2phiF does.
+- muCox falls from 547 to 596 uA/V2 at -55 degC to 211 to 225 uA/V2 at 125 degC. At tt, equation 2.5 gives 32 to
+  46 % of the simulated Ib and equation 2.10 26 to 37 %, for the same reason as on SKY130.
+
+For the design this means that Rb on SG13G2 must be corrected by simulation after equation 2.6, and that neither
+equation predicts the drift that the trim cancels.
 
 Open points
 -----------
@@ -161,5 +295,10 @@ Open points
   stricter of the two.
 - The placement uses the schematic units at 10 mV. The switches and the extracted wiring are left out of it. The
   extracted bias bench is the check that covers them.
-- SG13G2 (``rppd`` with ``rhigh``) is not placed yet, because its cgmbias is not sized. Its resistors are compact
-  models that apply their own TC, so the command would find no dropped card there.
+- On SG13G2 the trim's model of the string gives both materials the same share of a unit at every corner, which
+  misses the core by up to 0.93 points and the best code by one at ff, ss_rlow and ss_rlow_lv. The trim places the
+  committed string with the units of tt, while this study places it with each corner's own units, so the two also
+  differ at ff_rhigh (code 4 against 3, and the core gives 3).
+- The PMOS mirror error and the DIBL of M2 on SG13G2 are part of the drift that the trim cancels, and both move
+  with VDD, so the best code does too (5 at ss_rlow and 3 at ss_rlow_lv, with the same models). Mismatch of the
+  core has not been simulated on SG13G2.

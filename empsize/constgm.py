@@ -7,12 +7,9 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from .kits import Kit
+from .netlist import sizes
 from .spice import model_header, run
 
-BODY_VGS = 0.9
-BODY_VSB = tuple(round(0.1 * index, 1) for index in range(11))
-SQUARE_VDS = 1.2
-SQUARE_VGS = (0.0, 1.8, 0.01)       # start, stop, step
 OVERDRIVE = (0.2, 0.5)              # VGS - VT0 of the square-law fit, V
 PHI2F_RANGE = (0.05, 3.0)
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)", re.M)
@@ -188,35 +185,84 @@ def _temperatures(values):
     return values
 
 
+@dataclass(frozen=True)
+class Sweeps:
+    vt_vds: float           # V, VDS of the body sweep, where VT0 is read
+    body_vgs: float         # V
+    body_vsb: tuple         # V, start, stop, step
+    square_vds: float       # V
+    square_vgs: tuple       # V, start, stop, step
+
+
 def _steps(start, stop, step):
-    return np.array([start + index * step for index in range(int(round((stop - start) / step)) + 1)])
+    return np.round([start + index * step for index in range(int(round((stop - start) / step)) + 1)], 9)
 
 
-def deck(kit, corner, temperatures, width, length, vds):
-    model = kit.model("nfet")
-    probe = lambda name: kit.data["lut"]["probe"].format(model=model, name=name)
-    start, stop, step = SQUARE_VGS
+def _sweep(entry, name, start=None):
+    keys = {"stop", "step"} if start is not None else {"start", "stop", "step"}
+    if not isinstance(entry, dict) or set(entry) != keys:
+        raise ConstGmError(f"{name} must be a table of exactly {', '.join(sorted(keys))}")
+    first = start if start is not None else _number(entry["start"], f"{name} start")
+    stop, step = _number(entry["stop"], f"{name} stop"), _positive(entry["step"], f"{name} step")
+    count = (stop - first) / step
+    if count < 3 or abs(count - round(count)) > 1e-6:
+        raise ConstGmError(f"{name}: {first:g} to {stop:g} V is not three or more whole steps of {step:g} V")
+    return first, stop, step
+
+
+def sweeps(kit):
+    """Bias of M1 for the extraction, from the kit's [constgm] section.
+
+    No two terminals may be further apart than the highest supply of the kit's corners, which keeps the sweeps of
+    one kit off the devices of another."""
+    entry = kit.data.get("constgm")
+    if not isinstance(entry, dict):
+        raise ConstGmError(f"kit {kit.name} has no [constgm] section with the bias of the extraction")
+    names = ("vt_vds", "body_vgs", "body_vsb", "square_vds", "square_vgs")
+    missing = [name for name in names if name not in entry]
+    if missing or set(entry) - set(names):
+        raise ConstGmError(f"kit {kit.name}: [constgm] must hold exactly {', '.join(names)}")
+    found = Sweeps(_positive(entry["vt_vds"], "vt_vds"), _positive(entry["body_vgs"], "body_vgs"),
+                   _sweep(entry["body_vsb"], "body_vsb", start=0.0), _positive(entry["square_vds"], "square_vds"),
+                   _sweep(entry["square_vgs"], "square_vgs"))
+    limit = max(corner.vdd for corner in kit.corners.values())
+    reached = {"VGB": found.body_vgs + found.body_vsb[1], "VDB": found.vt_vds + found.body_vsb[1],
+               "VDS": found.square_vds, "VGS": max(abs(found.square_vgs[0]), abs(found.square_vgs[1]))}
+    over = [f"{name} = {value:g} V" for name, value in reached.items() if value > limit + 1e-9]
+    if over:
+        raise ConstGmError(f"kit {kit.name}: the extraction reaches {', '.join(over)}, above its highest supply "
+                           f"of {limit:g} V")
+    return found
+
+
+def probe(kit, name):
+    return kit.probe("xm1", "nfet", name)
+
+
+def deck(kit, corner, temperatures, width, length, bias):
+    _, body_stop, body_step = bias.body_vsb
+    start, stop, step = bias.square_vgs
     words = " ".join(f"{value:g}" for value in temperatures)
     return "\n".join([
         f"empsize constant-gm parameters: nfet of {kit.name} at {corner}",
         model_header(kit, corner),
-        f"Vd d 0 {vds:g}", f"Vg g 0 {BODY_VGS:g}", "Vs s 0 0", "Vb b 0 0",
-        f"XM1 d g s b {model} W={width:g} L={length:g} nf=1",
+        f"Vd d 0 {bias.vt_vds:g}", f"Vg g 0 {bias.body_vgs:g}", "Vs s 0 0", "Vb b 0 0",
+        f"XM1 d g s b {kit.model('nfet')} {sizes(kit, 'nfet', width, length)}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save v(b) v(g) {probe('vth')} {probe('id')}",
+        f"save v(b) v(g) {probe(kit, 'vth')} {probe(kit, 'id')}",
         f"foreach temperature {words}",
         "  option temp=$temperature",
-        f"  alter vd dc={vds:g}",
-        f"  alter vg dc={BODY_VGS:g}",
-        f"  dc vb 0 {-BODY_VSB[-1]:g} {-(BODY_VSB[1] - BODY_VSB[0]):g}",
-        f"  wrdata body_$temperature v(b) {probe('vth')}",
+        f"  alter vd dc={bias.vt_vds:g}",
+        f"  alter vg dc={bias.body_vgs:g}",
+        f"  dc vb 0 {-body_stop:g} {-body_step:g}",
+        f"  wrdata body_$temperature v(b) {probe(kit, 'vth')}",
         "  alter vb dc=0",
-        f"  alter vd dc={SQUARE_VDS:g}",
+        f"  alter vd dc={bias.square_vds:g}",
         f"  dc vg {start:g} {stop:g} {step:g}",
-        f"  wrdata square_$temperature v(g) {probe('id')}",
+        f"  wrdata square_$temperature v(g) {probe(kit, 'id')}",
         "  destroy all",
         "end",
         ".endc",
@@ -249,26 +295,27 @@ def read_table(path, names, scale):
     return {name: table[:, index + 1] for index, name in enumerate(names)}
 
 
-def extract(kit, corner, temperatures, folder, width=10.0, length=1.0, vds=0.6):
+def extract(kit, corner, temperatures, folder, width, length):
     """Square-law and body-effect parameters of the NMOS of a kit at one corner, one record per temperature.
 
-    VT0 is BSIM4's vth at VSB = 0 and VDS = vds, and gamma and 2phiF are fitted to vth with VSB swept from 0 to
-    1.0 V at VGS = 0.9 V. muCox is fitted to sqrt(ID) against VGS - VT0 at VSB = 0 and VDS = 1.2 V over a VGS - VT0
-    of 0.2 to 0.5 V, so it is an effective value with mobility degradation included. The line is held through VT0
-    so that muCox and VT0 together reproduce ID in the square law of equation 2.3. A free straight line is kept for
-    comparison (un_cox_free and vt_free), because BSIM4's vth lies about 40 mV above the square-law intercept at
-    -55 degC, and a free slope then gives a muCox about 20 % lower."""
+    The bias is that of the kit's [constgm] section. VT0 is the model's vth at VSB = 0 and VDS = vt_vds, and gamma
+    and 2phiF are fitted to vth over the body_vsb sweep at VGS = body_vgs. muCox is fitted to sqrt(ID) against
+    VGS - VT0 at VSB = 0 and VDS = square_vds over OVERDRIVE, so it is an effective value with mobility degradation
+    included. The line is held through VT0 so that muCox and VT0 together reproduce ID in the square law of
+    equation 2.3. A free straight line is kept for comparison (un_cox_free and vt_free), because the model's vth
+    need not be the square-law intercept. BSIM4's vth on SKY130 lies about 40 mV above it at -55 degC, and a free
+    slope then gives a muCox about 20 % lower."""
     kit = Kit(kit) if isinstance(kit, str) else kit
     temperatures = _temperatures(temperatures)
     width, length = _positive(width, "width"), _positive(length, "length")
-    vds = _positive(vds, "vds")
+    bias = sweeps(kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for value in temperatures:
         for stem in ("body", "square"):
             (folder / f"{stem}_{value:g}").unlink(missing_ok=True)
 
-    run(deck(kit, corner, temperatures, width, length, vds), folder, kit, name="constgm.sp")
+    run(deck(kit, corner, temperatures, width, length, bias), folder, kit, name="constgm.sp")
 
     # every temperature must have run both sweeps, in order
     log = (folder / "run.log").read_text()
@@ -276,17 +323,16 @@ def extract(kit, corner, temperatures, folder, width=10.0, length=1.0, vds=0.6):
     if len(ran) != 2 * len(temperatures) or not np.allclose(ran, np.repeat(temperatures, 2), atol=1e-6):
         raise ConstGmError(f"{folder / 'run.log'}: ngspice ran at {ran} degC, expected each of {temperatures} twice")
 
-    model = kit.model("nfet")
-    probe = lambda name: kit.data["lut"]["probe"].format(model=model, name=name)
-    body_vsb = np.array(BODY_VSB)
-    square_vgs = _steps(*SQUARE_VGS)
+    vth, current = probe(kit, "vth"), probe(kit, "id")
+    body_vsb = _steps(*bias.body_vsb)
+    square_vgs = _steps(*bias.square_vgs)
     records = {}
     for value in temperatures:
-        body = read_table(folder / f"body_{value:g}", ["v(b)", probe("vth")], -body_vsb)
-        square = read_table(folder / f"square_{value:g}", ["v(g)", probe("id")], square_vgs)
-        vt0 = float(body[probe("vth")][0])
-        gamma, phi2f, residual = fit_body(body_vsb, body[probe("vth")])
-        law = fit_square(square_vgs, square[probe("id")], vt0, width, length)
+        body = read_table(folder / f"body_{value:g}", ["v(b)", vth], -body_vsb)
+        square = read_table(folder / f"square_{value:g}", ["v(g)", current], square_vgs)
+        vt0 = float(body[vth][0])
+        gamma, phi2f, residual = fit_body(body_vsb, body[vth])
+        law = fit_square(square_vgs, square[current], vt0, width, length)
         records[value] = Parameters(value, law.un_cox, vt0, gamma, phi2f, residual, law.error, law.un_cox_free,
                                     law.vt_free)
     return records

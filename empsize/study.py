@@ -171,6 +171,78 @@ def equations(bias, core, parameters, temperatures):
     return rows
 
 
+# TERMS OF THE GAP
+GAP_TEMPERATURES = (-55, 25, 125)
+GAP_VARIANTS = {"as drawn": (False, False), "M2 bulk on source": (True, False), "ideal mirror": (False, True),
+                "both": (True, True)}
+
+
+def core_variant(deck, count, body=False, mirror=False):
+    """The trim's core deck with the bulk of every M2 on its own source, or every M4 replaced by a CCCS that copies
+    the current of M3 exactly, or both."""
+    lines, found = [], {"XM2": 0, "XM3": 0, "XM4": 0}
+    for line in deck.splitlines():
+        words = line.split()
+        stem, _, index = (words[0] if words else "").partition("_")
+        if stem in found and index.isdigit():
+            found[stem] += 1
+            if body and stem == "XM2":
+                words[4] = words[3]
+            elif mirror and stem == "XM3":
+                lines.append(f"VS3_{index} {words[3]} vs3_{index} 0")
+                words[3] = f"vs3_{index}"
+            elif mirror and stem == "XM4":
+                words = [f"F4_{index}", words[3], words[1], f"VS3_{index}", "1"]
+            line = " ".join(words)
+        lines.append(line)
+    if any(value != count for value in found.values()):
+        raise SimulationError(f"the core deck holds {found} core devices, expected {count} of each")
+    return "\n".join(lines)
+
+
+def gap_corner(kit, bias, kinds, name, folder, bits):
+    """gm Rb of M1's replica at the code of least spread, for each variant of the core, and I(M1) / I(M2)."""
+    from .resistors import ResistorError, read_table
+    from .spice import run
+    from .trim import CORE_COLUMNS, check_core, choose_code, core_deck, gm_spread
+    corner = kit.corner(name)
+    strings = [code_string(kit, bias, kinds, code, code, bits) for code in range(2 ** bits)]
+    deck = core_deck(kit, bias, corner, strings)
+    variants = {}
+    for label, (body, mirror) in GAP_VARIANTS.items():
+        path = Path(folder) / label.replace(" ", "_")
+        run(core_variant(deck, len(strings), body, mirror), path, kit, name="core.sp")
+        try:
+            values = read_table(path / "core.txt", len(CORE_COLUMNS) * len(strings))
+        except ResistorError as error:
+            raise TrimError(str(error)) from None
+        width = len(CORE_COLUMNS)
+        variants[label] = [check_core(dict(zip(CORE_COLUMNS, values[:, 1 + width * index:1 + width * (index + 1)].T)),
+                                      corner.vdd, f"{name}: {label}, core {index}") for index in range(len(strings))]
+    temperatures = np.asarray(values[:, 0])
+    code = choose_code({index: gm_spread(core["gm"]) for index, core in enumerate(variants["as drawn"])})
+    rows = []
+    for temperature in GAP_TEMPERATURES:
+        index = int(np.argmin(np.abs(temperatures - temperature)))
+        if abs(temperatures[index] - temperature) > 1e-6:
+            raise SimulationError(f"the core sweep has no point at {temperature} C")
+        drawn = variants["as drawn"][code]
+        rows.append({"temperature": temperature, "ratio": drawn["ib"][index] / drawn["ir"][index],
+                     **{label: cores[code]["gm"][index] * cores[code]["rs"][index] / cores[code]["ir"][index]
+                        for label, cores in variants.items()}})
+    return {"corner": name, "code": code, "rows": rows}
+
+
+def gm_gap(kit, folder, jobs=None):
+    from .blocks.cgmbias import BITS, ConstantGmBias
+    from .trim import materials
+    kinds = materials(kit)
+    bias = ConstantGmBias.from_design(kit)
+    with ThreadPoolExecutor(jobs or 1) as pool:
+        return list(pool.map(lambda name: gap_corner(kit, bias, kinds, name, Path(folder) / name, BITS),
+                             list(kit.corners)))
+
+
 def constant_gm(kit, folder, jobs=None, progress=None):
     from concurrent.futures import ThreadPoolExecutor
     from .blocks.cgmbias import BITS, ConstantGmBias
@@ -285,23 +357,24 @@ def plot_codes(results, path, corner="tt"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.study")
     parser.add_argument("what", choices=("first-sizing", "core-length", "resistor-tc", "bias-points", "headroom",
-                                         "constant-gm"))
+                                         "constant-gm", "gm-gap"))
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--out", default="build/study")
     parser.add_argument("--sizes", default="5/0.5,10/1,20/2,5/1,5/2", help="W/L of M1 in um, for core-length")
     parser.add_argument("--plot", help="PNG of gm against temperature for every code at tt, for constant-gm")
     parser.add_argument("--rst", help="the tables of doc/constant_gm_study.rst, for constant-gm")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice processes at once, for core-length, "
-                        "headroom and bias-points (default: 4)")
+    parser.add_argument("--jobs", type=int, help="ngspice processes at once (default: 4, and for constant-gm one a "
+                        "corner up to the number of CPUs)")
     arguments = parser.parse_args(argv)
     try:
         kit = Kit(arguments.kit)
         out = Path(arguments.out) / arguments.what
-        if arguments.jobs < 1:
+        if arguments.jobs is not None and arguments.jobs < 1:
             raise SizeError(f"jobs = {arguments.jobs}: at least one ngspice process is needed")
+        jobs = arguments.jobs or 4
         if arguments.what == "core-length":
             sizes = [tuple(float(value) for value in size.split("/")) for size in arguments.sizes.split(",")]
-            with ThreadPoolExecutor(arguments.jobs) as pool:
+            with ThreadPoolExecutor(jobs) as pool:
                 results = list(pool.map(lambda size: core_drift(kit, *size, out / f"{size[0]:g}_{size[1]:g}"), sizes))
             print("| M1 W/L (um) | gm -55 C (uS) | gm 25 C (uS) | gm 125 C (uS) | drift (%) | peak to peak (%) |")
             print("|---|---|---|---|---|---|")
@@ -309,20 +382,31 @@ def main(argv=None):
                 print(f"| {width:g}/{length:g} | {figures['gm_cold']:.2f} | {figures['gm_room']:.2f} | {figures['gm_hot']:.2f} "
                       f"| {figures['drift_pct']:+.2f} | {figures['spread_pct']:.2f} |")
         elif arguments.what == "constant-gm":
-            _, results = constant_gm(kit, out, progress=lambda text: print(f"study: {text}", file=sys.stderr))
+            _, results = constant_gm(kit, out, jobs=arguments.jobs,
+                                     progress=lambda text: print(f"study: {text}", file=sys.stderr))
             print("\n".join(study_report(results)))
             if arguments.plot:
                 plot_codes(results, arguments.plot)
             if arguments.rst:
                 command = " ".join(["python3 -m empsize.study", *(sys.argv[1:] if argv is None else argv)])
                 Path(arguments.rst).write_text("\n".join(study_tables(results, command)) + "\n")
+        elif arguments.what == "gm-gap":
+            print("gm Rb of M1's replica at the code of least spread (equation 2.6 gives 2 (1 - 1/sqrt(K)), "
+                  "1 for K = 4):")
+            print("")
+            print("| corner | code | T (C) | " + " | ".join(GAP_VARIANTS) + " | I(M1) / I(M2) as drawn |")
+            print("|---|---|---|" + "---|" * (len(GAP_VARIANTS) + 1))
+            for result in gm_gap(kit, out, jobs=jobs):
+                for row in result["rows"]:
+                    print(f"| {result['corner']} | {result['code']} | {row['temperature']} | "
+                          + " | ".join(f"{row[label]:.3f}" for label in GAP_VARIANTS) + f" | {row['ratio']:.4f} |")
         elif arguments.what == "first-sizing":
             rb, gm, corrected = first_sizing(kit, out)
             print(f"Rb from equation 2.6 for 100 uS, K = 4: {rb / 1e3:.3f} kohm")
             print(f"gm of the core with that ideal Rb at tt and 25 C: {gm * 1e6:.2f} uS")
             print(f"Rb corrected to 100 uS: {corrected / 1e3:.3f} kohm")
         elif arguments.what == "headroom":
-            results = headroom(kit, out, jobs=arguments.jobs)
+            results = headroom(kit, out, jobs=jobs)
             print("| device | " + " | ".join(f"{corner}, {temperature} C: VDS / VDSAT / margin (mV)"
                                            for (corner, temperature), _ in results) + " |")
             print("|---|" + "---|" * len(results))
@@ -344,7 +428,7 @@ def main(argv=None):
         elif arguments.what == "bias-points":
             print("| corner | T (C) | VDD | RS | NBIAS | PBIAS | NCAS | PCAS | NCAS - NBIAS | PBIAS - PCAS | IDD (uA) |")
             print("|---|---|---|---|---|---|---|---|---|---|---|")
-            for corner, temperature, figures in bias_points(kit, out, jobs=arguments.jobs):
+            for corner, temperature, figures in bias_points(kit, out, jobs=jobs):
                 print(f"| {corner.name} | {temperature} | {corner.vdd:.2f} | {figures['rs']:.3f} | {figures['nbias']:.3f} | {figures['pbias']:.3f} | "
                       f"{figures['ncas']:.3f} | {figures['pcas']:.3f} | {figures['ncas'] - figures['nbias']:+.3f} | "
                       f"{figures['pbias'] - figures['pcas']:+.3f} | {figures['idd'] * 1e6:.2f} |")

@@ -108,7 +108,7 @@ def test_garbled_wrdata_is_refused(tmp_path):
 # NGSPICE EXTRACTION
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    return extract(KIT, "tt", [-55, 125], tmp_path_factory.mktemp("constgm"))
+    return extract(KIT, "tt", [-55, 125], tmp_path_factory.mktemp("constgm"), width=10.0, length=1.0)
 
 
 def test_extraction_follows_temperature(extracted):
@@ -140,4 +140,4 @@ def test_square_law_predicts_a_second_simulation(extracted, tmp_path):
 def test_extraction_refuses_bad_temperatures(tmp_path):
     for temperatures in ([], [27, 27], [float("nan")], [-300]):
         with pytest.raises(ConstGmError):
-            extract(KIT, "tt", temperatures, tmp_path)
+            extract(KIT, "tt", temperatures, tmp_path, width=10.0, length=1.0)
