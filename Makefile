@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SOURCES := $(shell find empsize -name '*.py' -o -name '*.toml' -o -name '*.j2')
 
-all: $(OUT)/cgmbias/cgmbias.gds $(OUT)/fcota/fcota.gds
+all: $(OUT)/cgmbias/cgmbias.gds $(OUT)/fcota/fcota.gds $(OUT)/ihp-sg13g2/cgmbias/cgmbias.spice
 
 # BUILD
 $(OUT)/cgmbias/cgmbias.gds: designs/$(KIT)/cgmbias.toml $(SOURCES)
@@ -20,9 +20,15 @@ $(OUT)/cgmbias/cgmbias.gds: designs/$(KIT)/cgmbias.toml $(SOURCES)
 $(OUT)/fcota/fcota.gds: designs/$(KIT)/fcota.toml designs/$(KIT)/cgmbias.toml $(SOURCES)
 	$(PYTHON) -m empsize emit fcota --kit $(KIT) --out $(OUT)/fcota
 
+# SG13G2: netlists alone until its layout is drawn
+$(OUT)/ihp-sg13g2/cgmbias/cgmbias.spice: designs/ihp-sg13g2/cgmbias.toml $(SOURCES)
+	$(PYTHON) -m empsize emit cgmbias --kit ihp-sg13g2 --out $(OUT)/ihp-sg13g2/cgmbias --netlist-only
+
 views: all
 	mkdir -p views/$(KIT)
 	cp $(OUT)/cgmbias/cgmbias.spice $(OUT)/cgmbias/cgmbias.lef $(OUT)/fcota/fcota.spice $(OUT)/fcota/fcota.lef views/$(KIT)/
+	mkdir -p views/ihp-sg13g2
+	cp $(OUT)/ihp-sg13g2/cgmbias/cgmbias.spice views/ihp-sg13g2/
 
 primitives:
 	$(PYTHON) -m empsize.layout.testcells $(OUT)/primitives
@@ -61,6 +67,7 @@ test: venv
 
 signoff: venv all
 	signoff run -j $(JOBS) signoff/fcota.toml
+	signoff run -j $(JOBS) signoff/fcota_sg13g2.toml
 
 clean:
 	rm -rf $(OUT)

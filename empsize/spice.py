@@ -59,14 +59,34 @@ def prepare(folder, kit):
     return environment
 
 
-BUILT_NODESET = re.compile(r"\$ROOT/build/\w+/\w+_nodeset\.spice")
+BUILT_NODESET = re.compile(r"\$ROOT/build/[\w/-]+/\w+_nodeset\.spice")
+
+
+PROJECT_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(benches/\S+)\s*$", re.I)
+
+
+def inline(lines, parents=()):
+    """The deck with the project's shared bench parts read in, as signoff reads them."""
+    out = []
+    for line in lines:
+        match = PROJECT_INCLUDE.match(line.strip())
+        if not match:
+            out.append(line)
+            continue
+        path = ROOT / match[1]
+        if not path.is_file():
+            raise SimulationError(f"{line.strip()}: there is no file {path}")
+        if path in parents:
+            raise SimulationError(f"{path} includes itself")
+        out += inline(path.read_text().splitlines(), (*parents, path))
+    return out
 
 
 def assemble(deck, header, netlist, vdd=None, temperature=None, nodeset=None):
     """A bench deck of the project with its models and cells in place, as signoff assembles it: $ROOT is the
     project root, and the supply given last overrides the deck's own. A nodeset file given here stands in for the
     one that the build writes, for a design that was not built."""
-    lines = Path(deck).read_text().splitlines()
+    lines = inline(Path(deck).read_text().splitlines())
     if nodeset is not None:
         if not any(BUILT_NODESET.search(line) for line in lines):
             raise SimulationError(f"{deck} includes no nodeset of the build to stand {nodeset} in for")

@@ -475,25 +475,32 @@ def rb_over_codes(values, corner, limit=RB_LIMIT):
     return moved
 
 
+PENDING_KEY = "empsize:trim:cgmbias"
+
+
 def pending_row(kit, path=None):
-    """The reason of the kit's row for Rb over the codes in signoff/pending, or None without one."""
+    """The reason of the trim's row in signoff/pending for a kit, whose reason begins with the kit's name, or None
+    without one."""
     path = Path(path or PENDING)
     if not path.is_file():
         raise TrimError(f"{path} is missing")
-    key = f"empsize:trim_rb:{kit.name}"
     for line in path.read_text().splitlines():
         words = line.split(None, 1)
-        if words and words[0] == key:
+        if words and words[0] == PENDING_KEY:
             if len(words) < 2 or not words[1].strip():
-                raise TrimError(f"{path}: {key} gives no reason")
-            return words[1].strip()
+                raise TrimError(f"{path}: {PENDING_KEY} gives no reason")
+            kit_name, _, reason = words[1].strip().partition(":")
+            if kit_name == kit.name:
+                if not reason.strip():
+                    raise TrimError(f"{path}: {PENDING_KEY} gives no reason for {kit.name}")
+                return reason.strip()
     return None
 
 
 def rb_verdict(kit, misses, path=None):
     """Lines on Rb over the codes: a miss fails unless the kit's pending row lists it, and a row with no miss
     under it fails."""
-    key, reason = f"empsize:trim_rb:{kit.name}", pending_row(kit, path)
+    key, reason = f"{PENDING_KEY} ({kit.name})", pending_row(kit, path)
     worst = max(misses, key=lambda miss: miss[1]) if misses else None
     if not misses:
         if reason is not None:

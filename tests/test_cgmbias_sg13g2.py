@@ -90,7 +90,7 @@ def test_bias_start_from_the_kit():
 
 
 # RB OVER THE CODES
-ROW = "empsize:trim_rb:ihp-sg13g2  out of reach: the corners move rhigh further than rppd\n"
+ROW = "empsize:trim:cgmbias  ihp-sg13g2: out of reach: the corners move rhigh further than rppd\n"
 
 
 def pending(tmp_path, text):
@@ -107,23 +107,25 @@ def test_rb_miss_listed_in_pending_is_printed(tmp_path):
 
 
 def test_rb_miss_without_a_row_fails(tmp_path):
-    with pytest.raises(TrimError, match="has no empsize:trim_rb:ihp-sg13g2"):
+    with pytest.raises(TrimError, match=r"has no empsize:trim:cgmbias \(ihp-sg13g2\)"):
         rb_verdict(KIT, [("committed, ff", 1.01)], pending(tmp_path, "other:row  reason\n"))
-    with pytest.raises(TrimError, match="has no empsize:trim_rb:ihp-sg13g2"):
+    with pytest.raises(TrimError, match=r"has no empsize:trim:cgmbias \(ihp-sg13g2\)"):
         rb_verdict(KIT, [("committed, ff", 1.01)], pending(tmp_path, ROW.replace("ihp-sg13g2", "sky130A")))
 
 
 def test_rb_row_with_nothing_under_it_fails(tmp_path):
-    with pytest.raises(TrimError, match="remove empsize:trim_rb:ihp-sg13g2"):
+    with pytest.raises(TrimError, match=r"remove empsize:trim:cgmbias \(ihp-sg13g2\)"):
         rb_verdict(KIT, [], pending(tmp_path, ROW))
     assert "holds 1 %" in rb_verdict(KIT, [], pending(tmp_path, ""))[0]
 
 
 def test_rb_row_without_reason_or_pending_file_fails(tmp_path):
     with pytest.raises(TrimError, match="gives no reason"):
-        rb_verdict(KIT, [("committed, ff", 4.21)], pending(tmp_path, "empsize:trim_rb:ihp-sg13g2\n"))
+        rb_verdict(KIT, [("committed, ff", 4.21)], pending(tmp_path, "empsize:trim:cgmbias\n"))
     with pytest.raises(TrimError, match="is missing"):
         rb_verdict(KIT, [("committed, ff", 4.21)], tmp_path / "none")
+    with pytest.raises(TrimError, match="no reason for ihp-sg13g2"):
+        rb_verdict(KIT, [("committed, ff", 4.21)], pending(tmp_path, "empsize:trim:cgmbias  ihp-sg13g2: \n"))
 
 
 def test_headroom_limit_is_50_mv():

@@ -42,3 +42,21 @@ def test_passive_corner_is_swapped_into_the_device_section():
     assert "parameters_res_nom.spice" in model_header(KIT, "tt")
     with pytest.raises(KitError):
         model_header(KIT, "sf_hot")
+
+
+# SHARED BENCH PARTS
+def test_shared_part_is_read_in():
+    from empsize.spice import inline
+    lines = inline(["top", ".include $ROOT/benches/common/bias.sp", ".end"])
+    assert lines[0] == "top" and lines[-1] == ".end" and "set num_threads=1" in lines
+
+
+def test_missing_or_looping_shared_part_fails(tmp_path, monkeypatch):
+    import empsize.spice as spice
+    with pytest.raises(spice.SimulationError, match="there is no file"):
+        spice.inline([".include $ROOT/benches/common/none.sp"])
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "loop.sp").write_text("* part\n.include $ROOT/benches/loop.sp\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError, match="includes itself"):
+        spice.inline([".include $ROOT/benches/loop.sp"])

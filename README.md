@@ -57,6 +57,8 @@ package comes first on the path, so that a patched copy builds with its own code
 | Command | Does |
 | --- | --- |
 | `empsize trim cgmbias --kit sky130A --bits 3` | resistor TCs from ngspice sweeps and from the model card, the drift of the core with an ideal Rb, the trim range placed from both, and the code table in `build/trim/sky130A/` (`doc/constant_gm_study.rst`) |
+| `empsize trim cgmbias --kit ihp-sg13g2 --bits 3` | the same on SG13G2, with `rhigh` units kept out of the trim where Rb cannot hold its value over the codes; the Rb miss at the resistor corners stands on `signoff/pending` (`doc/cgmbias_sg13g2.rst`) |
+| `python3 -m empsize emit cgmbias --kit ihp-sg13g2 --out build/ihp-sg13g2/cgmbias --netlist-only` | the SG13G2 netlist and its nodeset; no layout on SG13G2 in this release |
 | `python3 -m empsize emit cgmbias --kit sky130A --out build/cgmbias` | SPICE netlist, GDS and LEF of cgmbias from `designs/sky130A/cgmbias.toml`, and `cgmbias_nodeset.spice` for the bias bench |
 | `python3 -m empsize lut --kit sky130A --dev nfet_01v8 --jobs 3` | gm/ID tables of one device, one per corner, in `build/lut/` (`doc/lut.rst`) |
 | `python3 -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos` | the same for SG13G2; `--short` selects the short grid of the tests |
@@ -73,7 +75,7 @@ package comes first on the path, so that a patched copy builds with its own code
 | `python3 -m empsize.trim pick` | post script of the bias bench: the trim code with the least gm spread |
 | `python3 -m empsize.trim audit FILE...` | checks the chosen code of recorded bias runs without `choose_code` |
 | `python3 -m empsize.trim cardtc --kit sky130A` | command bench: the trimmed code with the model-card TC of `res_xhigh_po`, read from the kit's model file, restored |
-| `python3 -m empsize.study constant-gm --kit sky130A` | thesis equations 2.6 and 2.11 with MOS parameters from ngspice against the core at every code; `--plot` and `--rst` write the figure and tables of `doc/constant_gm_study.rst` |
+| `python3 -m empsize.study constant-gm --kit sky130A` | thesis equations 2.6 and 2.11 with MOS parameters from ngspice against the core at every code; `--plot` and `--rst` write the figure and tables of `doc/constant_gm_study.rst` (also `--kit ihp-sg13g2`) |
 | `python3 -m empsize.study first-sizing` | Rb from thesis equation 2.6, corrected by one ngspice run of the core |
 | `python3 -m empsize.study bias-points` | NBIAS, PBIAS, NCAS, PCAS and the supply current of the schematic at every corner |
 | `python3 -m empsize.study core-length` | gm drift of the core with an ideal zero-TC Rb, for several sizes of M1 |
@@ -91,7 +93,8 @@ name fails on one line with status 2 and writes nothing (`--kit nokit`), and so 
 second resistor material and a missing model file for `trim`. `empsize verify` fails the same way on a wrong kit, an
 unknown corner, `--mc 0`, a garbled seed and a block not built. Its verdicts are signoff's. Every command checks
 that it can write its output folders before it runs, `size` names a missing transistor table with the command that
-builds it, and `emit` writes all views or none. The SG13G2 views are not built yet and stand on `signoff/pending`.
+builds it, and `emit` writes all views or none. On SG13G2 only the cgmbias netlist is built; `signoff/fcota_sg13g2.toml`
+holds its bias and startup rows on the schematic at every SG13G2 corner, and the rest stands on `signoff/pending`.
 
 ## Python
 
