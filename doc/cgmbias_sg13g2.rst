@@ -18,12 +18,12 @@ those of SKY130. What differs is the string Rb, made of ``rhigh`` and ``rppd``, 
 Rb runs from RS to VSS:
 
 - seven ``rhigh`` units in bits of 1, 2 and 4, each bit shorted by an NMOS switch on the inverted trim bit,
-- four more ``rhigh`` units that no code moves,
+- three more ``rhigh`` units that no code moves,
 - seven ``rppd`` units in bits of 1, 2 and 4, each bit shorted by a switch on the trim bit,
 - a fixed part of four ``rppd`` segments.
 
-Trim bit k moves 2**k units from ``rppd`` to ``rhigh``, so the ``rhigh`` share of Rb runs from 15.1 % at code 0 to
-41.7 % at code 7. Rb is 11.73 kohm at tt and 27 degC at every code.
+Trim bit k moves 2**k units from ``rppd`` to ``rhigh``, so the ``rhigh`` share of Rb runs from 13.7 % at code 0 to
+45.7 % at code 7. Rb is 11.73 kohm at tt and 27 degC at every code.
 
 Ports
 -----
@@ -63,10 +63,10 @@ MC3, MC4        PCAS source and diode  2/1, 0.8/1        1   PCAS
 ==============  ============  ======================  =======================
 Resistor        Material      W x L (um)              R at 27 degC, tt (ohm)
 ==============  ============  ======================  =======================
-RX0 to RX6      ``rhigh``     4 x 1.165 (trim unit)   444.2
-RX7 to RX10     ``rhigh``     4 x 1.165 (fixed)       444.2
-RH0 to RH6      ``rppd``      2 x 3.165 (trim unit)   444.0
-RH7 to RH10     ``rppd``      1 x 6.385 (fixed)       1710.4
+RX0 to RX6      ``rhigh``     4 x 1.43 (trim unit)    536.1
+RX7 to RX9      ``rhigh``     4 x 1.43 (fixed)        536.1
+RH0 to RH6      ``rppd``      2 x 3.875 (trim unit)   536.0
+RH7 to RH10     ``rppd``      1 x 5.92 (fixed)        1591.0
 ==============  ============  ======================  =======================
 
 The resistances are those of ``empsize trim cgmbias --kit ihp-sg13g2 --bits 3``.
@@ -81,7 +81,7 @@ At 1.08 V and -55 degC (ss) the core holds the diode M3, the saturation voltage 
 about 0.62 V in all, so M2 keeps about 0.46 V above VDSAT. ``python3 -m empsize.study headroom --kit ihp-sg13g2``
 runs one ``.op`` of the schematic at code 7 at ``ss_rlow_lv`` and 125 degC, ``ff_rhigh`` and -55 degC, and ss
 and -55 degC, and fails below 50 mV of VDS - VDSAT on any core or cascode-generator device (design review T3). The
-least margin of the committed point is 108 mV (MC3 at ``ss_rlow_lv`` and 125 degC). The cascode generator set the
+least margin of the committed point is 102 mV (MC3 at ``ss_rlow_lv`` and 125 degC). The cascode generator set the
 diode widths: with the SKY130 shapes scaled down (MC2 0.3/2, MC4 0.6/2) MC3 fell to -96 mV there, and the diodes
 were widened to 0.45/2 and 0.8/1.
 
@@ -116,54 +116,67 @@ the optimum of every corner between codes 1 and 6, the chosen code within 10 % w
 within 1 % over the codes. Both SG13G2 resistors are ``r3_cmc`` devices through OSDI, so ngspice keeps their model
 TCs, and the command reports no dropped card. The simulated and the card TC sets are the same.
 
-The corner optima run from 20.4 % (ss) to 37.5 % (ff) of Rb in ``rhigh``. A range that starts at 0 % must then
-reach past 37.5 % with a code to spare, and the resistor corners move ``rhigh`` by about 24 % and ``rppd`` by about
-10 %. Rb at 27 degC therefore moves over the codes at every corner but tt. The placement keeps whole ``rhigh``
-units out of the trim when no range from zero holds Rb, so that the range spans the optima alone. It takes the
-number of units and the unit size that move Rb least. The committed string is that placement:
+The prediction of a code's gm takes each part of the string at its own value at the corner, with the shares of
+the typical corner, because the resistor corners move ``rhigh`` by about 24 % and ``rppd`` by about 10 %. The
+corner optima then run from 18.4 % (ss) to 41.0 % (ff) of Rb in ``rhigh``, in shares at tt. A range that starts at
+0 % must reach past 41 % with a code to spare, and every code then moves Rb at 27 degC at every corner but tt. The
+placement keeps whole ``rhigh`` units out of the trim where no range from zero holds Rb, so that the range spans
+the optima alone, and takes the number of units and the unit size that move Rb least. The committed string is that
+placement. ``empsize trim cgmbias --kit ihp-sg13g2 --bits 3`` prints for it:
 
-==========  ==============  ===========  ================  ===============================
-Corner      Optimum share   Chosen code  gm spread (%)     Rb at 27 degC over codes (%)
-==========  ==============  ===========  ================  ===============================
-tt          29.73 %         4            1.10              0.01
-ss          20.40 %         1            0.97              2.83 (committed), 3.23 (placement)
-ff          37.49 %         6            0.99              3.71 (committed), 4.21 (placement)
-ss_rlow     30.54 %         4            0.99              3.71, 4.21
-ff_rhigh    29.04 %         4            1.25              2.83, 3.23
-ss_rlow_lv  22.47 %         2            1.21              3.71, 4.21
-==========  ==============  ===========  ================  ===============================
+==========  ===========  ===============  ==============================
+Corner      Chosen code  gm spread (%)    Rb at 27 degC over codes (%)
+==========  ===========  ===============  ==============================
+tt          3            1.36             0.02
+ss          1            0.97             3.99
+ff          6            0.97             5.21
+ss_rlow     4            1.33             5.21
+ff_rhigh    3            1.18             3.99
+ss_rlow_lv  3            1.35             5.21
+==========  ===========  ===============  ==============================
 
-The figures are those that ``empsize trim cgmbias --kit ihp-sg13g2 --bits 3`` printed for the committed string.
-The Rb rule misses at the wcs and bcs corners, and the miss stands on the pending list as ``empsize:trim:cgmbias``
-(``ihp-sg13g2: out of reach ...``). The trim command fails on a miss that the list does not hold, and on a row
-that nothing misses under.
+The chosen codes and spreads are predicted from the unit sweeps and the core with an ideal Rb. The core with the
+kit's resistors agrees within 0.08 points (``python3 -m empsize.study constant-gm --kit ihp-sg13g2``,
+``doc/constant_gm_study.rst``). The Rb rule misses at the wcs and bcs corners, and the miss stands on the pending
+list as ``empsize:trim:cgmbias`` (``ihp-sg13g2: out of reach ...``). The trim command fails on a miss that the
+list does not hold, and on a row that nothing misses under.
 
 Three attempts
 ~~~~~~~~~~~~~~
+
+Rb over the codes at the worst corner, from the drawn units of each string:
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - Rb over the codes, worst corner
+     - Rb over the codes
+     - Code to spare
    * - Range from code 0 all ``rppd``, units of 966 ohm (``rhigh`` 2 x 1.245 um), the first design point
      - 9.54 %
-   * - Four ``rhigh`` units outside the trim, units of 444 ohm (``rhigh`` 4 x 1.165 um), the committed point
-     - 4.21 % (placement), 3.71 % (drawn)
-   * - Five ``rhigh`` units outside the trim, units of 394 ohm (``rhigh`` 2 x 0.445 um)
+     - holds
+   * - Four ``rhigh`` units outside the trim, units of 444 ohm (``rhigh`` 4 x 1.165 um), placed with each part at
+       its typical share at every corner
+     - 4.21 %
+     - broken at ss and ff once each part keeps its own value
+   * - Five ``rhigh`` units outside the trim, units of 394 ohm (``rhigh`` 2 x 0.445 um), placed the same way
      - 2.86 %
+     - not checked with the corrected prediction
+   * - Three ``rhigh`` units outside the trim, units of 536 ohm (``rhigh`` 4 x 1.43 um), the committed point
+     - 5.21 %
+     - holds
 
 The third attempt gains because a unit of 0.22 squares is mostly contact head, which moves less over the resistor
-corners than the body. A body that short is not a sound unit to match or to draw, so the committed point keeps
-units of 0.29 squares. Wider units do not help: the corner move of ``rhigh`` over ``rppd`` is 13.4, 14.1, 14.5, 14.7
-and 14.9 points for units of 0.5, 1, 2, 4 and 8 um width at two and eight squares (one ``.op`` a corner).
+corners than the body. A body that short is not a sound unit to match or to draw. Wider units do not help: the
+corner move of ``rhigh`` over ``rppd`` is 13.4, 14.1, 14.5, 14.7 and 14.9 points for units of 0.5, 1, 2, 4 and
+8 um width at two and eight squares (one ``.op`` a corner).
 
 The rule cannot hold with two materials whose corners differ. Rb moves by at least the share that the range must
-span, (37.5 - 20.4) % x 7/5 = 23.9 % of Rb, times the 14.5-point difference of the materials, about 3.5 %. Only
-a third material that moves with ``rppd`` over the corners and carries a negative TC could hold 1 %, and SG13G2
-has none (``rsil`` has a positive TC). The code moves the bias current by the same few percent at a resistor
-corner, on top of the 10 to 25 % that the corner itself moves Rb. Every OTA row is taken at every code, so the
-SG13G2 OTA will carry this in its own rows.
+span, (41.0 - 18.4) % x 7/5 = 31.6 % of Rb, times the 14.5-point difference of the materials, about 4.6 %, and
+about 5 % once divided by the lower Rb of the bcs corner. Only a third material that moves with ``rppd`` over the
+corners and carries a negative TC could hold 1 %, and SG13G2 has none (``rsil`` has a positive TC). At a resistor
+corner the code moves the bias current by these few percent, on top of the 10 to 24 % that the corner itself moves
+Rb. Every OTA row is taken at every code, so the SG13G2 OTA will carry this in its own rows.
 
 Results
 -------
@@ -183,9 +196,8 @@ runs at -55, 27 and 125 degC. Every crossing holds, so none is kept as a corner.
 
 .. include:: cgmbias_sg13g2_results.rst
 
-The new-seed draw gives a worst spread of 3.86 % with a sigma of 0.90 %. The run of CI (seed fixed by signoff)
-gives 5.09 % with a sigma of 1.04 %. In both, mismatch samples choose codes 0 to 7, so some samples sit at an end of
-the range.
+The figures of the new-seed draw and of the run of CI (seed fixed by signoff) are in the tables above. In both,
+mismatch samples choose codes across the whole range, so some samples sit at an end of it.
 
 Differences from SKY130
 -----------------------

@@ -197,13 +197,12 @@ Prediction against simulation
 .. include:: constant_gm_tables_sg13g2.rst
    :start-after: .. table of codes
 
-At tt the trim's prediction meets the core to within 0.01 points and both choose code 4. At the other corners the
-prediction is off by 0.69 to 0.93 points, and at ff, ss_rlow and ss_rlow_lv the core's best code is one above the
-predicted one. The trim gives a unit of either material the same share of Rb. That holds at tt, where the units are
-drawn equal (444.0 ohm of ``rppd`` and 444.2 ohm of ``rhigh`` at 27 degC), but the resistor corners move a
-``rhigh`` unit by +23 and -23 % (ss and ff) and an ``rppd`` unit by only +9 and -9 %. The same prediction fed
-with the simulated R(T) of each string (V(RS) / I(Rb) of the core run) meets the core to within 0.07 points at tt,
-ss and ff, so the miss lies in the trim's model of the string and not in its model of the core.
+The trim places the string with the units of tt and takes each part of it at its own value at the corner. The
+resistor corners move a ``rhigh`` unit by about +24 and -24 % (ss and ff) and an ``rppd`` unit by about +10 and
+-10 %, so the shares of the two materials move with the corner. With that, the prediction meets the core with the
+kit's resistors within 0.08 points at every corner, and both choose the same code. Before, both materials kept
+their typical shares at every corner, and the prediction missed the core by up to 0.93 points and the best code by
+one at ff, ss_rlow and ss_rlow_lv (design review H2).
 
 gm against temperature
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -213,8 +212,8 @@ gm against temperature
    gm of the replica at tt for every code on SG13G2. Left: the core with the kit's resistors (solid) and the trim's
    prediction (dotted). Right: the prediction with the card TCs, the same as the simulated ones here.
 
-Unlike SKY130, the codes fan out from a common point at 27 degC with the simulated TCs. Code 4 spreads by 1.10 %
-from -55 to 125 degC at tt, and codes 0 and 7 fall and rise by 4 to 5 %.
+Unlike SKY130, the codes fan out from a common point at 27 degC with the simulated TCs. Code 3, the choice at tt,
+spreads by 1.36 % from -55 to 125 degC, and codes 0 and 7 fall and rise by about 5.5 %.
 
 Equations against simulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -233,8 +232,8 @@ The bias currents at tt:
 What the gap means on SG13G2
 ----------------------------
 
-Equation 2.6 is 3.1 to 24.8 % low and equation 2.11 14.0 to 32.4 % low. Both gaps shrink with temperature at every
-corner, because the trimmed gm is nearly flat while Rb falls (12.39 to 11.12 kohm at tt). That fall is the negative
+Equation 2.6 is 3.0 to 24.8 % low and equation 2.11 13.9 to 32.4 % low. Both gaps shrink with temperature at every
+corner, because the trimmed gm is nearly flat while Rb falls (12.32 to 11.19 kohm at tt). That fall is the negative
 Rb TC that cancels the core's own drift, and gm of the core with an ideal Rb falls with temperature on SG13G2
 (8.5 % peak to peak at tt in the ideal-Rb table of ``empsize trim``), the opposite of SKY130.
 
@@ -245,12 +244,12 @@ with both. At 25 degC, gm Rb is:
 ==========  ====  ========  =================  ============  =====  ===============
 Corner      Code  As drawn  M2 bulk on source  Ideal mirror  Both   I(M1) / I(M2)
 ==========  ====  ========  =================  ============  =====  ===============
-tt          4     1.208     1.326              1.164         1.280  1.0296
+tt          3     1.208     1.326              1.164         1.280  1.0296
 ss          1     1.131     1.243              1.105         1.217  1.0180
-ff          7     1.255     1.374              1.197         1.314  1.0391
-ss_rlow     5     1.174     1.287              1.136         1.249  1.0262
-ff_rhigh    3     1.236     1.357              1.187         1.305  1.0329
-ss_rlow_lv  3     1.081     1.188              1.060         1.168  1.0145
+ff          6     1.255     1.374              1.197         1.314  1.0391
+ss_rlow     4     1.174     1.288              1.136         1.249  1.0262
+ff_rhigh    3     1.237     1.358              1.187         1.306  1.0329
+ss_rlow_lv  3     1.080     1.187              1.060         1.167  1.0145
 ==========  ====  ========  =================  ============  =====  ===============
 
 Equation 2.6 gives 1 for K = 4. We read the gap as three terms:
@@ -273,7 +272,7 @@ Equation 2.6 gives 1 for K = 4. We read the gap as three terms:
 On SKY130 the body effect (a factor of 1.22) cancels most of the moderate-inversion rise and the mirror is exact.
 On SG13G2 the body effect is a factor of 1.10 and the mirror adds 2 to 6 %, so equation 2.6 is up to 25 % low. The
 first sizing on SG13G2 shows the same: Rb from equation 2.6 for 100 uS gives 117 uS in the core and had to be
-raised by 17 % (cgmbias on SG13G2: first design point, First sizing).
+raised by 17 % (``doc/cgmbias_sg13g2.rst``, Core).
 
 The extraction on PSP differs from BSIM4 in the following ways:
 
@@ -295,10 +294,6 @@ Open points
   stricter of the two.
 - The placement uses the schematic units at 10 mV. The switches and the extracted wiring are left out of it. The
   extracted bias bench is the check that covers them.
-- On SG13G2 the trim's model of the string gives both materials the same share of a unit at every corner, which
-  misses the core by up to 0.93 points and the best code by one at ff, ss_rlow and ss_rlow_lv. The trim places the
-  committed string with the units of tt, while this study places it with each corner's own units, so the two also
-  differ at ff_rhigh (code 4 against 3, and the core gives 3).
 - The PMOS mirror error and the DIBL of M2 on SG13G2 are part of the drift that the trim cancels, and both move
   with VDD, so the best code does too (5 at ss_rlow and 3 at ss_rlow_lv, with the same models). Mismatch of the
   core has not been simulated on SG13G2.

@@ -305,7 +305,7 @@ those are built.
        60 dB at ss, 1.08 V and 125 degC with 2 um lengths.
      - high
      - open: the SG13G2 sizing decides the gain from its tables first
-     - not built yet; ``signoff/pending`` (``fcota_sg13g2:spec:*``)
+     - not built yet; ``signoff/pending`` (``fcota_sg13g2:spec:dc_gain`` and the other OTA rows)
    * - F2
      - With wire resistance every device terminal lands on a wire piece, so the margins check found none of the 19
        devices.
@@ -554,6 +554,56 @@ Found while holding the sizer to the loop bench
      - Cubics in L within a model bin and in VDS for gds, and a grid with VDS nodes at the bend into saturation
        and nine temperatures.
      - ``python3 -m empsize.lutcheck`` (``doc/lut.rst``); ``tests/test_lutcheck.py`` with its listed misses
+
+Found while bringing cgmbias to SG13G2
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - On SG13G2 the resistor corners move ``rhigh`` by about 24 % and ``rppd`` by about 10 %, so with a range
+       from code 0 the codes moved Rb at 27 degC by up to 9.5 % at the wcs and bcs corners, against 1 %. A first
+       draft limited the rule to tt on SG13G2, which would have eased a check of ours.
+     - medium
+     - The rule holds at every corner. The placement keeps whole ``rhigh`` units out of the trim where no range
+       from zero holds Rb and takes the least move of Rb, 5.21 % on the committed string. The miss stands on
+       ``signoff/pending`` as out of reach with its analysis and three attempts, and the trim command fails on a
+       miss that the list does not hold and on a row with nothing under it.
+     - ``tests/test_placement.py`` (Rb just past 1 % in both orders, hand calculation, units outside the trim,
+       out of reach), ``tests/test_cgmbias_sg13g2.py`` (listed, unlisted, stale and garbled rows);
+       ``empsize trim cgmbias --kit ihp-sg13g2 --bits 3`` in CI
+   * - H2
+     - The trim predicted a code's gm with both materials at their typical shares of Rb at every corner. On
+       SG13G2 that missed the core by up to 0.93 points and the best code by one at ff, ss_rlow and ss_rlow_lv,
+       and the string it had placed broke the code to spare at ss and ff once the prediction was corrected.
+     - medium
+     - Each part of the string keeps its own 27 degC value at the corner (``Corner.scale``), in the trim and in
+       the study, and the string was placed again. The prediction now meets the core within 0.08 points on
+       SG13G2 and 0.01 on SKY130, where the placement still reproduces the committed string.
+     - ``tests/test_placement.py`` (weights of the parts); ``python3 -m empsize.study constant-gm`` on both kits
+       (``doc/constant_gm_study.rst``)
+   * - H3
+     - The bias and startup decks named the SKY130 replica, the startup deck's reference ``.op`` started from
+       SKY130 levels (PBIAS 1.25 V below VDD, outside a 1.08 V supply), and its least reference current was the
+       SKY130 replica's.
+     - medium
+     - Each kit has its own short deck with its replica (M1's size), supply, least current and nodeset, and
+       includes the shared body in ``benches/common/``. The project's assembler reads the body in as signoff does.
+     - ``tests/test_spice.py`` (body read in, missing and looping parts fail); ``signoff run
+       signoff/fcota_sg13g2.toml`` in CI, with ``startup_disabled`` caught on the SG13G2 schematic
+   * - H4
+     - The constant-gm extraction swept VGS to 1.8 V and read SKY130 probes, so it stopped on SG13G2.
+     - low
+     - The sweeps come from the kit's ``[constgm]`` section, and an entry past the kit's highest supply fails
+       before ngspice runs.
+     - ``tests/test_constgm_sg13g2.py`` (extraction against a second simulation, bad kit entries)
 
 Found by a new user
 -------------------

@@ -71,9 +71,12 @@ class Placement:
 
     def ratio(self, corner, share, tcs):
         """Rb(T) / Rb(27 C) at a share of the second material; past the range the first material's units go
-        negative, which is only used to find an optimum outside it."""
+        negative, which is only used to find an optimum outside it. The shares are those of the typical corner, and
+        each part keeps its own 27 C value at this corner."""
         fixed, first, second = corner.resistors[tcs]
-        return (1 - self.top - self.offset) * fixed + (self.top + self.offset - share) * first + share * second
+        weights = [(1 - self.top - self.offset) * corner.scale[0], (self.top + self.offset - share) * corner.scale[1],
+                   share * corner.scale[2]]
+        return (weights[0] * fixed + weights[1] * first + weights[2] * second) / sum(weights)
 
     def spreads(self, corner, tcs):
         return [gm_spread(predicted_gm(corner, self.ratio(corner, self.share(code), tcs))) for code in range(self.codes)]

@@ -128,14 +128,18 @@ def code_string(kit, bias, kinds, code, index, bits):
                      f"{sizes(kit, part.kind, part.width, part.length)}" for number, part in enumerate(parts))
 
 
-def study_corner(kit, bias, kinds, name, folder, bits):
-    """The trim's prediction, the core at every code with the kit's resistors, and the MOS parameters."""
+def study_corner(kit, bias, kinds, name, folder, bits, typical=None):
+    """The trim's prediction, the core at every code with the kit's resistors, and the MOS parameters. The string is
+    placed from the units at the typical corner (sweeps, Rb) as the trim places it, and each unit keeps its own value
+    at this corner."""
     from . import constgm
     from .placement import judge, predicted_gm
     from .trim import choose_code, drawn_placement, fixed_second, gm_spread, measure_corner, run_core
     folder = Path(folder)
     corner, sweeps, rb, _ = measure_corner(kit, bias, name, kinds, folder / "trim")
-    drawn = drawn_placement(sweeps, rb, bits, fixed_second(bias, kinds))
+    base, base_rb = typical or (sweeps, rb)
+    corner.scale = tuple(item.room / start.room for item, start in zip(sweeps[:3], base[:3]))
+    drawn = drawn_placement(base, base_rb, bits, fixed_second(bias, kinds))
     predicted = judge(drawn, corner)
     curves = {tcs: [predicted_gm(corner, drawn.ratio(corner, drawn.share(code), tcs)) for code in range(2 ** bits)]
               for tcs in ("simulated", "card")}
@@ -247,11 +251,14 @@ def constant_gm(kit, folder, jobs=None, progress=None):
     from concurrent.futures import ThreadPoolExecutor
     from .blocks.cgmbias import BITS, ConstantGmBias
     from .trim import materials
+    from .trim import measure_corner
     kinds = materials(kit)
     bias = ConstantGmBias.from_design(kit)
+    typical = "tt" if "tt" in kit.corners else list(kit.corners)[0]
+    _, sweeps, rb, _ = measure_corner(kit, bias, typical, kinds, Path(folder) / typical / "trim")
 
     def one(name):
-        result = study_corner(kit, bias, kinds, name, Path(folder) / name, BITS)
+        result = study_corner(kit, bias, kinds, name, Path(folder) / name, BITS, (sweeps, rb))
         result["rows"] = equations(bias, result["cores"][result["code"]], result["parameters"], result["temperatures"])
         if progress:
             progress(f"{name} done")

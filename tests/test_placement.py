@@ -159,7 +159,8 @@ def test_rb_out_of_reach_returns_the_least_move_with_its_faults():
     placement, outcomes = place(corners, 3)
     faults = [fault for outcome in outcomes for fault in outcome.faults]
     assert faults and all(fault.startswith("Rb over the codes") for fault in faults)
-    assert placement.fixed > 0 and placement.share(1) <= 0.2 and placement.share(6) >= 0.37
+    assert placement.fixed > 0
+    assert all(placement.share(1) <= outcome.optimum["card"] <= placement.share(6) for outcome in outcomes)
     # a range from zero moves Rb by at least 6/5 of the span more
     assert max(placement.rb_moved(item) for item in corners) < Placement(3, 0.37 / 6).rb_moved(corners[0])
 
@@ -169,3 +170,13 @@ def test_garbled_scale_fails(scale):
     good = corner("a", 0.08)
     with pytest.raises(PlacementError, match="scale"):
         Corner("a", TEMPERATURES, good.gm, good.sensitivity, good.resistors, scale)
+
+
+def test_ratio_weighs_each_part_by_its_own_value_at_the_corner():
+    # second material 20 % up at this corner: at a 50 % share it holds 0.6 of 1.1 of Rb at 27 C
+    item = corner("a", 0.1, simulated=CARD)
+    item.scale = (1.0, 1.0, 1.2)
+    placement = Placement(1, 0.5)           # codes 0 and 1, no fixed segment
+    ratio = placement.ratio(item, 0.5, "card")
+    first, second = item.resistors["card"][1], item.resistors["card"][2]
+    assert ratio == pytest.approx((0.5 * first + 0.6 * second) / 1.1)
