@@ -80,7 +80,7 @@ Headroom
 At 1.08 V and -55 degC (ss) the core holds the diode M3, the saturation voltage of M2 and the drop across Rb,
 about 0.62 V in all, so M2 keeps about 0.46 V above VDSAT. ``python3 -m empsize.study headroom --kit ihp-sg13g2``
 runs one ``.op`` of the schematic at code 7 at ``ss_rlow_lv`` and 125 degC, ``ff_rhigh`` and -55 degC, and ss
-and -55 degC, and fails below 50 mV of VDS - VDSAT on any core or cascode-generator device (design review T3). The
+and -55 degC, and fails below 50 mV of VDS - VDSAT on any core or cascode-generator device (design review T3). CI runs it. The
 least margin of the committed point is 102 mV (MC3 at ``ss_rlow_lv`` and 125 degC). The cascode generator set the
 diode widths: with the SKY130 shapes scaled down (MC2 0.3/2, MC4 0.6/2) MC3 fell to -96 mV there, and the diodes
 were widened to 0.45/2 and 0.8/1.

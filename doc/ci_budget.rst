@@ -2,10 +2,11 @@ CI budget
 =========
 
 CI must end within 60 minutes, also on a machine with two cores. ``.ci/run`` installs the Python packages,
-runs the tests, builds the views of cgmbias and fcota and the primitive test cells from source, runs the own
-layout checks (centroid, guard ring, compliance on the extracted fcota), runs ``empsize trim cgmbias`` and the
-constant-gm study, runs ``signoff run`` on ``signoff/primitives.toml`` (drc and lvs) and on ``signoff/fcota.toml``
-whole, and prints the pending list.
+runs the tests, builds the views of cgmbias and fcota, the SG13G2 netlist of cgmbias and the primitive test cells
+from source, runs the own layout checks (centroid, guard ring, compliance on the extracted fcota), runs
+``empsize trim cgmbias`` and the constant-gm study on both kits and the headroom study of the SG13G2 bias, runs
+``signoff run`` on ``signoff/primitives.toml`` (drc and lvs), on ``signoff/fcota.toml`` and on
+``signoff/fcota_sg13g2.toml`` whole, and prints the pending list.
 
 Both cells are extracted with wire resistance (``parasitics = "rc"``), and ngspice solves every bench with KLU
 (``[spice] options = "klu"``), except the noise deck, which selects Sparse because ngspice runs no ``.noise`` with
