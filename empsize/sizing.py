@@ -16,7 +16,8 @@ SPEC_KEYS = {"block": str, "vdd": float, "load_pf": float, "common_mode": float,
              "corners": list, "trim_code": int}
 TARGET_KEYS = ("ugf_mhz", "dc_gain_db", "fold_pole_ratio", "rout_ratio", "current_ua", "compliance_v")
 CHOICE_KEYS = ("lengths", "input_gmid", "input_max_w", "cascode_gmid", "source_over_tail", "junction_ff_per_um")
-TABLE_DEVICES = {"nfet": "nfet_01v8", "pfet": "pfet_01v8"}
+LEVEL_KEYS = ("input_vds", "input_vsb", "tail", "fold_drop", "fold_start", "tail_drop", "cascode_vds", "cascode_vsb",
+              "pcascode_vsb", "mirror_vds", "mirror_drain")
 
 
 class Unmet(SizeError):
@@ -35,6 +36,7 @@ def read_spec(path):
     missing = [key for key in SPEC_KEYS if key not in data]
     missing += [f"targets.{key}" for key in TARGET_KEYS if key not in data.get("targets", {})]
     missing += [f"choices.{key}" for key in CHOICE_KEYS if key not in data.get("choices", {})]
+    missing += [f"levels.{key}" for key in LEVEL_KEYS if key not in data.get("levels", {})]
     if missing:
         raise SizeError(f"{path}: incomplete specification, no {', '.join(missing)}")
     for key, kind in SPEC_KEYS.items():
@@ -44,6 +46,7 @@ def read_spec(path):
             raise SizeError(f"{path}: {key} = {data[key]!r} is not a {kind.__name__}")
     numbers = [data["targets"][key] for key in TARGET_KEYS if key != "current_ua"]
     numbers += [data["choices"][key] for key in ("input_max_w", "source_over_tail", "junction_ff_per_um")]
+    numbers += [data["levels"][key] for key in LEVEL_KEYS]
     lists = [data["targets"]["current_ua"], data["choices"]["lengths"], data["choices"]["input_gmid"],
              data["choices"]["cascode_gmid"], data["temperatures"]]
     if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in numbers) or \
@@ -54,6 +57,10 @@ def read_spec(path):
         raise SizeError(f"{path}: targets.current_ua must give a lower and an upper bound")
     if not 0 < data["common_mode"] < 1:
         raise SizeError(f"{path}: common_mode is a fraction of VDD")
+    wrong = [key for key in LEVEL_KEYS if isinstance(data["levels"][key], (int, float))
+             and not 0 <= data["levels"][key] < data["vdd"]]
+    if wrong:
+        raise SizeError(f"{path}: levels.{wrong[0]} = {data['levels'][wrong[0]]:g} V is outside the supply")
     if not data["load_pf"] > 0:
         raise SizeError(f"{path}: load_pf = {data['load_pf']:g}, but the load must be above 0 pF")
     return data
@@ -112,18 +119,20 @@ class Devices:
         self.kit = kit
         self.tables = {}
         self.folder = folder
+        self.names = {kind: device for device, kind in kit.data["lut"]["devices"].items()}
+        self.width = kit.data["lut"]["width"]
 
     def table(self, kind, corner):
         section = self.kit.corner(corner).section
         key = (kind, section)
         if key not in self.tables:
-            self.tables[key] = load(self.kit.name, TABLE_DEVICES[kind], section, self.folder)
+            self.tables[key] = load(self.kit.name, self.names[kind], section, self.folder)
         return self.tables[key]
 
     def require(self, corners):
         """Reads every table that the corners need, so that a missing one is named before any run."""
         for corner in corners:
-            for kind, device in TABLE_DEVICES.items():
+            for kind, device in self.names.items():
                 try:
                     self.table(kind, corner)
                 except LutError as error:

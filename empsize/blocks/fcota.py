@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ..cell import Array, Cell, Device, Instance, Port, Row, SizeError
 from ..gmid import GridError
-from ..kits import Kit, KitError
+from ..kits import Kit
 from ..lut import LutError
 from ..netlist import regions
 from ..sizing import Devices, Point, Unmet, bias_levels, even, judge, kit_grid, read_spec
@@ -167,11 +167,9 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
     kit = design.kit
     say = progress or (lambda text: None)
     spec = read_spec(spec) if not isinstance(spec, dict) else spec
-    if kit.name != "sky130A":
-        raise KitError(f"the folded-cascode sizer has no rules for {kit.name} yet")
     if abs(spec["vdd"] - design.vdd) > 1e-9:
         raise SizeError(f"the specification is for {spec['vdd']:g} V, the design for {design.vdd:g} V")
-    targets, choices = spec["targets"], spec["choices"]
+    targets, choices, guess = spec["targets"], spec["choices"], spec["levels"]
     compliance = targets["compliance_v"]
     devices = Devices(kit, tables or "build/lut")
     devices.require(spec["corners"])
@@ -206,6 +204,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
     # The input pair is first sized for the load alone; the pass is repeated with a higher target while the
     # figures with every capacitance and the folding pole fall short of it.
     boost = 1.0
+    input_vds, input_vsb = guess["input_vds"], guess["input_vsb"]
     for _ in range(PASSES):
         # INPUT PAIR
         # In the unity-gain buffer OUT drives INN, so half the gate-source and all the gate-drain capacitance of the
@@ -216,9 +215,9 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
         for gmid in choices["input_gmid"]:
             for length in sorted(choices["lengths"], reverse=True):
                 try:
-                    density = lookup("nfet", reference, "id_w", length, 1.0, 0.3, gmid=gmid)
-                    gate = (lookup("nfet", reference, "cgg", length, 1.0, 0.3, gmid=gmid) -
-                            lookup("nfet", reference, "cgs", length, 1.0, 0.3, gmid=gmid) / 2) / 5.0
+                    density = lookup("nfet", reference, "id_w", length, input_vds, input_vsb, gmid=gmid)
+                    gate = (lookup("nfet", reference, "cgg", length, input_vds, input_vsb, gmid=gmid) -
+                            lookup("nfet", reference, "cgs", length, input_vds, input_vsb, gmid=gmid) / 2) / devices.width
                 except SizeError:
                     continue
                 current = 2 * math.pi * targets["ugf_mhz"] * boost * 1e6 * load_f / gmid
@@ -228,15 +227,17 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                     worst_gm, worst_margin = math.inf, math.inf
                     for point in points:
                         share = current * point.scale
-                        vtail = 0.3
+                        vtail = guess["tail"]
                         for _ in range(3):
-                            vgs = lookup("nfet", point, "vgs", length, point.levels["vdd"] - 0.5 - vtail, vtail,
+                            vgs = lookup("nfet", point, "vgs", length, point.levels["vdd"] - guess["fold_drop"] - vtail,
+                                         vtail,
                                          density=share / width)
                             vtail = point.vcm - vgs
                         tail_density = point.levels["ib"] / core.w
                         vdsat = lookup("nfet", point, "vdsat", core.l, max(vtail, 0.05), 0.0, density=tail_density)
                         worst_margin = min(worst_margin, vtail - vdsat)
-                        gm = share * lookup("nfet", point, "gmid", length, point.levels["vdd"] - 0.5 - vtail, vtail,
+                        gm = share * lookup("nfet", point, "gmid", length,
+                                            point.levels["vdd"] - guess["fold_drop"] - vtail, vtail,
                                             density=share / width)
                         worst_gm = min(worst_gm, gm)
                     current *= gm_needed / worst_gm
@@ -256,7 +257,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
         gmid_in, length_in, current_in, headroom = chosen
         ratio_tail = max(1, math.ceil(2 * current_in / ib - 0.05))
         current_in = ratio_tail * ib / 2
-        density_in = lookup("nfet", reference, "id_w", length_in, 1.0, 0.3, gmid=gmid_in)
+        density_in = lookup("nfet", reference, "id_w", length_in, input_vds, input_vsb, gmid=gmid_in)
         fingers_in = even(current_in / density_in / 10.0)
         width_in = round(kit_grid(kit, current_in / density_in / fingers_in) * fingers_in, 6)
         design.mos["tail"] = Mos(round(core.w * ratio_tail, 6), core.l, core.nf * ratio_tail)
@@ -275,7 +276,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                 vdd = point.levels["vdd"]
                 share = branch * point.scale
                 if role == "pcascode":
-                    vsb = 0.4
+                    vsb = guess["pcascode_vsb"]
                     for _ in range(3):
                         vsg = lookup("pfet", point, "vgs", length, vdd / 2, vsb, density=share / width)
                         fold = point.levels["pcas"] + vsg
@@ -287,8 +288,9 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                     worst = min(worst, vdd - fold - vdsat_source, fold - point.vcm - vdsat_cascode)
                 else:
                     mirror_size = design.mos.get("nmirror_trial")
-                    gate = lookup("nfet", point, "vgs", mirror_size.l, 0.3, 0.0, density=share / mirror_size.w)
-                    low = 0.2
+                    gate = lookup("nfet", point, "vgs", mirror_size.l, guess["mirror_vds"], 0.0,
+                                  density=share / mirror_size.w)
+                    low = guess["mirror_drain"]
                     for _ in range(3):
                         vgs = lookup("nfet", point, "vgs", length, point.vcm - low, low, density=share / width)
                         low = point.levels["ncas"] - vgs
@@ -306,7 +308,8 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
             for length in lengths:
                 for gmid in sorted(choices["cascode_gmid"]):
                     try:
-                        density = lookup(kind, reference, "id_w", length, 0.5, 0.2, gmid=gmid)
+                        density = lookup(kind, reference, "id_w", length, guess["cascode_vds"], guess["cascode_vsb"],
+                                         gmid=gmid)
                     except SizeError:
                         continue
                     fingers = max(1, math.ceil(branch / density / 10.0))
@@ -333,7 +336,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
         for length in sorted(choices["lengths"]):
             for gmid_mirror in choices["cascode_gmid"]:
                 try:
-                    density = lookup("nfet", reference, "id_w", length, 0.3, 0.0, gmid=gmid_mirror)
+                    density = lookup("nfet", reference, "id_w", length, guess["mirror_vds"], 0.0, gmid=gmid_mirror)
                 except SizeError:
                     continue
                 fingers = even(branch / density / 10.0)
@@ -344,7 +347,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                     continue
                 design.mos["ncascode"] = Mos(width_cn, length, fingers_cn)
                 design.mos["nmirror"] = design.mos["nmirror_trial"]
-                figures = small_signal(design, devices, points, branch, current_in, load_f, junction, lookup)
+                figures = small_signal(design, devices, points, branch, current_in, load_f, junction, lookup, guess)
                 candidates.append((length, gmid_mirror, gmid_cn, margin, figures, Mos(width_cn, length, fingers_cn),
                                    design.mos["nmirror_trial"]))
         design.mos.pop("nmirror_trial", None)
@@ -391,14 +394,14 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
 
     # PREDICTIONS
     design.predicted = predictions(design, devices, reference, bias, nominal, branch, current_in, ratio_source * ib,
-                                   lookup)
+                                   lookup, guess)
     sources = devices.sources()
     design.header = ["# generated by {command}", f"# tables: {sources}"]
     report["currents"] = {"bias_core": ib, "input": current_in, "branch": branch, "total": total}
     return report
 
 
-def small_signal(design, devices, points, branch, current_in, load_f, junction, lookup):
+def small_signal(design, devices, points, branch, current_in, load_f, junction, lookup, guess):
     """Unity-gain frequency, DC gain, folding pole, supply current and the two output resistances from the tables,
     at the currents that the mirrors give at their own VDS. A node takes the self-capacitance (cdd, css) of each
     device terminal on it, since the other terminals stay still. The junctions, which the tables leave out, are a
@@ -423,7 +426,7 @@ def small_signal(design, devices, points, branch, current_in, load_f, junction, 
         ncascode, mirror, pair = mos["ncascode"], mos["nmirror"], mos["input"]
 
         # CURRENTS AND NODES
-        tail, fold = vcm - 0.6, vdd - 0.4
+        tail, fold = vcm - guess["tail_drop"], vdd - guess["fold_start"]
         for _ in range(3):
             tail_current = levels["ib"] * tail_size.w / core.w * \
                 lookup("nfet", point, "id_w", core.l, max(tail, 0.05), 0.0, vgs=levels["nbias"]) / \
@@ -435,27 +438,27 @@ def small_signal(design, devices, points, branch, current_in, load_f, junction, 
             share_branch = source_current - share_in
             tail = vcm - at("nfet", point, "vgs", pair, fold - tail, tail, share_in)
             fold = levels["pcas"] + at("pfet", point, "vgs", cascode, fold - vcm, vdd - fold, share_branch)
-        low = 0.2
+        low = guess["mirror_drain"]
         for _ in range(3):
             low = levels["ncas"] - at("nfet", point, "vgs", ncascode, vcm - low, low, share_branch)
 
         # INPUT PAIR
-        gm_in = at("nfet", point, "gm", pair, fold - tail, tail, share_in) * pair.w / 5.0
-        gds_in = at("nfet", point, "gds", pair, fold - tail, tail, share_in) * pair.w / 5.0
-        cgg_in, cgs_in, cdd_in = (at("nfet", point, name, pair, fold - tail, tail, share_in) * pair.w / 5.0
+        gm_in = at("nfet", point, "gm", pair, fold - tail, tail, share_in) * pair.w / devices.width
+        gds_in = at("nfet", point, "gds", pair, fold - tail, tail, share_in) * pair.w / devices.width
+        cgg_in, cgs_in, cdd_in = (at("nfet", point, name, pair, fold - tail, tail, share_in) * pair.w / devices.width
                                   for name in ("cgg", "cgs", "cdd"))
 
         # PMOS SIDE
-        gds_source = at("pfet", point, "gds", source, vdd - fold, 0.0, source_current) * source.w / 5.0
-        cdd_source = at("pfet", point, "cdd", source, vdd - fold, 0.0, source_current) * source.w / 5.0
+        gds_source = at("pfet", point, "gds", source, vdd - fold, 0.0, source_current) * source.w / devices.width
+        cdd_source = at("pfet", point, "cdd", source, vdd - fold, 0.0, source_current) * source.w / devices.width
         gm_cp, gmb_cp, gds_cp, css_cp, cdd_cp = (
-            at("pfet", point, name, cascode, fold - vcm, vdd - fold, share_branch) * cascode.w / 5.0
+            at("pfet", point, name, cascode, fold - vcm, vdd - fold, share_branch) * cascode.w / devices.width
             for name in ("gm", "gmbs", "gds", "css", "cdd"))
 
         # NMOS SIDE
         gm_cn, gmb_cn, gds_cn, cdd_cn = (at("nfet", point, name, ncascode, vcm - low, low, share_branch) *
-                                         ncascode.w / 5.0 for name in ("gm", "gmbs", "gds", "cdd"))
-        gds_mirror = at("nfet", point, "gds", mirror, low, 0.0, share_branch) * mirror.w / 5.0
+                                         ncascode.w / devices.width for name in ("gm", "gmbs", "gds", "cdd"))
+        gds_mirror = at("nfet", point, "gds", mirror, low, 0.0, share_branch) * mirror.w / devices.width
 
         # FIGURES
         below_p = 1 / (gds_source + gds_in)
@@ -489,7 +492,7 @@ def small_signal(design, devices, points, branch, current_in, load_f, junction, 
     return worst
 
 
-def predictions(design, devices, point, bias, levels, branch, current_in, current_source, lookup):
+def predictions(design, devices, point, bias, levels, branch, current_in, current_source, lookup, guess):
     """ID and gm of every MOS device in saturation at tt, 27 C, from the tables and the bias levels."""
     vdd = levels["vdd"]
     vcm = point.vcm
@@ -507,8 +510,9 @@ def predictions(design, devices, point, bias, levels, branch, current_in, curren
         return lookup(kind, point, "vgs", size.l, vds, vsb, density=density)
 
     # OTA
-    tail = vcm - lookup("nfet", point, "vgs", mos["input"].l, 1.0, 0.3, density=current_in / mos["input"].w)
-    fold = vdd - 0.4
+    tail = vcm - lookup("nfet", point, "vgs", mos["input"].l, guess["input_vds"], guess["input_vsb"],
+                        density=current_in / mos["input"].w)
+    fold = vdd - guess["fold_start"]
     predict("MT", "nfet", mos["tail"], levels["nbias"], tail)
     for name in ("M1", "M2"):
         from_current(name, "nfet", mos["input"], current_in, fold - tail, tail)
@@ -516,8 +520,9 @@ def predictions(design, devices, point, bias, levels, branch, current_in, curren
         predict(name, "pfet", mos["psource"], vdd - levels["pbias"], vdd - fold)
     for name, drain in (("MCP1", vcm), ("MCP2", vcm)):
         from_current(name, "pfet", mos["pcascode"], branch, fold - drain, vdd - fold)
-    gate = lookup("nfet", point, "vgs", mos["nmirror"].l, 0.3, 0.0, density=branch / mos["nmirror"].w)
-    low = levels["ncas"] - lookup("nfet", point, "vgs", mos["ncascode"].l, vcm - 0.2, 0.2,
+    gate = lookup("nfet", point, "vgs", mos["nmirror"].l, guess["mirror_vds"], 0.0, density=branch / mos["nmirror"].w)
+    low = levels["ncas"] - lookup("nfet", point, "vgs", mos["ncascode"].l, vcm - guess["mirror_drain"],
+                                  guess["mirror_drain"],
                                   density=branch / mos["ncascode"].w)
     for name, drain in (("MCN1", gate), ("MCN2", vcm)):
         from_current(name, "nfet", mos["ncascode"], branch, drain - low, low)

@@ -23,3 +23,16 @@ input_max_w = 200.0         # um
 cascode_gmid = [8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0]
 source_over_tail = 1.0      # current of each PMOS source over the tail current
 junction_ff_per_um = 0.5    # drain junction per um of width, which the tables leave out
+
+[levels]                    # first estimates of the sizer, V
+input_vds = 1.0             # VDS and VSB at which the input pair's gm/ID is read
+input_vsb = 0.3
+tail = 0.3                  # tail node, first estimate
+fold_drop = 0.5             # VDD over the folding nodes while the input pair is sized
+fold_start = 0.4            # VDD over the folding nodes, first estimate of the figures and predictions
+tail_drop = 0.6             # input common mode over the tail node, first estimate of the figures
+cascode_vds = 0.5           # VDS and VSB at which the cascodes' gm/ID is read
+cascode_vsb = 0.2
+pcascode_vsb = 0.4          # VDD over the folding nodes, first estimate of the PMOS cascode's margins
+mirror_vds = 0.3            # VDS at which the NMOS mirror's gm/ID and gate are read
+mirror_drain = 0.2          # drains of the NMOS mirror, first estimate
