@@ -604,6 +604,16 @@ Found while bringing cgmbias to SG13G2
      - The sweeps come from the kit's ``[constgm]`` section, and an entry past the kit's highest supply fails
        before ngspice runs.
      - ``tests/test_constgm_sg13g2.py`` (extraction against a second simulation, bad kit entries)
+   * - H5
+     - The SG13G2 cascode generator holds its own devices 102 mV above VDSAT, but its levels move against the OTA's
+       cascodes over the corners and temperature: VDD - PCAS runs from 0.590 to 0.775 V and NCAS from 0.404 to
+       0.762 V, while the gate-source voltages of the OTA's cascodes fall when hot. No PMOS cascode size keeps
+       50 mV at every point (best 38 mV), and no NMOS cascode and mirror keep 0 mV.
+     - high
+     - open: the SG13G2 OTA needs cascode levels that track its own cascodes (a replica of the OTA cascode at its
+       current density, or generator diodes in weak inversion), which changes the bias cell
+     - ``tests/test_size_sg13g2.py`` (listed miss); ``doc/fcota_sg13g2_sizing.rst``; ``signoff/pending``
+       (``empsize:api`` and the OTA rows of ``fcota_sg13g2``)
 
 Found by a new user
 -------------------
