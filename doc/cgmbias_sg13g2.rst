@@ -87,7 +87,8 @@ were widened to 0.45/2 and 0.8/1.
 
 The price is that the cascode gates sit close to NBIAS and PBIAS when cold: NCAS - NBIAS and PBIAS - PCAS are
 0.11 V at ``ff_rhigh`` and -55 degC (``python3 -m empsize.study bias-points --kit ihp-sg13g2``). The SG13G2 OTA
-must size its cascodes against these levels.
+must size its cascodes against these levels, and its sizer finds no cascode that does (design review H5,
+``doc/fcota_sg13g2_sizing.rst``).
 
 Core
 ~~~~
@@ -217,4 +218,5 @@ Open
 ----
 
 - The Rb rule over the codes at the wcs and bcs corners (Trim), listed as out of reach.
+- The cascode levels do not yet serve the OTA's cascodes on SG13G2 (design review H5).
 - The layout on SG13G2 is the next release.
