@@ -610,8 +610,9 @@ Found while bringing cgmbias to SG13G2
        0.762 V, while the gate-source voltages of the OTA's cascodes fall when hot. No PMOS cascode size keeps
        50 mV at every point (best 38 mV), and no NMOS cascode and mirror keep 0 mV.
      - high
-     - open: the SG13G2 OTA needs cascode levels that track its own cascodes (a replica of the OTA cascode at its
-       current density, or generator diodes in weak inversion), which changes the bias cell
+     - open: a trial generator sized for the OTA (``doc/fcota_sg13g2_sizing.rst``) brought the PMOS side to 59 mV
+       but left the NMOS side under 50 mV and the worst DC gain at 44 to 46 dB, so the SG13G2 OTA needs another
+       output stage (gain boosting or a second stage)
      - ``tests/test_size_sg13g2.py`` (listed miss); ``doc/fcota_sg13g2_sizing.rst``; ``signoff/pending``
        (``empsize:api`` and the OTA rows of ``fcota_sg13g2``)
 

@@ -149,10 +149,41 @@ These runs were made on the full tables with ``--jobs 4``:
 - compliance target 30, 20, 10 and 0 mV: the NMOS cascode still fails at every length,
 - NMOS lengths up to 4 um: no change to the compliance, up to 2 dB of gain.
 
-Another split of the currents or gain boosting does not help, because the limit is the operating region of the
-cascodes and mirror, not their gm/gds. What would help is cascode levels that track the OTA's own cascodes, for
-example NCAS and PCAS made from a replica of the OTA cascode at its own current density, or cascode diodes in
-weak inversion in cgmbias. That is a change of the bias cell, which is outside this sizing step.
+Another split of the currents does not help the compliance, because the limit is the operating region of the
+cascodes and mirror, not their gm/gds. Cascode levels that track the OTA's own cascodes help the compliance, and
+the attempt below shows that the gain is then the limit.
+
+Generator resized for the OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We resized the cascode generator of cgmbias for this OTA in a trial, kept off the committed design: MC1 15/1,
+MC2 0.465/0.75, MC3 8/1 and MC4 3.24/0.5, with the mirror choices down to gm/ID 5. Each diode then runs at a
+current density near that of the OTA device it biases. The headroom study still passed (least 81 mV, MC1 at
+``ss_rlow_lv`` and 125 degC), the schematic startup and bias rows held (start ratio 0.9993 or more, gm spread 0.92
+to 1.38 %), and NCAS ran from 0.443 to 0.817 V and VDD - PCAS from 0.529 to 0.755 V. The sizer on the full tables
+(``--jobs 4``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Compliance target
+     - PMOS side, worst
+     - NMOS side, worst
+     - Result
+   * - 50 mV (specification)
+     - 59 mV (gm/ID 26, L 0.5 um)
+     - under 50 mV at every L
+     - stops on the NMOS cascode compliance
+   * - 30 mV (trial)
+     - 49 mV (gm/ID 24, L 0.5 um)
+     - 33 mV (L 2 um, mirror gm/ID 6)
+     - stops on the gain, 44.1 dB at the worst point
+
+The NMOS side is bound by MC1 of the bias, which must keep its own 50 mV at ``ss_rlow_lv`` and 125 degC, so NCAS
+cannot reach the 0.84 V that the NMOS cascode wants there. The generator also drew 3.5 times the core current, and
+the bias cell alone took 83 uA at ff and 125 degC. Because the gain stays at 44 to 46 dB whatever the levels, the
+trial was not kept. The open item of this OTA on SG13G2 is its DC gain, which needs another output stage (gain
+boosting of the cascodes, or a second stage) rather than other levels.
 
 Checks
 ------
