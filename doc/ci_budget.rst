@@ -112,6 +112,20 @@ Later runs of ``bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true
      - the two-core run above
      - 1533 s, failed (the fault ``mirror_ratio_up``, E2 in ``doc/design_review.rst``)
      - 392 s, 565 s, 510 s
+   * - SG13G2 bias in sign-off, both configurations (commit e7bb1ce)
+     - 8
+     - SG13G2 sign-off runs and studies on three cores, and a test suite, during its first ten minutes
+     - 952 s
+     - 301 s, 249 s + 13 s, 306 s + 17 s
+   * - the SG13G2 string placed again (commit 4ac67bf), pinned with ``taskset -c 0,1``
+     - 2
+     - sizer runs of helpers on cores 4 to 7 and a test suite on cores 2 to 7
+     - 2093 s
+     - 349 s, 991 s + 41 s, 586 s + 46 s
+
+In the last two rows the second figure of spec and faults is ``signoff/fcota_sg13g2.toml``, whose bias and startup
+benches run on the schematic of cgmbias alone. SG13G2 adds about 90 s to the two-core run, and the two-core run
+ends 1507 s inside the budget of 60 minutes.
 
 The two-core run of the lookup work ended 40 s inside the budget of 60 minutes. The two-core run of commit
 00ea7bf ends 823 s inside it, although its tests take 134 s more (the sizer against the loop bench, the nodesets,
