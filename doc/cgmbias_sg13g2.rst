@@ -162,15 +162,22 @@ Rb over the codes at the worst corner, from the drawn units of each string:
      - broken at ss and ff once each part keeps its own value
    * - Five ``rhigh`` units outside the trim, units of 394 ohm (``rhigh`` 2 x 0.445 um), placed the same way
      - 2.86 %
-     - not checked with the corrected prediction
+     - broken at ss and ff once each part keeps its own value
+   * - ``rhigh`` units 2 um wide, placed with the corrected prediction (three units outside the trim, 524 ohm,
+       ``rhigh`` 2 x 0.625 um), from the trim's placement alone
+     - 4.42 %
+     - holds
    * - Three ``rhigh`` units outside the trim, units of 536 ohm (``rhigh`` 4 x 1.43 um), the committed point
      - 5.21 %
      - holds
 
-The third attempt gains because a unit of 0.22 squares is mostly contact head, which moves less over the resistor
-corners than the body. A body that short is not a sound unit to match or to draw. Wider units do not help: the
-corner move of ``rhigh`` over ``rppd`` is 13.4, 14.1, 14.5, 14.7 and 14.9 points for units of 0.5, 1, 2, 4 and
-8 um width at two and eight squares (one ``.op`` a corner).
+The short units gain because a unit of few squares is mostly contact head, which moves less over the resistor
+corners than the body. The corner move of ``rhigh`` over ``rppd`` is 13.4, 14.1, 14.5, 14.7 and 14.9 points for
+units of 0.5, 1, 2, 4 and 8 um width at two and eight squares (one ``.op`` a corner). The committed units of
+4 x 1.43 um (0.36 squares) take 4.6 times the area of the 2 x 0.625 um units for 0.8 points more of Rb over the
+codes, and we kept them for the matching of the string. A unit of 0.22 squares is not a sound unit to match or to
+draw. The 4.42 % row comes from ``empsize trim cgmbias --kit ihp-sg13g2 --bits 3`` with the design point changed to
+the 2 um units of the row above, and was not built further.
 
 The rule cannot hold with two materials whose corners differ. Rb moves by at least the share that the range must
 span, (41.0 - 18.4) % x 7/5 = 31.6 % of Rb, times the 14.5-point difference of the materials, about 4.6 %, and
