@@ -612,7 +612,8 @@ Found while bringing cgmbias to SG13G2
      - high
      - open: a trial generator sized for the OTA (``doc/fcota_sg13g2_sizing.rst``) brought the PMOS side to 59 mV
        but left the NMOS side under 50 mV and the worst DC gain at 44 to 46 dB, so the SG13G2 OTA needs another
-       output stage (gain boosting or a second stage)
+       output stage. With ideal bias, a boosted NMOS output cascode gives 68.9 dB at ss, 1.08 V and 125 degC
+       (``doc/fcota_sg13g2_remedies.rst``), not yet with the bias cell
      - ``tests/test_size_sg13g2.py`` (listed miss); ``doc/fcota_sg13g2_sizing.rst``; ``signoff/pending``
        (``empsize:api`` and the OTA rows of ``fcota_sg13g2``)
 

@@ -10,7 +10,7 @@ remedies in quick ngspice decks with ideal bias: the folded cascode with a gain-
 Miller OTA, and the plain folded cascode with another current split and longer devices. The limits are unchanged:
 60 dB, 10 MHz, 60 deg and 200 uA including the bias cell (about 20 to 45 uA).
 
-The decks are in ``benches/study/fcota_sg13g2`` and are run from the worktree root by
+The decks are in ``benches/study/fcota_sg13g2`` and are run from the project root by
 
 ::
 
@@ -19,8 +19,8 @@ The decks are in ``benches/study/fcota_sg13g2`` and are run from the worktree ro
 where ``POINTS`` is a comma list of ``ss125``, ``tt27``, ``ss-55``, ``ff-55``, ``ff125``, ``ssl125`` (ss_rlow_lv),
 ``ffh-55`` (ff_rhigh) and ``ssr-55`` (ss_rlow). The runner adds the kit's model lines, VDD of the corner and the
 temperature, applies the ``.param`` overrides after the deck, and prints the DC gain, UGF, phase margin, the current
-from VDD and, for each device, gm/ID, gm/gds, VDS, ``vdss`` and VDS - ``vdss`` (through ``Kit.probe``). Every run uses
-``taskset -c 4-7``, four ngspice processes at most and ``set num_threads=1``.
+from VDD and, for each device, gm/ID, gm/gds, VDS, ``vdss`` and VDS - ``vdss`` (through ``Kit.probe``). It runs four
+ngspice processes at most, each with ``set num_threads=1``.
 
 Testbench
 ---------

@@ -182,8 +182,9 @@ to 1.38 %), and NCAS ran from 0.443 to 0.817 V and VDD - PCAS from 0.529 to 0.75
 The NMOS side is bound by MC1 of the bias, which must keep its own 50 mV at ``ss_rlow_lv`` and 125 degC, so NCAS
 cannot reach the 0.84 V that the NMOS cascode wants there. The generator also drew 3.5 times the core current, and
 the bias cell alone took 83 uA at ff and 125 degC. Because the gain stays at 44 to 46 dB whatever the levels, the
-trial was not kept. The open item of this OTA on SG13G2 is its DC gain, which needs another output stage (gain
-boosting of the cascodes, or a second stage) rather than other levels.
+trial was not kept. The open item of this OTA on SG13G2 is its DC gain, which needs another output stage rather
+than other levels. ``doc/fcota_sg13g2_remedies.rst`` compares a boosted NMOS output cascode, two-stage designs and
+other splits of the folded cascode with ideal bias.
 
 Checks
 ------

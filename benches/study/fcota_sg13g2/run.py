@@ -47,8 +47,7 @@ def run(deck, point, params=""):
     body = body.replace(".end\n", "") + overrides
     (folder / "deck.sp").write_text("\n".join(deckline) + "\n" + body + control(text) + ".end\n")
     environment = prepare(folder, KIT)
-    subprocess.run(["taskset", "-c", "4-7", "ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                   capture_output=True, timeout=300)
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, check=True)
     return folder
 
 
