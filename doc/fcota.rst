@@ -238,7 +238,11 @@ Every bench is a unity-gain buffer with 2 pF on OUT and INP at VDD/2.
      - ``.noise`` referred to the input, code 7
      - ``vn_1k_nv``
 
-The short forms in ``benches/`` run in CI. The long forms in ``benches/long/`` sweep more finely for
+Each short form is a kit's own deck of a few lines (the supply, the load, the input common mode as a fraction of
+VDD, the code of the offset and noise runs, and the nodeset of the build) that includes the body shared by every
+kit in ``benches/common/``. signoff and the project's assembler read the body in, so the run deck is the same as
+before the split (``signoff sim signoff/fcota.toml loop offset noise tempco --corner tt --schematic`` gives the
+same figures). The short forms in ``benches/`` run in CI. The long forms in ``benches/long/`` sweep more finely for
 characterisation (100 points a decade to 10 GHz, 5 degC steps, a sweep of the input common mode and the whole
 noise spectrum), selected by ``signoff run signoff/fcota.toml -D benches=benches/long``.
 

@@ -10,7 +10,7 @@ from .kits import Kit, KitError
 from .netlist import subckt
 from .nodeset import text as nodeset_text
 from .sizing import read_spec
-from .spice import ROOT, SimulationError, assemble, model_header, run
+from .spice import ROOT, SimulationError, assemble, inline, model_header, run
 
 LIMIT = 0.05
 LOOP = ROOT / "benches" / "loop.sp"
@@ -74,7 +74,7 @@ class CheckError(RuntimeError):
 # BENCHES
 def loop_deck(code, load_pf):
     """The loop bench of signoff at one trim code and load."""
-    text = LOOP.read_text()
+    text = "\n".join(inline(LOOP.read_text().splitlines())) + "\n"
     for line in (CODES, LOAD):
         if text.count(line) != 1:
             raise CheckError(f"{LOOP} has no line '{line}' to set the trim code and load on")

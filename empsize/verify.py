@@ -94,7 +94,8 @@ def takes_load(bench):
     deck = ROOT / bench["deck"]
     if not deck.is_file():
         raise VerifyError(f"{deck}: no such bench deck")
-    return "{cload}" in deck.read_text()
+    from .spice import inline
+    return "{cload}" in "\n".join(inline(deck.read_text().splitlines()))
 
 
 def read_load(path):

@@ -114,7 +114,10 @@ def test_missing_simulated_figure_fails():
 def test_loop_bench_without_its_code_line_fails(monkeypatch, tmp_path):
     assert "foreach code 7\n" in loop_deck(7, 2.0) and ".param cload=5p\n" in loop_deck(7, 5.0)
     bench = tmp_path / "loop.sp"
-    bench.write_text((ROOT / "benches" / "loop.sp").read_text().replace("foreach code 0 1 2 3 4 5 6 7", "foreach code 0 1"))
+    from empsize.spice import inline
+    text = "\n".join(inline((ROOT / "benches" / "loop.sp").read_text().splitlines()))
+    assert "foreach code 0 1 2 3 4 5 6 7" in text
+    bench.write_text(text.replace("foreach code 0 1 2 3 4 5 6 7", "foreach code 0 1"))
     monkeypatch.setattr(sizecheck, "LOOP", bench)
     with pytest.raises(CheckError):
         loop_deck(7, 2.0)
