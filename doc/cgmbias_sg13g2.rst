@@ -145,7 +145,8 @@ list does not hold, and on a row that nothing misses under.
 Three attempts
 ~~~~~~~~~~~~~~
 
-Rb over the codes at the worst corner, from the drawn units of each string:
+Rb over the codes at the worst corner, each from ``empsize trim cgmbias --kit ihp-sg13g2 --bits 3`` with the string
+of its row in the design point:
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +174,7 @@ Rb over the codes at the worst corner, from the drawn units of each string:
 
 The short units gain because a unit of few squares is mostly contact head, which moves less over the resistor
 corners than the body. The corner move of ``rhigh`` over ``rppd`` is 13.4, 14.1, 14.5, 14.7 and 14.9 points for
-units of 0.5, 1, 2, 4 and 8 um width at two and eight squares (one ``.op`` a corner). The committed units of
+units of 0.5, 1, 2, 4 and 8 um width at two and eight squares (``python3 -m empsize.study resistor-corners --kit ihp-sg13g2``). The committed units of
 4 x 1.43 um (0.36 squares) take 4.6 times the area of the 2 x 0.625 um units for 0.8 points more of Rb over the
 codes, and we kept them for the matching of the string. A unit of 0.22 squares is not a sound unit to match or to
 draw. The 4.42 % row comes from ``empsize trim cgmbias --kit ihp-sg13g2 --bits 3`` with the design point changed to

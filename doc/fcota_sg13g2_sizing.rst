@@ -156,12 +156,15 @@ the attempt below shows that the gain is then the limit.
 Generator resized for the OTA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We resized the cascode generator of cgmbias for this OTA in a trial, kept off the committed design: MC1 15/1,
-MC2 0.465/0.75, MC3 8/1 and MC4 3.24/0.5, with the mirror choices down to gm/ID 5. Each diode then runs at a
-current density near that of the OTA device it biases. The headroom study still passed (least 81 mV, MC1 at
-``ss_rlow_lv`` and 125 degC), the schematic startup and bias rows held (start ratio 0.9993 or more, gm spread 0.92
-to 1.38 %), and NCAS ran from 0.443 to 0.817 V and VDD - PCAS from 0.529 to 0.755 V. The sizer on the full tables
-(``--jobs 4``) gave:
+We resized the cascode generator of cgmbias for this OTA in a trial (branch ``cascode-sg13g2``, commit e818a07),
+kept off the committed design: MC1 15/1, MC2 0.465/0.75, MC3 8/1 and MC4 3.24/0.5, with the mirror choices down to
+gm/ID 5. Each diode then runs at a current density near that of the OTA device it biases. On that commit
+``python3 -m empsize.study headroom --kit ihp-sg13g2`` still passed (least 81 mV, MC1 at ``ss_rlow_lv`` and
+125 degC), ``signoff sim signoff/fcota_sg13g2.toml startup bias --samples 0 -j 4`` held the schematic rows (start
+ratio 0.9993 or more, gm spread 0.92 to 1.38 %), and the sizer's bias runs put NCAS at 0.443 to 0.817 V and
+VDD - PCAS at 0.529 to 0.755 V. ``python3 -m empsize size fcota --kit ihp-sg13g2 --spec specs/fcota_sg13g2.toml
+--jobs 4`` on the full tables gave (the 30 mV row with the compliance target changed in a copy of the
+specification):
 
 .. list-table::
    :header-rows: 1

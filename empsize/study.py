@@ -46,6 +46,26 @@ def resistor_tc(kit, kind, width, length, folder, corner="tt"):
             "tc_ppm": (ohms[125] - ohms[-55]) / (180 * ohms[25]) * 1e6}
 
 
+RESISTOR_WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
+RESISTOR_SQUARES = (2.0, 8.0)       # of the second material and of the first, as in the string
+
+
+def resistor_corners(kit, folder, widths=RESISTOR_WIDTHS, corners=("ss", "ff")):
+    """How far each of the trim's two materials moves at 27 C from the typical corner to each corner, for units of
+    several widths: {width: {corner: (first, second)}} as fractions."""
+    from .resistors import Unit, sweep
+    from .trim import materials
+    first, second = materials(kit)
+    units = [Unit(f"{kind} {width:g}", kind, width, width * squares)
+             for width in widths for kind, squares in ((second, RESISTOR_SQUARES[0]), (first, RESISTOR_SQUARES[1]))]
+    rooms = {}
+    for corner in ("tt", *corners):
+        found, _ = sweep(kit, corner, units, Path(folder) / corner)
+        rooms[corner] = {item.unit.name: item.room for item in found}
+    return {width: {corner: tuple(rooms[corner][f"{kind} {width:g}"] / rooms["tt"][f"{kind} {width:g}"] - 1
+                                  for kind in (first, second)) for corner in corners} for width in widths}
+
+
 def bias_points(kit, folder, code=7, temperatures=(-55, 27, 125), jobs=None):
     """Output voltages of the schematic at each corner and temperature, one ngspice process a corner."""
     from .blocks.cgmbias import ConstantGmBias
@@ -363,8 +383,8 @@ def plot_codes(results, path, corner="tt"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.study")
-    parser.add_argument("what", choices=("first-sizing", "core-length", "resistor-tc", "bias-points", "headroom",
-                                         "constant-gm", "gm-gap"))
+    parser.add_argument("what", choices=("first-sizing", "core-length", "resistor-tc", "resistor-corners",
+                                         "bias-points", "headroom", "constant-gm", "gm-gap"))
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--out", default="build/study")
     parser.add_argument("--sizes", default="5/0.5,10/1,20/2,5/1,5/2", help="W/L of M1 in um, for core-length")
@@ -412,6 +432,15 @@ def main(argv=None):
             print(f"Rb from equation 2.6 for 100 uS, K = 4: {rb / 1e3:.3f} kohm")
             print(f"gm of the core with that ideal Rb at tt and 25 C: {gm * 1e6:.2f} uS")
             print(f"Rb corrected to 100 uS: {corrected / 1e3:.3f} kohm")
+        elif arguments.what == "resistor-corners":
+            print("Move of each material at 27 C from tt, the second at 2 squares and the first at 8 (%):")
+            print("")
+            print("| W (um) | corner | first | second | second - first (points) |")
+            print("|---|---|---|---|---|")
+            for width, moves in resistor_corners(kit, out).items():
+                for corner, (first, second) in moves.items():
+                    print(f"| {width:g} | {corner} | {first * 100:+.2f} | {second * 100:+.2f} | "
+                          f"{(second - first) * 100:+.2f} |")
         elif arguments.what == "headroom":
             results = headroom(kit, out, jobs=jobs)
             print("| device | " + " | ".join(f"{corner}, {temperature} C: VDS / VDSAT / margin (mV)"

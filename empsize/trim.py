@@ -330,7 +330,7 @@ def core_deck(kit, bias, corner, strings):
     corner = kit.corner(corner) if isinstance(corner, str) else corner
     core, mirror = bias.mos["core"], bias.mos["mirror"]
     nfet, pfet = kit.model("nfet"), kit.model("pfet")
-    start = bias_start(corner.vdd, kit) if "bias_start" in kit.data else {"NBIAS": 0.65, "PBIAS": corner.vdd - 1.2}
+    start = bias_start(corner.vdd, kit)
     lines = [f"cgmbias core at {corner.name}", model_header(kit, corner).strip(), f"Vdd vdd 0 {corner.vdd}"]
     columns = []
     for index, string in enumerate(strings):
@@ -467,11 +467,11 @@ def rb_moved(values, corner):
     return (max(values) - min(values)) / min(values) * 100
 
 
-def rb_over_codes(values, corner, limit=RB_LIMIT):
-    """How far Rb at 27 C moves over the codes, in % of the least; past the limit fails."""
-    moved = rb_moved(values, corner)
+def rb_misses(label, values, misses, limit=RB_LIMIT):
+    """How far Rb moves over the codes; past the limit it joins misses as (label, move)."""
+    moved = rb_moved(values, label)
     if moved > limit:
-        raise TrimError(f"{corner}: Rb at 27 C moves by {moved:.2f} % over the codes, over {limit:g} %")
+        misses.append((label, moved))
     return moved
 
 
@@ -617,9 +617,8 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
               "spread card (%) | best code card | Rb 27 C over codes (%) |", "|---|---|---|---|---|---|---|---|"]
     ends, misses = [], []
     for name, outcome in zip(corners, outcomes):
-        rb_spread = rb_moved(rb_by_code(data[name][1], lengths, fixed_count, bits, placement.fixed), name)
-        if rb_spread > RB_LIMIT:
-            misses.append((f"placement, {name}", rb_spread))
+        rb_spread = rb_misses(f"placement, {name}", rb_by_code(data[name][1], lengths, fixed_count, bits,
+                                                                placement.fixed), misses)
         best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
         lines.append(f"| {name} | {outcome.optimum['simulated'] * 100:.2f} % | {outcome.optimum['card'] * 100:.2f} % | "
                      f"{outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
@@ -649,9 +648,8 @@ def trim(bias, bits, out="build/trim", work="build/trim/work", jobs=None, progre
     lines += ["", "| corner | chosen code (sim) | spread sim (%) | spread card (%) | best code card | "
               "Rb 27 C over codes (%) |", "|---|---|---|---|---|---|"]
     for name, outcome in zip(corners, committed):
-        moved = rb_moved(rb_by_code(data[name][1], drawn_lengths, fixed_count, bits, drawn_fixed), name)
-        if moved > RB_LIMIT:
-            misses.append((f"committed, {name}", moved))
+        moved = rb_misses(f"committed, {name}", rb_by_code(data[name][1], drawn_lengths, fixed_count, bits,
+                                                            drawn_fixed), misses)
         best = min(range(codes), key=lambda code: outcome.spreads["card"][code])
         lines.append(f"| {name} | {outcome.code} | {outcome.spreads['simulated'][outcome.code]:.2f} | "
                      f"{outcome.spreads['card'][outcome.code]:.2f} | {best} | {moved:.2f} |")

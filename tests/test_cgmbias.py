@@ -4,8 +4,9 @@ import pytest
 
 from empsize import Kit
 from empsize.blocks import generate
-from empsize.netlist import subckt
-from empsize.spice import model_header, run
+from empsize.spice import run
+
+import bias_string
 
 KIT = Kit("sky130A")
 CELL = generate("cgmbias", KIT)[0]
@@ -13,23 +14,12 @@ SHEET = {"res_high": 325.0, "res_xhigh": 2000.0}       # nominal ohm per square 
 
 
 def deck(corner, temperature, body, control):
-    return "\n".join([f"cgmbias test at {corner}", model_header(KIT, corner), subckt(CELL, KIT), f".temp {temperature}", body,
-                      ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+    return bias_string.deck(KIT, CELL, corner, temperature, body, control)
 
 
 def string_resistance(corner, temperature, folder):
     """Rb at code 7: the seven res_xhigh_po units and the fixed res_high_po part in series."""
-    units = [item for item in CELL.devices if item.kind.startswith("res")]
-    chosen = [item for item in units if item.role.startswith("res_xhigh unit")]
-    chosen += [item for item in units if item.role == "res_high fixed"]
-    lines, node = [], "top"
-    for index, item in enumerate(chosen):
-        nxt = "0" if index == len(chosen) - 1 else f"n{index}"
-        lines.append(f"X{item.name} {node} {nxt} 0 {KIT.model(item.kind, item.w)} l={item.l}")
-        node = nxt
-    body = "\n".join(["V1 top 0 50m", *lines])
-    figures = run(deck(corner, temperature, body, ["op", "let ohms = 50m / abs(i(v1))", "print ohms"]), folder, KIT)
-    return figures["ohms"]
+    return bias_string.string_resistance(KIT, CELL, corner, temperature, folder, 7)
 
 
 def test_resistor_units_against_sheet_resistance(tmp_path):

@@ -11,9 +11,11 @@ from empsize.cell import SizeError
 from empsize.kits import KitError
 from empsize.netlist import params, sizes, subckt
 from empsize.nodeset import NodesetError, bias_start
-from empsize.spice import model_header, run
+from empsize.spice import run
 from empsize.study import headroom_misses
 from empsize.trim import TrimError, rb_verdict
+
+import bias_string
 
 KIT = Kit("ihp-sg13g2")
 CELL = generate("cgmbias", KIT)[0]
@@ -22,25 +24,11 @@ RESISTOR = re.compile(r"^XR\w+ (\S+ ){3}(rppd|rhigh) w=[\d.]+e-6 l=[\d.]+e-6 b=\
 
 
 def deck(corner, temperature, body, control):
-    return "\n".join([f"cgmbias sg13g2 test at {corner}", model_header(KIT, corner), subckt(CELL, KIT),
-                      f".temp {temperature}", body, ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+    return bias_string.deck(KIT, CELL, corner, temperature, body, control)
 
 
 def string_resistance(corner, temperature, folder, code):
-    """Rb at one code: the rhigh units of the set bits, the rppd units of the clear bits and the fixed part."""
-    units = [item for item in CELL.devices if item.kind.startswith("res")]
-    chosen = []
-    for bit in range(3):
-        chosen += [item for item in units if item.role == f"res_xhigh unit, bit {bit}" and code >> bit & 1]
-        chosen += [item for item in units if item.role == f"res_high unit, bit {bit}" and not code >> bit & 1]
-    chosen += [item for item in units if item.role == "res_high fixed"]
-    lines, node = [], "top"
-    for index, item in enumerate(chosen):
-        following = "0" if index == len(chosen) - 1 else f"n{index}"
-        lines.append(f"X{item.name} {node} {following} 0 {KIT.model(item.kind)} {params(item, KIT)}")
-        node = following
-    body = "\n".join(["V1 top 0 50m", *lines])
-    return run(deck(corner, temperature, body, ["op", "let ohms = 50m / abs(i(v1))", "print ohms"]), folder, KIT)["ohms"]
+    return bias_string.string_resistance(KIT, CELL, corner, temperature, folder, code)
 
 
 # NETLIST
@@ -196,3 +184,29 @@ def test_study_takes_one_ngspice_process_or_more(capsys):
     from empsize import study
     assert study.main(["headroom", "--kit", "ihp-sg13g2", "--jobs", "0"]) == 2
     assert "at least one ngspice process" in capsys.readouterr().err
+
+
+def test_string_of_a_code_holds_the_fixed_units_of_both_materials():
+    for code in (0, 4, 7):
+        chosen = bias_string.string_units(CELL, code)
+        kinds = [item.role for item in chosen]
+        assert kinds.count("res_xhigh fixed") == 3 and kinds.count("res_high fixed") == 4
+        assert len(chosen) == 7 + 3 + 4
+        assert sum(role.startswith("res_xhigh") for role in kinds) == 3 + code
+
+
+# RESISTOR CORNERS
+def test_rhigh_moves_further_than_rppd_over_the_corners(tmp_path):
+    from empsize.study import resistor_corners
+    moves = resistor_corners(KIT, tmp_path, widths=(2.0,))[2.0]
+    first, second = moves["ss"]
+    assert 0.05 < first < 0.15 and 0.15 < second < 0.35 and second > first
+    assert moves["ff"] == pytest.approx((-first, -second), rel=0.05)
+
+
+def test_resistor_corners_without_a_second_material_fail(tmp_path):
+    from empsize.study import resistor_corners
+    kit = Kit("ihp-sg13g2")
+    kit.data = {**kit.data, "trim": {}}
+    with pytest.raises(TrimError, match="no second resistor material"):
+        resistor_corners(kit, tmp_path, widths=(2.0,))

@@ -71,3 +71,16 @@ def test_unknown_corner_and_device():
         kit.corner("sf_hot")
     with pytest.raises(KitError):
         kit.device("npn")
+
+
+# OPERATING-POINT PROBES
+def test_probe_of_each_kit():
+    assert Kit("sky130A").probe("xdut.xm1", "nfet", "id") == "@m.xdut.xm1.msky130_fd_pr__nfet_01v8[id]"
+    assert Kit("ihp-sg13g2").probe("xdut.xm1", "nfet", "id") == "@n.xdut.xm1.nsg13_lv_nmos[ids]"
+
+
+def test_kit_without_a_probe_fails():
+    kit = Kit("sky130A")
+    kit.data = {**kit.data, "netlist": {key: value for key, value in kit.data["netlist"].items() if key != "probe"}}
+    with pytest.raises(KitError, match="no \\[netlist\\] probe"):
+        kit.probe("xm1", "nfet", "id")

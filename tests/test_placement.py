@@ -154,8 +154,9 @@ def test_rb_held_by_second_material_outside_the_trim():
     assert placement.share(1) <= 0.2 and placement.share(6) >= 0.3
 
 
-def test_rb_out_of_reach_returns_the_least_move_with_its_faults():
-    corners = [scaled("low", 0.2, 0.15), scaled("high", 0.37, 0.15)]
+@pytest.mark.parametrize("order", [0, 1])
+def test_rb_out_of_reach_returns_the_least_move_with_its_faults(order):
+    corners = [scaled("low", 0.2, 0.15), scaled("high", 0.37, 0.15)][::-1 if order else 1]
     placement, outcomes = place(corners, 3)
     faults = [fault for outcome in outcomes for fault in outcome.faults]
     assert faults and all(fault.startswith("Rb over the codes") for fault in faults)

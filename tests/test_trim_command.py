@@ -137,20 +137,19 @@ def test_core_without_current_fails(tmp_path):
 # RB OVER THE CODES
 @pytest.mark.parametrize("values, holds", [([100.0, 100.99], True), ([100.0, 101.01], False)])
 def test_rb_just_past_the_limit_in_both_orders(values, holds):
-    from empsize.trim import TrimError, rb_over_codes
+    from empsize.trim import rb_misses
     for order in (values, values[::-1]):
-        if holds:
-            assert rb_over_codes(order, "tt", limit=1.0) == pytest.approx(0.99)
-        else:
-            with pytest.raises(TrimError, match="moves by 1.01 %"):
-                rb_over_codes(order, "tt", limit=1.0)
+        misses = []
+        moved = rb_misses("committed, tt", order, misses)
+        assert moved == pytest.approx(0.99 if holds else 1.01)
+        assert misses == ([] if holds else [("committed, tt", pytest.approx(1.01))])
 
 
 @pytest.mark.parametrize("values", [[], [100.0, 0.0], [100.0, float("nan")]])
 def test_garbled_rb_of_the_codes_fails(values):
-    from empsize.trim import TrimError, rb_over_codes
+    from empsize.trim import TrimError, rb_misses
     with pytest.raises(TrimError, match="not a list of positive"):
-        rb_over_codes(values, "tt")
+        rb_misses("committed, tt", values, [])
 
 
 # CORE CHECK

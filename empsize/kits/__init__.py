@@ -55,8 +55,10 @@ class Kit:
     def probe(self, path, kind, quantity):
         """The ngspice vector of one operating-point quantity of a MOS instance at path (xdut.xm1)."""
         form = self.data.get("netlist", {})
+        if "probe" not in form:
+            raise KitError(f"kit {self.name} has no [netlist] probe for the operating point of a MOS instance")
         name = form.get("names", {}).get(quantity, quantity)
-        return form.get("probe", "@m.{path}.m{model}[{name}]").format(path=path, model=self.model(kind), name=name)
+        return form["probe"].format(path=path, model=self.model(kind), name=name)
 
     def corner(self, name):
         if name not in self.corners:

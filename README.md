@@ -75,6 +75,7 @@ package comes first on the path, so that a patched copy builds with its own code
 | `python3 -m empsize.trim pick` | post script of the bias bench: the trim code with the least gm spread |
 | `python3 -m empsize.trim audit FILE...` | checks the chosen code of recorded bias runs without `choose_code` |
 | `python3 -m empsize.trim cardtc --kit sky130A` | command bench: the trimmed code with the model-card TC of `res_xhigh_po`, read from the kit's model file, restored |
+| `python3 -m empsize.study resistor-corners --kit ihp-sg13g2` | how far each trim material moves at 27 degC from tt to ss and ff, for units of five widths (`doc/cgmbias_sg13g2.rst`, Trim) |
 | `python3 -m empsize.study constant-gm --kit sky130A` | thesis equations 2.6 and 2.11 with MOS parameters from ngspice against the core at every code; `--plot` and `--rst` write the figure and tables of `doc/constant_gm_study.rst` (also `--kit ihp-sg13g2`) |
 | `python3 -m empsize.study first-sizing` | Rb from thesis equation 2.6, corrected by one ngspice run of the core |
 | `python3 -m empsize.study bias-points` | NBIAS, PBIAS, NCAS, PCAS and the supply current of the schematic at every corner |
