@@ -13,6 +13,7 @@ import numpy as np
 
 from .resistors import TEMPERATURES
 from .results import TableError, list_table, read_report, read_values, rows_table
+from .stamp import StampError, check, label as commit_label
 from .trim import STEP, TrimError, replica_current
 from .verify import VerifyError, read_config
 
@@ -51,8 +52,9 @@ def say(text):
 
 # RUNS
 class Run:
-    def __init__(self, label, command, folder):
+    def __init__(self, label, command, folder, stamp=None):
         self.label, self.command, self.folder = label, command, Path(folder)
+        self.stamp = stamp
         self.values = read_values(self.folder / "spec" / "values.csv")
         report = self.folder / "report.json"
         self.report = read_report(report) if report.is_file() else None
@@ -62,7 +64,8 @@ class Run:
         return self.folder / "spec" / name
 
     def caption(self):
-        return f"the run {self.label} (``{self.command}``, folder ``{self.folder}``)"
+        commit = f", {commit_label(self.stamp)}" if self.stamp else ""
+        return f"the run {self.label} (``{self.command}``, folder ``{self.folder}``{commit})"
 
 
 def read_verdict(path):
@@ -560,9 +563,11 @@ def deck_code(path):
     return int(found[0])
 
 
-def fcota(config, spec, long, samples, out, figures=None):
-    """Reads every input, checks the waveforms against signoff's figures, then writes the .rst and its PNGs."""
+def fcota(config, spec, long, samples, out, figures=None, root=ROOT):
+    """Checks the stamp of every run against the working tree root, reads every input, checks the waveforms
+    against signoff's figures, then writes the .rst and its PNGs."""
     first = command_line(config, spec, long, samples, out, figures)
+    stamps = {str(folder): check(folder, command, root) for _, command, folder in (*spec, *long, *samples)}
     folder_out = Path(figures) if figures else Path(out).parent / "figures"
     prefix = f"datasheet_{Path(out).stem.removeprefix('datasheet_')}_"
     say(f"reading {config}")
@@ -577,7 +582,7 @@ def fcota(config, spec, long, samples, out, figures=None):
     for runs, given in ((spec_runs, spec), (long_runs, long), (sample_runs, samples)):
         for label, command, folder in given:
             say(f"reading the run {label} in {folder}")
-            runs.append(Run(label, command, folder))
+            runs.append(Run(label, command, folder, stamps[str(folder)]))
     table = spec_rows(specs, spec_runs)
     checks = []
     data = {}
@@ -669,7 +674,7 @@ def document(first, table, spec_runs, checks, runs, data, paths, out):
 
     bodes, gm, offsets, chosen = data["bodes"], data["gm"], data["offsets"], data["chosen"]
     sigma, mean = statistics.stdev(offsets.values()), statistics.fmean(offsets.values())
-    spec_labels = "; ".join(f"the run {run.label} (``{run.command}``, folder ``{run.folder}``)" for run in spec_runs)
+    spec_labels = "; ".join(run.caption() for run in spec_runs)
     corners = ", ".join(f"{corner} (code {code})" for corner, (code, _) in bodes.items())
     loop_spread = max(data["loop_spread"].values())
     spreads = {code: spread_pct(curve) for code, curve in gm.items()}
@@ -735,8 +740,8 @@ def document(first, table, spec_runs, checks, runs, data, paths, out):
     return "\n".join(parts)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog=PROGRAM, description="the datasheet of fcota from signoff's runs")
+def main(argv=None, root=ROOT):
+    parser = argparse.ArgumentParser(prog=PROGRAM, description="the datasheet of fcota from signoff's stamped runs")
     commands = parser.add_subparsers(dest="command", required=True)
     block = commands.add_parser("fcota", help="specification table and figures of fcota")
     block.add_argument("--config", default=CONFIG)
@@ -744,12 +749,16 @@ def main(argv=None):
                           ("--long", "runs of the long loop, tempco and noise benches and the bias bench"),
                           ("--samples", "a run of the offset bench with its mismatch samples")):
         block.add_argument(option, nargs=3, action="append", required=True, metavar=("LABEL", "COMMAND", "FOLDER"),
-                           help=f"{words}: a label, the command that made it, and its folder")
+                           help=f"{words}: a label, the command that made it, and its stamped folder")
     block.add_argument("--out", required=True)
     block.add_argument("--figures", help="folder of the PNGs (default: figures beside --out)")
     arguments = parser.parse_args(argv)
     try:
-        fcota(arguments.config, arguments.spec, arguments.long, arguments.samples, arguments.out, arguments.figures)
+        fcota(arguments.config, arguments.spec, arguments.long, arguments.samples, arguments.out, arguments.figures,
+              root)
+    except StampError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
     except (DatasheetError, TableError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 2
