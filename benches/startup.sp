@@ -7,9 +7,11 @@ cgmbias start-up from the zero-current state, three ways
 .param vdd=1.8
 .param iref=5.5e-6
 
-* REPLICA OF M1
-XR drain NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
-
 .nodeset v(NBIAS)=0.7 v(PBIAS)={vdd-1.25} v(NCAS)=0.88 v(PCAS)={vdd-1.4}
 .include $ROOT/benches/common/startup.sp
+
+* REPLICA OF M1
+* The replica comes after the cell. ngspice draws the mismatch of each instance in deck order, so a
+* device placed ahead of Xdut hands every device of the cell another draw of the same seed.
+XR drain NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1
 .end

@@ -82,6 +82,24 @@ def inline(lines, parents=()):
     return out
 
 
+INSTANCE = re.compile(r"^\s*(x\S*)\s", re.I)
+
+
+def cell_first(deck):
+    """The bench deck's first subcircuit instance must be the cell, Xdut. ngspice hands out the mismatch draws of a
+    seed in instance order, so a device of the bench ahead of the cell gives the cell another draw."""
+    path = Path(deck)
+    if not path.is_file():
+        raise SimulationError(f"{deck}: no such bench deck")
+    lines = inline(path.read_text().splitlines())[1:]
+    found = [match[1] for match in map(INSTANCE.match, lines) if match]
+    if not found:
+        raise SimulationError(f"{deck}: no subcircuit instance")
+    if found[0].lower() != "xdut":
+        raise SimulationError(f"{deck}: {found[0]} comes ahead of Xdut, so it takes the first mismatch draws of a seed")
+    return found
+
+
 def assemble(deck, header, netlist, vdd=None, temperature=None, nodeset=None):
     """A bench deck of the project with its models and cells in place, as signoff assembles it: $ROOT is the
     project root, and the supply given last overrides the deck's own. A nodeset file given here stands in for the

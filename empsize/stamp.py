@@ -16,6 +16,7 @@ FORMAT = 1
 CELL_FILES = ("schematic", "layout", "lef")
 DESIGNS = "designs/**/*.toml"
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?\$ROOT/([^\s\"]+)", re.IGNORECASE)
+MODULE = re.compile(r"-m\s+empsize\.(\w+)")
 DIGEST = re.compile(r"^[0-9a-f]{64}$")
 COMMIT = re.compile(r"^[0-9a-f]{40}$")
 
@@ -62,7 +63,7 @@ def deck_files(root, deck, seen):
 def inputs(config, root=ROOT, variables=None):
     """Every file, relative to root, that decides the figures of a run of config with these -D settings: the
     configuration and its limits, the views that its cells name, the decks of its benches with what they include,
-    and the design files."""
+    the project's modules that a bench runs as its post script or command, and the design files."""
     root = Path(root)
     data = read_toml(root, config)
     defaults = data.get("vars", {})
@@ -86,6 +87,8 @@ def inputs(config, root=ROOT, variables=None):
     for bench in data.get("bench", []):
         if bench.get("deck"):
             found += deck_files(root, expand(bench["deck"], values, config), seen)
+        for key in ("post", "command"):
+            found += [f"empsize/{name}.py" for name in MODULE.findall(bench.get(key, ""))]
     found += sorted(path.relative_to(root).as_posix() for path in root.glob(DESIGNS))
     return list(dict.fromkeys(found))
 

@@ -97,9 +97,11 @@ def resolve(folder, side, code, start, target, vdd):
     if not deck.is_file():
         raise TrimError(f"{deck}: no bias bench deck to solve again")
     text = deck.read_text()
-    head = re.split(r"^\.control\s*$", text, maxsplit=1, flags=re.M | re.I)[0]
-    if head == text:
+    # the netlist without its control section and .end; elements after the section (the replica) stay
+    head, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$\n?", "", text, count=1, flags=re.M | re.I | re.S)
+    if not count:
         raise TrimError(f"{deck}: no control section")
+    head = re.sub(r"^\.end\s*$", "", head, flags=re.M | re.I)
     name = f"resolve_{side}_{code}_{target:g}"
     step = RESOLVE_STEP if target > start else -RESOLVE_STEP
     lines = [head.rstrip(), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

@@ -25,6 +25,7 @@ def working_tree(path):
     path = Path(path)
     for name in ("signoff", "benches", "designs"):
         shutil.copytree(ROOT / name, path / name)
+    shutil.copytree(ROOT / "empsize", path / "empsize", ignore=shutil.ignore_patterns("__pycache__"))
     for name in BUILT:
         (path / name).parent.mkdir(parents=True, exist_ok=True)
         (path / name).write_text(f"* {name}\n")

@@ -72,3 +72,54 @@ def test_slow_ramp_that_ends_outside_the_supply_twice_counts_as_not_started(tmp_
     figures = run(startup_deck(first=False, second=False), tmp_path, KIT, name="startup.sp", expect=["start_ratio"])
     assert "also with finer steps and counts as not started" in (tmp_path / "run.log").read_text()
     assert figures["start_ratio"] == 0
+
+
+# DECK ORDER
+def bench_decks():
+    import tomllib
+    decks = set()
+    for config in sorted((ROOT / "signoff").glob("*.toml")):
+        data = tomllib.loads(config.read_text())
+        for bench in data.get("bench", []):
+            if bench.get("deck"):
+                decks.add(bench["deck"].replace("$benches", "benches"))
+    decks |= {path.relative_to(ROOT).as_posix() for path in (ROOT / "benches" / "long").glob("*.sp")}
+    return sorted(decks)
+
+
+@pytest.mark.parametrize("deck", bench_decks())
+def test_the_cell_is_the_first_instance_of_every_bench(deck):
+    from empsize.spice import cell_first
+    assert cell_first(ROOT / deck)[0].lower() == "xdut"
+
+
+@pytest.mark.parametrize("lines, fails", [
+    (["title", "* XR in a comment", "Xdut a b cell", "XR d g 0 0 nfet"], None),
+    (["title", "xdut a b cell", "XR d g 0 0 nfet"], None),
+    (["title", "XR d g 0 0 nfet", "Xdut a b cell"], "XR comes ahead of Xdut"),
+    (["title", "Xdut2 a b cell", "Xdut a b cell"], "Xdut2 comes ahead"),
+    (["title", "R1 a b 1k", "V1 a 0 1"], "no subcircuit instance"),
+])
+def test_cell_first_in_both_orders(tmp_path, lines, fails):
+    from empsize.spice import SimulationError, cell_first
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    if fails is None:
+        assert cell_first(deck)[0].lower() == "xdut"
+    else:
+        with pytest.raises(SimulationError, match=fails):
+            cell_first(deck)
+
+
+def test_cell_first_of_a_missing_deck_fails(tmp_path):
+    from empsize.spice import SimulationError, cell_first
+    with pytest.raises(SimulationError, match="no such bench deck"):
+        cell_first(tmp_path / "none.sp")
+
+
+def test_cell_first_reads_the_shared_body(tmp_path):
+    from empsize.spice import SimulationError, cell_first
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nXR d g 0 0 nfet\n.include $ROOT/benches/common/bias.sp\n")
+    with pytest.raises(SimulationError, match="XR comes ahead"):
+        cell_first(deck)

@@ -52,6 +52,23 @@ def test_the_sky130_inputs_are_the_views_decks_limits_and_designs(tree):
     assert len(found) == len(set(found))
 
 
+def test_the_post_script_and_command_modules_are_inputs(tree):
+    found = inputs(SKY130, tree)
+    assert "empsize/trim.py" in found
+    assert found.count("empsize/trim.py") == 1
+
+
+def test_a_changed_post_script_is_named(tree, tmp_path):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,corner,value\n")
+    stamped(folder, tree)
+    path = tree / "empsize" / "trim.py"
+    path.write_text(path.read_text() + "\n")
+    with pytest.raises(StampError, match="empsize/trim.py differs"):
+        check(folder, root=tree)
+
+
 def test_the_long_benches_take_the_place_of_the_ci_decks(tree):
     found = inputs(SKY130, tree, {"benches": "benches/long"})
     assert "benches/long/loop.sp" in found and "benches/long/noise.sp" in found

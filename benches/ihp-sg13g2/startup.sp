@@ -7,10 +7,12 @@ cgmbias start-up from the zero-current state, three ways on SG13G2
 .param vdd=1.2
 .param iref=9.5e-6
 
-* REPLICA OF M1
-XR drain NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-
 * the reference .op starts at the design's own operating point, written by the build
 .include $ROOT/build/ihp-sg13g2/cgmbias/cgmbias_nodeset.spice
 .include $ROOT/benches/common/startup.sp
+
+* REPLICA OF M1
+* The replica comes after the cell. ngspice draws the mismatch of each instance in deck order, so a
+* device placed ahead of Xdut hands every device of the cell another draw of the same seed.
+XR drain NBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 .end
