@@ -55,7 +55,14 @@ temperature (code 7), and then works role by role:
   drives INN in the buffer and the tail follows half its swing) added to the 2 pF load. The first choice that fits
   in 200 um and leaves the tail at least 50 mV of VDS - VDSAT at every point is kept. When the figures below,
   with every capacitance and the folding pole, fall short of the target, the pass is repeated with a target raised
-  by the shortfall (at most four passes).
+  by the shortfall (at most four passes). A pass that comes back to an input gm/ID and L that fell short takes at
+  least the next whole copy of M1 in the tail; where that copy no longer fits in 200 um, the next L or a lower
+  gm/ID is taken, so every pass changes the design. The loop stops with one line that names the shortfall and
+  what would help when the supply current at tt and 27 degC is past its bound or a pass sized the same design as
+  the one before.
+  ``tests/test_size_progress.py`` holds a 3.4 pF load (``tests/cases/size/fcota_3p4pf_14mhz.toml``) on the small
+  tables: eight copies give 13.88 MHz against 14 MHz, and the sizer now takes the ninth (15.39 MHz) where it
+  used to size eight copies four times and stop.
 - Tail and PMOS sources: whole copies of the bias devices M1 and M3, rounded up.
 - PMOS cascode: the shortest L, and the gm/ID with the largest worst-case VDS - VDSAT of the source and the
   cascode, with the cascode gate on PCAS.

@@ -15,6 +15,7 @@ from .cgmbias import ConstantGmBias, Mos
 
 DESIGNS = Path(__file__).resolve().parents[2] / "designs"
 PASSES = 4
+CURRENT_HELP = "a higher current bound (targets.current_ua), a lower unity-gain target or a lighter load would help"
 ROLES = ("tail", "input", "psource", "pcascode", "ncascode", "nmirror")
 
 PORTS = [
@@ -162,6 +163,12 @@ class FoldedCascode:
 
 
 # SIZING
+def tail_copies(current, ib):
+    """Copies of the bias device M1 in the tail for an input device current; a need up to 5 % of a copy over a
+    whole number is rounded down, since the first pass sizes for the load alone."""
+    return max(1, math.ceil(2 * current / ib - 0.05))
+
+
 def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None):
     """Sizes every role of the folded cascode and fills design.mos and design.predicted; returns the report."""
     kit = design.kit
@@ -202,10 +209,14 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
             raise SizeError(f"{kind} at {point.corner}, {point.temperature} C: {error}") from None
 
     # The input pair is first sized for the load alone; the pass is repeated with a higher target while the
-    # figures with every capacitance and the folding pole fall short of it.
+    # figures with every capacitance and the folding pole fall short of it. A pass that comes back to an input
+    # gm/ID and L that fell short takes at least the next tail copy, so that every pass changes the design.
     boost = 1.0
     input_vds, input_vsb = guess["input_vds"], guess["input_vsb"]
-    for _ in range(PASSES):
+    short = {}                # (input gm/ID, L) -> the most tail copies that fell short of the unity-gain target
+    sized = None              # the sizes of the pass before
+    shortfall = None          # how the pass before fell short of the unity-gain target
+    for attempt in range(PASSES):
         # INPUT PAIR
         # In the unity-gain buffer OUT drives INN, so half the gate-source and all the gate-drain capacitance of the
         # input device load the output too. The current is raised until the weakest point meets the target.
@@ -241,6 +252,8 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                                             density=share / width)
                         worst_gm = min(worst_gm, gm)
                     current *= gm_needed / worst_gm
+                if (gmid, length) in short and tail_copies(current, ib) <= short[(gmid, length)]:
+                    current = (short[(gmid, length)] + 1) * ib / 2
                 width = current / density
                 tried.append((gmid, length, width, worst_margin))
                 if width <= choices["input_max_w"] and worst_margin >= compliance:
@@ -255,7 +268,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                         f"{compliance * 1e3:.0f} mV of VDS - VDSAT within {choices['input_max_w']:g} um"
                         + (f" (best {best[3] * 1e3:.0f} mV at gm/ID {best[0]:g}, L {best[1]:g} um)" if best else ""))
         gmid_in, length_in, current_in, headroom = chosen
-        ratio_tail = max(1, math.ceil(2 * current_in / ib - 0.05))
+        ratio_tail = tail_copies(current_in, ib)
         current_in = ratio_tail * ib / 2
         density_in = lookup("nfet", reference, "id_w", length_in, input_vds, input_vsb, gmid=gmid_in)
         fingers_in = even(current_in / density_in / 10.0)
@@ -369,11 +382,31 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
             meeting, key=lambda item: (item[4]["gain_db"], item[3]))
         design.mos["ncascode"], design.mos["nmirror"] = ncascode, nmirror
         say(f"NMOS side: L {length_n:g} um, mirror gm/ID {gmid_mirror:g}, cascode gm/ID {gmid_cn:g}")
+        # Short of the unity-gain target, the next pass takes more current; the loop stops with the reason where
+        # no more current can help or a pass changed nothing.
+        supply, bound = figures["supply_tt_ua"], targets["current_ua"][1]
+        if shortfall and supply > bound:
+            raise Unmet(f"supply current at tt, 27 C (uA): {supply:.4g} against <= {bound:g} with tail {ratio_tail} "
+                        f"x M1, sized again since the {shortfall}: {CURRENT_HELP}")
         if figures["ugf_mhz"] >= targets["ugf_mhz"]:
             break
+        shortfall = (f"unity-gain frequency, worst (MHz): {figures['ugf_mhz']:.4g} against >= {targets['ugf_mhz']:g} "
+                     f"with tail {ratio_tail} x M1 and input gm/ID {gmid_in:g} at L {length_in:g} um")
+        if supply > bound:
+            raise Unmet(f"{shortfall}, and the supply current at tt, 27 C is already {supply:.4g} uA against "
+                        f"<= {bound:g}: {CURRENT_HELP}")
+        if dict(design.mos) == sized:
+            raise Unmet(f"{shortfall}: pass {attempt + 1} sized the same design as pass {attempt}, so sizing again "
+                        "cannot reach it; a lower input gm/ID, a wider input pair (choices.input_max_w) or a lower "
+                        "unity-gain target would help")
+        if attempt == PASSES - 1:
+            raise Unmet(f"{shortfall} after {PASSES} passes: a lower unity-gain target or a lighter load would help")
+        sized = dict(design.mos)
+        short[(gmid_in, length_in)] = max(short.get((gmid_in, length_in), 0), ratio_tail)
         boost *= targets["ugf_mhz"] / figures["ugf_mhz"] * 1.005
         say(f"unity-gain frequency {figures['ugf_mhz']:.2f} MHz with every capacitance; sizing again for "
-            f"{targets['ugf_mhz'] * boost:.2f} MHz")
+            f"{targets['ugf_mhz'] * boost:.2f} MHz, with at least {ratio_tail + 1} x M1 at gm/ID {gmid_in:g}, "
+            f"L {length_in:g} um")
 
     # CHECKS
     total = figures["supply_tt_ua"] * 1e-6
