@@ -289,12 +289,13 @@ Every ngspice run has its own folder and one thread, and every Monte Carlo run a
        mismatch samples and a 4 pF load, and the prediction check
      - 26
      - as the benches above, and one operating point
-   * - tests of the lookup between grid points (``tests/test_lutcheck.py``), 24 points on each of the four devices
-       and the command on 3 points
-     - 6
-     - one process of operating points each, one model load
+   * - tests of the lookup between grid points (``tests/test_lutcheck.py``), 24 points on each of the four devices,
+       the command on 3 points, and 8 points between the temperatures of a table of one length on the default
+       temperatures
+     - 8
+     - one process of operating points each, one model load, and one table build on the short grid
    * - total
-     - 410
+     - 412
      -
 
 Every later row or corner adds its runs here.

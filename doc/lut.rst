@@ -159,6 +159,91 @@ weak-inversion peak. Any quantity is then read at that VGS.
 A lookup outside the grid on any axis, including a gm/ID that the curve does not reach, raises ``GridError``
 with the axis and its range. Tables are never extrapolated.
 
+Temperatures between the built ones
+-----------------------------------
+
+The sizer reads the tables at corner temperatures, which are -55, 27 and 125 degC in every specification of the
+project, and at any other temperature that a specification adds. A table interpolates in temperature only when
+its temperature axis is as fine as the default grid of its kit, that is, when it has at least the nine default
+temperatures and no step wider than the widest default step (25 degC). The tables of ``make lut`` meet this, and
+hold id, gm and gds within 2 % between their temperatures but for one gds point of sg13_lv_pmos at 2.73 %
+(section Between grid points).
+
+A coarser table, such as one built with ``--temps -55,27,125``, answers exactly at its built temperatures (within
+1e-6 degC) and refuses every other temperature inside its range with one line:
+
+.. code-block:: none
+
+   pfet_01v8 tt table holds -55, 27, 125 degC, not 60 degC; build it with the default temperatures (empsize lut --kit sky130A --dev pfet_01v8)
+
+At a built temperature the lookup takes that node alone, so the figures are those of the build. A temperature
+outside the range still raises ``GridError``. The refusal is a ``TemperatureError`` and not a ``GridError``,
+because the sizer passes over a ``GridError`` as a choice of L or gm/ID that does not fit. A table whose kit
+is not on this machine, or that records no kit, is treated as coarse.
+
+We made this choice because a coarse table interpolating in temperature is far off, and nothing in a sizing run
+shows it. The pfet_01v8 table built with ``--temps -55,27,125``, read with the refusal switched off, misses the
+fresh operating points at 200 temperatures between its nodes by these worst errors:
+
+.. list-table:: pfet_01v8 of sky130A at tt, three temperatures, interpolated between them
+   :header-rows: 1
+
+   * - Region
+     - Points
+     - id
+     - gm
+     - gds
+   * - weak
+     - 11
+     - 11.39 %
+     - 14.75 %
+     - 50.70 %
+   * - moderate
+     - 69
+     - 7.70 %
+     - 14.49 %
+     - 21.86 %
+   * - strong
+     - 120
+     - 7.38 %
+     - 6.52 %
+     - 22.49 %
+
+These figures were made with the table of the commands in section Between grid points and this code, run from
+the project root:
+
+.. code-block:: python
+
+   from empsize import Kit, lutcheck
+   from empsize.gmid import load
+
+   table = load("sky130A", "pfet_01v8", "tt", "build/lut_temps")
+   table.between = True
+   points = lutcheck.draw(table, 200, 11, between=True)
+   rows = lutcheck.compare(table, points, lutcheck.fresh(Kit("sky130A"), "pfet_01v8", "tt", points, "build/check_forced"))
+   print(lutcheck.report(lutcheck.worst(rows), rows, "forced"))
+
+The readers of the tables ask for these temperatures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Caller
+     - Temperatures
+   * - ``empsize size`` and the ``size`` method of the blocks
+     - those of the specification, checked against every table of every corner before the first run
+   * - ``python3 -m empsize.sizecheck``
+     - those of the specification, through the sizer
+   * - ``python3 -m empsize.gmid plot``
+     - the ends of the table and 27 degC, each where the table holds it
+   * - ``python3 -m empsize.lutcheck``
+     - drawn, as described below
+   * - tests of the sizer and the tables
+     - -55, 27 and 125 degC of the test specifications, and 27 degC where none is given
+
+``empsize predict``, ``python3 -m empsize.margins``, ``python3 -m empsize.study`` and ``empsize verify`` simulate
+the netlist and read no table. No caller on the tables of ``make lut`` is refused.
+
 Checks
 ------
 
@@ -199,10 +284,19 @@ Each point is put in a region by the gm/ID of its operating point:
    * - strong inversion
      - under 10
 
+On a table that does not interpolate in temperature, the temperature of each point is one of the built ones,
+each as likely. With ``--between`` every temperature is drawn strictly between two built ones instead: uniform
+over the range as above, rounded to 0.001 degC and kept at least 0.001 degC inside its interval. L, VSB and VDS
+are those of the same seed without ``--between``. On a coarse table every such point is refused, no point is
+simulated, and the command prints the count and the first refusal under the region table (``refused: 200 of 200
+points, the first with: ...``).
+
 The command prints the worst error of id, gm and gds in each region and lists every one over 2 %, with its
 point. It returns 1 when there is such a miss and 2 when it cannot run (a missing or unreadable table, a failed
-or silent simulation, no points). ``tests/test_lutcheck.py`` runs the same check with 24 points (seed 11) on
-each of the small test tables, one test per device and region, and tests the check itself.
+or silent simulation, no points, ``--between`` on a table of one temperature). A run whose points are all
+refused returns 0, because the table then answers at none of the temperatures between its nodes.
+``tests/test_lutcheck.py`` runs the same check with 24 points (seed 11) on each of the small test tables, one test
+per device and region, and tests the check itself.
 
 The tables below are worst errors at 200 points, tt, seed 11, each made by
 ``python3 -m empsize.lutcheck --kit KIT --dev DEVICE --points 200 --seed 11`` with the options given.
@@ -213,7 +307,10 @@ grid (the tables of ``make lut``). The previous grid is rebuilt by
 ``python3 -m empsize lut --kit KIT --dev DEVICE --corners tt --temps -55,27,125 --lengths L --out build/lut_old``
 with L the old list of the grid table above (``0.15,0.18,0.25,0.35,0.5,0.7,1,1.5,2,3,4`` on SKY130 and
 ``0.13,0.18,0.25,0.35,0.5,0.7,1,1.5,2,3,4`` on SG13G2), and read with ``--tables build/lut_old``. The VGS of a
-point depends on the vth at its nearest node, so the point counts of the two grids differ slightly.
+point depends on the vth at its nearest node, so the point counts of the two grids differ slightly. The *before*
+and *lookup only* figures were made while the lookup still interpolated between -55, 27 and 125 degC. The
+previous grid now answers at those three temperatures alone, so the same command draws its points there and no
+longer remakes these two columns.
 
 .. list-table:: nfet_01v8 of sky130A at tt, worst error, over 2 % in bold
    :header-rows: 1
@@ -431,8 +528,84 @@ coordinate, monotone and spline interpolants along VDS, and gds split into its w
 The split fails where gds of the model differs from the slope of its id, which it does by up to 23 % for
 sg13_lv_pmos in weak inversion.
 
-The small test tables keep their short grid, and the tests list their lookups between grid points as known
-misses (7 to 99 % with 24 points), because five lengths, two VSB and five VDS points are far too few for 2 %.
+Between the built temperatures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below compare two pfet_01v8 tables at tt, both read with ``--between`` (200 points, seed 11). The
+coarse table has the default grid in L, VSB, VDS and VGS and the three temperatures of the specifications, and
+the default table is that of ``make lut``. They were built and checked by these commands:
+
+.. code-block:: none
+
+   python3 -m empsize lut --kit sky130A --dev pfet_01v8 --temps -55,27,125 --jobs 2 --out build/lut_temps
+   python3 -m empsize lut --kit sky130A --dev pfet_01v8 --corners tt --jobs 2 --out build/lut_default
+   python3 -m empsize.lutcheck --kit sky130A --dev pfet_01v8 --points 200 --seed 11 --tables build/lut_temps --work build/check_temps --between
+   python3 -m empsize.lutcheck --kit sky130A --dev pfet_01v8 --points 200 --seed 11 --tables build/lut_temps --work build/check_temps
+   python3 -m empsize.lutcheck --kit sky130A --dev pfet_01v8 --points 200 --seed 11 --tables build/lut_default --work build/check_default --between
+
+The first build (five corners, 6156 sweeps each) took 106 s and the second (tt alone, 18468 sweeps) 90 s, beside
+other jobs on the machine.
+
+.. list-table:: pfet_01v8 of sky130A at tt, worst error at 200 points, seed 11
+   :header-rows: 1
+
+   * - Table and mode
+     - Region
+     - Points
+     - id
+     - gm
+     - gds
+   * - -55, 27, 125 degC, ``--between``
+     - every region
+     - 0 (200 refused)
+     - none
+     - none
+     - none
+   * - -55, 27, 125 degC, at the built temperatures
+     - weak
+     - 24
+     - 0.29 %
+     - 0.37 %
+     - 0.74 %
+   * -
+     - moderate
+     - 56
+     - 0.18 %
+     - 0.20 %
+     - 0.99 %
+   * -
+     - strong
+     - 120
+     - 0.13 %
+     - 0.30 %
+     - 1.41 %
+   * - default, ``--between``
+     - weak
+     - 12
+     - 0.21 %
+     - 0.36 %
+     - 0.87 %
+   * -
+     - moderate
+     - 68
+     - 0.18 %
+     - 0.29 %
+     - 1.28 %
+   * -
+     - strong
+     - 120
+     - 0.13 %
+     - 0.30 %
+     - 1.84 %
+
+The coarse table refuses every point between its temperatures with the line of section Temperatures between the
+built ones (the first at -31.857 degC) and returns 0. At its own temperatures it holds 2 % like the default
+table. On the default table the ``--between`` points differ from those of the plain draw by at most 0.001 degC,
+so its figures are those of the *after* columns above.
+
+The small test tables keep their short grid and their three temperatures, so their points are drawn at -55, 27
+and 125 degC. The tests list their lookups between grid points as known misses (worst errors of 5 to 124 % with
+24 points), because five lengths, two VSB and five VDS points are far too few for 2 %.
 
 Plots
 -----

@@ -125,7 +125,8 @@ def parser():
     tables = command("lut", "build gm/ID tables of one device from ngspice sweeps", lut)
     kit(tables)
     tables.add_argument("--dev", required=True, help="device, e.g. nfet_01v8 or sg13_lv_pmos")
-    tables.add_argument("--temps", help="temperatures in degC, comma-separated (default: the kit's)")
+    tables.add_argument("--temps", help="temperatures in degC, comma-separated (default: the kit's); a table "
+                        "coarser than the default answers at these alone")
     tables.add_argument("--corners", help="process corners, comma-separated (default: the kit's)")
     tables.add_argument("--lengths", help="channel lengths in um, comma-separated (default: the kit's grid)")
     tables.add_argument("--short", action="store_true", help="the short grid for tests and CI")

@@ -26,10 +26,16 @@ COORDINATES = {"temp": lambda values: -1 / (np.asarray(values, dtype=float) + KE
 PLAIN_VDS = ("gds",)
 EDGE = 1.02                 # a length within 2 % above the one before marks a bin edge of the models
 SPAN = 1.5                  # the widest step in L that a cubic may span
+HELD = 1e-6                 # degC, how near a built temperature a lookup on a coarse table must come
 
 
 class GridError(LutError):
     """A lookup outside the table: the tables are never extrapolated."""
+
+
+class TemperatureError(LutError):
+    """A temperature between the built ones of a table that does not interpolate in temperature. It is not a
+    GridError, because the sizer takes a GridError as a choice to pass over."""
 
 
 # Nodes of the Lagrange polynomial on each axis, fewer where the axis has fewer. The SKY130 models are binned in
@@ -59,6 +65,23 @@ def neighbours(nodes, value, order, edges=()):
             if other != index:
                 weights[index] *= (value - nodes[chosen[other]]) / (nodes[chosen[index]] - nodes[chosen[other]])
     return chosen, weights
+
+
+def fine_in_temperature(temperatures, kit_name):
+    """Whether a temperature axis is as fine as the default grid of its kit, where the lookup holds 2 % between
+    the nodes: at least as many temperatures and no step wider than the widest default step."""
+    from .kits import Kit, KitError
+    try:
+        default = np.sort(np.asarray(Kit(kit_name).data["lut"]["temperatures"], dtype=float))
+    except (KitError, KeyError, TypeError, ValueError):
+        return False
+    if default.size < 2 or len(temperatures) < default.size:
+        return False
+    return bool(np.diff(temperatures).max() <= np.diff(default).max() + 1e-9)
+
+
+def degrees(value):
+    return np.format_float_positional(float(value), trim="-")
 
 
 def outside(axis, value, low, high):
@@ -99,6 +122,9 @@ class Table:
             self.data[name] = values
         if not linear and (self.axes["vds"][0] <= 0 or self.axes["length"][0] <= 0):
             raise LutError("table axes VDS and L must be positive for a lookup in log(VDS) and 1/L")
+        # A temperature axis coarser than the kit's default answers at its nodes alone, because between them the
+        # cubic in 1/T misses id, gm and gds by up to tens of percent and nothing downstream would show it.
+        self.between = fine_in_temperature(self.axes["temp"], self.meta.get("kit"))
         self.edges = {axis: () for axis in AXES}
         if not linear:
             ratios = self.axes["length"][1:] / self.axes["length"][:-1]
@@ -136,6 +162,27 @@ class Table:
         if not math.isfinite(value) or value < values[0] - 1e-9 or value > values[-1] + 1e-9:
             raise outside(axis, value, values[0], values[-1])
 
+    def node(self, temp):
+        """Index of the built temperature within HELD of temp, or None."""
+        index = int(np.abs(self.axes["temp"] - temp).argmin())
+        return index if abs(self.axes["temp"][index] - temp) <= HELD else None
+
+    def holds(self, temp):
+        """Whether the table answers at this temperature."""
+        temp = float(temp)
+        values = self.axes["temp"]
+        if not math.isfinite(temp) or temp < values[0] - 1e-9 or temp > values[-1] + 1e-9:
+            return False
+        return self.between or self.node(temp) is not None
+
+    def refusal(self, temp):
+        kit, device = self.meta.get("kit"), self.meta.get("device")
+        name = " ".join(str(word) for word in (device, self.meta.get("corner")) if word)
+        built = ", ".join(degrees(value) for value in self.axes["temp"])
+        command = f"empsize lut --kit {kit} --dev {device}" if kit and device else "empsize lut"
+        return TemperatureError(f"{name or 'the'} table holds {built} degC, not {degrees(temp)} degC; build it "
+                                f"with the default temperatures ({command})")
+
     def curves(self, length, vds, vsb=0.0, temp=27.0):
         """Every quantity against VGS at one point of the other axes."""
         key = (float(length), float(vds), float(vsb), float(temp))
@@ -149,9 +196,15 @@ class Table:
             self.check(axis, float(value))
             # within the check's tolerance, but the interpolator allows no rounding past an end
             point[axis] = min(max(float(value), self.axes[axis][0]), self.axes[axis][-1])
+        exact = None
+        if not self.between:
+            exact = self.node(point["temp"])
+            if exact is None:
+                raise self.refusal(temp)
         values = np.empty(self.stack.shape[-2:])
         for columns, mapped in self.groups:
-            chosen, weights = zip(*(neighbours(mapped(axis, self.axes[axis]), float(mapped(axis, point[axis])),
+            chosen, weights = zip(*((np.array([exact]), np.ones(1)) if axis == "temp" and exact is not None else
+                                    neighbours(mapped(axis, self.axes[axis]), float(mapped(axis, point[axis])),
                                                self.order[axis], self.edges[axis]) for axis in AXES[:-1]))
             values[:, columns] = np.einsum("a,b,c,d,abcdvq->vq", *weights, self.stack[np.ix_(*chosen)][..., columns])
         curves = {name: values[:, index] for index, name in enumerate(QUANTITIES)}
@@ -212,7 +265,8 @@ def plot(kit_name, device, folder, out, corner="tt", lengths=(0.5, 2.0)):
     from .kits import Kit
     table = load(kit_name, device, corner, folder)
     vds = round(Kit(kit_name).vdd / 2, 2)
-    temperatures = sorted({table.axes["temp"][0], 27.0, table.axes["temp"][-1]})
+    ends = {table.axes["temp"][0], 27.0, table.axes["temp"][-1]}
+    temperatures = sorted(value for value in ends if table.holds(value))
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
     colours = dict(zip(temperatures, ("tab:blue", "tab:green", "tab:red")))
     for length, style in zip(lengths, ("-", "--")):

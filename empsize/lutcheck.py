@@ -10,6 +10,7 @@ from .spice import run
 COMPARED = ("id", "gm", "gds")
 LIMIT = 0.02
 FLOOR = 0.2                 # V under the nearest grid point's vth where the drawn VGS starts
+STEP = 0.001                # degC, the rounding of a drawn temperature
 
 # gm/ID bands in 1/V, taken from the fresh operating point
 REGIONS = (("weak", 20.0, math.inf), ("moderate", 10.0, 20.0), ("strong", 0.0, 10.0))
@@ -23,16 +24,32 @@ def region(gmid):
 
 
 # POINTS
-def draw(table, count, seed):
-    """Points inside the grid: uniform in temperature, VSB, VDS and VGS, log-uniform in L. VGS starts FLOOR under
-    the vth of the nearest grid point, so that deep subthreshold leakage takes no share of the points."""
+def temperature(table, share, between):
+    """A temperature from a uniform share of the axis. A table that does not interpolate in temperature gets one of
+    its own, each as likely. Between keeps the draw at least STEP inside the interval it falls in."""
+    nodes = table.axes["temp"]
+    if between:
+        if nodes.size < 2:
+            raise LutError(f"the table holds {nodes[0]:g} degC alone, so no temperature lies between")
+        value = round(float(nodes[0] + share * (nodes[-1] - nodes[0])), 3)
+        interval = int(np.clip(np.searchsorted(nodes, value) - 1, 0, nodes.size - 2))
+        return round(min(max(value, nodes[interval] + STEP), nodes[interval + 1] - STEP), 3)
+    if not table.between:
+        return float(nodes[min(int(share * nodes.size), nodes.size - 1)])
+    return round(float(nodes[0] + share * (nodes[-1] - nodes[0])), 3)
+
+
+def draw(table, count, seed, between=False):
+    """Points inside the grid: the temperature as temperature() draws it, uniform in VSB, VDS and VGS, log-uniform
+    in L. VGS starts FLOOR under the vth of the nearest grid point, so that deep subthreshold leakage takes no share
+    of the points."""
     if count < 1:
         raise LutError(f"--points {count}: at least one point is needed")
     generator = np.random.default_rng(seed)
     axes = table.axes
     points = []
     for _ in range(count):
-        temp = generator.uniform(axes["temp"][0], axes["temp"][-1])
+        temp = temperature(table, generator.uniform(), between)
         length = math.exp(generator.uniform(math.log(axes["length"][0]), math.log(axes["length"][-1])))
         vsb = generator.uniform(axes["vsb"][0], axes["vsb"][-1])
         vds = generator.uniform(axes["vds"][0], axes["vds"][-1])
@@ -42,7 +59,7 @@ def draw(table, count, seed):
         vth = float(np.median(table.data["vth"][nearest]))
         low = min(max(axes["vgs"][0], vth - FLOOR), axes["vgs"][-1])
         vgs = float(low + share * (axes["vgs"][-1] - low))
-        points.append({"temp": round(temp, 3), "length": round(length, 5), "vsb": round(vsb, 5),
+        points.append({"temp": temp, "length": round(length, 5), "vsb": round(vsb, 5),
                        "vds": round(vds, 5), "vgs": round(vgs, 5)})
     return points
 
@@ -112,7 +129,7 @@ def misses(found, limit=LIMIT):
     return sorted(key for key, (error, _) in found.items() if error > limit)
 
 
-def report(found, rows, title):
+def report(found, rows, title, refused=()):
     counts = {name: sum(row["region"] == name for row in rows) for name, _, _ in REGIONS}
     lines = [title, "", "| Region | gm/ID (1/V) | Points | id | gm | gds |", "| --- | --- | --- | --- | --- | --- |"]
     for name, low, high in REGIONS:
@@ -120,18 +137,25 @@ def report(found, rows, title):
         cells = [f"{100 * found[(quantity, name)][0]:.2f} %" if (quantity, name) in found else "none"
                  for quantity in COMPARED]
         lines.append(f"| {name} | {band} | {counts[name]} | " + " | ".join(cells) + " |")
+    if refused:
+        lines += ["", f"refused: {len(refused)} of {len(refused) + len(rows)} points, the first with: {refused[0][1]}"]
     return "\n".join(lines) + "\n"
 
 
-def check(kit, device, corner, count, seed, tables, work, linear=False):
+def check(kit, device, corner, count, seed, tables, work, linear=False, between=False):
+    """Rows and worst errors of the points that the table answers, and (point, refusal) of those it refuses."""
     from .gmid import load
     table = load(kit.name, device, corner, tables, linear)
     if table.meta.get("kit") != kit.name or table.meta.get("device") != device:
         raise LutError(f"table {tables}/{kit.name}/{device}/{corner}.npz holds {table.meta.get('kit')} "
                        f"{table.meta.get('device')}")
-    points = draw(table, count, seed)
-    rows = compare(table, points, fresh(kit, device, corner, points, Path(work) / kit.name / device / corner))
-    return rows, worst(rows)
+    points = draw(table, count, seed, between)
+    held = [point for point in points if table.holds(point["temp"])]
+    refused = [(point, str(table.refusal(point["temp"]))) for point in points if not table.holds(point["temp"])]
+    rows = []
+    if held:
+        rows = compare(table, held, fresh(kit, device, corner, held, Path(work) / kit.name / device / corner))
+    return rows, worst(rows), refused
 
 
 def main(argv=None):
@@ -152,6 +176,8 @@ def main(argv=None):
     parser.add_argument("--work", default="build/check", help="folder of the ngspice runs (default: build/check)")
     parser.add_argument("--out", help="also write the table of worst errors to this file")
     parser.add_argument("--linear", action="store_true", help="the plain linear lookup of earlier versions")
+    parser.add_argument("--between", action="store_true", help="draw every temperature strictly between two "
+                        "built ones")
     arguments = parser.parse_args(argv)
     command = shlex.join(["python3", "-m", "empsize.lutcheck", *(sys.argv[1:] if argv is None else argv)])
     try:
@@ -159,12 +185,12 @@ def main(argv=None):
         writable(arguments.work)
         if arguments.out:
             writable(Path(arguments.out).parent)
-        rows, found = check(kit, arguments.dev, arguments.corner, arguments.points, arguments.seed,
-                            arguments.tables, arguments.work, arguments.linear)
+        rows, found, refused = check(kit, arguments.dev, arguments.corner, arguments.points, arguments.seed,
+                                     arguments.tables, arguments.work, arguments.linear, arguments.between)
     except (KitError, LutError, OutputError, SimulationError) as error:
         print(f"empsize.lutcheck: {error}", file=sys.stderr)
         return 2
-    text = report(found, rows, f"Written by {command}")
+    text = report(found, rows, f"Written by {command}", refused)
     print(text, end="")
     if arguments.out:
         Path(arguments.out).write_text(text)

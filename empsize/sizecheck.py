@@ -7,6 +7,7 @@ from pathlib import Path
 from .cell import SizeError
 from .files import OutputError, writable
 from .kits import Kit, KitError
+from .lut import LutError
 from .netlist import subckt
 from .nodeset import text as nodeset_text
 from .sizing import read_spec
@@ -199,7 +200,7 @@ def main(argv=None):
         kit = Kit(arguments.kit)
         results = [(spec, check(kit, spec, arguments.tables, arguments.work, arguments.jobs)[1])
                    for spec in arguments.spec]
-    except (SizeError, KitError, SimulationError, CheckError, OutputError, OSError) as failure:
+    except (SizeError, KitError, LutError, SimulationError, CheckError, OutputError, OSError) as failure:
         print(f"sizecheck: {failure}", file=sys.stderr)
         return 2
     missed = 0

@@ -129,15 +129,23 @@ class Devices:
             self.tables[key] = load(self.kit.name, self.names[kind], section, self.folder)
         return self.tables[key]
 
-    def require(self, corners):
-        """Reads every table that the corners need, so that a missing one is named before any run."""
+    def require(self, corners, temperatures=()):
+        """Reads every table that the corners need and checks that each holds every temperature, so that a missing
+        table or temperature is named before any run."""
         for corner in corners:
             for kind, device in self.names.items():
                 try:
-                    self.table(kind, corner)
+                    table = self.table(kind, corner)
                 except LutError as error:
-                    raise SizeError(f"{error}; build it with 'empsize lut --kit {self.kit.name} --dev {device} "
-                                    f"--temps -55,27,125' (make lut)") from None
+                    raise SizeError(f"{error}; build it with 'empsize lut --kit {self.kit.name} --dev {device}' "
+                                    "(make lut)") from None
+                for temperature in temperatures:
+                    if not table.holds(temperature):
+                        try:
+                            table.check("temp", float(temperature))
+                        except GridError as error:
+                            raise SizeError(f"{device} {corner}: {error}") from None
+                        raise SizeError(str(table.refusal(temperature)))
 
     def clamp(self, kind, corner, axis, value):
         values = self.table(kind, corner).axes[axis]

@@ -3,10 +3,15 @@ import json
 import numpy as np
 import pytest
 
-from empsize.gmid import COORDINATES, GridError, Table
+from conftest import ROOT
+from empsize import Kit, SizeError
+from empsize.gmid import COORDINATES, GridError, Table, TemperatureError, load
 from empsize.lut import AXES, QUANTITIES, LutError
+from empsize.sizing import Devices
 
-AXIS_VALUES = {"temp": [-55.0, 27.0, 125.0], "length": [0.5, 1.0, 2.0], "vsb": [0.0, 0.4], "vds": [0.2, 0.9],
+TABLES = ROOT / "tests" / "cases" / "lut"
+DEFAULT_TEMPERATURES = [-55.0, -35.0, -15.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0]
+AXIS_VALUES = {"temp": DEFAULT_TEMPERATURES, "length": [0.5, 1.0, 2.0], "vsb": [0.0, 0.4], "vds": [0.2, 0.9],
                "vgs": list(np.round(np.linspace(0.0, 1.8, 37), 6))}
 WEIGHTS = {"temp": 2.0, "length": 3.0, "vsb": 5.0, "vds": 7.0, "vgs": 11.0}
 META = {"width_um": 5.0, "kit": "sky130A", "device": "nfet_01v8", "corner": "tt"}
@@ -30,8 +35,10 @@ def drain_current(vgs):
     return 1e-6 * np.log1p(np.exp((vgs - 0.5) / (2 * SLOPE))) ** 2
 
 
-def synthetic(descending=(), linear_lookup=False):
+def synthetic(descending=(), linear_lookup=False, temperatures=None, meta=META):
     axes = {name: np.array(values) for name, values in AXIS_VALUES.items()}
+    if temperatures is not None:
+        axes["temp"] = np.array(temperatures, dtype=float)
     grids = np.meshgrid(*[axes[name] for name in AXES], indexing="ij")
     point = dict(zip(AXES, grids))
     vgs = point["vgs"]
@@ -44,14 +51,14 @@ def synthetic(descending=(), linear_lookup=False):
         dimension = AXES.index(name)
         axes[name] = axes[name][::-1]
         data = {key: np.flip(value, axis=dimension) for key, value in data.items()}
-    return Table(axes, data, META, linear=linear_lookup)
+    return Table(axes, data, meta, linear=linear_lookup)
 
 
 @pytest.mark.parametrize("descending", [(), ("temp", "length", "vsb", "vds", "vgs"), ("length",), ("vgs", "vds")])
 def test_interpolation_takes_the_right_neighbours_in_both_orders(descending):
     table = synthetic(descending, linear_lookup=True)
     for point in [dict(temp=0.0, length=0.75, vsb=0.1, vds=0.55, vgs=0.61),
-                  dict(temp=100.0, length=1.9, vsb=0.35, vds=0.21, vgs=1.79),
+                  dict(temp=110.0, length=1.9, vsb=0.35, vds=0.21, vgs=1.79),
                   dict(temp=-55.0, length=0.5, vsb=0.0, vds=0.2, vgs=0.0)]:
         value = table.at("gds", point["length"], point["vds"], point["vsb"], point["temp"], vgs=point["vgs"])
         assert value == pytest.approx(linear(point), rel=1e-9)
@@ -61,7 +68,7 @@ def test_interpolation_takes_the_right_neighbours_in_both_orders(descending):
 def test_lookup_is_exact_in_its_own_coordinates_in_both_orders(descending):
     table = synthetic(descending, linear_lookup=False)
     for point in [dict(temp=0.0, length=0.75, vsb=0.1, vds=0.55, vgs=0.61),
-                  dict(temp=100.0, length=1.9, vsb=0.35, vds=0.21, vgs=1.79),
+                  dict(temp=110.0, length=1.9, vsb=0.35, vds=0.21, vgs=1.79),
                   dict(temp=-55.0, length=0.5, vsb=0.0, vds=0.2, vgs=0.0)]:
         arguments = (point["length"], point["vds"], point["vsb"], point["temp"])
         assert table.at("gds", *arguments, vgs=point["vgs"]) == pytest.approx(np.exp(physical(point, True)), rel=1e-9)
@@ -208,3 +215,78 @@ def test_wide_steps_in_length_take_two_nodes():
     assert table.edges["length"] == (0, 1, 2, 3)
     expected = np.interp(-1 / 0.7, -1 / np.array(lengths), 1 / np.array(lengths) ** 2)
     assert table.at("vth", 0.7, 0.9, vgs=0.6) == pytest.approx(expected, rel=1e-9)
+
+
+# TEMPERATURES BETWEEN THE BUILT ONES
+COARSE = [-55.0, 27.0, 125.0]
+
+
+def gds_at(table, temp):
+    return table.at("gds", 0.75, 0.55, 0.1, temp, vgs=0.61)
+
+
+def test_a_default_grid_interpolates_between_its_temperatures():
+    table = synthetic()
+    assert table.between
+    for temp in (-54.0, 0.0, 60.0, 124.5):
+        assert gds_at(table, temp) == pytest.approx(np.exp(physical(dict(temp=temp, length=0.75, vsb=0.1, vds=0.55,
+                                                                          vgs=0.61), True)), rel=1e-9)
+
+
+@pytest.mark.parametrize("linear_lookup", [False, True])
+def test_a_coarse_table_answers_at_its_temperatures_alone(linear_lookup):
+    table = synthetic(linear_lookup=linear_lookup, temperatures=COARSE)
+    fine = synthetic(linear_lookup=linear_lookup)
+    assert not table.between
+    for temp in COARSE:
+        assert gds_at(table, temp) == pytest.approx(gds_at(fine, temp), rel=1e-12)
+        assert table.holds(temp)
+    assert table.holds(27.0 - 1e-7) and table.holds(27.0 + 1e-7)
+    for temp in (-55.0 + 0.001, 27.0 - 0.001, 27.0 + 0.001, 125.0 - 0.001):
+        assert not table.holds(temp)
+        with pytest.raises(TemperatureError, match=f"holds -55, 27, 125 degC, not {temp:g} degC"):
+            gds_at(table, temp)
+    with pytest.raises(GridError, match="temperature = 125.001 degC is outside the table"):
+        gds_at(table, 125.001)
+
+
+def test_the_refusal_is_one_line_naming_the_temperatures_and_the_build():
+    table = synthetic(temperatures=COARSE)
+    with pytest.raises(TemperatureError) as refused:
+        table.at("gm", 1.0, 0.9, temp=60.0, vgs=0.7)
+    assert str(refused.value) == ("nfet_01v8 tt table holds -55, 27, 125 degC, not 60 degC; build it with the default "
+                                  "temperatures (empsize lut --kit sky130A --dev nfet_01v8)")
+    # the sizer passes over a GridError as a choice that does not fit, so a refusal must not be one
+    assert not isinstance(refused.value, GridError)
+
+
+@pytest.mark.parametrize("temperatures, meta", [
+    (DEFAULT_TEMPERATURES[:-1], META),
+    ([-55.0, -35.0, -15.0, 5.0, 27.0, 57.0, 75.0, 100.0, 125.0], META),
+    (DEFAULT_TEMPERATURES, {key: value for key, value in META.items() if key != "kit"}),
+    (DEFAULT_TEMPERATURES, {**META, "kit": "nokit"}),
+], ids=["fewer", "wider step", "no kit", "nokit"])
+def test_a_table_coarser_than_the_default_grid_does_not_interpolate(temperatures, meta):
+    table = synthetic(temperatures=temperatures, meta=meta)
+    assert not table.between
+    assert table.holds(27.0) and not table.holds(26.0)
+    with pytest.raises(TemperatureError, match="not 26 degC"):
+        gds_at(table, 26.0)
+
+
+def test_the_small_test_tables_answer_at_their_temperatures_alone():
+    for kit, device in (("sky130A", "pfet_01v8"), ("ihp-sg13g2", "sg13_lv_nmos")):
+        table = load(kit, device, "tt", TABLES)
+        assert list(table.axes["temp"]) == COARSE and not table.between
+        assert table.at("id", 1.0, 0.4, 0.0, 27.0, vgs=0.9) > 0
+        with pytest.raises(TemperatureError, match=f"{device} tt table holds -55, 27, 125 degC, not 27.01 degC"):
+            table.at("id", 1.0, 0.4, 0.0, 27.01, vgs=0.9)
+
+
+def test_the_sizer_names_a_temperature_the_tables_do_not_hold():
+    devices = Devices(Kit("sky130A"), TABLES)
+    devices.require(["tt", "ss", "ff"], [-55, 27, 125])
+    with pytest.raises(SizeError, match="^nfet_01v8 tt table holds -55, 27, 125 degC, not 85 degC; build it"):
+        devices.require(["tt"], [27, 85])
+    with pytest.raises(SizeError, match="temperature = 150 degC is outside the table"):
+        devices.require(["tt"], [150])

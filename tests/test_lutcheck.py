@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from empsize import Kit, lutcheck
-from empsize.gmid import load
+from empsize import Kit, lut, lutcheck
+from empsize.gmid import Table, load
 from empsize.lut import LutError
 from empsize.spice import SimulationError
 
@@ -36,7 +36,8 @@ def short_set(tmp_path_factory):
 @pytest.mark.parametrize("region", [name for name, _, _ in lutcheck.REGIONS])
 @pytest.mark.parametrize("key", DEVICES, ids=[device for _, device in DEVICES])
 def test_lookup_between_grid_points(short_set, key, region):
-    rows, found = short_set[key]
+    rows, found, refused = short_set[key]
+    assert refused == []
     assert any(row["region"] == region for row in rows), f"no point of the short set is in {region} inversion"
     for quantity in lutcheck.COMPARED:
         error, row = found[(quantity, region)]
@@ -52,6 +53,39 @@ def test_points_are_inside_the_grid_and_repeat_with_the_seed():
             assert table.axes[axis][0] <= value <= table.axes[axis][-1]
     with pytest.raises(LutError, match="at least one point"):
         lutcheck.draw(table, 0, SEED)
+
+
+# TEMPERATURES BETWEEN THE BUILT ONES
+def test_a_coarse_table_is_drawn_at_its_own_temperatures():
+    table = load("sky130A", "pfet_01v8", "tt", TABLES)
+    temperatures = [point["temp"] for point in lutcheck.draw(table, 60, SEED)]
+    assert set(temperatures) == {-55.0, 27.0, 125.0}
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_the_between_draw_lies_strictly_between_built_temperatures(device):
+    table = load("sky130A", device, "tt", TABLES)
+    nodes = table.axes["temp"]
+    points = lutcheck.draw(table, 200, SEED, between=True)
+    assert points == lutcheck.draw(table, 200, SEED, between=True)
+    for point in points:
+        interval = np.searchsorted(nodes, point["temp"])
+        assert 0 < interval < len(nodes)
+        assert nodes[interval - 1] < point["temp"] < nodes[interval]
+        assert not table.holds(point["temp"])
+    # L, VSB and VDS are those of the default mode, and the temperatures cover the range
+    plain = lutcheck.draw(table, 200, SEED)
+    assert [[point[axis] for axis in ("length", "vsb", "vds")] for point in points] == \
+        [[point[axis] for axis in ("length", "vsb", "vds")] for point in plain]
+    assert {round(point["temp"] / 10) for point in points} >= set(range(-5, 13))
+
+
+def test_one_temperature_has_nothing_between():
+    table = load("sky130A", "nfet_01v8", "tt", TABLES)
+    axes = {**table.axes, "temp": table.axes["temp"][1:2]}
+    single = Table(axes, {name: values[1:2] for name, values in table.data.items()}, table.meta)
+    with pytest.raises(LutError, match="holds 27 degC alone, so no temperature lies between"):
+        lutcheck.draw(single, 3, SEED, between=True)
 
 
 # THE CHECK ITSELF
@@ -145,6 +179,8 @@ def command(*words):
     (["--kit", "nokit", "--dev", "nfet_01v8"], "unknown kit 'nokit'"),
     (["--kit", "sky130A", "--dev", "nfet_01v8", "--tables", "tests/cases/absent"], "no table"),
     (["--kit", "sky130A", "--dev", "nfet_01v8", "--tables", str(TABLES), "--points", "0"], "at least one point"),
+    (["--kit", "nokit", "--dev", "nfet_01v8", "--between"], "unknown kit 'nokit'"),
+    (["--kit", "sky130A", "--dev", "nfet_01v8", "--tables", "tests/cases/absent", "--between"], "no table"),
 ])
 def test_command_that_cannot_run_fails(words, says):
     done = command(*words)
@@ -160,3 +196,40 @@ def test_command_writes_its_table(tmp_path):
     assert done.stdout.startswith(text)
     assert done.returncode == (1 if "miss:" in done.stdout else 0), done.stderr
     assert sum(int(line.split("|")[3]) for line in text.splitlines()[4:]) == 3
+
+
+def test_between_on_a_coarse_table_shows_the_refusal(tmp_path):
+    work = tmp_path / "work"
+    done = command("--kit", "sky130A", "--dev", "pfet_01v8", "--tables", str(TABLES), "--points", "6", "--seed",
+                   str(SEED), "--work", str(work), "--between")
+    assert done.returncode == 0, done.stderr
+    assert "refused: 6 of 6 points, the first with: pfet_01v8 tt table holds -55, 27, 125 degC, not " in done.stdout
+    assert "build it with the default temperatures (empsize lut --kit sky130A --dev pfet_01v8)" in done.stdout
+    assert "miss:" not in done.stdout
+    # no point was simulated
+    assert not any(work.rglob("*.sp"))
+
+
+def test_between_on_a_garbled_table_fails(tmp_path):
+    garbled = tmp_path / "sky130A" / "pfet_01v8" / "tt.npz"
+    garbled.parent.mkdir(parents=True)
+    garbled.write_bytes(b"PK not a table")
+    done = command("--kit", "sky130A", "--dev", "pfet_01v8", "--tables", str(tmp_path), "--work",
+                   str(tmp_path / "work"), "--between")
+    assert done.returncode == 2 and "not a readable table" in done.stderr and done.stdout == ""
+
+
+def test_between_on_the_default_temperatures_compares_every_point(tmp_path):
+    """A table on the kit's default temperatures at one length of the short grid interpolates in temperature, so
+    every drawn point is simulated and compared, none refused."""
+    kit = Kit("sky130A")
+    temperatures = kit.data["lut"]["temperatures"]
+    jobs = lut.plan(kit, "nfet_01v8", ["tt"], temperatures, [1.0], True, tmp_path / "tables")
+    lut.build(jobs, "tests/test_lutcheck.py", 1)
+    table = load("sky130A", "nfet_01v8", "tt", tmp_path / "tables")
+    assert table.between
+    rows, found, refused = lutcheck.check(kit, "nfet_01v8", "tt", 8, SEED, tmp_path / "tables", tmp_path / "work",
+                                          between=True)
+    assert refused == [] and len(rows) == 8
+    assert all(row["point"]["temp"] not in temperatures for row in rows)
+    assert all(math.isfinite(error) for row in rows for error in row["errors"].values())

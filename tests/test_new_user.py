@@ -47,6 +47,16 @@ def test_size_names_the_one_corner_that_is_missing(capsys, tmp_path):
     assert "pfet_01v8/ff.npz: no table; build it with 'empsize lut --kit sky130A --dev pfet_01v8" in said
 
 
+def test_size_names_a_temperature_between_those_of_the_tables(capsys, tmp_path):
+    spec = tmp_path / "spec.toml"
+    text = SPEC.read_text()
+    assert "temperatures = [-55, 27, 125]" in text
+    spec.write_text(text.replace("temperatures = [-55, 27, 125]", "temperatures = [-55, 27, 85, 125]"))
+    said = fails(capsys, size(tmp_path, spec=spec), tmp_path / "fcota.toml", tmp_path / "work")
+    assert said.strip() == ("empsize: nfet_01v8 tt table holds -55, 27, 125 degC, not 85 degC; build it with the "
+                            "default temperatures (empsize lut --kit sky130A --dev nfet_01v8)")
+
+
 # THE LOAD
 @pytest.mark.parametrize("load", ["0.0", "-2.0", "0"])
 def test_a_load_that_is_not_above_zero(capsys, tmp_path, load):

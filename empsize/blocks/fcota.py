@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..cell import Array, Cell, Device, Instance, Port, Row, SizeError
-from ..gmid import GridError
+from ..gmid import GridError, TemperatureError
 from ..kits import Kit
 from ..lut import LutError
 from ..netlist import regions
@@ -172,7 +172,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
     targets, choices, guess = spec["targets"], spec["choices"], spec["levels"]
     compliance = targets["compliance_v"]
     devices = Devices(kit, tables or "build/lut")
-    devices.require(spec["corners"])
+    devices.require(spec["corners"], spec["temperatures"])
     folder = Path(folder or "build/size")
     bias = design.bias()
     core, mirror = bias.mos["core"], bias.mos["mirror"]
@@ -198,6 +198,8 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
     def lookup(kind, point, quantity, length, vds, vsb=0.0, **bias_point):
         try:
             return devices.at(kind, point.corner, point.temperature, quantity, length, vds, vsb, **bias_point)
+        except TemperatureError:
+            raise
         except (GridError, LutError) as error:
             raise SizeError(f"{kind} at {point.corner}, {point.temperature} C: {error}") from None
 

@@ -69,6 +69,7 @@ package comes first on the path, so that a patched copy builds with its own code
 | `python3 -m empsize emit fcota --kit sky130A --out build/fcota` | SPICE netlist, GDS and LEF of fcota with its bias, and `fcota_nodeset.spice`, the start of every `.op` of the OTA benches, from the design's own operating point at three supplies |
 | `python3 -m empsize.gmid plot` | the plots of `doc/lut.rst` from the built tables |
 | `python3 -m empsize.lutcheck --kit sky130A --dev nfet_01v8 --points 200 --seed 11` | lookups between grid points against fresh `.op` runs, the worst error of id, gm and gds by region; status 1 on an error over 2 % |
+| `python3 -m empsize.lutcheck --kit sky130A --dev pfet_01v8 --between` | the same with every temperature between two built ones; a table coarser than the default grid refuses them, and the command prints the refusal |
 | `python3 -m empsize.bench lut --jobs 3` | one model load per corner against one per length, side by side, and on a small grid also one ngspice run per bias point (`doc/performance.rst`) |
 | `make views` | refreshes the committed netlist and LEF in `views/sky130A/` |
 | `make primitives` | the test cells of the layout primitives, signed off alone by `signoff run signoff/primitives.toml --only drc,lvs` |
