@@ -192,13 +192,81 @@ the row ``bias_gm_spread_mc`` in ``doc/fcota_results.rst``.
 
 .. include:: cgmbias_results.rst
 
-A draw with another seed is a score, not a gate, and CI keeps its fixed seed. In the draw below, with the bench as
-first written, sample 8 ended without a value: for code 4 and the +1 mV step both temperature sweeps landed on the
-unphysical root of the string at -35 degC (RS near -1.0 V, RX near 4.8 V, 531 uA through the replica). With the
-nodeset of the cell and the re-solve, every one of the 30 samples gives a value, and none needed a re-solve. The
-table is written by ``python3 -m empsize.results fcota --parts samples`` from the run that its first line names.
+A draw with another seed is a score, not a gate, and CI keeps its fixed seed. In a first draw with this seed, with
+the bench as first written, sample 8 ended without a value: for code 4 and the +1 mV step both temperature sweeps
+landed on the unphysical root of the string at -35 degC (RS near -1.0 V, RX near 4.8 V, 531 uA through the replica).
+With the nodeset of the cell and the re-solve, every one of the 30 samples gives a value. The table is written by
+``python3 -m empsize.results fcota --parts samples`` from the run that its first line names.
 
 .. include:: cgmbias_draw.rst
+
+One seed on one design gives one figure, whatever the start of the bench. ngspice hands out the mismatch draws of
+a seed to the instances in deck order, so every bench deck has the cell as its first instance, and the replica of
+the bias benches follows it (``tests/test_benches.py`` holds the order of every deck). Before, the replica stood
+ahead of the cell in the SKY130 and SG13G2 decks, which gave every device of the cell another draw of the same
+seed. That is what moved the figure of the fixed seed between commits, from 6.17 % (sample 14) to 8.30 % (sample 21),
+although the cell and its layout had not changed. The start does not move it:
+
+.. list-table:: One sample of the extracted cell run again, default seed, tt
+   :header-rows: 1
+
+   * - Sample
+     - Deck
+     - Start
+     - Least spread (%)
+   * - 21
+     - replica ahead of the cell
+     - built nodeset
+     - 8.29992
+   * - 21
+     - replica ahead of the cell
+     - NBIAS, PBIAS, NCAS and PCAS alone
+     - 8.29992
+   * - 21
+     - replica after the cell
+     - built nodeset
+     - 1.52256
+   * - 14
+     - replica after the cell
+     - built nodeset
+     - 6.17164
+   * - 14
+     - replica after the cell
+     - NBIAS, PBIAS, NCAS and PCAS alone
+     - 6.17167
+   * - 14
+     - replica after the cell
+     - built nodeset, every level times 0.9
+     - 6.17163
+   * - 14
+     - replica after the cell
+     - built nodeset, every level times 1.1
+     - 6.17123
+   * - 14
+     - replica after the cell
+     - built nodeset, ``reltol=1e-6``
+     - 6.17163
+   * - 14
+     - replica ahead of the cell
+     - built nodeset
+     - 3.90506
+
+The samples are the run folders of ``signoff sim -j 6 --corner tt signoff/fcota.toml bias`` before and after the
+change, with the deck of the folder edited as the row says and run again with ngspice in a copy of the folder; the
+spreads come from the post script's own reading of the sweeps. Starts that converge agree within 0.007 % of the
+figure, and a tighter tolerance moves it by 0.00002 %, so neither the start nor the resolution of the 1 mV step
+moves the figure. The up and down sweeps agree within 0.1 % wherever both are physical, or the post script fails.
+With the replica after the cell, the default seed gives 6.17164 % at sample 14 again, the figure of the deck before
+the replica moved ahead. With no nodeset at all the run fails (no physical operating point at -50 degC, also when
+solved again), and on the schematic the four outputs alone overflow the resistor model in the first Newton steps,
+an ngspice error that voids the run. A start either gives the one figure or none. ``tests/test_bias_draw.py`` runs
+one sample of the schematic from the built nodeset and from each of its two operating points alone (the spreads
+agree within 0.1 %), and the start from the four outputs alone as a listed miss.
+
+A trailing instance still moves the cell a little under one seed. The cell alone and the cell followed by a replica
+differ by about 20 uV at NBIAS, against 1.3 mV with the replica ahead, while a plain resistor after the cell moves
+nothing (the same test file, ``.op`` at ``reltol=1e-7``). So a device added to a bench after the cell can move a
+mismatch figure by a small amount, and one added ahead of it draws a new sample.
 
 Against the thesis equations at one point, the replica gm at tt and 27 degC lies within 25 % of equation 2.6
 with the simulated Rb (``tests/test_cgmbias.py``). The closed trim switches add under 1 % of Rb at slow devices,
@@ -437,8 +505,8 @@ outside CI). RS is the top of Rb. IDD is the whole cell. Voltages are in volts.
 Benches
 -------
 
-``benches/bias.sp`` holds one replica of M1 with its drain on NBIAS and its gate 1 mV above and then below it,
-and sweeps temperature for every code. Two replicas would add their own mismatch to the step, which in the
+``benches/bias.sp`` holds one replica of M1, placed after the cell, with its drain on NBIAS and its gate 1 mV above
+and then below it, and sweeps temperature for every code. Two replicas would add their own mismatch to the step, which in the
 Monte Carlo runs swamped the 2 mV difference. The post script ``python3 -m empsize.trim pick`` computes gm from
 the two sweeps, writes the eight spreads to ``spreads.txt`` in the run folder, and prints ``gm_spread_pct`` and
 ``trim_code`` for the code with the least spread, as a production trim would.

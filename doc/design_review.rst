@@ -617,6 +617,66 @@ Found while bringing cgmbias to SG13G2
      - ``tests/test_size_sg13g2.py`` (listed miss); ``doc/fcota_sg13g2_sizing.rst``; ``signoff/pending``
        (``empsize:api`` and the OTA rows of ``fcota_sg13g2``)
 
+Found in the sixth review
+-------------------------
+
+A review of what landed ran CI in a fresh clone, ``empsize verify`` as typed, mismatch draws of the bias row,
+random table points and sizer specs that the project had not seen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The fixed seed of ``bias_gm_spread_mc`` gave 6.17 % (sample 14) on one commit and 8.30 % (sample 21) on a
+       later one, with the cell and its layout unchanged. The SKY130 and SG13G2 bias and startup decks had moved
+       the replica ahead of the cell, and ngspice hands out the draws of a seed in instance order, so every device
+       of the cell took another draw. The start of the bench was not the cause. One sample run again from four
+       starts agrees within 0.007 %, and a tenth of the tolerance moves it by 0.00002 %.
+     - medium
+     - The cell is the first instance of every bench deck (``empsize.spice.cell_first``), and the replicas follow
+       it. The default seed gives 6.17164 % at sample 14 again, and seed 583914 gives 8.66839 %, as before the
+       replica moved. The re-solve of the post script kept only the lines ahead of ``.control`` and so lost the
+       replica once it followed the body; it now drops the control section alone.
+     - ``tests/test_benches.py`` (the order of every deck, and the rule in both orders);
+       ``tests/test_bias_draw.py`` (two starts of one sample within 0.1 %, and the replica ahead moving the cell);
+       ``tests/test_trim.py`` (re-solve on the bench); the sample runs in ``doc/cgmbias.rst``
+   * - K2
+     - With a heavier load, ``empsize size`` sized again three times, printed the same design each time, and
+       stopped a fraction of a percent under its own unity-gain target. The tail is a whole number of copies of
+       M1, and each raise of the target stayed inside one copy.
+     - low
+     - A pass that comes back to an input gm/ID and L that fell short takes the next tail copy. The loop stops with
+       one line that names the shortfall and what would help when a pass changes nothing, the supply current is
+       past its bound or the passes run out.
+     - ``tests/test_size_progress.py`` (3.4 pF sized with nine copies, targets just under and over what eight
+       give, a loop that changes nothing stops after one repeat, the current bound on both sides)
+   * - K3
+     - ``empsize lut --temps -55,27,125`` tables answered at any temperature between the built ones, and missed
+       2 % by up to 14.8 % in gm and 50.7 % in gds there.
+     - medium
+     - A table on a coarser temperature axis than the kit's default answers only at its built temperatures and
+       refuses others with one line that names them. The sizer checks the temperatures of its spec against every
+       table before its first run.
+     - ``tests/test_gmid.py``, ``tests/test_lutcheck.py`` and ``tests/test_new_user.py``;
+       ``python3 -m empsize.lutcheck --between`` in ``doc/lut.rst``
+   * - K4
+     - ``doc/datasheet_fcota.rst`` showed 6.17 % for the bias mismatch row while CI on the same design reported
+       8.30 %. Nothing stopped a generator from tabulating a run of an older design or bench.
+     - medium
+     - ``python3 -m empsize.stamp`` records the commit and a SHA-256 of every input of a finished run (views,
+       decks with what they include, the post script's module, configuration, limits and designs). The datasheet
+       and results generators refuse a run without a stamp or with one that differs from the working tree, and
+       name each run's commit. The datasheet and the tables of runs were generated again from runs of the head
+       commit.
+     - ``tests/test_stamp.py``, ``tests/test_datasheet.py`` and ``tests/test_results.py`` (one byte changed in
+       each kind of input, a missing or garbled stamp)
+
 Found by a new user
 -------------------
 
