@@ -16,10 +16,10 @@ The decks are in ``benches/study/fcota_sg13g2`` and are run from the project roo
 
     .venv/bin/python benches/study/fcota_sg13g2/run.py benches/study/fcota_sg13g2/DECK.sp POINTS [param=value ...]
 
-where ``POINTS`` is a comma list of ``ss125``, ``tt27``, ``ss-55``, ``ff-55``, ``ff125``, ``ssl125`` (ss_rlow_lv),
-``ffh-55`` (ff_rhigh) and ``ssr-55`` (ss_rlow). The runner adds the kit's model lines, VDD of the corner and the
+where ``POINTS`` is a comma list of ``ss125``, ``tt27``, ``tt-55``, ``tt125``, ``ss-55``, ``ff-55``, ``ff125``,
+``ssl125`` (ss_rlow_lv), ``ffh-55`` (ff_rhigh) and ``ssr-55`` (ss_rlow). The runner adds the kit's model lines, VDD of the corner and the
 temperature, applies the ``.param`` overrides after the deck, and prints the DC gain, UGF, phase margin, the current
-from VDD and, for each device, gm/ID, gm/gds, VDS, ``vdss`` and VDS - ``vdss`` (through ``Kit.probe``). It runs four
+from VDD and, for each device, gm/ID, gm/gds, VDS, ``vdss`` and VDS - ``vdss`` (through ``Kit.probe``). It runs two
 ngspice processes at most, each with ``set num_threads=1``.
 
 Testbench
@@ -100,9 +100,11 @@ Candidates
      - ``ts.sp ss125,tt27 kli=4u kwi=80u kln=4u kwn=40u ki2=80u kw6=120u kcc=1.4p krz=3k``
 
 The boosted folded cascode was also run at the other points. The gain is 72.2 to 76.7 dB, the UGF 15.6 to 30.7 MHz
-and the phase margin 62.6 to 66.5 deg over ss -55 C, ff -55 C, ff 125 C, ss_rlow_lv 125 C, ff_rhigh -55 C and
-ss_rlow -55 C. The lowest margin (62.6 deg at ss -55 C) is at the highest UGF, where the booster's own pole comes
-closest.
+and the phase margin 62.6 to 65.8 deg over ss -55 C, ff -55 C, ff 125 C, ff_rhigh -55 C and ss_rlow -55 C. The
+lowest margin (62.6 deg at ss -55 C) is at the highest UGF, where the booster's own pole comes closest. ss_rlow_lv
+at 125 C gives the figures of ss at 125 C (68.9 dB, 15.9 MHz, 66.5 deg), as it must with ideal bias. At tt the gain
+is 75.1 dB at -55 C and 70.8 dB at 125 C, so even with fixed currents it moves 4.3 dB over temperature
+(``fcgb.sp ss125,tt27,ss-55,ff-55,ff125,ssl125,ffh-55,ssr-55,tt-55,tt125``).
 
 The reference and the two-stage decks were run at ss -55 C and ff -55 C too (reference 60.7 and 62.9 dB, two-stage
 61.5 and 64.1 dB). The remaining variants ran at ss 125 C and tt 27 C only.
@@ -201,10 +203,274 @@ Recommendation
 --------------
 
 We recommend the folded cascode with a boosted NMOS output cascode (a). It has 8.9 dB of margin at ss 125 C, keeps
-15.9 MHz and 62.6 deg or more at every point that ran, and draws 37.5 uA plus the bias cell and its replica branches,
+15.6 MHz and 62.6 deg or more at every point that ran, and draws 37.5 uA plus the bias cell and its replica branches,
 well inside 200 uA. It keeps the topology and the sizer's folded-cascode model, with one booster stage to add.
 
-The next step is to replace the ideal bias in ``fcgb.sp`` by the SG13G2 cgmbias at code 7, with an NCAS for the
-diode-side cascode that tracks the mirror VGS, and to check the booster doublet in a step response at all six
-corners and three temperatures. The UGF at -55 C (30 MHz) can be trimmed by a lower tail current, which also raises
-the phase margin there.
+With ideal bias the recommendation stands on gain, UGF and margin, but not on the gain variation at tt. The
+section below replaces the ideal bias by the SG13G2 cgmbias.
+
+With the bias cell
+------------------
+
+Deck ``fcgb_bias.sp`` is the boosted folded cascode of ``fcgb.sp`` with every bias taken from the built SG13G2
+cgmbias (``build/ihp-sg13g2/cgmbias/cgmbias.spice`` and its nodeset, from ``make all``), so the currents follow the
+cell over the corners. The cell, the OTA and the PCAS generator all draw from the one VDD, and every supply figure
+includes them. The sizes are ratios of the cell's devices:
+
+- Tail, four copies of M1 (16/1, ng 4), on NBIAS. It carries 4 times the core current.
+- PMOS sources, six fingers of M3 (30/1, ng 6), on PBIAS, 3 times the core current each, so each PMOS cascode
+  carries the core current (5.1 uA at tt and 27 C).
+- The input pair, PMOS cascodes (40/0.5) and NMOS output cascode (16/1) as in ``fcgb.sp``.
+- The diode side of the NMOS mirror (12/2) has no cascode. The booster (6/2) runs at the mirror's density and length
+  from a PMOS load of one M3 finger (5/1) on PBIAS, so it holds the output mirror drain at the diode's level. The two
+  drains stay within 20 mV of each other at every point.
+- The cascode gates take the cell's PCAS (``kown=0``), a wide-swing generator inside the deck (``kown=1``), or a
+  fixed level ``kvp`` below VDD (``kown=2``). NCAS serves the cell's start-up alone.
+
+The runner ``bias_run.py`` takes the deck, the corners (``all`` for the six corners of ``signoff/fcota_sg13g2.toml``),
+the temperatures (a list or ``low:high:step``), the codes (``chosen``, ``all`` or a list) and ``.param`` overrides.
+The chosen codes are those of ``doc/cgmbias_sg13g2.rst`` (tt 3, ss 1, ff 6, ss_rlow 4, ff_rhigh 3, ss_rlow_lv 3).
+It prints the figures of the study, the core current, VDS - ``vdss`` of every device group and the window of VDD -
+PCAS described below. A run that fails or finds no unity-gain crossing is counted as failed and printed as such.
+The commands below are run from the project root with ``.venv/bin/python benches/study/fcota_sg13g2/bias_run.py
+benches/study/fcota_sg13g2/fcgb_bias.sp`` ahead of the arguments shown.
+
+Figures at the chosen code
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Worst of -55, 27 and 125 C with the cell's PCAS (``all -55,27,125 chosen``). The supply is the largest, the other
+columns the least, and the margins are VDS - ``vdss`` in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (code)
+     - Gain (dB)
+     - UGF (MHz)
+     - PM (deg)
+     - Supply (uA)
+     - PMOS sources
+     - PMOS cascodes
+     - Mirror
+     - Tail
+     - NMOS cascode
+   * - tt (3)
+     - 66.0
+     - 22.4
+     - 64.3
+     - 93.4
+     - 64
+     - 100
+     - 50
+     - 222
+     - 205
+   * - ss (1)
+     - 65.3
+     - 17.0
+     - 67.5
+     - 72.0
+     - 38
+     - 88
+     - 83
+     - 160
+     - 129
+   * - ff (6)
+     - 65.8
+     - 29.0
+     - 61.2
+     - 127.3
+     - 92
+     - 104
+     - 23
+     - 277
+     - 273
+   * - ss_rlow (4)
+     - 66.4
+     - 25.9
+     - 64.2
+     - 114.6
+     - 70
+     - 129
+     - 103
+     - 224
+     - 206
+   * - ff_rhigh (3)
+     - 64.3
+     - 19.7
+     - 64.4
+     - 79.8
+     - 58
+     - 64
+     - 2
+     - 213
+     - 196
+   * - ss_rlow_lv (3)
+     - 61.4
+     - 21.7
+     - 66.1
+     - 100.2
+     - 46
+     - 50
+     - 96
+     - 129
+     - 97
+
+Every point holds 60 dB, 10 MHz, 60 deg and 200 uA. The least gain, 61.4 dB at ss_rlow_lv and 125 C, is 7.5 dB
+below the ideal-bias figure of that point, because each cascode there carries the core current, 10.9 uA, against 6 uA
+in ``fcgb.sp``. The core current runs from 3.54 uA (ss, -55 C) to 13.7 uA (ff, 125 C), and the UGF and the supply
+move with it (17.0 MHz at ss and -55 C, 127.3 uA at ff and 125 C). The booster devices keep 152 mV and the input
+pair 187 mV or more.
+
+At tt over all eight codes (``tt -55,27,125 all``) the least gain is 65.4 dB (code 7, 125 C), the least UGF
+21.7 MHz and phase margin 64.1 deg, the largest supply 98.5 uA, and the PMOS sources keep 63 mV or more. The code
+moves the gain by 1 dB at 125 C.
+
+Headroom
+~~~~~~~~
+
+Two groups miss the 50 mV aim:
+
+- The PMOS sources keep 38 mV at ss and -55 C and 46 mV at ss_rlow_lv and -55 C, while the PMOS cascodes keep
+  50 mV at ss_rlow_lv and 125 C. The cell's PCAS sits too low when cold and too high when hot for both at once.
+- The NMOS mirror keeps 2 mV at ff_rhigh and 23 mV at ff, both at 125 C. Both mirror drains sit at the diode's own
+  VGS by design, so the output device is exactly as far into saturation as the diode. That is low hot at fast
+  devices, where the 12/2 mirror runs in weak inversion. It does not limit the gain there (64.3 dB at ff_rhigh).
+
+The window of VDD - PCAS that keeps 50 mV on both the output source (M4) and its cascode (M6) follows from one
+operating point per point, because the cascode VSG barely moves with its gate. It is printed by every run.
+
+.. list-table:: VDD - PCAS for 50 mV on M4 and M6, against the cell (V, ``all -55,27,125 chosen``)
+   :header-rows: 1
+
+   * - Corner
+     - -55 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 0.577 to 0.885 (cell 0.591)
+     - 0.598 to 0.833 (0.645)
+     - 0.618 to 0.761 (0.711)
+   * - ss
+     - 0.611 to 0.866 (0.599)
+     - 0.627 to 0.811 (0.643)
+     - 0.639 to 0.734 (0.697)
+   * - ff
+     - 0.544 to 0.904 (0.585)
+     - 0.572 to 0.856 (0.651)
+     - 0.606 to 0.791 (0.737)
+   * - ss_rlow
+     - 0.636 to 0.999 (0.657)
+     - 0.666 to 0.952 (0.722)
+     - 0.699 to 0.886 (0.806)
+   * - ff_rhigh
+     - 0.517 to 0.770 (0.525)
+     - 0.531 to 0.714 (0.569)
+     - 0.543 to 0.638 (0.624)
+   * - ss_rlow_lv
+     - 0.630 to 0.876 (0.626)
+     - 0.656 to 0.827 (0.684)
+     - 0.683 to 0.758 (0.757)
+
+The edges are estimates, and a fixed PCAS (``kown=2``) checks them. At ss and -55 C, 0.611 V below VDD gives the
+sources 48 mV. At ss_rlow_lv and 125 C, 0.68 V gives the sources 61 mV, so the lower edge is about 13 mV
+conservative there, and 0.76 V gives the cascodes 48 mV (``ss_rlow_lv,ss 125,-55 chosen kown=2 kvp=V``). No single
+level serves every point, since the windows of ss_rlow at 125 C and ff_rhigh at 125 C do not overlap. A generator
+must therefore track. What it must give is VDD - PCAS within each window above, which for the PMOS devices at 1.08 V
+and 125 C is a band of 75 mV (ss_rlow_lv) to 95 mV (ff_rhigh) wide.
+
+The generator we tried (``kown=1``) is a wide-swing cell: a PMOS diode at the cascode's length (20/0.5, half the
+cascode's density) on a PMOS at the sources' length (``kgw3``/1) whose gate is on the diode's drain, fed by an
+NMOS of 2/1 on NBIAS, half the core current (1.8 to 6.9 uA over the points). Its width sets the source VSD.
+
+.. list-table:: Wide-swing PCAS generator, worst of the 18 chosen-code points (``all -55,27,125 chosen kown=1 kgw3=W``)
+   :header-rows: 1
+
+   * - ``kgw3``
+     - PMOS sources (mV)
+     - PMOS cascodes (mV)
+     - Least gain (dB)
+   * - 0.7 um
+     - 57
+     - 18
+     - 58.1
+   * - 0.8 um
+     - 49
+     - 38
+     - 60.3
+   * - 0.85 um
+     - 45
+     - 47
+     - 61.1
+   * - 0.9 um
+     - 42
+     - 55
+     - 61.8
+   * - 1 um
+     - 36
+     - 70
+     - 62.8
+   * - 1.5 um
+     - 15
+     - 122
+     - 64.6
+
+The worst source is always at ss and -55 C and the worst cascode at ss_rlow_lv and 125 C. The generator's VSD rises
+with the core current, which grows about 2.2 times from -55 to 125 C, faster than the window moves. Its diode width
+(5, 10 and 20 um) moves the figures by 10 mV at most. No width keeps 50 mV on both, and the best balance (0.85 um,
+45 and 47 mV) is no better than the cell's own PCAS (38 and 50 mV). At 0.9 um the figures at the chosen code are
+within 0.4 dB, 0.1 MHz and 0.1 deg of those with the cell's PCAS, and the generator adds 7.1 uA at ff and 125 C
+(134.4 uA in all). The gain at ss_rlow_lv and 125 C grows from 58.1 to 64.6 dB as the cascode headroom there goes from 18 to
+122 mV, so that point rewards a generator that tracks better.
+
+Gain variation
+~~~~~~~~~~~~~~
+
+Peak-to-peak DC gain at tt from -55 to 125 C in 10 C steps (19 temperatures), at every code
+(``tt -55:125:10 all`` and ``tt -55:125:10 all kown=1 kgw3=0.9u``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Cell PCAS (dB)
+     - Generator, 0.9 um (dB)
+   * - 0
+     - 10.33 (66.38 to 76.71)
+     - 10.12
+   * - 1
+     - 10.53
+     - 10.31
+   * - 2
+     - 10.74
+     - 10.51
+   * - 3
+     - 10.94 (65.99 to 76.93)
+     - 10.71
+   * - 4
+     - 11.15
+     - 10.91
+   * - 5
+     - 11.36
+     - 11.12
+   * - 6
+     - 11.57
+     - 11.33
+   * - 7
+     - 11.79 (65.42 to 77.21)
+     - 11.54
+
+The design misses the 3 dB limit by more than 7 dB at every code. The cause is the constant-gm bias itself: it
+holds gm by raising the current 2.2 times from -55 to 125 C at tt, and the output resistance of each cascoded side
+falls with the square of the current. Even with fixed currents the gain moves 4.3 dB (``fcgb.sp``, above), so no
+PCAS generator can close this. A bias that holds the current, or a gain that does not rest on cascoded output
+resistance, is needed for this row.
+
+Not run
+~~~~~~~
+
+- Codes other than the chosen one at the corners other than tt, and the gain variation at corners other than tt.
+- Mismatch, offset and noise. The signoff loop bench with its Tian probe (the figures here are from the study's
+  1e12 H loop).
+- The step response and the booster doublet.
+- Output levels other than VDD/2, and the crossings that the signoff corners leave out.
+- Generator shapes other than the wide-swing cell, and the PMOS sources at another length than M3's.

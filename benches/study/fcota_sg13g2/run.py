@@ -12,7 +12,7 @@ from empsize.spice import model_header, prepare
 KIT = Kit("ihp-sg13g2")
 HERE = Path(__file__).resolve().parent
 KINDS = {"sg13_lv_nmos": "nfet", "sg13_lv_pmos": "pfet"}
-POINTS = {"ss125": ("ss", 125), "ss-55": ("ss", -55), "tt27": ("tt", 27), "ff-55": ("ff", -55), "ff125": ("ff", 125),
+POINTS = {"ss125": ("ss", 125), "ss-55": ("ss", -55), "tt27": ("tt", 27), "tt-55": ("tt", -55), "tt125": ("tt", 125), "ff-55": ("ff", -55), "ff125": ("ff", 125),
           "ssl125": ("ss_rlow_lv", 125), "ffh-55": ("ff_rhigh", -55), "ssr-55": ("ss_rlow", -55)}
 
 
@@ -89,6 +89,6 @@ if __name__ == "__main__":
     deck = sys.argv[1]
     points = sys.argv[2].split(",")
     params = " ".join(sys.argv[3:])
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(2) as pool:
         for text in pool.map(lambda point: report(deck, point, params), points):
             print(text)
