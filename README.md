@@ -84,7 +84,7 @@ package comes first on the path, so that a patched copy builds with its own code
 | `python3 -m empsize.study resistor-tc` | resistance of each resistor unit of cgmbias from -55 to 125 degC |
 | `python3 -m empsize.layout.check guard GDS` | fails unless every device lies inside a closed p+ tap ring tied to VSS |
 | `empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7` | the benches through `signoff sim` on the extracted netlists (`--schematic` for the schematic), the OTA benches at the load of `--spec` (default `specs/fcota.toml`), then signoff's tables, the unmet list, `signoff/pending` and the prediction check; status 1 when a binding row misses |
-| `signoff run -j 8 signoff/fcota.toml --out build/runs/ci && python3 -m empsize.stamp build/runs/ci --config signoff/fcota.toml` | stamps a run right after it finishes with the commit and a SHA-256 of each input that the configuration names (netlists, GDS, nodesets, bench decks with what they include, the configuration with its limits, `designs/**.toml`) in `empsize_stamp.json`. A run made with `-D` is stamped with the same `-D`, and an input changed after the run is refused |
+| `signoff run -j 8 signoff/fcota.toml --out build/runs/ci && python3 -m empsize.stamp build/runs/ci --config signoff/fcota.toml` | stamps a run right after it finishes with the commit and a SHA-256 of each input that the configuration names (netlists, GDS, nodesets, bench decks with what they include, the module of each post script or command bench, the configuration with its limits, `designs/**.toml`) in `empsize_stamp.json`. A run made with `-D` is stamped with the same `-D`, and an input changed after the run is refused |
 | `python3 -m empsize.datasheet ...` | `doc/datasheet_fcota.rst` and its figures from a named sign-off run and the long benches (the command is the first line of the datasheet) |
 | `python3 -m empsize.margins` | VDS - VDSAT of every current source, cascode and bias device on the extracted fcota, with or without wire resistance (after `signoff extract signoff/fcota.toml fcota`); `--rst` writes the table of `doc/fcota.rst` |
 | `python3 -m empsize.wires` | supply current of the rc-extracted cgmbias with the wire pieces of each net shorted in turn (after `signoff extract signoff/fcota.toml cgmbias`) |
