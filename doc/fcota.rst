@@ -281,6 +281,56 @@ once by source stepping, and prints an error, which voids the run, if the bias i
 ngspice solves every bench with KLU (``[spice] options`` of ``signoff/fcota.toml``). Its ``.noise`` does not run
 with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), so the noise deck selects Sparse itself.
 
+Step bench
+----------
+
+``benches/step.sp`` applies a 10 mV step to INP of the unity-gain buffer (2 pF, INP at VDD/2) at every trim code
+and measures how the output settles. The body is ``benches/common/step.sp``, under a SKY130 top of the same
+form as the other OTA benches. The final value is the output 4 us after the step. The settling time runs from the
+step to the last entry into a band of 0.1 % of the step (10 uV) around that value, and the overshoot is the peak
+over the final value in % of the step.
+
+A band of 10 uV is finer than the default tolerances of ngspice, which accept about 0.9 mV at 0.9 V, so the deck
+sets ``reltol=1e-6`` and ``vntol=1e-9`` in its control section, after any options of the configuration. The
+largest time step is 0.5 ns. A run fails where the bias leaves the supply, the output misses the step by more than
+5 %, the output never enters the band, or the settling time exceeds half of the 4 us window. Past that point the
+final value can no longer be trusted to a small part of the band.
+
+The bench is not part of ``signoff/fcota.toml``, to avoid its CI time. Its rows (settling time at most 1 us,
+overshoot at most 15 %) belong to the SG13G2 configuration.
+
+``tests/test_step.py`` runs the body on ideal stand-ins for the cell. It holds the settling time of a single pole
+at 10 MHz within 1 % of ln(1000)/(2 pi f), which is 110 ns, with no overshoot. With a second pole at half the
+integrator's unity-gain frequency (phase margin 38.7 deg) it holds the overshoot within 1 % of the 30.5 % of a
+second-order system of damping 0.35.
+
+We ran the bench and the loop bench on the schematic at tt and 27 degC (``python3 -m empsize.stepcheck --kit
+sky130A``). The two resistor kinds of the trim differ by 0.1 % at 25 degC (``doc/cgmbias.rst``), so all eight
+codes give the same figures to four digits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - unity-gain frequency, loop bench
+     - 15.86 MHz
+   * - phase margin, loop bench
+     - 80.9 deg
+   * - settling time, step bench
+     - 57.85 ns
+   * - overshoot, step bench
+     - 0.0005 %
+   * - settling time of a single pole at 15.86 MHz
+     - 69.33 ns
+   * - settling time of the two-pole loop with the same crossing and margin
+     - 56.86 to 56.87 ns
+
+The single pole overestimates the settling time by 20 %. A loop gain with a second pole that gives a margin of
+80.9 deg closes into two real poles (damping 1.24), and the slower one lies at 1.27 times the crossing frequency.
+That model comes within 2 % of the bench and, like the bench, gives no overshoot. The 0.0005 % of the bench is
+50 nV, far inside the band.
+
 Results
 -------
 

@@ -83,7 +83,9 @@ def bench_decks():
         for bench in data.get("bench", []):
             if bench.get("deck"):
                 decks.add(bench["deck"].replace("$benches", "benches"))
-    decks |= {path.relative_to(ROOT).as_posix() for path in (ROOT / "benches" / "long").glob("*.sp")}
+    # tops that no configuration names yet, such as the step bench
+    for folder in ("benches", "benches/long"):
+        decks |= {path.relative_to(ROOT).as_posix() for path in (ROOT / folder).glob("*.sp")}
     return sorted(decks)
 
 

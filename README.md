@@ -64,6 +64,7 @@ package comes first on the path, so that a patched copy builds with its own code
 | `python3 -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos` | the same for SG13G2; `--short` selects the short grid of the tests |
 | `python3 -m empsize size fcota --kit sky130A --spec specs/fcota.toml` | sizes fcota from the tables, prints every device and constraint, writes `designs/sky130A/fcota.toml` and prints the prediction list (`make size`); `--rst` writes the sizing tables of `doc/fcota.rst`, `--jobs` limits the ngspice processes |
 | `python3 -m empsize.sizecheck --kit sky130A --spec specs/fcota.toml --jobs 4` | sizes the specification and compares the predicted DC gain, unity-gain frequency, folding pole and supply current with the loop bench at tt and at each figure's worst point; status 1 on a miss over 5 % (`doc/fcota.rst`) |
+| `python3 -m empsize.stepcheck --kit sky130A` | the step bench (`benches/step.sp`) and the loop bench on the schematic at tt, 27 degC and every trim code, with the settling time that a single pole and a two-pole loop of the loop bench's crossing and margin predict; `--corner`, `--temp` (`doc/fcota.rst`, Step bench) |
 | `python3 -m empsize.nodeset fcota --kit sky130A --out FILE` | the nodeset of a block's benches from its design point alone (`emit` writes it beside the views): midway between its operating points at tt, 27 degC and ss, -55 degC (code 7, 0.9 and 1.1 times VDD), each node a line in VDD; fails where a node lies outside the supply |
 | `python3 -m empsize predict fcota --kit sky130A` | predicted gm and ID of the design point against an `.op` of its schematic at tt, 27 degC |
 | `python3 -m empsize emit fcota --kit sky130A --out build/fcota` | SPICE netlist, GDS and LEF of fcota with its bias, and `fcota_nodeset.spice`, the start of every `.op` of the OTA benches, from the design's own operating point at three supplies |
