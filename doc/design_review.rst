@@ -616,6 +616,17 @@ Found while bringing cgmbias to SG13G2
        (``doc/fcota_sg13g2_remedies.rst``), not yet with the bias cell
      - ``tests/test_size_sg13g2.py`` (listed miss); ``doc/fcota_sg13g2_sizing.rst``; ``signoff/pending``
        (``empsize:api`` and the OTA rows of ``fcota_sg13g2``)
+   * - H6
+     - The boosted folded cascode of the remedies study, carried onto the SG13G2 bias cell (B1, B3 and B5 of the
+       plan's sixth reading), holds gain, UGF, phase margin and supply at every corner and temperature (least
+       61.4 dB, 17.0 MHz and 61.2 deg, at most 127.3 uA), but its DC gain moves by 10.3 to 11.8 dB from -55 to
+       125 degC at tt over the codes, against 3 dB (B2). The constant-gm cell raises its current about 2.2 times
+       over that range to hold gm, and the cascoded output resistance falls with it. With fixed currents the same
+       OTA moves 4.3 dB. No PCAS level keeps 50 mV on both the PMOS sources and cascodes at every point.
+     - high
+     - open: the SG13G2 OTA needs a bias that holds its current over temperature, or a gain that does not rest on
+       a cascoded output resistance, before a design point is adopted
+     - ``doc/fcota_sg13g2_remedies.rst`` (With the bias cell, and the commands of each table)
 
 Found in the sixth review
 -------------------------
