@@ -208,6 +208,30 @@ runs at -55, 27 and 125 degC. Every crossing holds, so none is kept as a corner.
 The figures of the new-seed draw and of the run of CI (seed fixed by signoff) are in the tables above. In both,
 mismatch samples choose codes across the whole range, so some samples sit at an end of it.
 
+The replica follows the cell in the bench deck, so the cell's devices take the first draws of a seed (``doc/cgmbias.rst``,
+Bias). When the replica stood ahead of the cell, the fixed seed gave a worst of 3.74 % (sigma 0.648 %), and with the
+replica after it 1.68 % (sigma 0.293 %). Both are draws of the same distribution, as 300 samples of each order show
+(``signoff sim -j 6 --samples 300 signoff/fcota_sg13g2.toml bias --corner tt``, run outside CI on the schematic):
+
+.. list-table:: 300 mismatch samples of the SG13G2 bias at tt, default seed
+   :header-rows: 1
+
+   * - Deck
+     - Least (%)
+     - Worst (%)
+     - Sigma (%)
+   * - replica after the cell, as committed
+     - 0.366
+     - 6.52
+     - 0.591
+   * - replica ahead of the cell, as before
+     - 0.365
+     - 6.28
+     - 0.784
+
+The worst of 300 samples is about four times the worst of the 30 that CI runs, so the row of 30 samples says less
+about the tail than its figure suggests.
+
 Differences from SKY130
 -----------------------
 
