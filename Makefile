@@ -11,7 +11,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SOURCES := $(shell find empsize -name '*.py' -o -name '*.toml' -o -name '*.j2')
 
-all: $(OUT)/cgmbias/cgmbias.gds $(OUT)/fcota/fcota.gds $(OUT)/ihp-sg13g2/cgmbias/cgmbias.spice
+all: $(OUT)/cgmbias/cgmbias.gds $(OUT)/fcota/fcota.gds $(OUT)/ihp-sg13g2/cgmbias/cgmbias.spice \
+	$(OUT)/ihp-sg13g2/fcota/fcota.spice
 
 # BUILD
 $(OUT)/cgmbias/cgmbias.gds: designs/$(KIT)/cgmbias.toml $(SOURCES)
@@ -24,11 +25,14 @@ $(OUT)/fcota/fcota.gds: designs/$(KIT)/fcota.toml designs/$(KIT)/cgmbias.toml $(
 $(OUT)/ihp-sg13g2/cgmbias/cgmbias.spice: designs/ihp-sg13g2/cgmbias.toml $(SOURCES)
 	$(PYTHON) -m empsize emit cgmbias --kit ihp-sg13g2 --out $(OUT)/ihp-sg13g2/cgmbias --netlist-only
 
+$(OUT)/ihp-sg13g2/fcota/fcota.spice: designs/ihp-sg13g2/fcota.toml designs/ihp-sg13g2/cgmbias.toml $(SOURCES)
+	$(PYTHON) -m empsize emit fcota --kit ihp-sg13g2 --out $(OUT)/ihp-sg13g2/fcota --netlist-only
+
 views: all
 	mkdir -p views/$(KIT)
 	cp $(OUT)/cgmbias/cgmbias.spice $(OUT)/cgmbias/cgmbias.lef $(OUT)/fcota/fcota.spice $(OUT)/fcota/fcota.lef views/$(KIT)/
 	mkdir -p views/ihp-sg13g2
-	cp $(OUT)/ihp-sg13g2/cgmbias/cgmbias.spice views/ihp-sg13g2/
+	cp $(OUT)/ihp-sg13g2/cgmbias/cgmbias.spice $(OUT)/ihp-sg13g2/fcota/fcota.spice views/ihp-sg13g2/
 
 primitives:
 	$(PYTHON) -m empsize.layout.testcells $(OUT)/primitives

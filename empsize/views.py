@@ -20,6 +20,8 @@ def emit(cells, kit, out, gds=True, command="python3 -m empsize emit", layout=Tr
         raise SizeError(f"{top.name} has no layout generator yet; emit its netlist alone with --netlist-only")
     if layout and kit.name not in LAYOUT_KITS:
         raise SizeError(f"{top.name} has no layout on {kit.name} yet; emit its netlist alone with --netlist-only")
+    if layout and top.devices and not top.rows:
+        raise SizeError(f"{top.name} has no rows to draw in this topology; emit its netlist alone with --netlist-only")
     out = Path(out)
     names = [f"{top.name}.spice"] + ([f"{top.name}.gds"] if layout and gds else []) + \
         ([f"{top.name}.lef"] if layout else []) + list(extra)

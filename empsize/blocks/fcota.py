@@ -17,6 +17,7 @@ DESIGNS = Path(__file__).resolve().parents[2] / "designs"
 PASSES = 4
 CURRENT_HELP = "a higher current bound (targets.current_ua), a lower unity-gain target or a lighter load would help"
 ROLES = ("tail", "input", "psource", "pcascode", "ncascode", "nmirror")
+BOOSTED_ROLES = (*ROLES, "booster", "boostload")
 
 PORTS = [
     Port("VDD", "inout", "supply"),
@@ -43,7 +44,24 @@ TOPOLOGY = [
     ("nmirror", "MN1", ("Y1", "X", "VSS")),
     ("nmirror", "MN2", ("Y2", "X", "VSS")),
 ]
-KINDS = {"tail": "nfet", "input": "nfet", "psource": "pfet", "pcascode": "pfet", "ncascode": "nfet", "nmirror": "nfet"}
+# The boosted output cascode takes its gate from a common-source booster on the output mirror drain. The diode side
+# of the mirror has no cascode, so MCP1 drains onto the diode and both mirror drains sit at the mirror VGS.
+BOOSTED_TOPOLOGY = [
+    ("tail", "MT", ("TAIL", "NBIAS", "VSS")),
+    ("input", "M1", ("FN", "INP", "TAIL")),
+    ("input", "M2", ("FP", "INN", "TAIL")),
+    ("psource", "MP1", ("FN", "PBIAS", "VDD")),
+    ("psource", "MP2", ("FP", "PBIAS", "VDD")),
+    ("pcascode", "MCP1", ("X", "PCAS", "FN")),
+    ("pcascode", "MCP2", ("OUT", "PCAS", "FP")),
+    ("ncascode", "MCN2", ("OUT", "G2", "Y2")),
+    ("nmirror", "MN1", ("X", "X", "VSS")),
+    ("nmirror", "MN2", ("Y2", "X", "VSS")),
+    ("booster", "MB", ("G2", "Y2", "VSS")),
+    ("boostload", "MBL", ("G2", "PBIAS", "VDD")),
+]
+KINDS = {"tail": "nfet", "input": "nfet", "psource": "pfet", "pcascode": "pfet", "ncascode": "nfet", "nmirror": "nfet",
+         "booster": "nfet", "boostload": "pfet"}
 
 
 @dataclass
@@ -54,6 +72,7 @@ class FoldedCascode:
     mos: dict = field(default_factory=dict)          # role -> Mos
     predicted: dict = field(default_factory=dict)    # device -> {"id": A, "gm": S}
     header: list = field(default_factory=list)       # first lines of the design point
+    booster: bool = False                            # gain-boosted output cascode
 
     @classmethod
     def from_design(cls, kit, path=None):
@@ -61,12 +80,23 @@ class FoldedCascode:
         if not path.is_file():
             raise SizeError(f"no design point for fcota on {kit.name} ({path})")
         data = tomllib.loads(path.read_text())
+        booster = data.get("booster", False)
+        if type(booster) is not bool:
+            raise SizeError(f"{path}: booster must be true or false, not {booster!r}")
+        roles = BOOSTED_ROLES if booster else ROLES
         try:
-            mos = {role: Mos(**data["mos"][role]) for role in ROLES}
+            mos = {role: Mos(**data["mos"][role]) for role in roles}
             predicted = {entry["device"]: {"id": entry["id"], "gm": entry["gm"]} for entry in data.get("predicted", {}).values()}
-            return cls(kit=kit, vdd=data["vdd"], mos=mos, predicted=predicted)
+            return cls(kit=kit, vdd=data["vdd"], mos=mos, predicted=predicted, booster=booster)
         except (KeyError, TypeError) as error:
             raise SizeError(f"{path}: incomplete design point ({error})") from error
+
+    def roles(self):
+        return BOOSTED_ROLES if self.booster else ROLES
+
+    def topology(self):
+        """(role, name, (drain, gate, source)) of every MOS device of the OTA."""
+        return BOOSTED_TOPOLOGY if self.booster else TOPOLOGY
 
     def bias(self):
         return ConstantGmBias.from_design(self.kit)
@@ -79,7 +109,7 @@ class FoldedCascode:
     # SCHEMATIC
     def devices(self):
         devices = []
-        for role, name, (drain, gate, source) in TOPOLOGY:
+        for role, name, (drain, gate, source) in self.topology():
             kind = KINDS[role]
             size = self.mos[role]
             body = "VSS" if kind == "nfet" else "VDD"
@@ -88,17 +118,21 @@ class FoldedCascode:
         return devices
 
     def cell(self):
-        missing = [role for role in ROLES if role not in self.mos]
+        missing = [role for role in self.roles() if role not in self.mos]
         if missing:
             raise SizeError(f"fcota has no size for {', '.join(missing)}")
         nets = {port.name: port.name for port in BIAS_PORTS}
-        return Cell("fcota", PORTS, self.devices(), rows=self.rows(),
-                    instances=[Instance("BIAS", "cgmbias", nets)])
+        # the boosted topology has no layout yet, and its netlist needs no rows
+        rows = [] if self.booster else self.rows()
+        return Cell("fcota", PORTS, self.devices(), rows=rows, instances=[Instance("BIAS", "cgmbias", nets)])
 
     # LAYOUT
     def rows(self):
         """The output mirror, its cascodes and the tail at the bottom, the input pair in two rows, and the PMOS
         sources with their cascodes on top. Every pair is mirrored about its centre, with a dummy at each end."""
+        if self.booster:
+            raise SizeError("fcota: the boosted output cascode has no layout yet; emit its netlist alone with "
+                            "--netlist-only")
         mos = self.mos
 
         def halves(role):
@@ -151,8 +185,8 @@ class FoldedCascode:
 
     # DESIGN POINT
     def design_text(self):
-        lines = [*self.header, f"vdd = {self.vdd:g}", ""]
-        for role in ROLES:
+        lines = [*self.header, f"vdd = {self.vdd:g}", *(["booster = true"] if self.booster else []), ""]
+        for role in self.roles():
             size = self.mos[role]
             lines += [f"[mos.{role}]", f"w = {size.w:g}", f"l = {size.l:g}", f"nf = {size.nf}"]
         lines.append("")
