@@ -59,6 +59,7 @@ package comes first on the path, so that a patched copy builds with its own code
 | `empsize trim cgmbias --kit sky130A --bits 3` | resistor TCs from ngspice sweeps and from the model card, the drift of the core with an ideal Rb, the trim range placed from both, and the code table in `build/trim/sky130A/` (`doc/constant_gm_study.rst`) |
 | `empsize trim cgmbias --kit ihp-sg13g2 --bits 3` | the same on SG13G2, with `rhigh` units kept out of the trim where Rb cannot hold its value over the codes; the Rb miss at the resistor corners stands on `signoff/pending` (`doc/cgmbias_sg13g2.rst`) |
 | `python3 -m empsize emit cgmbias --kit ihp-sg13g2 --out build/ihp-sg13g2/cgmbias --netlist-only` | the SG13G2 netlist and its nodeset; no layout on SG13G2 in this release |
+| `python3 -m empsize emit fcota --kit ihp-sg13g2 --out build/ihp-sg13g2/fcota --netlist-only` | the netlist of the SG13G2 fcota (gain-boosted output cascode, `designs/ihp-sg13g2/fcota.toml`) with its bias, and `fcota_nodeset.spice` for the SG13G2 OTA benches (`doc/fcota_sg13g2.rst`) |
 | `python3 -m empsize emit cgmbias --kit sky130A --out build/cgmbias` | SPICE netlist, GDS and LEF of cgmbias from `designs/sky130A/cgmbias.toml`, and `cgmbias_nodeset.spice` for the bias bench |
 | `python3 -m empsize lut --kit sky130A --dev nfet_01v8 --jobs 3` | gm/ID tables of one device, one per corner, in `build/lut/` (`doc/lut.rst`) |
 | `python3 -m empsize lut --kit ihp-sg13g2 --dev sg13_lv_pmos` | the same for SG13G2; `--short` selects the short grid of the tests |
@@ -97,8 +98,9 @@ name fails on one line with status 2 and writes nothing (`--kit nokit`), and so 
 second resistor material and a missing model file for `trim`. `empsize verify` fails the same way on a wrong kit, an
 unknown corner, `--mc 0`, a garbled seed and a block not built. Its verdicts are signoff's. Every command checks
 that it can write its output folders before it runs, `size` names a missing transistor table with the command that
-builds it, and `emit` writes all views or none. On SG13G2 only the cgmbias netlist is built; `signoff/fcota_sg13g2.toml`
-holds its bias and startup rows on the schematic at every SG13G2 corner, and the rest stands on `signoff/pending`.
+builds it, and `emit` writes all views or none. On SG13G2 only the netlists of cgmbias and fcota are built;
+`signoff/fcota_sg13g2.toml` holds every row on their schematics at every SG13G2 corner, and what misses stands on
+`signoff/pending`.
 
 ## Python
 
