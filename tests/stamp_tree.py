@@ -11,7 +11,8 @@ from conftest import ROOT
 BUILT = ("build/cgmbias/cgmbias.spice", "build/cgmbias/cgmbias.gds", "build/cgmbias/cgmbias.lef",
          "build/cgmbias/cgmbias_nodeset.spice", "build/fcota/fcota.spice", "build/fcota/fcota.gds",
          "build/fcota/fcota.lef", "build/fcota/fcota_nodeset.spice", "build/ihp-sg13g2/cgmbias/cgmbias.spice",
-         "build/ihp-sg13g2/cgmbias/cgmbias_nodeset.spice")
+         "build/ihp-sg13g2/cgmbias/cgmbias_nodeset.spice", "build/ihp-sg13g2/fcota/fcota.spice",
+         "build/ihp-sg13g2/fcota/fcota_nodeset.spice")
 
 
 def git(root, *words):

@@ -80,7 +80,9 @@ def test_the_sg13g2_inputs_are_its_netlists_and_decks(tree):
     found = inputs(SG13G2, tree)
     assert found[:2] == [SG13G2, "signoff/fcota_sg13g2.limits.toml"]
     for name in ("build/ihp-sg13g2/cgmbias/cgmbias.spice", "build/ihp-sg13g2/cgmbias/cgmbias_nodeset.spice",
-                 "benches/ihp-sg13g2/bias.sp", "benches/ihp-sg13g2/startup.sp", "benches/common/startup.sp"):
+                 "benches/ihp-sg13g2/bias.sp", "benches/ihp-sg13g2/startup.sp", "benches/common/startup.sp",
+                 "build/ihp-sg13g2/fcota/fcota.spice", "build/ihp-sg13g2/fcota/fcota_nodeset.spice",
+                 "benches/ihp-sg13g2/loop.sp", "benches/ihp-sg13g2/step.sp", "benches/common/step.sp"):
         assert name in found, name
     assert not [name for name in found if name.startswith("build/fcota") or name.startswith("build/cgmbias")]
 
