@@ -114,3 +114,11 @@ def test_design_text_reads_back(tmp_path, design):
     again = FoldedCascode.from_design(KIT, path)
     assert again.booster is True
     assert again.mos == design.mos
+
+
+def test_unquoted_word_for_booster_fails(tmp_path):
+    text = (DESIGNS / "ihp-sg13g2/fcota.toml").read_text()
+    path = tmp_path / "fcota.toml"
+    path.write_text(text.replace("booster = true\n", "booster = yes\n"))
+    with pytest.raises(SizeError, match="not a TOML file"):
+        FoldedCascode.from_design(KIT, path)

@@ -79,7 +79,10 @@ class FoldedCascode:
         path = Path(path or DESIGNS / kit.name / "fcota.toml")
         if not path.is_file():
             raise SizeError(f"no design point for fcota on {kit.name} ({path})")
-        data = tomllib.loads(path.read_text())
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise SizeError(f"{path}: not a TOML file ({error})") from None
         booster = data.get("booster", False)
         if type(booster) is not bool:
             raise SizeError(f"{path}: booster must be true or false, not {booster!r}")
