@@ -63,6 +63,14 @@ def read_spec(path):
         raise SizeError(f"{path}: levels.{wrong[0]} = {data['levels'][wrong[0]]:g} V is outside the supply")
     if not data["load_pf"] > 0:
         raise SizeError(f"{path}: load_pf = {data['load_pf']:g}, but the load must be above 0 pF")
+
+    # OPTIONAL KEYS
+    booster = data["choices"].get("booster", False)
+    if not isinstance(booster, bool):
+        raise SizeError(f"{path}: choices.booster = {booster!r} is not true or false")
+    drift = data["targets"].get("gain_var_db")
+    if drift is not None and (isinstance(drift, bool) or not isinstance(drift, (int, float)) or not drift > 0):
+        raise SizeError(f"{path}: targets.gain_var_db = {drift!r} is not a number of dB above 0")
     return data
 
 

@@ -1,3 +1,4 @@
+import cmath
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -16,6 +17,7 @@ from .cgmbias import ConstantGmBias, Mos
 DESIGNS = Path(__file__).resolve().parents[2] / "designs"
 PASSES = 4
 CURRENT_HELP = "a higher current bound (targets.current_ua), a lower unity-gain target or a lighter load would help"
+BOOSTER_ROLES = ("booster", "boostload")
 ROLES = ("tail", "input", "psource", "pcascode", "ncascode", "nmirror")
 
 PORTS = [
@@ -169,6 +171,67 @@ def tail_copies(current, ib):
     return max(1, math.ceil(2 * current / ib - 0.05))
 
 
+def booster_choice(spec):
+    booster = spec["choices"].get("booster", False)
+    if not isinstance(booster, bool):
+        raise SizeError(f"choices.booster = {booster!r} is not true or false")
+    return booster
+
+
+def bias_points(design, spec, folder, jobs):
+    """The bias levels of cgmbias at every corner and temperature, as points with the core current's scale."""
+    kit = design.kit
+    levels = bias_levels(kit, design.bias(), spec["corners"], spec["temperatures"], spec["trim_code"], folder / "bias",
+                         jobs=jobs)
+    nominal = levels.get(("tt", 27))
+    if nominal is None:
+        raise SizeError("the specification must hold corner tt and 27 C")
+    points = [Point(corner, temperature, levels[(corner, temperature)],
+                    levels[(corner, temperature)]["ib"] / nominal["ib"], spec["common_mode"] * kit.corner(corner).vdd)
+              for corner in spec["corners"] for temperature in spec["temperatures"]]
+    reference = next(point for point in points if point.corner == "tt" and point.temperature == 27)
+    return nominal, points, reference
+
+
+def table_lookup(devices):
+    def lookup(kind, point, quantity, length, vds, vsb=0.0, **bias_point):
+        try:
+            return devices.at(kind, point.corner, point.temperature, quantity, length, vds, vsb, **bias_point)
+        except TemperatureError:
+            raise
+        except (GridError, LutError) as error:
+            raise SizeError(f"{kind} at {point.corner}, {point.temperature} C: {error}") from None
+    return lookup
+
+
+def boostload_size(bias):
+    """One finger of the bias device M3."""
+    mirror = bias.mos["mirror"]
+    return Mos(round(mirror.w / mirror.nf, 6), mirror.l, 1)
+
+
+def booster_size(kit, mirror, branch, current):
+    """The booster at the NMOS mirror's length and current density."""
+    width = current * mirror.w / branch
+    fingers = max(1, math.ceil(width / 10.0))
+    return Mos(round(kit_grid(kit, width / fingers) * fingers, 6), mirror.l, fingers)
+
+
+def figures(design, spec, tables=None, folder=None, jobs=None):
+    """The sizer's figures of the design's sizes as they stand, at every corner and temperature of the
+    specification."""
+    spec = read_spec(spec) if not isinstance(spec, dict) else spec
+    design.booster = booster_choice(spec)
+    missing = [role for role in ROLES + (BOOSTER_ROLES if design.booster else ()) if role not in design.mos]
+    if missing:
+        raise SizeError(f"fcota has no size for {', '.join(missing)}")
+    devices = Devices(design.kit, tables or "build/lut")
+    devices.require(spec["corners"], spec["temperatures"])
+    _, points, _ = bias_points(design, spec, Path(folder or "build/size"), jobs)
+    return small_signal(design, devices, points, None, None, spec["load_pf"] * 1e-12,
+                        spec["choices"]["junction_ff_per_um"] * 1e-15, table_lookup(devices), spec["levels"])
+
+
 def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None):
     """Sizes every role of the folded cascode and fills design.mos and design.predicted; returns the report."""
     kit = design.kit
@@ -178,6 +241,9 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
         raise SizeError(f"the specification is for {spec['vdd']:g} V, the design for {design.vdd:g} V")
     targets, choices, guess = spec["targets"], spec["choices"], spec["levels"]
     compliance = targets["compliance_v"]
+    booster = booster_choice(spec)
+    drift_bound = targets.get("gain_var_db")
+    design.booster = booster
     devices = Devices(kit, tables or "build/lut")
     devices.require(spec["corners"], spec["temperatures"])
     folder = Path(folder or "build/size")
@@ -188,27 +254,19 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
 
     # BIAS
     say("bias levels of cgmbias at every corner")
-    levels = bias_levels(kit, bias, spec["corners"], spec["temperatures"], spec["trim_code"], folder / "bias",
-                         jobs=jobs)
-    nominal = levels.get(("tt", 27))
-    if nominal is None:
-        raise SizeError("the specification must hold corner tt and 27 C")
-    points = [Point(corner, temperature, levels[(corner, temperature)],
-                    levels[(corner, temperature)]["ib"] / nominal["ib"], spec["common_mode"] * kit.corner(corner).vdd)
-              for corner in spec["corners"] for temperature in spec["temperatures"]]
-    reference = next(point for point in points if point.corner == "tt" and point.temperature == 27)
+    nominal, points, reference = bias_points(design, spec, folder, jobs)
+    if drift_bound is not None and len({point.temperature for point in points if point.corner == "tt"}) < 2:
+        raise SizeError("targets.gain_var_db needs corner tt at two temperatures or more")
     ib = nominal["ib"]
     load_f = spec["load_pf"] * 1e-12
     junction = choices["junction_ff_per_um"] * 1e-15
     report = {"points": points, "rows": [], "checks": []}
-
-    def lookup(kind, point, quantity, length, vds, vsb=0.0, **bias_point):
-        try:
-            return devices.at(kind, point.corner, point.temperature, quantity, length, vds, vsb, **bias_point)
-        except TemperatureError:
-            raise
-        except (GridError, LutError) as error:
-            raise SizeError(f"{kind} at {point.corner}, {point.temperature} C: {error}") from None
+    lookup = table_lookup(devices)
+    for role in BOOSTER_ROLES:
+        design.mos.pop(role, None)
+    if booster:
+        design.mos["boostload"] = boostload_size(bias)
+        boost_current = nominal["ib3"] * design.mos["boostload"].w / mirror.w
 
     # The input pair is first sized for the load alone; the pass is repeated with a higher target while the
     # figures with every capacitance and the folding pole fall short of it. A pass that comes back to an input
@@ -301,6 +359,8 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                                           vgs=vdd - point.levels["pbias"])
                     vdsat_cascode = lookup("pfet", point, "vdsat", length, fold - point.vcm, vsb, density=share / width)
                     worst = min(worst, vdd - fold - vdsat_source, fold - point.vcm - vdsat_cascode)
+                elif booster:
+                    worst = min(worst, boosted_margins(point, length, width, share))
                 else:
                     mirror_size = design.mos.get("nmirror_trial")
                     gate = lookup("nfet", point, "vgs", mirror_size.l, guess["mirror_vds"], 0.0,
@@ -314,6 +374,28 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                     vdsat_cascode = lookup("nfet", point, "vdsat", length, gate - low, low, density=share / width)
                     worst = min(worst, low - vdsat_mirror, gate - low - vdsat_cascode)
             return worst
+
+        def boosted_margins(point, length, width, share):
+            """The diode of the mirror at its own VGS, the output mirror drain at the booster's VGS, and the booster
+            and its load around the cascode's gate."""
+            vdd, vcm = point.levels["vdd"], point.vcm
+            mirror_size, booster_mos = design.mos["nmirror_trial"], design.mos["booster"]
+            load = design.mos["boostload"]
+            gate = guess["mirror_vds"]
+            for _ in range(3):
+                gate = lookup("nfet", point, "vgs", mirror_size.l, gate, 0.0, density=share / mirror_size.w)
+            boost_share = boost_current * point.scale
+            low, drive = gate, gate + guess["cascode_vds"]
+            for _ in range(3):
+                low = lookup("nfet", point, "vgs", booster_mos.l, drive, 0.0, density=boost_share / booster_mos.w)
+                drive = low + lookup("nfet", point, "vgs", length, vcm - low, low, density=share / width)
+            vdsat = [lookup("nfet", point, "vdsat", mirror_size.l, gate, 0.0, density=share / mirror_size.w),
+                     lookup("nfet", point, "vdsat", mirror_size.l, max(low, 0.05), 0.0, density=share / mirror_size.w),
+                     lookup("nfet", point, "vdsat", length, vcm - low, low, density=share / width),
+                     lookup("nfet", point, "vdsat", booster_mos.l, drive, 0.0, density=boost_share / booster_mos.w),
+                     lookup("pfet", point, "vdsat", load.l, vdd - drive, 0.0, vgs=vdd - point.levels["pbias"])]
+            return min(gate - vdsat[0], low - vdsat[1], vcm - low - vdsat[2], drive - vdsat[3],
+                       vdd - drive - vdsat[4])
 
         def cascode(role, kind, lengths):
             """The smallest cascode, lowest gm/ID first, that keeps half as much again as the compliance target at every
@@ -356,6 +438,8 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                     continue
                 fingers = even(branch / density / 10.0)
                 design.mos["nmirror_trial"] = Mos(round(kit_grid(kit, branch / density / fingers) * fingers, 6), length, fingers)
+                if booster:
+                    design.mos["booster"] = booster_size(kit, design.mos["nmirror_trial"], branch, boost_current)
                 try:
                     margin, _, gmid_cn, width_cn, fingers_cn = cascode("ncascode", "nfet", [length])
                 except Unmet:
@@ -364,7 +448,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                 design.mos["nmirror"] = design.mos["nmirror_trial"]
                 figures = small_signal(design, devices, points, branch, current_in, load_f, junction, lookup, guess)
                 candidates.append((length, gmid_mirror, gmid_cn, margin, figures, Mos(width_cn, length, fingers_cn),
-                                   design.mos["nmirror_trial"]))
+                                   design.mos["nmirror_trial"], design.mos.get("booster")))
         design.mos.pop("nmirror_trial", None)
         for item in candidates:
             say(f"  NMOS side L {item[0]:g}, mirror gm/ID {item[1]:g}, cascode gm/ID {item[2]:g}: "
@@ -377,13 +461,24 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
         if not meeting:
             best = max(candidates, key=lambda item: min(item[4]["rout_ratio"] / targets["rout_ratio"],
                                                         item[4]["gain_db"] / targets["dc_gain_db"]))
-            raise Unmet(f"output resistance: no NMOS side gives both {targets['dc_gain_db']:g} dB and a PMOS side "
-                        f"{targets['rout_ratio']:g} times larger (best {best[4]['gain_db']:.1f} dB, ratio "
+            larger, smaller = ("an NMOS", "PMOS") if booster else ("a PMOS", "NMOS")
+            raise Unmet(f"output resistance: no NMOS side gives both {targets['dc_gain_db']:g} dB and {larger} side "
+                        f"{targets['rout_ratio']:g} times the {smaller} side (best {best[4]['gain_db']:.1f} dB, ratio "
                         f"{best[4]['rout_ratio']:.2f})")
-        length_n, gmid_mirror, gmid_cn, margin_n, figures, ncascode, nmirror = max(
+        if drift_bound is not None:
+            steady = [item for item in meeting if item[4]["gain_var_db"] <= drift_bound]
+            if not steady:
+                raise Unmet(drift_line(min(meeting, key=lambda item: item[4]["gain_var_db"])[4], drift_bound))
+            meeting = steady
+        length_n, gmid_mirror, gmid_cn, margin_n, figures, ncascode, nmirror, booster_mos = max(
             meeting, key=lambda item: (item[4]["gain_db"], item[3]))
         design.mos["ncascode"], design.mos["nmirror"] = ncascode, nmirror
+        if booster:
+            design.mos["booster"] = booster_mos
         say(f"NMOS side: L {length_n:g} um, mirror gm/ID {gmid_mirror:g}, cascode gm/ID {gmid_cn:g}")
+        if booster:
+            say(f"booster: {booster_mos.w:g}/{booster_mos.l:g} um at the mirror's density, load one finger of M3, "
+                f"gain {figures['points'][('tt', 27)]['booster_gain']:.1f} at tt, 27 C")
         # Short of the unity-gain target, the next pass takes more current; the loop stops with the reason where
         # no more current can help or a pass changed nothing.
         supply, bound = figures["supply_tt_ua"], targets["current_ua"][1]
@@ -416,13 +511,18 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
         ("unity-gain frequency, worst (MHz)", figures["ugf_mhz"], ">=", targets["ugf_mhz"]),
         ("DC gain, worst (dB)", figures["gain_db"], ">=", targets["dc_gain_db"]),
         ("folding pole over unity-gain frequency, worst", figures["fold_ratio"], ">=", targets["fold_pole_ratio"]),
-        ("PMOS-side over NMOS-side output resistance, tt 27 C", figures["rout_ratio"], ">=", targets["rout_ratio"]),
+        ("NMOS-side over PMOS-side output resistance, tt 27 C" if booster else
+         "PMOS-side over NMOS-side output resistance, tt 27 C", figures["rout_ratio"], ">=", targets["rout_ratio"]),
         ("supply current at tt, 27 C (uA)", total * 1e6, ">=", targets["current_ua"][0]),
         ("supply current at tt, 27 C (uA)", total * 1e6, "<=", targets["current_ua"][1]),
         ("tail VDS - VDSAT, worst (V)", headroom, ">=", compliance),
         ("PMOS source and cascode VDS - VDSAT, worst (V)", margin_p, ">=", compliance),
-        ("NMOS mirror and cascode VDS - VDSAT, worst (V)", margin_n, ">=", compliance),
+        ("NMOS mirror, cascode and booster VDS - VDSAT, worst (V)" if booster else
+         "NMOS mirror and cascode VDS - VDSAT, worst (V)", margin_n, ">=", compliance),
     ]
+    if drift_bound is not None:
+        checks.append((f"DC gain variation at tt, {figures['gain_span'][0]:g} to {figures['gain_span'][1]:g} C (dB)",
+                       figures["gain_var_db"], "<=", drift_bound))
     report["checks"] = checks
     report["figures"] = figures
     judge(checks)
@@ -433,6 +533,8 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
     sources = devices.sources()
     design.header = ["# generated by {command}", f"# tables: {sources}"]
     report["currents"] = {"bias_core": ib, "input": current_in, "branch": branch, "total": total}
+    if booster:
+        report["currents"]["booster"] = boost_current
     return report
 
 
@@ -444,7 +546,10 @@ def small_signal(design, devices, points, branch, current_in, load_f, junction, 
     mos = design.mos
     bias = design.bias()
     core, reference = bias.mos["core"], bias.mos["mirror"]
+    boosted = "booster" in mos
     worst = {"ugf_mhz": math.inf, "gain_db": math.inf, "fold_ratio": math.inf}
+    if boosted:
+        worst.update(phase_margin_deg=math.inf, booster_over_ugf=math.inf)
     rout = {}
     each = {}
 
@@ -473,9 +578,23 @@ def small_signal(design, devices, points, branch, current_in, load_f, junction, 
             share_branch = source_current - share_in
             tail = vcm - at("nfet", point, "vgs", pair, fold - tail, tail, share_in)
             fold = levels["pcas"] + at("pfet", point, "vgs", cascode, fold - vcm, vdd - fold, share_branch)
-        low = guess["mirror_drain"]
-        for _ in range(3):
-            low = levels["ncas"] - at("nfet", point, "vgs", ncascode, vcm - low, low, share_branch)
+        if boosted:
+            booster, load = mos["booster"], mos["boostload"]
+            gate = guess["mirror_vds"]
+            for _ in range(3):
+                gate = at("nfet", point, "vgs", mirror, gate, 0.0, share_branch)
+            low, drive = gate, gate + guess["cascode_vds"]
+            for _ in range(3):
+                boost_current = levels["ib3"] * load.w / reference.w * \
+                    lookup("pfet", point, "id_w", load.l, vdd - drive, 0.0, vgs=vdd - levels["pbias"]) / \
+                    lookup("pfet", point, "id_w", reference.l, vdd - levels["pbias"], 0.0, vgs=vdd - levels["pbias"])
+                low = at("nfet", point, "vgs", booster, drive, 0.0, boost_current)
+                drive = low + at("nfet", point, "vgs", ncascode, vcm - low, low, share_branch)
+        else:
+            boost_current = 0.0
+            low = guess["mirror_drain"]
+            for _ in range(3):
+                low = levels["ncas"] - at("nfet", point, "vgs", ncascode, vcm - low, low, share_branch)
 
         # INPUT PAIR
         gm_in = at("nfet", point, "gm", pair, fold - tail, tail, share_in) * pair.w / devices.width
@@ -495,10 +614,26 @@ def small_signal(design, devices, points, branch, current_in, load_f, junction, 
                                          ncascode.w / devices.width for name in ("gm", "gmbs", "gds", "cdd"))
         gds_mirror = at("nfet", point, "gds", mirror, low, 0.0, share_branch) * mirror.w / devices.width
 
+        # BOOSTER
+        # G2 takes the gate of the cascode and both drains. The booster's gain rolls off at the pole of G2, so the
+        # cascode's gm is boosted by A(f) = A0/(1 + jf/fb); the capacitance of Y2 is left out.
+        if boosted:
+            gm_b, gds_b, cdd_b = (at("nfet", point, name, booster, drive, 0.0, boost_current) * booster.w /
+                                  devices.width for name in ("gm", "gds", "cdd"))
+            gds_load, cdd_load = (at("pfet", point, name, load, vdd - drive, 0.0, boost_current) * load.w /
+                                  devices.width for name in ("gds", "cdd"))
+            cgg_cn = at("nfet", point, "cgg", ncascode, vcm - low, low, share_branch) * ncascode.w / devices.width
+            boost_gain = gm_b / (gds_b + gds_load)
+            boost_node = cgg_cn + cdd_b + cdd_load + junction * (diffusion("booster", 0) + diffusion("boostload", 0))
+            boost_pole = (gds_b + gds_load) / (2 * math.pi * boost_node)
+        else:
+            boost_gain, boost_pole = 0.0, math.inf
+
         # FIGURES
         below_p = 1 / (gds_source + gds_in)
         rout_p = 1 / gds_cp + below_p + (gm_cp + gmb_cp) / gds_cp * below_p
-        rout_n = 1 / gds_cn + 1 / gds_mirror + (gm_cn + gmb_cn) / gds_cn / gds_mirror
+        plain_n = 1 / gds_cn + 1 / gds_mirror + (gm_cn + gmb_cn) / gds_cn / gds_mirror
+        rout_n = 1 / gds_cn + 1 / gds_mirror + ((1 + boost_gain) * gm_cn + gmb_cn) / gds_cn / gds_mirror
         parallel = rout_p * rout_n / (rout_p + rout_n)
         gain = 20 * math.log10(gm_in * parallel)
         # OUT drives INN: the tail follows half its swing, and the drain FP and the bulk stay still
@@ -508,14 +643,31 @@ def small_signal(design, devices, points, branch, current_in, load_f, junction, 
             junction * (diffusion("input", 0) + diffusion("psource", 0) + diffusion("pcascode", 1))
         fold_pole = (gm_cp + gmb_cp + gds_cp) / (2 * math.pi * folding)
         single = gm_in / (2 * math.pi * output)
-        # the folding pole takes its share of the loop gain's magnitude at the crossing
-        ugf = fold_pole * math.sqrt((math.sqrt(1 + 4 * single ** 2 / fold_pole ** 2) - 1) / 2)
+        if boosted:
+            def loop(frequency):
+                boost = boost_gain / (1 + 1j * frequency / boost_pole)
+                side_n = 1 / gds_cn + 1 / gds_mirror + ((1 + boost) * gm_cn + gmb_cn) / gds_cn / gds_mirror
+                node = 1 / rout_p + 1 / side_n + 2j * math.pi * frequency * output
+                return gm_in / node / (1 + 1j * frequency / fold_pole)
+
+            ugf = crossing(loop)
+            margin = 180 + math.degrees(cmath.phase(loop(ugf)))
+            worst["phase_margin_deg"] = min(worst["phase_margin_deg"], margin)
+            worst["booster_over_ugf"] = min(worst["booster_over_ugf"], boost_gain * boost_pole / ugf)
+        else:
+            # the folding pole takes its share of the loop gain's magnitude at the crossing
+            ugf = fold_pole * math.sqrt((math.sqrt(1 + 4 * single ** 2 / fold_pole ** 2) - 1) / 2)
         worst["ugf_mhz"] = min(worst["ugf_mhz"], ugf / 1e6)
         worst["gain_db"] = min(worst["gain_db"], gain)
         worst["fold_ratio"] = min(worst["fold_ratio"], fold_pole / ugf)
         each[(point.corner, point.temperature)] = {
             "ugf_mhz": ugf / 1e6, "gain_db": gain, "fold_pole_mhz": fold_pole / 1e6,
-            "supply_ua": (2 * source_current + levels["idd"]) * 1e6}
+            "supply_ua": (2 * source_current + boost_current + levels["idd"]) * 1e6,
+            "rout_p": rout_p, "rout_n": rout_n, "gm_in": gm_in, "core_ua": levels["ib"] * 1e6}
+        if boosted:
+            each[(point.corner, point.temperature)].update(
+                phase_margin_deg=margin, booster_gain=boost_gain, booster_pole_khz=boost_pole / 1e3,
+                booster_ua=boost_current * 1e6, rout_n_plain=plain_n, y2=low, g2=drive, x=gate)
         if point.corner == "tt" and point.temperature == 27:
             rout = {"rout_p": rout_p, "rout_n": rout_n, "gain_tt_db": gain, "ugf_tt_mhz": ugf / 1e6,
                     "fold_pole_tt_mhz": fold_pole / 1e6, "fold_capacitance_tt_ff": folding * 1e15,
@@ -523,8 +675,57 @@ def small_signal(design, devices, points, branch, current_in, load_f, junction, 
                     "supply_tt_ua": each[(point.corner, point.temperature)]["supply_ua"]}
     worst.update(rout)
     worst["points"] = each
-    worst["rout_ratio"] = rout["rout_p"] / rout["rout_n"]
+    worst["rout_ratio"] = rout["rout_n"] / rout["rout_p"] if boosted else rout["rout_p"] / rout["rout_n"]
+
+    # GAIN DRIFT AT TT
+    tt = sorted((temperature, values) for (corner, temperature), values in each.items() if corner == "tt")
+    if len(tt) >= 2:
+        gains = [values["gain_db"] for _, values in tt]
+        worst["gain_var_db"] = max(gains) - min(gains)
+        worst["gain_span"] = (tt[0][0], tt[-1][0])
+        cold, hot = tt[0][1], tt[-1][1]
+        worst["gain_drift"] = {
+            "gain_db": (cold["gain_db"], hot["gain_db"]),
+            "rout_p_db": 20 * math.log10(hot["rout_p"] / cold["rout_p"]),
+            "rout_n_db": 20 * math.log10(hot["rout_n"] / cold["rout_n"]),
+            "gm_in_db": 20 * math.log10(hot["gm_in"] / cold["gm_in"]),
+            "core": hot["core_ua"] / cold["core_ua"]}
     return worst
+
+
+def crossing(transfer, low=1.0, high=1e12, steps=120):
+    """The frequency at which |transfer| falls through 1: the first step of a log scan past it, then bisection."""
+    if abs(transfer(low)) <= 1:
+        raise SizeError(f"the loop gain is under 1 at {low:g} Hz, so it has no unity-gain crossing")
+    ratio = (high / low) ** (1 / steps)
+    below = low
+    for _ in range(steps):
+        above = below * ratio
+        if abs(transfer(above)) <= 1:
+            break
+        below = above
+    else:
+        raise SizeError(f"the loop gain is still over 1 at {high:g} Hz")
+    for _ in range(60):
+        middle = math.sqrt(below * above)
+        if abs(transfer(middle)) > 1:
+            below = middle
+        else:
+            above = middle
+    return math.sqrt(below * above)
+
+
+def drift_line(figures, bound):
+    """One line on a gain drift at tt past its bound: the share of each side and of the input pair."""
+    drift = figures["gain_drift"]
+    low, high = figures["gain_span"]
+    side = "PMOS side, which sets the output resistance," if "phase_margin_deg" in figures else "PMOS side"
+    return (f"DC gain variation at tt, {low:g} to {high:g} C (dB): {figures['gain_var_db']:.2f} against <= {bound:g} "
+            f"(gain {drift['gain_db'][0]:.1f} dB cold, {drift['gain_db'][1]:.1f} dB hot); as the core current of "
+            f"cgmbias rises {drift['core']:.2f} times, the output resistance of the {side} moves "
+            f"{drift['rout_p_db']:+.1f} dB, the NMOS side {drift['rout_n_db']:+.1f} dB and the input gm "
+            f"{drift['gm_in_db']:+.1f} dB: a bias whose current holds over temperature, or a PMOS side whose output "
+            "resistance does not fall with the current, would help")
 
 
 def predictions(design, devices, point, bias, levels, branch, current_in, current_source, lookup, guess):
@@ -556,13 +757,27 @@ def predictions(design, devices, point, bias, levels, branch, current_in, curren
     for name, drain in (("MCP1", vcm), ("MCP2", vcm)):
         from_current(name, "pfet", mos["pcascode"], branch, fold - drain, vdd - fold)
     gate = lookup("nfet", point, "vgs", mos["nmirror"].l, guess["mirror_vds"], 0.0, density=branch / mos["nmirror"].w)
-    low = levels["ncas"] - lookup("nfet", point, "vgs", mos["ncascode"].l, vcm - guess["mirror_drain"],
-                                  guess["mirror_drain"],
-                                  density=branch / mos["ncascode"].w)
-    for name, drain in (("MCN1", gate), ("MCN2", vcm)):
-        from_current(name, "nfet", mos["ncascode"], branch, drain - low, low)
-    for name in ("MN1", "MN2"):
-        from_current(name, "nfet", mos["nmirror"], branch, low)
+    if "booster" in mos:
+        # the diode side has no cascode, and the booster holds the output mirror drain at its own VGS
+        for _ in range(3):
+            gate = lookup("nfet", point, "vgs", mos["nmirror"].l, gate, 0.0, density=branch / mos["nmirror"].w)
+        low = gate
+        for _ in range(3):
+            drive = low + lookup("nfet", point, "vgs", mos["ncascode"].l, vcm - low, low,
+                                 density=branch / mos["ncascode"].w)
+            predict("MBL", "pfet", mos["boostload"], vdd - levels["pbias"], vdd - drive)
+            low = from_current("MB", "nfet", mos["booster"], found["MBL"]["id"], drive)
+        from_current("MCN2", "nfet", mos["ncascode"], branch, vcm - low, low)
+        from_current("MN1", "nfet", mos["nmirror"], branch, gate)
+        from_current("MN2", "nfet", mos["nmirror"], branch, low)
+    else:
+        low = levels["ncas"] - lookup("nfet", point, "vgs", mos["ncascode"].l, vcm - guess["mirror_drain"],
+                                      guess["mirror_drain"],
+                                      density=branch / mos["ncascode"].w)
+        for name, drain in (("MCN1", gate), ("MCN2", vcm)):
+            from_current(name, "nfet", mos["ncascode"], branch, drain - low, low)
+        for name in ("MN1", "MN2"):
+            from_current(name, "nfet", mos["nmirror"], branch, low)
 
     # BIAS
     sizes = {name: item for name, item in ((device.name, device) for device in bias.devices())}
