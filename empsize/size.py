@@ -28,8 +28,13 @@ def main(arguments, command, progress=None):
     report = design.size(spec, tables=arguments.tables, folder=Path(arguments.work), progress=say,
                          jobs=getattr(arguments, "jobs", None))
     design.header = [line.replace("{command}", command) for line in design.header]
+    text = design.design_text()
+    dropped = [role for role in design.mos if f"[mos.{role}]" not in text]
+    if dropped:
+        raise SizeError(f"the design point of {arguments.block} has no place for {', '.join(dropped)}, so "
+                        f"{out} is not written")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(design.design_text())
+    out.write_text(text)
 
     print()
     print("| device | role | W (um) | L (um) | nf | m | ID (uA) | gm/ID (1/V) | gm (uS) |")
@@ -51,6 +56,14 @@ def main(arguments, command, progress=None):
           f"{figures['ugf_tt_mhz']:.1f} MHz, folding pole {figures['fold_pole_tt_mhz']:.1f} MHz "
           f"({figures['fold_capacitance_tt_ff']:.0f} fF), output resistance {figures['rout_n'] / 1e6:.1f} Mohm "
           f"(NMOS side) and {figures['rout_p'] / 1e6:.1f} Mohm (PMOS side)")
+    if "gain_var_db" in figures:
+        print(f"predicted DC gain variation at tt, {figures['gain_span'][0]:g} to {figures['gain_span'][1]:g} C: "
+              f"{figures['gain_var_db']:.2f} dB")
+    if "phase_margin_deg" in figures:
+        booster = figures["points"][("tt", 27)]
+        print(f"booster at tt, 27 C: gain {booster['booster_gain']:.1f}, pole {booster['booster_pole_khz']:.0f} kHz, "
+              f"{booster['booster_ua']:.2f} uA; least phase margin of the folding pole and booster "
+              f"{figures['phase_margin_deg']:.1f} deg")
     print(f"design point written to {out}")
     return design, report
 

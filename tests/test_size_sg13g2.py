@@ -19,7 +19,7 @@ def size_command(tmp_path, spec=SPEC):
     out = tmp_path / "fcota.toml"
     done = subprocess.run([sys.executable, "-m", "empsize", "size", "fcota", "--kit", "ihp-sg13g2", "--spec", str(spec),
                            "--tables", str(TABLES), "--out", str(out), "--work", str(tmp_path / "work"), "--no-predict",
-                           "--jobs", "4"], capture_output=True, text=True, cwd=ROOT)
+                           "--jobs", "2"], capture_output=True, text=True, cwd=ROOT)
     return done, out
 
 
@@ -34,7 +34,7 @@ def test_command_and_api_take_the_same_step(tmp_path):
     done, out = size_command(tmp_path)
     design = FoldedCascode(kit=Kit("ihp-sg13g2"), vdd=1.2)
     try:
-        design.size(read_spec(SPEC), tables=TABLES, folder=tmp_path / "api", jobs=4)
+        design.size(read_spec(SPEC), tables=TABLES, folder=tmp_path / "api", jobs=2)
     except SizeError as error:
         assert done.returncode == 2 and not out.exists()
         assert done.stderr.strip() == f"empsize: {error}"

@@ -456,20 +456,21 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                 f"margin {item[3] * 1e3:.0f} mV")
         if not candidates:
             raise Unmet(f"ncascode compliance: no gm/ID and L gives {compliance * 1e3:.0f} mV of VDS - VDSAT")
+        # The drift comes first, since it rests on the bias and the PMOS side and no NMOS side can mend it.
+        if drift_bound is not None:
+            steady = [item for item in candidates if item[4]["gain_var_db"] <= drift_bound]
+            if not steady:
+                raise Unmet(drift_line(min(candidates, key=lambda item: item[4]["gain_var_db"])[4], drift_bound))
+            candidates = steady
         meeting = [item for item in candidates if item[4]["rout_ratio"] >= targets["rout_ratio"]
                    and item[4]["gain_db"] >= targets["dc_gain_db"]]
         if not meeting:
             best = max(candidates, key=lambda item: min(item[4]["rout_ratio"] / targets["rout_ratio"],
                                                         item[4]["gain_db"] / targets["dc_gain_db"]))
-            larger, smaller = ("an NMOS", "PMOS") if booster else ("a PMOS", "NMOS")
-            raise Unmet(f"output resistance: no NMOS side gives both {targets['dc_gain_db']:g} dB and {larger} side "
-                        f"{targets['rout_ratio']:g} times the {smaller} side (best {best[4]['gain_db']:.1f} dB, ratio "
-                        f"{best[4]['rout_ratio']:.2f})")
-        if drift_bound is not None:
-            steady = [item for item in meeting if item[4]["gain_var_db"] <= drift_bound]
-            if not steady:
-                raise Unmet(drift_line(min(meeting, key=lambda item: item[4]["gain_var_db"])[4], drift_bound))
-            meeting = steady
+            wanted = (f"{targets['rout_ratio']:g} times the output resistance of the PMOS side" if booster else
+                      f"a PMOS side {targets['rout_ratio']:g} times larger")
+            raise Unmet(f"output resistance: no NMOS side gives both {targets['dc_gain_db']:g} dB and {wanted} "
+                        f"(best {best[4]['gain_db']:.1f} dB, ratio {best[4]['rout_ratio']:.2f})")
         length_n, gmid_mirror, gmid_cn, margin_n, figures, ncascode, nmirror, booster_mos = max(
             meeting, key=lambda item: (item[4]["gain_db"], item[3]))
         design.mos["ncascode"], design.mos["nmirror"] = ncascode, nmirror
@@ -663,7 +664,8 @@ def small_signal(design, devices, points, branch, current_in, load_f, junction, 
         each[(point.corner, point.temperature)] = {
             "ugf_mhz": ugf / 1e6, "gain_db": gain, "fold_pole_mhz": fold_pole / 1e6,
             "supply_ua": (2 * source_current + boost_current + levels["idd"]) * 1e6,
-            "rout_p": rout_p, "rout_n": rout_n, "gm_in": gm_in, "core_ua": levels["ib"] * 1e6}
+            "rout_p": rout_p, "rout_n": rout_n, "gm_in": gm_in, "core_ua": levels["ib"] * 1e6,
+            "branch_ua": share_branch * 1e6}
         if boosted:
             each[(point.corner, point.temperature)].update(
                 phase_margin_deg=margin, booster_gain=boost_gain, booster_pole_khz=boost_pole / 1e3,
@@ -716,14 +718,14 @@ def crossing(transfer, low=1.0, high=1e12, steps=120):
 
 
 def drift_line(figures, bound):
-    """One line on a gain drift at tt past its bound: the share of each side and of the input pair."""
+    """One line on a gain drift at tt past its bound, with the share of each side and of the input pair."""
     drift = figures["gain_drift"]
     low, high = figures["gain_span"]
-    side = "PMOS side, which sets the output resistance," if "phase_margin_deg" in figures else "PMOS side"
+    setting = ", which sets the gain," if "phase_margin_deg" in figures else ""
     return (f"DC gain variation at tt, {low:g} to {high:g} C (dB): {figures['gain_var_db']:.2f} against <= {bound:g} "
             f"(gain {drift['gain_db'][0]:.1f} dB cold, {drift['gain_db'][1]:.1f} dB hot); as the core current of "
-            f"cgmbias rises {drift['core']:.2f} times, the output resistance of the {side} moves "
-            f"{drift['rout_p_db']:+.1f} dB, the NMOS side {drift['rout_n_db']:+.1f} dB and the input gm "
+            f"cgmbias rises {drift['core']:.2f} times, the output resistance of the PMOS side{setting} moves "
+            f"{drift['rout_p_db']:+.1f} dB, that of the NMOS side {drift['rout_n_db']:+.1f} dB and the input gm "
             f"{drift['gm_in_db']:+.1f} dB: a bias whose current holds over temperature, or a PMOS side whose output "
             "resistance does not fall with the current, would help")
 
