@@ -626,7 +626,8 @@ Found while bringing cgmbias to SG13G2
      - high
      - open: the SG13G2 OTA needs a bias that holds its current over temperature, or a gain that does not rest on
        a cascoded output resistance, before a design point is adopted
-     - ``doc/fcota_sg13g2_remedies.rst`` (With the bias cell, and the commands of each table)
+     - ``doc/fcota_sg13g2_remedies.rst`` (With the bias cell, and the commands of each table); the sizer's
+       prediction of 11.63 dB at code 7 in ``doc/fcota_sg13g2_sizing.rst`` (Sizing with the booster)
 
 Found in the sixth review
 -------------------------

@@ -70,6 +70,10 @@ temperature (code 7), and then works role by role:
   PMOS side of the output resistance at least 1.25 times the NMOS side at tt and 27 degC, so that the NMOS side sets
   the output resistance, the one with the most worst-case gain.
 
+With ``booster = true`` in ``[choices]`` the NMOS side is a gain-boosted output cascode without a cascode on
+the diode side, and ``gain_var_db`` in ``[targets]`` bounds the DC gain variation at tt. Both are described in
+``doc/fcota_sg13g2_sizing.rst`` (Sizing with the booster). The SKY130 specification uses neither.
+
 A constraint that no choice meets ends the command with one line naming it and status 2.
 
 The figures that the sizer checks are computed at every corner and temperature of the specification:

@@ -21,13 +21,13 @@ which it reads gm/ID (input pair, cascodes, mirror) are given in the ``[levels]`
 and the table devices are named by the kit's ``[lut.devices]``. The SKY130 specification carries the values that
 were in the code, so the SKY130 design point is unchanged (see Checks).
 
-In this release the sizer finds no SG13G2 design. It stops with
+In this release the sizer finds no SG13G2 design. Before the booster it stopped with
 
 ::
 
     empsize: pcascode compliance: no gm/ID and L gives 50 mV of VDS - VDSAT at every point (best 38 mV)
 
-so ``designs/ihp-sg13g2/fcota.toml`` is not written and the netlist cannot be emitted. The cause is the cascode
+so ``designs/ihp-sg13g2/fcota.toml`` is not written by the sizer (see Sizing with the booster). The cause is the cascode
 levels of the bias cell, not the gain of the devices.
 
 Cascodes against the bias levels
@@ -189,6 +189,114 @@ trial was not kept. The open item of this OTA on SG13G2 is its DC gain, which ne
 than other levels. ``doc/fcota_sg13g2_remedies.rst`` compares a boosted NMOS output cascode, two-stage designs and
 other splits of the folded cascode with ideal bias.
 
+Sizing with the booster
+-----------------------
+
+The specification now sets ``booster = true`` in ``[choices]``, so the sizer models the boosted folded cascode of
+``doc/fcota_sg13g2_remedies.rst`` (With the bias cell). The SKY130 specification has no such key and sizes as
+before. With the booster the sizer works as follows:
+
+- The diode side of the NMOS mirror has no cascode, so MCP1 drains into the diode node and both mirror drains sit
+  at the mirror VGS.
+- The booster (MB) takes the mirror's length and current density. Its load (MBL) is one finger of the bias device
+  M3 on PBIAS, so its current is half the M3 current at each point.
+- The output resistance of the NMOS side is that of the plain cascode with the cascode's gm multiplied by
+  1 + A, where A = gm/(gds + gds of the load) of the booster. At tt and 27 degC A is 30 to 40 on these sizes.
+- The supply figure adds the booster branch to the two PMOS sources and the bias cell.
+- The unity-gain frequency and the phase margin come from the loop gain gm(in) Z(f)/(1 + jf/f(fold)), where Z is
+  the PMOS side, the boosted NMOS side and the output capacitance in parallel. The booster's gain rolls off as
+  A/(1 + jf/f(b)), with f(b) the output conductance of the booster and its load over the capacitance of G2 (the
+  cascode's cgg, both drains and their junctions). This gives the doublet of the boosted cascode. The capacitance
+  of the mirror drain (Y2) and the mirror pole of the diode side are left out.
+- Because the booster makes the NMOS side far larger, ``rout_ratio`` is the NMOS side over the PMOS side, so the
+  PMOS side sets the output resistance. The gain at tt is computed at every temperature of the specification, and
+  its peak-to-peak value is checked against ``gain_var_db`` (2.5 dB, limit 3 dB) before the gain target, because
+  no choice of the NMOS side can move it.
+
+Every current of these figures follows the core current of cgmbias at each corner and temperature, from the
+sizer's own bias runs at the specification's code. The core current runs from 3.18 uA (ss, -55 degC) to 14.0 uA
+(ff, 125 degC) at code 7.
+
+On the tables of ``make lut``
+
+::
+
+    python3 -m empsize size fcota --kit ihp-sg13g2 --spec specs/fcota_sg13g2.toml --jobs 2
+
+still stops first on the PMOS cascode:
+
+::
+
+    empsize: pcascode compliance: no gm/ID and L gives 50 mV of VDS - VDSAT at every point (best 38 mV)
+
+With ``compliance_v = 0.03`` in a copy of the specification (the same command on the copy) the PMOS cascode keeps
+33 mV and the sizer stops on the gain variation:
+
+::
+
+    empsize: DC gain variation at tt, -55 to 125 C (dB): 11.63 against <= 2.5 (gain 77.7 dB cold, 66.1 dB hot); as
+    the core current of cgmbias rises 2.43 times, the output resistance of the PMOS side, which sets the gain,
+    moves -13.3 dB, that of the NMOS side -11.1 dB and the input gm +1.5 dB: a bias whose current holds over
+    temperature, or a PMOS side whose output resistance does not fall with the current, would help
+
+The study found 11.79 dB at code 7 over 19 temperatures on its own sizes, so the prediction agrees with the
+simulation and the sizer stops where the design does. No SG13G2 design point is written. The worst DC gain of
+those candidates is 60.1 to 60.7 dB, which would also miss the 63 dB target.
+
+Sizer against the study deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.venv/bin/python benches/study/fcota_sg13g2/sizer_run.py --code 3 --jobs 2`` gives the sizer's figures of the
+``fcgb_bias.sp`` sizes at every point of the specification, and the deck itself is run by ``bias_run.py ...
+fcgb_bias.sp tt 27 3`` and ``ss_rlow_lv 125 3``. Both are at code 3, the chosen code of these corners, and on the
+full tables.
+
+.. list-table:: Sizer against fcgb_bias.sp, code 3
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Sizer
+     - Deck
+     - Error
+   * - DC gain (dB)
+     - tt, 27 degC
+     - 73.5
+     - 73.1
+     - +4.7 % as a ratio
+   * - Unity-gain frequency (MHz)
+     - tt, 27 degC
+     - 21.5
+     - 23.0
+     - -6.5 %
+   * - Supply current (uA)
+     - tt, 27 degC
+     - 61.3
+     - 61.3
+     - 0.0 %
+   * - DC gain (dB)
+     - ss_rlow_lv, 125 degC
+     - 61.9
+     - 61.4
+     - +5.9 % as a ratio
+   * - Unity-gain frequency (MHz)
+     - ss_rlow_lv, 125 degC
+     - 21.8
+     - 23.6
+     - -7.6 %
+   * - Supply current (uA)
+     - ss_rlow_lv, 125 degC
+     - 100.1
+     - 100.2
+     - -0.1 %
+
+The supply holds, and the gain misses 5 % by under 1 % at ss_rlow_lv. The unity-gain frequency is 6.5 to 7.6 %
+low. Note that the deck holds INN at AC ground, so the gate load of the input device (0.39 pF at tt, which the
+sizer adds for the buffer) is absent there. The sizer's phase margin (82 to 84 deg) is far above the deck's 65.8
+and 66.1 deg, because the mirror pole and the Y2 node are not modelled. The margin is reported, not checked. At
+code 7 the sizer gives 11.36 dB of gain variation at tt from its three temperatures, against 11.79 dB in the
+study.
+
 Checks
 ------
 
@@ -199,5 +307,9 @@ Checks
   current sizer and tables.
 - ``tests/test_size_sg13g2.py`` runs the sizer on SG13G2 on the committed small tables (tt, ss and ff). The test
   that expects a design point is on the list of known misses.
+- ``tests/test_size_booster.py`` sizes a loosened copy (``tests/cases/size/fcota_sg13g2_booster.toml``) on the
+  small tables. It holds the booster at the mirror's length and density, the boosted output resistance against a
+  hand calculation from the tables' gm and gds, the booster branch in the supply, and a gain variation target just
+  past and just inside the prediction.
 - ``python3 -m empsize.sizecheck --kit ihp-sg13g2 --spec specs/fcota_sg13g2.toml --jobs 4`` stops at the sizer with
   the message above, so no loop-bench run is made.
