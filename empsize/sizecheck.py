@@ -146,6 +146,8 @@ def check(kit, spec_path, tables, work, jobs, progress=print):
     design = FoldedCascode(kit=kit, vdd=spec["vdd"])
     work = Path(work) / Path(spec_path).stem
     report = design.size(spec, tables=tables, folder=work / "size", jobs=jobs, progress=lambda text: None)
+    if getattr(design, "booster", False) and "MB" not in {device.name for device in design.devices()}:
+        raise CheckError("the fcota schematic has no booster (MB), so the loop bench would check another circuit")
     each = report["figures"]["points"]
     points = list(worst_points(each))
     progress(f"{Path(spec_path).name}: sized, loop and folding-pole runs at "
