@@ -625,7 +625,9 @@ Found while bringing cgmbias to SG13G2
        OTA moves 4.3 dB. No PCAS level keeps 50 mV on both the PMOS sources and cascodes at every point.
      - high
      - open: the SG13G2 OTA needs a bias that holds its current over temperature, or a gain that does not rest on
-       a cascoded output resistance, before a design point is adopted
+       a cascoded output resistance, before a design point is adopted. The study's sizes are committed as
+       ``designs/ihp-sg13g2/fcota.toml`` so that every row is measured on the schematic, and the sizer writes no
+       design point (it stops at the PMOS cascode compliance, and on a copy at 30 mV at the gain drift)
      - ``doc/fcota_sg13g2_remedies.rst`` (With the bias cell, and the commands of each table); the sizer's
        prediction of 11.63 dB at code 7 in ``doc/fcota_sg13g2_sizing.rst`` (Sizing with the booster)
 

@@ -468,6 +468,9 @@ resistance, is needed for this row.
 Not run
 ~~~~~~~
 
+The list below is of this study's runs. The signoff benches (loop with its probe, tempco, offset, noise and step)
+have since run on the study's sizes as the product cell at every corner and code, in ``doc/fcota_sg13g2.rst``.
+
 - Codes other than the chosen one at the corners other than tt, and the gain variation at corners other than tt.
 - Mismatch, offset and noise. The signoff loop bench with its Tian probe (the figures here are from the study's
   1e12 H loop).
