@@ -142,7 +142,7 @@ its layout and the gain variation misses:
 - The longest settling time is 51.6 ns (ss, -55 degC), far inside 1 us, and the largest overshoot 3.6 %
   (ff, -55 degC), where the unity-gain frequency is highest and the phase margin least (66.0 deg).
 - The offset is 0.73 mV sigma over 30 samples, inside the 2 mV of the stretch row. At 225 degC the gain is
-  39.1 dB, beyond the model range and under the stretch row's 55 dB.
+  39.1 dB, under the stretch row's 55 dB.
 
 Faults
 ------
@@ -152,11 +152,11 @@ Faults
 
    * - Fault
      - Planted
-   * - mirror_ratio_up_sg13g2
+   * - mirror_ratio_up
      - PMOS sources 120/1 (24 fingers of M3) in place of 30/1
-   * - mirror_ratio_down_sg13g2
+   * - mirror_ratio_down
      - tail 8/1 (2 copies of M1) in place of 16/1
-   * - cascode_length_cut_sg13g2
+   * - cascode_length_cut
      - PMOS cascodes and NMOS output cascode at L = 0.13 um
    * - booster_off
      - gate of MCN2 on NCAS in place of G2, a plain cascode
