@@ -14,3 +14,16 @@ def pytest_collection_modifyitems(config, items):
     for item in items:
         if item.nodeid in listed:
             item.add_marker(pytest.mark.xfail(reason=f"known miss: {listed[item.nodeid]}", strict=False))
+
+
+def levels_once():
+    """fcota's bias_levels as a function that runs ngspice on its first call and hands back that answer after."""
+    from empsize.blocks import fcota
+    found = {}
+    original = fcota.bias_levels
+
+    def once(*arguments, **options):
+        if "levels" not in found:
+            found["levels"] = original(*arguments, **options)
+        return found["levels"]
+    return once

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import levels_once
+
 from empsize import Kit
 from empsize.blocks import fcota
 from empsize.blocks.cgmbias import Mos
@@ -23,14 +25,7 @@ SKY130 = ROOT / "specs" / "fcota.toml"
 @pytest.fixture(scope="module")
 def levels():
     """The bias levels of the SG13G2 cgmbias, from ngspice once for the module."""
-    found = {}
-    original = fcota.bias_levels
-
-    def once(*arguments, **options):
-        if "levels" not in found:
-            found["levels"] = original(*arguments, **options)
-        return found["levels"]
-    return once
+    return levels_once()
 
 
 def size(levels, monkeypatch, tmp_path, path=LOOSE, **targets):

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import levels_once
+
 from empsize import Kit
 from empsize.blocks import fcota
 from empsize.blocks.fcota import FoldedCascode, tail_copies
@@ -32,16 +34,9 @@ def size_command(tmp_path, spec):
 
 
 @pytest.fixture(scope="module")
-def levels(tmp_path_factory):
+def levels():
     """The bias levels of cgmbias, from ngspice once for the module; every sizing below starts from them."""
-    found = {}
-    original = fcota.bias_levels
-
-    def once(*arguments, **options):
-        if "levels" not in found:
-            found["levels"] = original(*arguments, **options)
-        return found["levels"]
-    return once
+    return levels_once()
 
 
 def size(levels, monkeypatch, tmp_path, ugf_mhz=None, current_top=None):

@@ -49,13 +49,7 @@ TOPOLOGY = [
 # The boosted output cascode takes its gate from a common-source booster on the output mirror drain. The diode side
 # of the mirror has no cascode, so MCP1 drains onto the diode and both mirror drains sit at the mirror VGS.
 BOOSTED_TOPOLOGY = [
-    ("tail", "MT", ("TAIL", "NBIAS", "VSS")),
-    ("input", "M1", ("FN", "INP", "TAIL")),
-    ("input", "M2", ("FP", "INN", "TAIL")),
-    ("psource", "MP1", ("FN", "PBIAS", "VDD")),
-    ("psource", "MP2", ("FP", "PBIAS", "VDD")),
-    ("pcascode", "MCP1", ("X", "PCAS", "FN")),
-    ("pcascode", "MCP2", ("OUT", "PCAS", "FP")),
+    *(entry for entry in TOPOLOGY if entry[0] not in ("ncascode", "nmirror")),
     ("ncascode", "MCN2", ("OUT", "G2", "Y2")),
     ("nmirror", "MN1", ("X", "X", "VSS")),
     ("nmirror", "MN2", ("Y2", "X", "VSS")),
