@@ -182,14 +182,14 @@ Found while building cgmbias
      - Severity
      - Fix
      - Covered by
-   * - B1
+   * - A1
      - Two replicas of M1, one per gate step, differ by their own mismatch, which in a Monte Carlo run is
        larger than the 2 mV step. One sample read 72 % of spread (``signoff sim signoff/fcota.toml bias``
        with two replicas).
      - high
      - One replica, stepped up and then down in two sweeps.
      - ``benches/bias.sp``
-   * - B2
+   * - A2
      - The expression body of res_xhigh_po has unphysical solutions with negative resistance. A
        ``.dc temp`` sweep steps onto them at single points, with the string nodes tens of volts outside the
        supply, and the spread of such a run is meaningless.
@@ -197,13 +197,13 @@ Found while building cgmbias
      - Every sweep runs up and down, node voltages are written beside the current, and the post script
        takes a physical point at each temperature or fails the run.
      - ``tests/test_trim.py`` (sweeps with unphysical points)
-   * - B3
+   * - A3
      - A start-up run that ends in a wrong state with a current far above the operating point passed a
        bound that only asks for at least 95 %.
      - high
      - Each current is taken as the smaller of its ratio to the reference and the inverse.
      - ``benches/startup.sp``
-   * - B4
+   * - A4
      - A 5/0.5 core let 2 of 30 mismatch samples spread by more than 10 % (``signoff sim signoff/fcota.toml
        bias``, see ``doc/cgmbias.rst``).
      - high
@@ -618,7 +618,7 @@ Found while bringing cgmbias to SG13G2
        (``empsize:api`` and the OTA rows of ``fcota_sg13g2``)
    * - H6
      - The boosted folded cascode of the remedies study, carried onto the SG13G2 bias cell (B1, B3 and B5 of the
-       plan's sixth reading), holds gain, UGF, phase margin and supply at every corner and temperature (least
+       sixth reading), holds gain, UGF, phase margin and supply at every corner and temperature (least
        61.4 dB, 17.0 MHz and 61.2 deg, at most 127.3 uA), but its DC gain moves by 10.3 to 11.8 dB from -55 to
        125 degC at tt over the codes, against 3 dB (B2). The constant-gm cell raises its current about 2.2 times
        over that range to hold gm, and the cascoded output resistance falls with it. With fixed currents the same
@@ -630,6 +630,66 @@ Found while bringing cgmbias to SG13G2
        design point (it stops at the PMOS cascode compliance, and on a copy at 30 mV at the gain drift)
      - ``doc/fcota_sg13g2_remedies.rst`` (With the bias cell, and the commands of each table); the sizer's
        prediction of 11.63 dB at code 7 in ``doc/fcota_sg13g2_sizing.rst`` (Sizing with the booster)
+
+Sixth reading: the SG13G2 OTA with a boosted output cascode
+------------------------------------------------------------
+
+One reader took the requirements and the plan after the SG13G2 gain-remedies study and hunted faults in the
+boosted SG13G2 OTA across the bias cell, benches, faults and budgets. The five findings were accepted. The ids
+B1 to B5 are those of that reading; the cgmbias findings once named B1 to B4 are now A1 to A4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ``ss_rlow_lv``, 1.08 V and 125 degC the bias cell's PCAS left the PMOS cascode 0.186 V against a vdss of
+       0.154 V, because the ideal-bias study held the folding node at VDD - 0.25 V.
+     - high
+     - open: the OTA takes the cell's own PCAS. The PMOS cascodes keep 50 mV and the PMOS sources 38 mV at the
+       worst point. A wide-swing PCAS generator kept 45 and 47 mV, so it was not taken. No fixed PCAS serves
+       every point, because the window of VDD - PCAS is 75 to 95 mV wide at 1.08 V and 125 degC and moves with
+       the corner.
+     - ``doc/fcota_sg13g2_remedies.rst`` (With the bias cell, PCAS); the sizer's stop at the PMOS cascode
+       compliance (``doc/fcota_sg13g2_sizing.rst``, ``tests/test_size_sg13g2.py`` as a listed miss)
+   * - B2
+     - The gain variation at tt was at risk once the PMOS side sets the gain, and the study's note gave
+       ss_rlow_lv 125 degC both as equal to ss 125 degC and among points at 72.2 to 76.7 dB.
+     - high
+     - measured before adoption: 10.33 dB (code 0) to 11.78 dB (code 7) on the schematic against 3 dB (H6). The
+       sizer predicts the drift and stops on ``gain_var_db`` (11.63 dB on a copy of the spec at 30 mV of compliance,
+       since the committed spec stops first at B1). The study's summary was run
+       again and its note corrected (ss_rlow_lv 125 degC gives the ss 125 degC figures).
+     - row ``gain_variation`` on ``signoff/pending``; ``tests/test_size_booster.py`` (the drift target just past
+       and just inside the prediction); ``doc/fcota_sg13g2_remedies.rst``
+   * - B3
+     - The study's fixed currents hid the bias's 4.4 times current range (3.18 uA at ss, -55 degC to 14.0 uA at
+       ff, 125 degC), which moves the UGF cold and the supply hot.
+     - medium
+     - The product cell takes every current from cgmbias, and the sizer scales every current, UGF and supply
+       figure from the cell's core current at each corner, temperature and code.
+     - rows ``ugf`` (13.54 MHz at ss, -55 degC) and ``supply_current`` (130.3 uA at ff, 125 degC) on the
+       schematic in ``signoff/fcota_sg13g2.toml``; ``tests/test_size_booster.py``
+   * - B4
+     - A settling band of 0.1 % of a 10 mV step is 10 uV, finer than what the default reltol accepts at 0.6 V.
+     - medium
+     - The step deck sets ``reltol=1e-6`` and ``vntol=1e-9``, runs every code, and was compared with a single-pole
+       stand-in by hand.
+     - ``tests/test_step.py`` (ln(1000)/(2 pi f) within 1 %, a two-pole stand-in's overshoot); rows
+       ``settling_time`` and ``overshoot``
+   * - B5
+     - A diode-side cascode that tracks the mirror VGS leaves it about 0 V against a vdss of 0.155 V at ss,
+       125 degC.
+     - high
+     - No diode-side cascode, and the booster at the mirror's current density and length, so both mirror drains
+       sit at the mirror VGS. The systematic offset is -0.393 to +0.040 mV over the corners.
+     - ``tests/test_fcota_sg13g2.py`` (no MCN1, MN1 the diode); ``tests/test_size_booster.py`` (the booster at
+       the mirror's L and density); ``doc/fcota_sg13g2.rst``
 
 Found in the sixth review
 -------------------------

@@ -103,6 +103,12 @@ the mirror copies its current without a systematic error from unequal drain volt
 exactly as far into saturation as the diode. The study found that margin smallest at fast devices and 125 degC
 (2 mV at ff_rhigh), where the 12/2 mirror runs in weak inversion (``doc/fcota_sg13g2_remedies.rst``, Headroom).
 
+The two mirror drains match by design, so the systematic offset is small. Without mismatch, the input offset of the
+unity-gain buffer (OUT minus INP at code 3) lies between -0.393 mV (ff, 1.32 V, 125 degC) and +0.040 mV (ss_rlow_lv,
+1.08 V, -55 degC) over every corner at -55, 27 and 125 degC
+(``.venv/bin/python benches/study/fcota_sg13g2/systematic_offset.py``, the offset bench of signoff on the schematic
+without its samples). That is a fifth of the 2 mV of the stretch row and under the 0.73 mV sigma of the samples.
+
 Build and benches
 -----------------
 
