@@ -140,7 +140,7 @@ and so do the settling time and the overshoot. The verdict is SIGNOFF OPEN, beca
 its layout and the gain variation misses:
 
 - The least DC gain is 60.06 dB at ss_rlow_lv and 125 degC, at code 7. The gain falls by 0.3 dB a code there, and
-  code 3 gives 61.41 dB, the figure of the study at that point (the run log of that point in ``build/runs/sg13g2``
+  code 3 gives 61.41 dB, the figure of the study at that point (the run log of that point in ``build/runs/sg13g2_signoff``
   prints the gain of each code). The margin over 60 dB is therefore small at the hot, slow, low-supply corner.
 - The gain moves 10.33 dB (code 0) to 11.78 dB (code 7) from -55 to 125 degC at tt, against 3 dB, as design review
   H6 found. The constant-gm bias raises its current about 2.2 times over that range, and the cascoded output
