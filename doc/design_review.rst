@@ -678,8 +678,8 @@ B1 to B5 are those of that reading; the cgmbias findings once named B1 to B4 are
    * - B4
      - A settling band of 0.1 % of a 10 mV step is 10 uV, finer than what the default reltol accepts at 0.6 V.
      - medium
-     - The step deck sets ``reltol=1e-6`` and ``vntol=1e-9``, runs every code, and was compared with a single-pole
-       stand-in by hand.
+     - The step deck sets ``reltol=1e-6`` and ``vntol=1e-9``, runs every code, and its figure was compared with the
+       settling of a single-pole stand-in, ln(1000)/(2 pi f).
      - ``tests/test_step.py`` (ln(1000)/(2 pi f) within 1 %, a two-pole stand-in's overshoot); rows
        ``settling_time`` and ``overshoot``
    * - B5

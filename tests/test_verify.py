@@ -97,6 +97,16 @@ def test_a_missing_spec_file(capsys, tmp_path):
 def test_a_kit_without_a_configuration(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr(verify, "ROOT", project_copy(tmp_path))
     (verify.ROOT / "signoff" / "fcota_sg13g2.toml").unlink(missing_ok=True)
+    assert "fcota_sg13g2.toml: no signoff configuration" in fails(capsys, tmp_path, "--kit", "ihp-sg13g2")
+
+
+def test_a_kit_without_a_design_point(capsys, tmp_path, monkeypatch):
+    from empsize.blocks import fcota
+    designs = tmp_path / "designs"
+    shutil.copytree(ROOT / "designs", designs)
+    (designs / "ihp-sg13g2" / "fcota.toml").unlink()
+    monkeypatch.setattr(verify, "ROOT", project_copy(tmp_path))
+    monkeypatch.setattr(fcota, "DESIGNS", designs)
     assert "no design point for fcota on ihp-sg13g2" in fails(capsys, tmp_path, "--kit", "ihp-sg13g2")
 
 
