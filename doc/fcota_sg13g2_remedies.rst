@@ -422,6 +422,101 @@ within 0.4 dB, 0.1 MHz and 0.1 deg of those with the cell's PCAS, and the genera
 (134.4 uA in all). The gain at ss_rlow_lv and 125 C grows from 58.1 to 64.6 dB as the cascode headroom there goes from 18 to
 122 mV, so that point rewards a generator that tracks better.
 
+PMOS headroom remedies
+~~~~~~~~~~~~~~~~~~~~~~
+
+We tried three changes to the PMOS side of ``fcgb_bias.sp`` to bring both the PMOS sources and the PMOS cascodes to
+50 mV over ``vdss`` at the chosen codes. Every figure is the worst of the six corners at -55, 27 and 125 C
+(``all -55,27,125 chosen`` followed by the overrides shown). The supply is the largest and includes every added
+branch. All 18 points ran in every try.
+
+.. list-table:: PMOS headroom at the chosen codes, worst of 18 points
+   :header-rows: 1
+
+   * - Try
+     - PMOS sources (mV)
+     - PMOS cascodes (mV)
+     - Gain (dB)
+     - UGF (MHz)
+     - PM (deg)
+     - Supply (uA)
+     - Overrides
+   * - Reference, cell PCAS
+     - 38
+     - 50
+     - 61.4
+     - 17.0
+     - 61.2
+     - 127.3
+     - none
+   * - 1, sources 60/0.5 um on their own diode
+     - 52
+     - 52
+     - 60.8
+     - 17.0
+     - 63.9
+     - 155.1
+     - ``kself=1 kls=0.5u kws=60u kdr=1.13``
+   * - 2, PBIAS replica on a 1/0.5 um diode
+     - 40
+     - 51
+     - 62.8
+     - 17.0
+     - 61.3
+     - 134.5
+     - ``kown=4 ktn=2 ktw=6u kbw=1u``
+   * - 3, PMOS cascodes 80/0.5 um, cell PCAS
+     - 53
+     - 27
+     - 60.9
+     - 16.9
+     - 59.7
+     - 127.6
+     - ``kwpc=80u kngpc=8``
+
+**Sources on their own diode (1).** The sources (``kls``, ``kws``, six fingers) take their gate from a PMOS diode of
+the same length, fed by one copy of M1 on NBIAS (``kself=1``). The headroom comes from the shorter length, not from the
+separate diode. At W/L of 120 the sources have a lower ``vdss``, and the gate area per source stays at 30 um². The
+costs are as follows:
+
+- The diode branch adds one core current (3.5 to 13.7 uA). The sources also run a little above the reference ratio,
+  so the supply at ff and 125 C rises by 27.8 uA to 155.1 uA.
+- The feed NMOS sits at VDD - VSG instead of at its own VGS, so it carries about 16 % more than M1. The diode is
+  made 1.13 times a third of a source (``kdr``) to correct this. The figures move with that trim: 1.10 gives 50 and
+  54 mV, 1.15 gives 53 and 50 mV (``kself=1 kls=0.5u kws=60u kdr=1.1`` and ``kdr=1.15``). Because each cascode
+  carries the difference of the source and half the tail current, the cascode current is about three times as
+  sensitive to the ratio.
+- The least gain falls by 0.6 dB, because the 0.5 um sources have a lower output resistance.
+
+With the reference geometry and no trim (``kself=1 kls=1u kws=30u``) the figures are 25 and 58 mV. With 2 um sources
+(``kself=1 kls=2u kws=120u kdr=1.15``) they are 19 and 65 mV. A feed cascoded from NCAS (``kself=1 kfc=1``) gives 60
+and 49 mV but a phase margin of 56.7 deg, because NCAS is 0.51 V at ss and -55 C and starves the feed. Try 1 also
+nearly opens a common window of VDD - PCAS. Its edges are 0.659 V (ss_rlow, 125 C) and 0.652 V (ff_rhigh, 125 C),
+so one level misses by 7 mV, against 61 mV (0.699 and 0.638 V) for the reference. Its gain span at tt, code 3, from -55 to 125 C is 8.60 dB
+(64.47 to 73.07 dB, ``tt -55:125:10 3 kself=1 kls=0.5u kws=60u kdr=1.13``), against 10.94 dB for the reference, so
+the gain variation row is still broken.
+
+**Tracking generator (2).** A PMOS diode at the sources' density and length stacked on a diode at the cascode's
+length (``kown=3 ktn=2 ktw=5u kbw=20u``) sets VDD - PCAS near two VSG, about 1.1 V, well above every window. PCAS
+then falls to about 0.1 V, the feed goes into triode and the cascodes sit 96 mV below ``vdss`` (gain 35.3 dB). We replaced the top
+diode by a 1 um PMOS on PBIAS that the feed (half the core current) pushes just into triode, so its VSD follows the
+sources' ``vdss``. A 1/0.5 um diode below it runs far above the cascode's density, so its VSG exceeds that of the
+cascode and adds the margin (``kown=4``). This device is on a knife edge, because the replica must carry just under
+its saturation current at every corner. At 4 um PCAS collapses at ff and 125 C (22.7 dB, ``kown=4 ktn=2 ktw=4u
+kbw=3u``), and 0.6 um of
+diode width (``kown=4 ktn=2 ktw=6u kbw=0.6u``) gives 66 and 5 mV. The best balance found, 40 and 51 mV, is no better
+than the wide-swing cell. The generator adds up to 7.2 uA.
+
+**Wider PMOS cascodes (3).** At ss_rlow_lv and 125 C the window widens from 75 mV (40 um) to 82 mV (80 um) and 86 mV
+(160 um, ``kwpc=160u kngpc=16``), but it moves down by 31 and 59 mV. The cascode is close to weak inversion, so its
+VSG falls faster than its ``vdss``. With the cell's PCAS the sources gain and the cascodes lose (60 um: 47 and 37 mV,
+``kwpc=60u kngpc=6``. 160 um: 67 and 3 mV). The larger folding node also costs phase margin (59.7 deg at ff and
+-55 C at 80 um). A wider cascode would need a PCAS that moves down with it, which brings back the problem of try 2.
+
+The best figure is 52 mV on both the sources and the cascodes (try 1). B1 can close on the study deck with nominal
+models, with 2 mV to spare and 28 uA more supply, but that rests on a trimmed diode ratio that mismatch has not yet
+been checked against.
+
 Gain variation
 ~~~~~~~~~~~~~~
 
@@ -476,4 +571,4 @@ have since run on the study's sizes as the product cell at every corner and code
   1e12 H loop).
 - The step response and the booster doublet.
 - Output levels other than VDD/2, and the crossings that the signoff corners leave out.
-- Generator shapes other than the wide-swing cell, and the PMOS sources at another length than M3's.
+- Mismatch of the PMOS headroom remedies, and the remedies on the product cell.
