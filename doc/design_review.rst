@@ -654,9 +654,12 @@ B1 to B5 are those of that reading; the cgmbias findings once named B1 to B4 are
      - open: the OTA takes the cell's own PCAS. The PMOS cascodes keep 50 mV and the PMOS sources 38 mV at the
        worst point. A wide-swing PCAS generator kept 45 and 47 mV, so it was not taken. No fixed PCAS serves
        every point, because the window of VDD - PCAS is 75 to 95 mV wide at 1.08 V and 125 degC and moves with
-       the corner.
-     - ``doc/fcota_sg13g2_remedies.rst`` (With the bias cell, PCAS); the sizer's stop at the PMOS cascode
-       compliance (``doc/fcota_sg13g2_sizing.rst``, ``tests/test_size_sg13g2.py`` as a listed miss)
+       the corner. In the study deck, PMOS sources of 60/0.5 um on a diode of their own keep 52 mV on both at
+       every point, for 27.8 uA more and 0.6 dB less gain (60.8 dB). That depends on a trimmed diode ratio and
+       has no mismatch run yet, so the product cell does not take it.
+     - ``doc/fcota_sg13g2_remedies.rst`` (With the bias cell, PCAS, and PMOS headroom remedies); the sizer's
+       stop at the PMOS cascode compliance (``doc/fcota_sg13g2_sizing.rst``, ``tests/test_size_sg13g2.py`` as a
+       listed miss)
    * - B2
      - The gain variation at tt was at risk once the PMOS side sets the gain, and the study's note gave
        ss_rlow_lv 125 degC both as equal to ss 125 degC and among points at 72.2 to 76.7 dB.
