@@ -150,6 +150,22 @@ its layout and the gain variation misses:
 - The offset is 0.73 mV sigma over 30 samples, inside the 2 mV of the stretch row. At 225 degC the gain is
   39.1 dB, under the stretch row's 55 dB.
 
+Crossings
+---------
+
+The corners leave out three combinations of devices, passives and supply: slow devices with high passives at
+1.32 V, fast devices with low passives at 1.08 V, and fast devices with high passives at 1.32 V. The loop and step
+benches ran once at each, outside CI, at -55, 27 and 125 degC and every code, on the schematic. The bias and
+start-up benches ran at the same three (``doc/cgmbias_sg13g2.rst``) and hold there.
+
+.. include:: fcota_sg13g2_crossings.rst
+
+Fast devices with low passives at 1.08 V miss the DC gain at 125 degC, 57.9 dB against 60 dB. The constant-gm
+current is highest there, and the low supply leaves the PMOS cascodes the least room, so the PMOS side that sets
+the gain loses most. It stands on ``signoff/pending`` as ``empsize:crossings:fcota_sg13g2`` until the design is
+mended (design review B1 and H6). Every other row holds at the three crossings: the settling time is at most
+53.7 ns and the overshoot at most 4.0 % (the same runs).
+
 Faults
 ------
 
