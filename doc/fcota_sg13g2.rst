@@ -150,6 +150,15 @@ its layout and the gain variation misses:
 - The offset is 0.73 mV sigma over 30 samples, inside the 2 mV of the stretch row. At 225 degC the gain is
   39.1 dB, under the stretch row's 55 dB.
 
+Mismatch
+--------
+
+CI draws 30 samples. A draw of 300 samples with its own seed ran once outside CI on the schematic at tt. The input
+offset has a sigma of 0.659 mV and runs from -2.43 to +1.66 mV, and the worst bias gm spread of the 300 samples is
+8.68 %, inside 10 % but close to it.
+
+.. include:: fcota_sg13g2_draw.rst
+
 Crossings
 ---------
 
