@@ -15,6 +15,8 @@ CL OUT 0 {cload}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set settling_high = -1e30
 set overshoot_high = -1e30
 
@@ -92,6 +94,13 @@ foreach code 0 1 2 3 4 5 6 7
   if overshoot > $overshoot_high
     set overshoot_high = "$&overshoot"
   end
+  * WAVEFORM
+  * Both columns are written as the move from the first point, in mV, because wrdata keeps six
+  * digits and the band is a thousandth of the step.
+  let input_mv = (v(inp) - v(inp)[0])*1e3
+  let output_mv = (v(out) - v(out)[0])*1e3
+  set file = step_$code
+  wrdata $file input_mv output_mv
   destroy all
 end
 
