@@ -1,4 +1,5 @@
 import argparse
+import csv
 import io
 import json
 import math
@@ -27,6 +28,9 @@ TYPICAL = "tt"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 GAIN_AT = 10.0               # Hz, where the loop bench reads its DC gain
 NOISE_AT = 1e3               # Hz
+STEP_AT = 10e-9              # s, where the step bench moves its input
+STEP_BAND = 1e-3             # of the step, the settling band of the step bench
+KITS = {"sky130": "sky130A", "ihp-sg13g2": "ihp-sg13g2"}      # signoff's kit: the PDK
 FIGURE_SIZE = (8, 5)         # inches at 80 dpi, 640 x 400 px
 DPI = 80
 
@@ -39,6 +43,7 @@ TOLERANCES = {
     "bias_gm_spread": (0.001, "relative"),
     "input_noise_1k": (1e-4, "relative"),
     "offset_sigma": (1e-6, "relative"),
+    "settling_time": (1e-4, "relative"),
 }
 
 
@@ -56,6 +61,7 @@ class Run:
         self.label, self.command, self.folder = label, command, Path(folder)
         self.stamp = stamp
         self.values = read_values(self.folder / "spec" / "values.csv")
+        self.netlists = read_netlists(self.folder / "spec" / "values.csv")
         report = self.folder / "report.json"
         self.report = read_report(report) if report.is_file() else None
         self.verdict = read_verdict(report) if report.is_file() else None
@@ -66,6 +72,15 @@ class Run:
     def caption(self):
         commit = f", {commit_label(self.stamp)}" if self.stamp else ""
         return f"the run {self.label} (``{self.command}``, folder ``{self.folder}``{commit})"
+
+
+def read_netlists(path):
+    """The netlists that signoff names in the last column of values.csv, such as layout or schematic."""
+    with Path(path).open(newline="") as handle:
+        found = {fields[-1] for fields in list(csv.reader(handle))[1:] if fields}
+    if not found or not all(found):
+        raise DatasheetError(f"{path}: a row names no netlist")
+    return found
 
 
 def read_verdict(path):
@@ -98,13 +113,31 @@ def run_of(runs, bench):
     return found[0]
 
 
-def supply(config, corner):
-    """VDD of a corner of the configuration or of its included limits."""
+def config_parts(config):
+    """The configuration and its included limits."""
     try:
         data = tomllib.loads(Path(config).read_text())
-        parts = [data] + ([tomllib.loads((ROOT / data["include"]).read_text())] if "include" in data else [])
+        return [data] + ([tomllib.loads((ROOT / data["include"]).read_text())] if "include" in data else [])
+    except (OSError, tomllib.TOMLDecodeError, TypeError) as error:
+        raise DatasheetError(f"{config}: cannot read the configuration ({error})") from None
+
+
+def kit_of(config):
+    """The PDK of the kit that the configuration or its included limits name."""
+    found = [part["kit"] for part in config_parts(config) if "kit" in part]
+    if len(found) != 1:
+        raise DatasheetError(f"{config}: {len(found)} kits named, not one")
+    if found[0] not in KITS:
+        raise DatasheetError(f"{config}: the kit {found[0]!r} is not one of {', '.join(KITS)}")
+    return KITS[found[0]]
+
+
+def supply(config, corner):
+    """VDD of a corner of the configuration or of its included limits."""
+    parts = config_parts(config)
+    try:
         found = [float(entry["vdd"]) for part in parts for entry in part.get("corner", []) if entry.get("name") == corner]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"{config}: no supply of the corner {corner} ({error})") from None
     if len(found) != 1:
         raise DatasheetError(f"{config}: {len(found)} corners called {corner}")
@@ -202,7 +235,16 @@ def spec_rows(specs, runs):
     """One entry for each row: name, limit, worst, where, margin and stretch, the worst checked against signoff's line."""
     table = []
     for name, spec in specs.items():
-        run, entries = row_entries(runs, name)
+        try:
+            run, entries = row_entries(runs, name)
+        except DatasheetError:
+            reason = unmeasured(runs, name)
+            if reason is None:
+                raise
+            table.append({"name": name, "limit": limit_text(spec), "worst": "not measured", "where": reason,
+                          "margin": "", "unit": "", "stretch": bool(spec.get("stretch")),
+                          "about": spec.get("about", ""), "measured": False})
+            continue
         chosen = worst(spec, entries)
         if chosen is None:
             values = [value for value, _ in entries]
@@ -217,12 +259,24 @@ def spec_rows(specs, runs):
         if run.report is not None:
             if name not in run.report:
                 raise DatasheetError(f"signoff's report of the run {run.label} has no line for the row {name}")
-            mine, theirs = (chosen or entries[0])[0], signoff_worst(run.report[name])
+            # a row held on the schematic of a cell without layout has its value on the item ROW/schematic
+            line = run.report.get(f"{name}/schematic", run.report[name])
+            mine, theirs = (chosen or entries[0])[0], signoff_worst(line)
             if not math.isclose(mine, theirs, rel_tol=1e-6, abs_tol=1e-12):
                 raise DatasheetError(f"the worst of {name} is {mine:.7g} here and {theirs:.7g} in signoff's line")
         table.append({"name": name, "limit": limit_text(spec), "worst": shown, "where": where, "margin": gap,
-                      "unit": spec.get("unit", ""), "stretch": bool(spec.get("stretch")), "about": spec.get("about", "")})
+                      "unit": spec.get("unit", ""), "stretch": bool(spec.get("stretch")), "about": spec.get("about", ""),
+                      "measured": True})
     return table
+
+
+def unmeasured(runs, name):
+    """Signoff's reason for a row that it reports as not measured, such as an area without a layout, or None."""
+    for run in runs:
+        line = (run.report or {}).get(name, "")
+        if line.startswith("not measured: "):
+            return line.removeprefix("not measured: ")
+    return None
 
 
 def spec_tables(table):
@@ -230,7 +284,8 @@ def spec_tables(table):
     parts = []
     for stretch, title in ((False, "Binding rows"), (True, "Stretch rows, which gate nothing")):
         rows = [(f"``{entry['name']}``", entry["limit"], f"{entry['worst']} {entry['unit']}".strip(), entry["where"],
-                 f"{entry['margin']} {entry['unit']}".strip() if entry["margin"] else "no limit")
+                 f"{entry['margin']} {entry['unit']}".strip() if entry["margin"]
+                 else "no limit" if entry["measured"] else "none")
                 for entry in table if entry["stretch"] == stretch]
         if rows:
             parts.append(list_table(header, rows, title, widths=(22, 22, 16, 26, 14)))
@@ -404,6 +459,74 @@ def offset_samples(run, corner=TYPICAL):
     return samples, sigma
 
 
+def step_figures(wave):
+    """Settling into the band around the final value, in ns after the step, and overshoot in % of the step, as the
+    step bench measures them: the last fall of the error through the band, linear between points."""
+    time, step, output = wave["time"], wave["input_mv"][-1], wave["output_mv"]
+    if not step > 0:
+        raise DatasheetError(f"the input steps by {step:g} mV, not up")
+    final = output[-1]
+    band = STEP_BAND * step
+    error = np.abs(output - final)
+    falls = np.nonzero((error[:-1] > band) & (error[1:] <= band))[0]
+    if not falls.size:
+        raise DatasheetError("the output never enters the band")
+    index = falls[-1]
+    entry = time[index] + (band - error[index]) / (error[index + 1] - error[index]) * (time[index + 1] - time[index])
+    if entry < STEP_AT:
+        raise DatasheetError(f"the output enters the band at {entry * 1e9:g} ns, before the step")
+    overshoot = max(0.0, 100 * (float(output.max()) - final) / step)
+    return {"settling": (entry - STEP_AT) * 1e9, "overshoot": overshoot, "step": float(step), "final": float(final)}
+
+
+def read_steps(run, corner, temperature=BODE_TEMPERATURE, codes=CODES):
+    folder = run.bench("step") / point_folder(corner, temperature)
+    waves = {}
+    for code in codes:
+        path = folder / f"step_{code}"
+        waves[code] = read_wrdata(path, ("time", "input_mv", "output_mv"))
+        try:
+            waves[code]["figures"] = step_figures(waves[code])
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+    return waves
+
+
+def slowest_step(waves):
+    """(settling in ns, code) of the code that settles last; the first of a tie."""
+    chosen = None
+    for code, wave in waves.items():
+        value = wave["figures"]["settling"]
+        if chosen is None or value > chosen[0]:
+            chosen = (value, code)
+    if chosen is None:
+        raise DatasheetError("no step waveforms")
+    return chosen
+
+
+def deck_load(path):
+    """The load capacitance in pF that a deck sets by .param cload=Np."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    found = re.findall(r"(?mi)^\.param\s+cload\s*=\s*(\d+\.?\d*)p\s*$", path.read_text())
+    if len(set(found)) != 1:
+        raise DatasheetError(f"{path}: {len(found)} lines '.param cload=Np', not one load")
+    return float(found[0])
+
+
+def boosted(root, pdk):
+    """Whether the design point of fcota on this PDK carries a gain-boosted output cascode."""
+    path = Path(root) / "designs" / pdk / "fcota.toml"
+    try:
+        value = tomllib.loads(path.read_text()).get("booster", False)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot read the design point ({error})") from None
+    if not isinstance(value, bool):
+        raise DatasheetError(f"{path}: booster is not true or false")
+    return value
+
+
 # CONSISTENCY
 def compare(name, where, mine, theirs):
     """A row of the consistency table; fails beyond the tolerance of TOLERANCES."""
@@ -517,6 +640,37 @@ def plot_offset(samples, limit):
     return png(figure)
 
 
+def plot_step(waves, slowest):
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True)
+    colours = code_colours(plt, list(waves))
+    end = STEP_AT * 1e9 + 3 * slowest[0]
+    for code, wave in waves.items():
+        figures = wave["figures"]
+        time = wave["time"] * 1e9
+        shown = time <= end
+        width = 2.5 if code == slowest[1] else 1
+        top.plot(time[shown], wave["output_mv"][shown], color=colours[code], linewidth=width,
+                 label=f"{code}: {figures['settling']:.1f} ns, {figures['overshoot']:.2f} %")
+        error = np.abs(wave["output_mv"][shown] - figures["final"]) * 1e3
+        bottom.semilogy(time[shown], np.maximum(error, 1e-3), color=colours[code], linewidth=width)
+    first = waves[slowest[1]]
+    top.plot(first["time"] * 1e9, first["input_mv"], color="grey", linestyle="--", linewidth=1, label="input")
+    band = STEP_BAND * first["figures"]["step"] * 1e3
+    bottom.axhline(band, color="tab:red", linestyle=":", linewidth=1.5, label=f"band, {band:g} uV")
+    bottom.axvline(STEP_AT * 1e9 + slowest[0], color="black", linewidth=0.8)
+    top.set_xlim(0, end)
+    bottom.set_ylim(1e-1, None)
+    top.set_ylabel("output move (mV)")
+    bottom.set_ylabel("error to final (uV)")
+    bottom.set_xlabel("time (ns)")
+    top.legend(title="code: settling, overshoot", fontsize=8, title_fontsize=8, ncol=2, loc="lower right")
+    bottom.legend(fontsize=8, loc="upper right")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3, which="both")
+    return png(figure)
+
+
 def plot_noise(spectrum, at_1k):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
@@ -572,10 +726,15 @@ def fcota(config, spec, long, samples, out, figures=None, root=ROOT):
     prefix = f"datasheet_{Path(out).stem.removeprefix('datasheet_')}_"
     say(f"reading {config}")
     try:
-        specs = read_config(config)["specs"]
+        configuration = read_config(config)
     except (VerifyError, tomllib.TOMLDecodeError, OSError) as error:
         raise DatasheetError(f"{config}: {error}") from None
+    specs = configuration["specs"]
+    missing = [corner for corner in (TYPICAL, *BODE_CORNERS) if corner not in configuration["corners"]]
+    if missing:
+        raise DatasheetError(f"{config}: no corner {', '.join(dict.fromkeys(missing))}")
     vdd = supply(config, TYPICAL)
+    data = {"pdk": kit_of(config), "vdd": vdd}
 
     # RUNS
     spec_runs, long_runs, sample_runs = [], [], []
@@ -585,7 +744,8 @@ def fcota(config, spec, long, samples, out, figures=None, root=ROOT):
             runs.append(Run(label, command, folder, stamps[str(folder)]))
     table = spec_rows(specs, spec_runs)
     checks = []
-    data = {}
+    data["netlists"] = set().union(*(run.netlists for run in (*spec_runs, *long_runs, *sample_runs)))
+    data["boosted"] = boosted(root, data["pdk"])
 
     # LOOP GAIN
     loop_run = run_of(long_runs, "loop")
@@ -601,6 +761,7 @@ def fcota(config, spec, long, samples, out, figures=None, root=ROOT):
         data["bodes"][corner] = (code, curves[code])
         unities = [curve["figures"]["ugf"] for curve in curves.values()]
         data["loop_spread"][corner] = (max(unities) - min(unities)) / min(unities) * 100
+    data["cload"] = deck_load(loop_run.bench("loop") / point_folder(TYPICAL, BODE_TEMPERATURE) / "run.sp")
     data["ugf_pair"] = (signoff_figure(loop_run, specs, "loop.ugf_mhz", TYPICAL, BODE_TEMPERATURE),
                         signoff_figure(row_entries(spec_runs, "ugf")[0], specs, "loop.ugf_mhz", TYPICAL,
                                        BODE_TEMPERATURE))
@@ -646,6 +807,17 @@ def fcota(config, spec, long, samples, out, figures=None, root=ROOT):
     checks.append(compare("offset_sigma", f"{TYPICAL}, {len(data['offsets'])} samples",
                           statistics.stdev(data["offsets"].values()), sigma))
 
+    # STEP RESPONSE
+    step_run = None
+    if any(str(spec.get("figure", "")).startswith("step.") for spec in specs.values()):
+        step_run = run_of(spec_runs, "step")
+        say(f"reading the step waveforms of {step_run.folder}")
+        data["steps"] = read_steps(step_run, TYPICAL)
+        data["slowest"] = slowest_step(data["steps"])
+        checks.append(compare("settling_time", f"{TYPICAL}, 27 degC, slowest code {data['slowest'][1]}",
+                              data["slowest"][0],
+                              signoff_figure(step_run, specs, "step.settling_ns", TYPICAL, BODE_TEMPERATURE)))
+
     # DRAWING
     say("drawing the figures")
     pictures = {
@@ -655,8 +827,11 @@ def fcota(config, spec, long, samples, out, figures=None, root=ROOT):
         "offset": plot_offset(data["offsets"], specs.get("offset_sigma", {}).get("max")),
         "noise": plot_noise(data["spectrum"], data["at_1k"]),
     }
+    if step_run is not None:
+        pictures["step"] = plot_step(data["steps"], data["slowest"])
     paths = {name: folder_out / f"{prefix}{name}.png" for name in pictures}
-    runs = {"loop": loop_run, "tempco": tempco_run, "bias": bias_run, "noise": noise_run, "offset": offset_run}
+    runs = {"loop": loop_run, "tempco": tempco_run, "bias": bias_run, "noise": noise_run, "offset": offset_run,
+            "step": step_run}
     text = document(first, table, spec_runs, checks, runs, data, paths, out)
 
     # WRITING
@@ -666,6 +841,14 @@ def fcota(config, spec, long, samples, out, figures=None, root=ROOT):
     Path(out).write_text(text)
     say(f"wrote {out} and {len(pictures)} figures in {folder_out}")
     return text
+
+
+def netlist_sentence(netlists):
+    if netlists == {"layout"}:
+        return "Every figure here is simulated on the extracted layout."
+    if netlists == {"schematic"}:
+        return "Every figure here is simulated on the schematic, because the cell has no layout yet."
+    return f"The figures are simulated on the {' and '.join(sorted(netlists))} netlists, as each row says."
 
 
 def document(first, table, spec_runs, checks, runs, data, paths, out):
@@ -680,9 +863,11 @@ def document(first, table, spec_runs, checks, runs, data, paths, out):
     spreads = {code: spread_pct(curve) for code, curve in gm.items()}
     parts = [f".. generated by {first}", "",
              "fcota datasheet", "===============", "",
-             "fcota is a single-ended folded-cascode OTA with an NMOS input pair, for sky130A at 1.8 V with a 2 pF "
-             "load. Its bias is the constant-gm cell cgmbias, whose 3-bit trim sets the temperature coefficient of "
-             "Rb and with it the drift of the bias gm. Every figure here is simulated on the extracted layout.", "",
+             f"fcota is a single-ended folded-cascode OTA with an NMOS input pair"
+             f"{' and a gain-boosted output cascode' if data['boosted'] else ''}, for {data['pdk']} at "
+             f"{data['vdd']:g} V with a {data['cload']:g} pF load. Its bias is the constant-gm cell cgmbias, whose "
+             "3-bit trim sets the temperature coefficient of Rb and with it the drift of the bias gm. "
+             f"{netlist_sentence(data['netlists'])}", "",
              "Specification", "-------------", "",
              f"The rows and their limits are those of the sign-off configuration, and the figures come from "
              f"{spec_labels}. The worst figure is the one nearest its limit over every corner, temperature and "
@@ -705,8 +890,21 @@ def document(first, table, spec_runs, checks, runs, data, paths, out):
               f"sign-off deck {data['ugf_pair'][1]:.2f} MHz.", "",
               figure("bode", f"Loop gain at 27 degC at {corners}, the code with the least UGF at each corner. "
                              "Dots mark the unity-gain frequency, and the vertical bars the phase margin above "
-                             f"-180 deg. Made from {runs['loop'].caption()}."),
-              "Gain over temperature", "---------------------", "",
+                             f"-180 deg. Made from {runs['loop'].caption()}.")]
+    if runs["step"] is not None:
+        slowest, steps = data["slowest"], data["steps"]
+        size = steps[slowest[1]]["figures"]["step"]
+        overshoot = max(wave["figures"]["overshoot"] for wave in steps.values())
+        parts += ["Step response", "-------------", "",
+                  f"The unity-gain buffer takes a {size:.3g} mV input step at tt and 27 degC. Every code settles "
+                  f"into a band of {STEP_BAND * 100:g} % of the step within {slowest[0]:.1f} ns, the slowest being "
+                  f"code {slowest[1]}, and the largest overshoot is {overshoot:.2f} % of the step. The settling time "
+                  "is counted from the step to the last entry into the band around the final value, 4 us later.", "",
+                  figure("step", f"Output of the unity-gain buffer after a {size:.3g} mV input step at tt and 27 degC "
+                                 "for every trim code (top), and its distance from the final value with the "
+                                 "settling band (bottom). The slowest code is drawn bold, and the vertical line marks "
+                                 f"its settling time. Made from {runs['step'].caption()}.")]
+    parts += ["Gain over temperature", "---------------------", "",
               f"The DC loop gain at 10 Hz varies by at most {data['swing'][0]:.2f} dB peak to peak from -55 to "
               f"125 degC, at code {data['swing'][1]}.", "",
               figure("gain_temperature", "DC loop gain at tt for every trim code from -55 to 125 degC in 5 degC "

@@ -84,7 +84,7 @@ def bench_decks():
             if bench.get("deck"):
                 decks.add(bench["deck"].replace("$benches", "benches"))
     # tops that no configuration names yet, such as the step bench
-    for folder in ("benches", "benches/long"):
+    for folder in ("benches", "benches/long", "benches/ihp-sg13g2/long"):
         decks |= {path.relative_to(ROOT).as_posix() for path in (ROOT / folder).glob("*.sp")}
     return sorted(decks)
 

@@ -5,11 +5,11 @@ import numpy as np
 import pytest
 
 from empsize import datasheet
-from empsize.datasheet import (DatasheetError, Run, bias_gm, compare, greatest_swing, loop_figures, margin,
-                               noise_at, offset_samples, read_bode, read_tempco, read_wrdata, signoff_figure,
-                               spec_rows, spread_pct, worst, worst_over_codes)
+from empsize.datasheet import (DatasheetError, Run, bias_gm, compare, greatest_swing, kit_of, loop_figures, margin,
+                               noise_at, offset_samples, read_bode, read_steps, read_tempco, read_wrdata,
+                               signoff_figure, slowest_step, spec_rows, spread_pct, supply, worst, worst_over_codes)
 from empsize.results import TableError
-from empsize.stamp import NAME
+from empsize.stamp import NAME, StampError, check
 from empsize.verify import read_config
 
 from conftest import ROOT
@@ -22,6 +22,7 @@ TREE = None                     # the working tree of the stamps, made with the 
 HEADER = "row,where,value,unit,netlist\n"
 LOOP_CODES = (0, 5, 7)          # the cut loop case keeps the worst codes at tt and one other
 BIAS_CODE = 7                   # the chosen code, the only one whose sweeps the case keeps
+STEP_CODES = (0, 7)             # the slowest code at tt and 27 C and the fastest, each cut after 150 ns
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -37,6 +38,7 @@ def signoff_names(tmp_path_factory):
     TREE = working_tree(base / "tree")
     for name in ("spec", "long", "offset"):
         stamped(folder / name, TREE)
+    stamped(folder / "sg13g2" / "step", TREE, "signoff/fcota_sg13g2.toml")
     CASES, CONFIG = folder, str(folder / "fcota.toml")
 
 
@@ -495,3 +497,120 @@ def test_each_bench_must_come_from_exactly_one_run(tmp_path):
         (run.folder / "spec" / "loop").mkdir()
     with pytest.raises(DatasheetError, match="the bench loop was run in both"):
         datasheet.run_of([first, second], "loop")
+
+
+# SG13G2
+def sg13g2_config():
+    return str(CASES / "sg13g2" / "fcota.toml")
+
+
+def step_run(folder=None):
+    return Run("step", "signoff run -j 2 signoff/fcota_sg13g2.toml", folder or CASES / "sg13g2" / "step")
+
+
+def test_the_kit_and_supply_come_from_the_configuration(tmp_path):
+    assert kit_of(sg13g2_config()) == "ihp-sg13g2" and supply(sg13g2_config(), "tt") == 1.2
+    assert kit_of(CONFIG) == "sky130A" and supply(CONFIG, "tt") == 1.8
+    assert kit_of(ROOT / "signoff" / "fcota_sg13g2.toml") == "ihp-sg13g2"
+    assert kit_of(ROOT / "signoff" / "fcota.toml") == "sky130A"
+    for text, reason in (("", "0 kits named"), ('kit = "gf180"\n', "the kit 'gf180' is not one of"),
+                         ("kit = [", "cannot read")):
+        (tmp_path / "fcota.toml").write_text(text)
+        with pytest.raises(DatasheetError, match=reason):
+            kit_of(tmp_path / "fcota.toml")
+
+
+def test_the_sg13g2_step_run_is_stamped_for_its_own_configuration():
+    folder = CASES / "sg13g2" / "step"
+    assert check(folder, "signoff run -j 2 signoff/fcota_sg13g2.toml", TREE)["config"] == "signoff/fcota_sg13g2.toml"
+    with pytest.raises(StampError, match="the stamp is of signoff/fcota_sg13g2.toml"):
+        check(folder, "signoff run signoff/fcota.toml", TREE)
+
+
+def test_the_long_sg13g2_tops_are_inputs_of_a_run_that_selects_them(tmp_path):
+    shutil.copytree(CASES / "sg13g2" / "step", tmp_path / "long")
+    stamped(tmp_path / "long", TREE, "signoff/fcota_sg13g2.toml", {"benches": "benches/ihp-sg13g2/long"})
+    command = "signoff sim signoff/fcota_sg13g2.toml loop -D benches=benches/ihp-sg13g2/long"
+    inputs = check(tmp_path / "long", command, TREE)["inputs"]
+    for name in ("loop", "tempco", "noise"):
+        assert f"benches/ihp-sg13g2/long/{name}.sp" in inputs and f"benches/common/long/{name}.sp" in inputs
+    assert "benches/ihp-sg13g2/loop.sp" not in inputs and "benches/ihp-sg13g2/step.sp" in inputs
+
+
+def test_the_step_case_agrees_with_signoff():
+    run = step_run()
+    waves = read_steps(run, "tt", codes=STEP_CODES)
+    slowest = slowest_step(waves)
+    specs = read_config(sg13g2_config())["specs"]
+    theirs = signoff_figure(run, specs, "step.settling_ns", "tt", 27.0)
+    assert slowest[1] == 0 and theirs == 37.3481
+    compare("settling_time", "tt", slowest[0], theirs)
+    assert waves[0]["figures"]["step"] == pytest.approx(10.0, rel=1e-6)
+    assert waves[0]["figures"]["overshoot"] == pytest.approx(0.780836, rel=1e-5)
+
+
+def test_the_settling_tolerance_just_inside_and_just_past():
+    slowest = slowest_step(read_steps(step_run(), "tt", codes=STEP_CODES))[0]
+    assert compare("settling_time", "tt", slowest, slowest * (1 + 0.99e-4))
+    assert compare("settling_time", "tt", slowest, slowest * (1 - 0.99e-4))
+    for factor in (1 + 1.01e-4, 1 - 1.01e-4, 2, 0.5):
+        with pytest.raises(DatasheetError, match="settling_time"):
+            compare("settling_time", "tt", slowest, slowest * factor)
+
+
+def test_a_missing_or_garbled_step_waveform_fails(tmp_path):
+    shutil.copytree(CASES / "sg13g2" / "step", tmp_path / "step")
+    folder = tmp_path / "step" / "spec" / "step" / "tt_temp_27"
+    (folder / "step_7").unlink()
+    with pytest.raises(DatasheetError, match="step_7: no such file"):
+        read_steps(step_run(tmp_path / "step"), "tt", codes=STEP_CODES)
+    lines = (folder / "step_0").read_text().splitlines()
+    (folder / "step_0").write_text("\n".join(lines[:1] + [line.replace("e-", "e+") for line in lines[1:]]) + "\n")
+    with pytest.raises(DatasheetError, match="step_0: "):
+        read_steps(step_run(tmp_path / "step"), "tt", codes=(0,))
+    (folder / "step_0").write_text(lines[0] + "\n")
+    with pytest.raises(DatasheetError, match="fewer than two"):
+        read_steps(step_run(tmp_path / "step"), "tt", codes=(0,))
+
+
+def test_a_step_run_without_its_waveform_folder_fails(tmp_path):
+    shutil.copytree(CASES / "sg13g2" / "step", tmp_path / "step")
+    shutil.rmtree(tmp_path / "step" / "spec" / "step")
+    with pytest.raises(DatasheetError, match="no run of the bench step"):
+        datasheet.run_of([step_run(tmp_path / "step")], "step")
+
+
+def schematic_report(lines):
+    items = [{"name": name, "text": text} for name, text in lines.items() if not name.startswith("stretch ")]
+    notes = [name for name in lines if name.startswith("stretch ")]
+    return json.dumps({"verdict": "OPEN", "checks": {"spec": {"items": items, "notes": notes}}})
+
+
+def test_a_row_held_on_the_schematic_is_checked_against_its_schematic_item(tmp_path):
+    rows = {"gain": {"min": 60, "unit": "dB"}}
+    lines = ["gain,tt temp=27,73.1182,dB,schematic", "gain,ss temp=27,60.0611,dB,schematic"]
+    report = {"gain": "fcota has no layout yet; met on the schematic",
+              "gain/schematic": "60.0611 dB (at least 60) at ss temp=27; 2 values from 60.061 to 73.118"}
+    table = spec_rows(rows, [spec_run(tmp_path, lines, "held", schematic_report(report))])
+    assert (table[0]["worst"], table[0]["where"]) == ("60.06", "ss, 27 degC")
+    report["gain/schematic"] = report["gain/schematic"].replace("60.0611 dB", "61.0611 dB")
+    with pytest.raises(DatasheetError, match="the worst of gain is 60.0611 here and 61.0611"):
+        spec_rows(rows, [spec_run(tmp_path, lines, "moved", schematic_report(report))])
+    del report["gain/schematic"]
+    with pytest.raises(DatasheetError, match="cannot read a value"):
+        spec_rows(rows, [spec_run(tmp_path, lines, "bare", schematic_report(report))])
+
+
+def test_a_row_is_left_unmeasured_only_when_signoff_says_why(tmp_path):
+    rows = {"gain": {"min": 60, "unit": "dB"}, "area": {"max": 5000, "unit": "um^2", "stretch": True}}
+    lines = ["gain,tt temp=27,70,dB,schematic"]
+    report = {"gain/schematic": "70 dB (at least 60) at tt temp=27", "gain": "met on the schematic",
+              "stretch row area, not measured: fcota has no layout yet": ""}
+    table = {entry["name"]: entry for entry in spec_rows(rows, [spec_run(tmp_path, lines, "said",
+                                                                         schematic_report(report))])}
+    assert (table["area"]["worst"], table["area"]["where"], table["area"]["measured"]) == \
+        ("not measured", "fcota has no layout yet", False)
+    assert "none" in datasheet.spec_tables(list(table.values()))[1]
+    del report["stretch row area, not measured: fcota has no layout yet"]
+    with pytest.raises(DatasheetError, match="the row area was not measured"):
+        spec_rows(rows, [spec_run(tmp_path, lines, "silent", schematic_report(report))])

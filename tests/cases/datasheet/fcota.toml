@@ -1,5 +1,7 @@
 # The corners and rows of signoff/fcota.toml with its included limits, as the cut runs of this folder hold them.
 
+kit = "sky130"
+
 # CORNERS
 [[corner]]
 name = "tt"
