@@ -122,6 +122,12 @@ The benches ``benches/ihp-sg13g2/{loop,tempco,offset,noise,step}.sp`` are short 
 supply, the 2 pF load, the input common mode at half of VDD and the nodeset of the SG13G2 build. The offset and
 noise tops run at code 3, the code that the trim chooses at tt. No body needed a change.
 
+For the datasheet (``doc/datasheet_fcota_sg13g2.rst``), ``benches/ihp-sg13g2/long/{loop,tempco,noise}.sp`` are
+tops of the same form over ``benches/common/long/``, which holds the SKY130 long decks of ``benches/long`` without
+their kit lines. They are selected by ``-D benches=benches/ihp-sg13g2/long``. The SKY130 long decks are
+left as they were. The step body also writes the output of each code with wrdata (``step_N``), which the
+datasheet reads, and its printed figures are unchanged.
+
 ``signoff/fcota_sg13g2.toml`` holds the cell with ``layout = ""``, so every row of the OTA is judged on the
 schematic as the item ROW/schematic and the row itself stands on ``signoff/pending`` until the layout exists. The
 project adds two rows of its own from the step bench: the settling time to 0.1 % of a 10 mV step, at most

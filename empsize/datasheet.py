@@ -932,7 +932,8 @@ def document(first, table, spec_runs, checks, runs, data, paths, out):
               "Each quantity read off a waveform or a per-sample log above is checked at one point against signoff's "
               "figure of the same run, and the datasheet is not written if a pair differs by more than its "
               "tolerance. Loop figures are the least over the trim codes, as the loop bench takes them, and the "
-              "gain variation is the greatest over the codes.", "",
+              "gain variation is the greatest over the codes"
+              + (", as is the settling time." if runs["step"] is not None else "."), "",
               list_table(("Row", "Where", "From the waveform", "Signoff", "Tolerance"), checks,
                          "Waveforms against signoff's figures")]
     return "\n".join(parts)
