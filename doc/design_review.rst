@@ -614,8 +614,8 @@ Found while bringing cgmbias to SG13G2
        but left the NMOS side under 50 mV and the worst DC gain at 44 to 46 dB, so the SG13G2 OTA needs another
        output stage. With ideal bias, a boosted NMOS output cascode gives 68.9 dB at ss, 1.08 V and 125 degC
        (``doc/fcota_sg13g2_remedies.rst``), not yet with the bias cell
-     - ``tests/test_size_sg13g2.py`` (listed miss); ``doc/fcota_sg13g2_sizing.rst``; ``signoff/pending``
-       (``empsize:api`` and the OTA rows of ``fcota_sg13g2``)
+     - ``tests/test_size_sg13g2.py`` (listed miss); ``doc/fcota_sg13g2_sizing.rst``; ``README.md`` (Python, the
+       sizer's line); ``signoff/pending`` (the OTA rows of ``fcota_sg13g2``)
    * - H6
      - The boosted folded cascode of the remedies study, carried onto the SG13G2 bias cell (B1, B3 and B5 of the
        sixth reading), holds gain, UGF, phase margin and supply at every corner and temperature (least

@@ -88,7 +88,7 @@ def verifying(arguments):
                            arguments.jobs, arguments.work)
     print(verify.report(result, kit, corners, arguments.mc, arguments.seed, arguments.schematic, predict.LIMIT,
                         " ".join(["python3 -m empsize", *arguments.argv])))
-    return 1 if result.binding_missed else 0
+    return 1 if result.failed else 0
 
 
 EXAMPLES = """examples:
@@ -174,9 +174,10 @@ def parser():
     verifier.add_argument("--mc", type=int, help="mismatch samples at every chosen corner (default: each row's own)")
     verifier.add_argument("--seed", type=int, help="another draw of the mismatch samples (default: signoff's "
                           "fixed seeds)")
-    verifier.add_argument("--schematic", action="store_true", help="the schematic even where there is a layout")
+    verifier.add_argument("--schematic", action="store_true", help="the schematic even where there is a layout (a kit without layout takes it "
+                          "anyway)")
     verifier.add_argument("--spec", help="specification file whose load the OTA benches take (default: "
-                          "specs/fcota.toml on sky130A)")
+                          "specs/fcota.toml on sky130A, specs/fcota_sg13g2.toml on ihp-sg13g2)")
     verifier.add_argument("--jobs", type=int, help="cores for signoff (default: all)")
     verifier.add_argument("--work", default="build/verify", help="folder of signoff's runs, under the project root "
                           "(default: build/verify)")

@@ -18,7 +18,7 @@ class PredictError(SizeError):
 def vector(kit, name, kind, quantity):
     """The ngspice vector of one device of the OTA (MT) or of its bias (BIAS.M1) inside Xdut."""
     path = ".".join(f"x{part.lower()}" for part in name.split("."))
-    return f"@m.xdut.{path}.m{kit.model(kind)}[{quantity}]"
+    return kit.probe(f"xdut.{path}", kind, quantity)
 
 
 def nodeset(flat=False, path=NODESET):

@@ -8,6 +8,15 @@ LAYOUTS = ("cgmbias", "fcota")      # blocks whose layout generator exists
 LAYOUT_KITS = ("sky130A",)          # kits whose primitives the layout generator draws
 
 
+def layout_refusal(name, kit, drawn=True):
+    """Why a block object cannot write GDS on this kit, or an empty string where it can."""
+    if kit.name not in LAYOUT_KITS:
+        return f"{name} has no layout on {kit.name} in this release; emit(out, gds=False) writes its netlist and nodeset"
+    if not drawn:
+        return f"{name} has no layout in this topology; emit(out, gds=False) writes its netlist and nodeset"
+    return ""
+
+
 def emit(cells, kit, out, gds=True, command="python3 -m empsize emit", layout=True, extra=None):
     """Netlist, GDS and LEF of the top cell, the last of cells, and the extra files (name: text). Every view is
     written to a temporary name first and renamed when all of them are written, so a failure leaves no view beside

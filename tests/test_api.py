@@ -29,6 +29,12 @@ def test_the_readme_example_runs_from_another_folder(tmp_path):
         shutil.copy(ROOT / "views" / "sky130A" / f"{cell}.spice", copy / "build" / cell)
     nodeset.write(FoldedCascode.from_design(Kit("sky130A")), copy / "build" / "fcota", "tests/test_api.py")
     nodeset.write(ConstantGmBias.from_design(Kit("sky130A")), copy / "build" / "cgmbias", "tests/test_api.py")
+    for block in (ConstantGmBias, FoldedCascode):
+        design = block.from_design(Kit("ihp-sg13g2"))
+        folder = copy / "build" / "ihp-sg13g2" / design.cell().name
+        folder.mkdir(parents=True)
+        shutil.copy(ROOT / "views" / "ihp-sg13g2" / f"{design.cell().name}.spice", folder)
+        nodeset.write(design, folder, "tests/test_api.py")
     script = tmp_path / "elsewhere" / "example.py"
     script.parent.mkdir()
     script.write_text(f"import os\nos.chdir({str(copy)!r})\n" + readme_example())
@@ -49,3 +55,10 @@ def test_the_readme_example_runs_from_another_folder(tmp_path):
     # trim: one row a code
     assert lines[2] == str(list(range(8)))
     assert json.loads((copy / "build" / "trim" / "sky130A" / "cgmbias.json").read_text())["bits"] == 3
+
+    # SG13G2: the sizer's line, the netlist and nodeset alone, and verify on the schematic with the failed check
+    assert lines[3].startswith("pcascode compliance: ")
+    assert sorted(path.name for path in (copy / "build" / "api" / "fcota_sg13g2").iterdir()) == \
+        ["fcota.spice", "fcota_nodeset.spice"]
+    assert "'dc_gain'" in lines[4] and "'startup'" in lines[4] and " True " in lines[4]
+    assert "holds no [predicted] entries" in lines[4]

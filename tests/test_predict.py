@@ -64,3 +64,22 @@ def test_design_point_against_its_operating_point(tmp_path, capsys):
     assert "prediction check at tt, 27 C" in capsys.readouterr().out
     # the OTA devices are wide and sit in the tables' grid, so none of them may miss
     assert not [miss for miss in misses if not miss[0].startswith("BIAS.")]
+
+
+# SG13G2, BOOSTED
+def test_sg13g2_probes_name_the_boosted_devices():
+    from empsize.predict import kinds_of, vector
+    design = FoldedCascode.from_design(Kit("ihp-sg13g2"))
+    design.predicted = {name: {"id": 1e-6, "gm": 2e-5} for name in ("MB", "MBL", "MCN2", "BIAS.M1")}
+    kinds = kinds_of(design)
+    assert (kinds["MB"], kinds["MBL"]) == ("nfet", "pfet")
+    assert vector(design.kit, "MB", "nfet", "gm") == "@n.xdut.xmb.nsg13_lv_nmos[gm]"
+    assert vector(design.kit, "BIAS.M1", "nfet", "id") == "@n.xdut.xbias.xm1.nsg13_lv_nmos[ids]"
+    design.predicted["MCN1"] = {"id": 1e-6, "gm": 2e-5}
+    with pytest.raises(PredictError, match="the schematic does not have: MCN1"):
+        kinds_of(design)
+
+
+def test_sg13g2_design_point_holds_no_predictions():
+    with pytest.raises(PredictError, match="holds no predictions"):
+        report(FoldedCascode.from_design(Kit("ihp-sg13g2")), "unused")

@@ -160,11 +160,14 @@ class ConstantGmBias:
     # STEPS
     def emit(self, out, gds=True, command="python3 -m empsize emit cgmbias"):
         """Netlist, GDS and LEF in out, and the nodeset of the benches from its operating point; returns their
-        paths."""
+        paths. On a kit without layout gds=False writes the netlist and nodeset alone, and gds=True is refused."""
         from .. import nodeset
-        from ..views import emit
+        from ..views import emit, layout_refusal
+        refusal = layout_refusal("cgmbias", self.kit)
+        if refusal and gds:
+            raise SizeError(refusal)
         start = {nodeset.name(self): nodeset.generate(self, command)}
-        return emit(self.cells(), self.kit, out, gds=gds, command=command, extra=start)
+        return emit(self.cells(), self.kit, out, gds=gds, command=command, layout=not refusal, extra=start)
 
     def trim(self, bits=BITS, out="build/trim", work="build/trim/work", jobs=None, progress=None):
         """Places the trim range from simulated resistor TCs; returns the record of the code table."""

@@ -169,11 +169,16 @@ class FoldedCascode:
     # STEPS
     def emit(self, out, gds=True, command="python3 -m empsize emit fcota"):
         """Netlist, GDS and LEF of fcota with its bias in out, and the nodeset of the benches from its operating
-        point; returns their paths."""
+        point; returns their paths. Where there is no layout (SG13G2, the boosted topology) gds=False writes the
+        netlist and nodeset alone, and gds=True is refused."""
         from .. import nodeset
-        from ..views import emit
+        from ..views import emit, layout_refusal
+        drawn = not self.booster
+        refusal = layout_refusal("fcota", self.kit, drawn)
+        if refusal and gds:
+            raise SizeError(refusal)
         start = {nodeset.name(self): nodeset.generate(self, command)}
-        return emit(self.cells(), self.kit, out, gds=gds, command=command, extra=start)
+        return emit(self.cells(), self.kit, out, gds=gds, command=command, layout=not refusal, extra=start)
 
     def verify(self, corners=None, mc=None, seed=None, schematic=False, spec=None, jobs=None, work="build/verify",
                progress=None):

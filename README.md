@@ -15,14 +15,14 @@ simulation in `doc/constant_gm_study.rst`.
 
 | Port of fcota | Direction | Function |
 | --- | --- | --- |
-| VDD, VSS | supply | 1.8 V on SKY130 |
+| VDD, VSS | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 | INP, INN | input | differential input, common mode at VDD/2 |
 | OUT | output | single-ended output, 2 pF load |
 | TRIM0, TRIM1, TRIM2 | input | trim code, passed to cgmbias |
 
 | Port of cgmbias | Direction | Function |
 | --- | --- | --- |
-| VDD, VSS | supply | 1.8 V on SKY130 |
+| VDD, VSS | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
 | TRIM0, TRIM1, TRIM2 | input | trim code, tied to VDD or VSS |
 | NBIAS | output | gate of NMOS current sources |
 | PBIAS | output | gate of PMOS current sources |
@@ -86,6 +86,7 @@ package comes first on the path, so that a patched copy builds with its own code
 | `python3 -m empsize.study resistor-tc` | resistance of each resistor unit of cgmbias from -55 to 125 degC |
 | `python3 -m empsize.layout.check guard GDS` | fails unless every device lies inside a closed p+ tap ring tied to VSS |
 | `empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7` | the benches through `signoff sim` on the extracted netlists (`--schematic` for the schematic), the OTA benches at the load of `--spec` (default `specs/fcota.toml`), then signoff's tables, the unmet list, `signoff/pending` and the prediction check; status 1 when a binding row misses |
+| `empsize verify fcota --kit ihp-sg13g2 --corners tt,ss,ff --mc 30 --seed 7 --jobs 2` | the same on SG13G2 through `signoff/fcota_sg13g2.toml` at the load of `specs/fcota_sg13g2.toml`. There is no SG13G2 layout, so the benches run on the schematic without `--schematic`, and the report says so. The design point holds no predictions, so the prediction check fails with its reason and the status is 1 (`doc/fcota_sg13g2_verify.md`) |
 | `signoff run -j 8 signoff/fcota.toml --out build/runs/ci && python3 -m empsize.stamp build/runs/ci --config signoff/fcota.toml` | stamps a run right after it finishes with the commit and a SHA-256 of each input that the configuration names (netlists, GDS, nodesets, bench decks with what they include, the module of each post script or command bench, the configuration with its limits, `designs/**.toml`) in `empsize_stamp.json`. A run made with `-D` is stamped with the same `-D`, and an input changed after the run is refused |
 | `python3 -m empsize.datasheet ...` | `doc/datasheet_fcota.rst` and its figures from a named sign-off run and the long benches (the command is the first line of the datasheet) |
 | `python3 -m empsize.margins` | VDS - VDSAT of every current source, cascode and bias device on the extracted fcota, with or without wire resistance (after `signoff extract signoff/fcota.toml fcota`); `--rst` writes the table of `doc/fcota.rst` |
@@ -108,25 +109,47 @@ With the environment active, the package can be imported from any folder, and ea
 steps of the commands and returns their data. `verify` runs on the design as `make` built it.
 
 ```python
-from empsize import ConstantGmBias, FoldedCascode, Kit
+from empsize import ConstantGmBias, FoldedCascode, Kit, SizeError
 
 kit = Kit("sky130A")
 ota = FoldedCascode(kit=kit, vdd=1.8)
-report = ota.size("specs/fcota.toml")          # from the tables in build/lut
+report = ota.size("specs/fcota.toml", jobs=2)  # from the tables in build/lut
 print(report["figures"]["ugf_mhz"], report["currents"]["total"])
 views = ota.emit("build/api/fcota")            # paths of the netlist, GDS, LEF and nodeset
 
 built = FoldedCascode.from_design(kit)         # designs/sky130A/fcota.toml, as make builds it
-result = built.verify(corners=["tt"], mc=2, seed=7, schematic=True)
+result = built.verify(corners=["tt"], mc=2, seed=7, schematic=True, jobs=2)
 print([(row.name, row.worst, row.status) for row in result.rows], result.unmet)
 
-record = ConstantGmBias.from_design(kit).trim(bits=3)
+record = ConstantGmBias.from_design(kit).trim(bits=3, jobs=2)
 print([code["code"] for code in record["codes"]])
+
+# SG13G2
+sg13 = Kit("ihp-sg13g2")
+try:
+    FoldedCascode(kit=sg13, vdd=1.2).size("specs/fcota_sg13g2.toml", jobs=2)
+except SizeError as error:
+    print(error)                               # pcascode compliance: ...
+boosted = FoldedCascode.from_design(sg13)      # designs/ihp-sg13g2/fcota.toml, from the study deck
+boosted.emit("build/api/fcota_sg13g2", gds=False)
+checked = boosted.verify(corners=["tt"], mc=2, seed=7, jobs=2)
+print([row.name for row in checked.rows], checked.schematic, checked.prediction_error)
 ```
 
 `size` returns the sizer's report (checks, figures, currents) and fills `ota.mos` and `ota.predicted`; `emit`
 returns the paths it wrote; `verify` returns signoff's rows, the unmet list, `signoff/pending` and the prediction
 check (`empsize.verify.Result`); `trim` returns the record of the code table (`build/trim/sky130A/cgmbias.json`).
+`jobs` limits the ngspice processes of each step.
+
+On SG13G2 the sizer finds no design in this release. `size` stops with `SizeError` and the sizer's line, the PMOS
+cascode compliance against the cascode levels of the SG13G2 bias (best 38 mV against 50 mV on the tables of
+`make lut`), and writes nothing. The design point is then read with `from_design`, whose sizes are those of the
+study deck `benches/study/fcota_sg13g2/fcgb_bias.sp`. There is no SG13G2 layout, so `emit` takes `gds=False` and
+writes the netlist and the nodeset alone. `emit` with the default `gds=True` is refused on one line, as the `emit`
+command is refused without `--netlist-only`, because a designer who asks for GDS must not get a folder without
+it. `verify` runs on the schematic there without `schematic=True` and sets `result.schematic`. The design point
+holds no predictions, so `result.prediction_error` says so and `result.failed` is true.
+
 `tests/test_api.py` runs this example.
 
 ## Layout
