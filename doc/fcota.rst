@@ -425,7 +425,8 @@ at the chosen corners, ``signoff/pending`` and the prediction check with every d
 benches (loop, tempco, offset, noise) run at the load of the spec file (``--spec``, by default
 ``specs/fcota.toml``), passed as ``--at cload=...``. The bias benches (bias, startup, biascard) run in a call of
 their own, because signoff refuses a setting that a deck does not use. Every verdict is signoff's. The command
-exits with 1 when a binding row misses at the chosen corners and with 2 on bad input, with one line on stderr.
+exits with 1 when a binding row misses at the chosen corners or the prediction check cannot run (a design point
+without predictions, a failed operating point), and with 2 on bad input, with one line on stderr.
 
 Note that ``--mc`` makes signoff draw its samples at every chosen corner and for every bench, not only for the rows
 that ask for samples, so the command above runs each bench 90 times with mismatch. signoff writes into a pipe in

@@ -150,6 +150,24 @@ its layout and the gain variation misses:
 - The offset is 0.73 mV sigma over 30 samples, inside the 2 mV of the stretch row. At 225 degC the gain is
   39.1 dB, under the stretch row's 55 dB.
 
+Verification
+------------
+
+``empsize verify fcota --kit ihp-sg13g2 --corners tt,ss,ff --mc 30 --seed 7 --jobs 2`` runs the benches of
+``signoff/fcota_sg13g2.toml`` through ``signoff sim`` at the load of ``specs/fcota_sg13g2.toml``, as ``verify`` does
+on SKY130 (``doc/fcota.rst``, Verification). The configuration holds no layout for either cell, so the benches run
+on the schematic without ``--schematic``, and the first line of the report says so. The step bench takes the load,
+so it runs in the OTA call with loop, tempco, offset and noise, and the bias call holds bias and startup.
+
+The design point holds no predictions, because its sizes are those of the study deck and not the sizer's. The
+prediction check therefore fails with that reason in place of an empty table, and the command exits with 1. The
+item stands on ``signoff/pending`` as ``empsize:predict:fcota_sg13g2``. The probes of the check follow the kit
+(``@n.xdut.xmb.nsg13_lv_nmos[gm]`` for the booster MB), so a design point with SG13G2 predictions is checked on the
+boosted devices MB and MBL, and a prediction for MCN1, which the boosted schematic does not have, fails.
+
+Note that ``--mc 30`` draws 30 samples at every corner for every bench, the step bench included, so the command as
+typed runs each bench 90 times with mismatch. Its report is ``doc/fcota_sg13g2_verify.md``.
+
 Faults
 ------
 

@@ -85,7 +85,7 @@ package comes first on the path, so that a patched copy builds with its own code
 | `python3 -m empsize.study core-length` | gm drift of the core with an ideal zero-TC Rb, for several sizes of M1 |
 | `python3 -m empsize.study resistor-tc` | resistance of each resistor unit of cgmbias from -55 to 125 degC |
 | `python3 -m empsize.layout.check guard GDS` | fails unless every device lies inside a closed p+ tap ring tied to VSS |
-| `empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7` | the benches through `signoff sim` on the extracted netlists (`--schematic` for the schematic), the OTA benches at the load of `--spec` (default `specs/fcota.toml`), then signoff's tables, the unmet list, `signoff/pending` and the prediction check; status 1 when a binding row misses |
+| `empsize verify fcota --corners tt,ss,ff --mc 30 --seed 7` | the benches through `signoff sim` on the extracted netlists (`--schematic` for the schematic), the OTA benches at the load of `--spec` (default `specs/fcota.toml`), then signoff's tables, the unmet list, `signoff/pending` and the prediction check with its misses over 20 %; status 1 when a binding row misses or the prediction check cannot run |
 | `empsize verify fcota --kit ihp-sg13g2 --corners tt,ss,ff --mc 30 --seed 7 --jobs 2` | the same on SG13G2 through `signoff/fcota_sg13g2.toml` at the load of `specs/fcota_sg13g2.toml`. There is no SG13G2 layout, so the benches run on the schematic without `--schematic`, and the report says so. The design point holds no predictions, so the prediction check fails with its reason and the status is 1 (`doc/fcota_sg13g2_verify.md`) |
 | `signoff run -j 8 signoff/fcota.toml --out build/runs/ci && python3 -m empsize.stamp build/runs/ci --config signoff/fcota.toml` | stamps a run right after it finishes with the commit and a SHA-256 of each input that the configuration names (netlists, GDS, nodesets, bench decks with what they include, the module of each post script or command bench, the configuration with its limits, `designs/**.toml`) in `empsize_stamp.json`. A run made with `-D` is stamped with the same `-D`, and an input changed after the run is refused |
 | `python3 -m empsize.datasheet ...` | `doc/datasheet_fcota.rst` and its figures from a named sign-off run and the long benches (the command is the first line of the datasheet) |
