@@ -187,7 +187,7 @@ Verification
 ``empsize verify fcota --kit ihp-sg13g2 --corners tt,ss,ff --mc 30 --seed 7 --jobs 2`` runs the benches of
 ``signoff/fcota_sg13g2.toml`` through ``signoff sim`` at the load of ``specs/fcota_sg13g2.toml``, as ``verify`` does
 on SKY130 (``doc/fcota.rst``, Verification). The configuration holds no layout for either cell, so the benches run
-on the schematic without ``--schematic``, and the first line of the report says so. The step bench takes the load,
+on the schematic without ``--schematic``, and the line below the report's title says so. The step bench takes the load,
 so it runs in the OTA call with loop, tempco, offset and noise, and the bias call holds bias and startup.
 
 The design point holds no predictions, because its sizes are those of the study deck and not the sizer's. The
@@ -197,7 +197,23 @@ item stands on ``signoff/pending`` as ``empsize:predict:fcota_sg13g2``. The prob
 boosted devices MB and MBL, and a prediction for MCN1, which the boosted schematic does not have, fails.
 
 Note that ``--mc 30`` draws 30 samples at every corner for every bench, the step bench included, so the command as
-typed runs each bench 90 times with mismatch. Its report is ``doc/fcota_sg13g2_verify.md``.
+typed runs each bench 90 times with mismatch.
+
+The report of the command as typed, with ``--jobs 3`` (three ngspice processes), is ``doc/fcota_sg13g2_verify.md``.
+It ran on commit 7b3b813, took 18.6 minutes beside other runs and exited with status 1. Every binding row of the
+OTA holds at tt, ss and ff except ``gain_variation``, which moves 10.67 dB (ss) to 12.65 dB (ff) from -55 to
+125 degC against at most 3 dB, the miss that stands on ``signoff/pending``. It is the binding row that sets the
+status, together with the prediction check, which fails because the design point holds no [predicted] entries.
+The stretch row ``gain_225c`` misses at every corner (38.05 dB at ff against at least 55 dB), and ``offset_sigma``
+holds (0.84 mV at ss). The bias rows hold, ``bias_gm_spread_mc`` with 5.27 % at ff over the 90 samples.
+
+The nominal figures at tt, ss and ff are those of the sign-off run in ``doc/fcota_sg13g2_results.rst`` to the
+digits printed there (gain, unity-gain frequency, phase margin and current at each temperature, the gain variation
+of 11.78 dB at tt, the settling time of 51.6 ns at ss and -55 degC). The worst DC gain differs (64.85 dB at ss and
+125 degC against 60.06 dB), because the sign-off run finds it at ss_rlow_lv, which verify does not run. The
+mismatch rows differ as their draws do. The offset sigma at tt is 0.78 mV against 0.73 mV, and the gm spread of
+the bias reaches 2.12 % at tt against 1.68 %, and 4.95 % and 5.27 % at ss and ff, where the specification draws
+no samples.
 
 Faults
 ------
