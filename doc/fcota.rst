@@ -224,6 +224,131 @@ Two own checks run on the built GDS in CI:
 - ``python3 -m empsize.layout.check guard build/fcota/fcota.gds --cell fcota`` requires every device inside a
   closed p+ tap ring tied to VSS.
 
+Floorplan
+---------
+
+.. image:: figures/fcota_layout_before.png
+   :width: 800px
+   :alt: fcota layout, whole cell
+
+The picture shows the committed layout, all levels of hierarchy, in the layer colours of the kit's KLayout
+properties (``sky130A.lyp``). It was made after ``make all`` by::
+
+   python3 -m empsize.layout.picture build/fcota/fcota.gds doc/figures/fcota_layout_before.png --width 800
+
+The OTA rows sit in their guard ring at the top right, the bias cell spans the bottom, and the met3 trunks run
+down the right edge beside the ring. The figures below are printed by ``python3 -m empsize.layout.picture
+build/fcota/fcota.gds --floorplan``, which reads them from the GDS alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outline
+     - Lower left (um)
+     - Upper right (um)
+     - Size (um)
+     - Area (um2)
+   * - top cell ``fcota``
+     - 0, 0
+     - 127.480, 130.875
+     - 127.48 x 130.875
+     - 16684
+   * - bias cell (``fcota_16_cgmbias``)
+     - 0, 0
+     - 117.680, 58.225
+     - 117.68 x 58.225
+     - 6852
+   * - OTA guard ring (``fcota_15_ring_p``)
+     - 57.530, 64.905
+     - 117.480, 130.875
+     - 59.95 x 65.97
+     - 3955
+
+The two outlines cover 10807 um2, so 35.2 % of the cell is empty. The corner left of the OTA ring and above the
+bias (57.5 by 72.7 um) alone is a quarter of the cell. The empty fraction counts everything outside the outlines
+as empty, including the trunks right of the ring and the nine met2 bridge tracks between the two cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Row
+     - Blocks
+     - Length (um)
+     - Devices (um)
+     - Filled
+   * - fcota
+     - output
+     - ``nmirror``, ``ncascode``, ``tail``
+     - 54.39
+     - 21.72
+     - 39.9 %
+   * - fcota
+     - pair_lower
+     - ``pair_lower``
+     - 54.39
+     - 15.69
+     - 28.8 %
+   * - fcota
+     - pair_upper
+     - ``pair_upper``
+     - 54.39
+     - 15.69
+     - 28.8 %
+   * - fcota
+     - pmos
+     - ``sources``, ``pcascode``
+     - 54.39
+     - 51.39
+     - 94.5 %
+   * - cgmbias
+     - resistors
+     - 18 resistors
+     - 104.52
+     - 101.52
+     - 97.1 %
+   * - cgmbias
+     - nmos
+     - ``core`` to ``MC3``, 16 blocks
+     - 104.52
+     - 98.80
+     - 94.5 %
+   * - cgmbias
+     - pmos
+     - ``mirror`` to ``MC4``, 6 blocks
+     - 104.52
+     - 38.82
+     - 37.1 %
+   * - cgmbias
+     - pmos2
+     - ``pullup``
+     - 104.52
+     - 41.21
+     - 39.4 %
+
+A row's length is the span of the tap strip it sits on, and every strip of a cell has the same span. The resistor
+row of the bias has no strip and is given the span of the bias's strips. The device length is the part of that span
+covered by the row's blocks. The command names each row by its blocks, and the row names of the table are those
+of ``rows()`` in ``empsize/blocks/fcota.py`` and ``empsize/blocks/cgmbias.py``.
+
+What we note as layout designers:
+
+- Matching is in place where it counts. The input pair is a common-centroid array over its two rows, the PMOS
+  sources and the output mirror are interdigitated, and each array has a dummy at both ends. The centroid check
+  gives an offset of 0 on both axes for all three pairs. The cascode pairs (``DAAD|DBBD``, ``DAAAD|DBBBD``) are
+  drawn as two arrays side by side, not interdigitated. In the bias, M2 is split either side of M1
+  (``DBBD|DAD|DBBD``) and the mirror M3/M4 is ``DABBAD``. The two long pull-up devices (``AB``) have no dummies.
+- Every row is packed from the left edge of its ring, so the matched arrays are not centred in the OTA ring and the
+  cell has no axis of symmetry. The differential nets FN and FP share a channel on separate tracks, so their
+  wiring is not a mirror image.
+- The OTA is narrow against the bias. The input pair rows fill 29 % of their length and the output row 40 %, while
+  the PMOS row is full. The two PMOS rows of the bias fill under 40 %, which leaves most of its n-well empty.
+- The output row is as tall as the tail (10.9 um), with the mirror (3.1 um) and the cascodes (7.4 um) beside it, so
+  the row has empty space above its shorter blocks.
+- Routing takes the rest of the area. Each row has its met2 channel above it, whose tracks run right across the
+  empty part of the row to the met3 risers and trunks. The trunks widen the cell by about 10 um past the OTA ring,
+  and the bridge tracks set the gap between the bias and the ring.
+
 Benches
 -------
 
