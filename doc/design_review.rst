@@ -630,6 +630,17 @@ Found while bringing cgmbias to SG13G2
        design point (it stops at the PMOS cascode compliance, and on a copy at 30 mV at the gain drift)
      - ``doc/fcota_sg13g2_remedies.rst`` (With the bias cell, and the commands of each table); the sizer's
        prediction of 11.63 dB at code 7 in ``doc/fcota_sg13g2_sizing.rst`` (Sizing with the booster)
+   * - H7
+     - With the gain variation and the compliance of both cascode sides listed as misses, the sizer still finds no
+       SG13G2 design. The 4 and 2 um PMOS cascodes, which keep the most margin (38 and 36 mV), leave the folding
+       pole at 1.34 times the unity-gain frequency or less, against 2.5. With the 0.5 um cascode the worst DC gain
+       is at most 60.7 dB against the 63 dB target. The committed study sizes give 60.06 dB on the schematic.
+       Neither the PMOS margin, the gain margin nor the folding pole can be bought without another.
+     - high
+     - open: as H6. The PMOS source and NMOS mirror margins stand on ``signoff/pending`` as
+       ``empsize:margins:fcota_sg13g2``, which they had not before, and the gain target was not lowered
+     - ``doc/fcota_sg13g2_sizing.rst`` (Listed misses); ``tests/test_size_misses.py``; the listed miss of
+       ``tests/test_size_sg13g2.py``
 
 Sixth reading: the SG13G2 OTA with a boosted output cascode
 ------------------------------------------------------------

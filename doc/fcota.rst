@@ -73,6 +73,8 @@ temperature (code 7), and then works role by role:
 With ``booster = true`` in ``[choices]`` the NMOS side is a gain-boosted output cascode without a cascode on
 the diode side, and ``gain_var_db`` in ``[targets]`` bounds the DC gain variation at tt. Both are described in
 ``doc/fcota_sg13g2_sizing.rst`` (Sizing with the booster). The SKY130 specification uses neither.
+A ``[misses]`` table may list the gain variation or the compliance of a cascode side as a miss that stands on
+``signoff/pending`` (``doc/fcota_sg13g2_sizing.rst``, Listed misses). The SKY130 specification lists none.
 
 A constraint that no choice meets ends the command with one line naming it and status 2.
 

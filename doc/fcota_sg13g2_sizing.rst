@@ -243,6 +243,40 @@ The study found 11.79 dB at code 7 over 19 temperatures on its own sizes, so the
 simulation and the sizer stops where the design does. No SG13G2 design point is written. The worst DC gain of
 those candidates is 60.1 to 60.7 dB, which would also miss the 63 dB target.
 
+Listed misses
+~~~~~~~~~~~~~
+
+The gain variation and the compliance of both cascode sides are out of reach on this bias cell (design review B1,
+B2 and H6), so the specification lists them in ``[misses]``, each under its row of ``signoff/pending``
+(``fcota_sg13g2:spec:gain_variation`` and ``empsize:margins:fcota_sg13g2``). A listed target is still computed
+and checked. Where it misses, the sizer goes on with the choice that comes closest and writes the miss into the
+design point's header. The sizer fails where a listed row is not on ``signoff/pending`` and where a listed target
+is met, so the list cannot outlive the miss. Only the gain variation and the compliance of the tail, the PMOS
+side and the NMOS side may be listed. The SKY130 specification lists nothing.
+
+With a listed compliance miss on the PMOS side, the cascodes are tried most margin first, and the first whose
+NMOS sides keep the folding pole at ``fold_pole_ratio`` times the unity-gain frequency is taken, because the
+cascode with the most margin is long and loads the folding node. With a listed miss on the NMOS side, the NMOS
+side with the most margin among those that meet the gain and output resistance targets is taken.
+
+With the committed specification, the command above on the tables of ``make lut`` now stops on the gain target:
+
+::
+
+    PMOS cascode: gm/ID 22 at L 4 um, worst margin 38 mV
+    PMOS cascode: gm/ID 22 at L 2 um, worst margin 36 mV
+    PMOS cascode: gm/ID 24 at L 0.5 um, worst margin 33 mV
+    empsize: output resistance: no NMOS side gives both 63 dB and 3 times the output resistance of the PMOS side
+    (best 60.7 dB, ratio 40.60)
+
+The 4 um and 2 um PMOS cascodes leave the folding pole at 1.34 times the unity-gain frequency or less. With
+the 0.5 um cascode, the worst DC gain of every NMOS side is 52.7 to 60.7 dB, under the 63 dB target, which keeps
+3 dB over the 60 dB limit. The committed design, with the same 0.5 um PMOS cascode length, gives 60.06 dB at
+ss_rlow_lv and 125 degC on the schematic. So on this bias cell at 1.2 V the boosted folded cascode can hold either
+its gain margin or its folding pole, not both, and no SG13G2 design point is written. We did not lower the gain
+target to get one. A supply current that holds over temperature, or a gain stage that does not rest on the
+cascoded PMOS side, is needed first (design review H7).
+
 Sizer against the study deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

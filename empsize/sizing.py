@@ -16,6 +16,12 @@ SPEC_KEYS = {"block": str, "vdd": float, "load_pf": float, "common_mode": float,
              "corners": list, "trim_code": int}
 TARGET_KEYS = ("ugf_mhz", "dc_gain_db", "fold_pole_ratio", "rout_ratio", "current_ua", "compliance_v")
 CHOICE_KEYS = ("lengths", "input_gmid", "input_max_w", "cascode_gmid", "source_over_tail", "junction_ff_per_um")
+# targets that a specification may list as a miss, each under a row of signoff/pending, and the check it names
+MISS_CHECKS = {"gain_var_db": "DC gain variation at tt",
+               "tail_compliance": "tail VDS - VDSAT",
+               "pcascode_compliance": "PMOS source and cascode VDS - VDSAT",
+               "ncascode_compliance": "NMOS mirror"}
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 LEVEL_KEYS = ("input_vds", "input_vsb", "tail", "fold_drop", "fold_start", "tail_drop", "cascode_vds", "cascode_vsb",
               "pcascode_vsb", "mirror_vds", "mirror_drain")
 
@@ -71,7 +77,23 @@ def read_spec(path):
     drift = data["targets"].get("gain_var_db")
     if drift is not None and (isinstance(drift, bool) or not isinstance(drift, (int, float)) or not drift > 0):
         raise SizeError(f"{path}: targets.gain_var_db = {drift!r} is not a number of dB above 0")
+    misses = data.setdefault("misses", {})
+    if not isinstance(misses, dict):
+        raise SizeError(f"{path}: misses must be a table of target = pending row")
+    for key, row in misses.items():
+        if key not in MISS_CHECKS:
+            raise SizeError(f"{path}: misses.{key} is not a target that may be listed ({', '.join(MISS_CHECKS)})")
+        if not isinstance(row, str) or not row.strip() or " " in row.strip():
+            raise SizeError(f"{path}: misses.{key} = {row!r} is not the name of a row of signoff/pending")
     return data
+
+
+def pending_rows(path=None):
+    """The names of the rows of signoff/pending."""
+    path = Path(path or PENDING)
+    if not path.is_file():
+        raise SizeError(f"{path}: no pending list")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
 
 
 # BIAS LEVELS
@@ -213,13 +235,35 @@ def even(fingers):
     return 2 * max(1, math.ceil(fingers / 2 - 1e-9))
 
 
-def judge(checks):
-    """Raises Unmet for the first (name, value, sense, bound) that misses its bound."""
+def judge(checks, misses=None, pending=None):
+    """Raises Unmet for the first (name, value, sense, bound) that misses its bound. A check that misses (target:
+    pending row) lists may miss, if its row stands on signoff/pending, and must miss; returns the lines of the listed
+    misses."""
+    misses = misses or {}
+    listed = {MISS_CHECKS[key]: (key, row) for key, row in misses.items()}
+    lines, seen = [], set()
     for name, value, sense, bound in checks:
         if sense not in (">=", "<="):
             raise SizeError(f"{name}: unknown sense {sense!r}")
-        if not math.isfinite(value) or (sense == ">=" and value < bound) or (sense == "<=" and value > bound):
+        missed = not math.isfinite(value) or (sense == ">=" and value < bound) or (sense == "<=" and value > bound)
+        entry = next((item for prefix, item in listed.items() if name.startswith(prefix)), None)
+        if entry:
+            seen.add(entry[0])
+        if missed and entry and math.isfinite(value):
+            key, row = entry
+            if row not in pending_rows(pending):
+                raise Unmet(f"{name}: {value:.4g} against {sense} {bound:g}, listed as misses.{key}, but "
+                            f"signoff/pending has no {row}")
+            lines.append(f"MISS: {name}: {value:.4g} against {sense} {bound:g}, listed in signoff/pending as {row}")
+        elif missed:
             raise Unmet(f"{name}: {value:.4g} against {sense} {bound:g}")
+        elif entry:
+            raise Unmet(f"{name}: {value:.4g} meets {sense} {bound:g}, so remove misses.{entry[0]} from the "
+                        "specification")
+    unused = sorted(set(misses) - seen)
+    if unused:
+        raise SizeError(f"misses.{unused[0]} names no check of this design")
+    return lines
 
 
 def kit_grid(kit, width):

@@ -16,6 +16,7 @@ from .cgmbias import ConstantGmBias, Mos
 
 DESIGNS = Path(__file__).resolve().parents[2] / "designs"
 PASSES = 4
+LISTED_OPTIONS = 12          # PMOS cascodes tried where their compliance is a listed miss
 CURRENT_HELP = "a higher current bound (targets.current_ua), a lower unity-gain target or a lighter load would help"
 BOOSTER_ROLES = ("booster", "boostload")
 ROLES = ("tail", "input", "psource", "pcascode", "ncascode", "nmirror")
@@ -240,6 +241,11 @@ def table_lookup(devices):
     return lookup
 
 
+def most_margin(options, count=LISTED_OPTIONS):
+    """Cascode options (margin, L, gm/ID, width, fingers), most margin first, the first count of them."""
+    return sorted(options, key=lambda item: -item[0])[:count]
+
+
 def boostload_size(bias):
     """One finger of the bias device M3."""
     mirror = bias.mos["mirror"]
@@ -268,7 +274,7 @@ def figures(design, spec, tables=None, folder=None, jobs=None):
                         spec["choices"]["junction_ff_per_um"] * 1e-15, table_lookup(devices), spec["levels"])
 
 
-def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None):
+def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None, pending=None):
     """Sizes every role of the folded cascode and fills design.mos and design.predicted; returns the report."""
     kit = design.kit
     say = progress or (lambda text: None)
@@ -279,6 +285,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
     compliance = targets["compliance_v"]
     booster = booster_choice(spec)
     drift_bound = targets.get("gain_var_db")
+    listed = spec.get("misses", {})
     design.booster = booster
     devices = Devices(kit, tables or "build/lut")
     devices.require(spec["corners"], spec["temperatures"])
@@ -433,11 +440,9 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
             return min(gate - vdsat[0], low - vdsat[1], vcm - low - vdsat[2], drive - vdsat[3],
                        vdd - drive - vdsat[4])
 
-        def cascode(role, kind, lengths):
-            """The smallest cascode, lowest gm/ID first, that keeps half as much again as the compliance target at every
-            point, since a wider one only loads its nodes and the tables only estimate the node voltages; failing that,
-            the one with the most margin."""
-            best = None
+        def cascode_options(role, kind, lengths):
+            """Every cascode that the tables answer, as (margin, L, gm/ID, width, fingers), in the order tried."""
+            found = []
             for length in lengths:
                 for gmid in sorted(choices["cascode_gmid"]):
                     try:
@@ -451,41 +456,70 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                         margin = node_margins(role, length, width)
                     except SizeError:
                         continue
-                    if margin >= 1.5 * compliance:
-                        return margin, length, gmid, width, fingers
-                    if best is None or margin > best[0]:
-                        best = (margin, length, gmid, width, fingers)
+                    found.append((margin, length, gmid, width, fingers))
+            return found
+
+        def cascode(role, kind, lengths):
+            """The smallest cascode, lowest gm/ID first, that keeps half as much again as the compliance target at every
+            point, since a wider one only loads its nodes and the tables only estimate the node voltages; failing that,
+            the one with the most margin. Where the spec lists the role's compliance as a miss and no cascode meets
+            it, every cascode comes back, most margin first, for the caller to choose by the other targets."""
+            options = cascode_options(role, kind, lengths)
+            best = None
+            for length in lengths:
+                for item in (option for option in options if option[1] == length):
+                    if item[0] >= 1.5 * compliance:
+                        return [item]
+                    if best is None or item[0] > best[0]:
+                        best = item
                 if best and best[0] >= compliance:
-                    return best
+                    return [best]
+            if best and f"{role}_compliance" in listed:
+                return most_margin(options)
             raise Unmet(f"{role} compliance: no gm/ID and L gives {compliance * 1e3:.0f} mV of VDS - VDSAT at every point"
                         + (f" (best {best[0] * 1e3:.0f} mV)" if best else ""))
 
-        margin_p, length_cp, gmid_cp, width_cp, fingers_cp = cascode("pcascode", "pfet", sorted(choices["lengths"]))
-        design.mos["pcascode"] = Mos(width_cp, length_cp, fingers_cp)
-        say(f"PMOS cascode: gm/ID {gmid_cp:g} at L {length_cp:g} um, worst margin {margin_p * 1e3:.0f} mV")
+        def nmos_side():
+            """Every NMOS side that keeps the compliance target, with its figures; the longest L that still leaves
+            the PMOS side the larger output resistance wins later."""
+            found = []
+            for length in sorted(choices["lengths"]):
+                for gmid_mirror in choices["cascode_gmid"]:
+                    try:
+                        density = lookup("nfet", reference, "id_w", length, guess["mirror_vds"], 0.0, gmid=gmid_mirror)
+                    except SizeError:
+                        continue
+                    fingers = even(branch / density / 10.0)
+                    design.mos["nmirror_trial"] = Mos(round(kit_grid(kit, branch / density / fingers) * fingers, 6), length, fingers)
+                    if booster:
+                        design.mos["booster"] = booster_size(kit, design.mos["nmirror_trial"], branch, boost_current)
+                    try:
+                        margin, _, gmid_cn, width_cn, fingers_cn = cascode("ncascode", "nfet", [length])[0]
+                    except Unmet:
+                        continue
+                    design.mos["ncascode"] = Mos(width_cn, length, fingers_cn)
+                    design.mos["nmirror"] = design.mos["nmirror_trial"]
+                    figures = small_signal(design, devices, points, branch, current_in, load_f, junction, lookup, guess)
+                    found.append((length, gmid_mirror, gmid_cn, margin, figures, Mos(width_cn, length, fingers_cn),
+                                  design.mos["nmirror_trial"], design.mos.get("booster")))
+            design.mos.pop("nmirror_trial", None)
+            return found
 
-        # NMOS side: the longest L that still leaves the PMOS side the larger output resistance
-        candidates = []
-        for length in sorted(choices["lengths"]):
-            for gmid_mirror in choices["cascode_gmid"]:
-                try:
-                    density = lookup("nfet", reference, "id_w", length, guess["mirror_vds"], 0.0, gmid=gmid_mirror)
-                except SizeError:
-                    continue
-                fingers = even(branch / density / 10.0)
-                design.mos["nmirror_trial"] = Mos(round(kit_grid(kit, branch / density / fingers) * fingers, 6), length, fingers)
-                if booster:
-                    design.mos["booster"] = booster_size(kit, design.mos["nmirror_trial"], branch, boost_current)
-                try:
-                    margin, _, gmid_cn, width_cn, fingers_cn = cascode("ncascode", "nfet", [length])
-                except Unmet:
-                    continue
-                design.mos["ncascode"] = Mos(width_cn, length, fingers_cn)
-                design.mos["nmirror"] = design.mos["nmirror_trial"]
-                figures = small_signal(design, devices, points, branch, current_in, load_f, junction, lookup, guess)
-                candidates.append((length, gmid_mirror, gmid_cn, margin, figures, Mos(width_cn, length, fingers_cn),
-                                   design.mos["nmirror_trial"], design.mos.get("booster")))
-        design.mos.pop("nmirror_trial", None)
+        # The PMOS cascode with the most margin may load the folding node too much, so where its compliance is a
+        # listed miss the next one is tried until the folding pole holds.
+        tried = []
+        for option in cascode("pcascode", "pfet", sorted(choices["lengths"])):
+            design.mos["pcascode"] = Mos(option[3], option[1], option[4])
+            say(f"PMOS cascode: gm/ID {option[2]:g} at L {option[1]:g} um, worst margin {option[0] * 1e3:.0f} mV")
+            candidates = nmos_side()
+            holding = [item for item in candidates if item[4]["fold_ratio"] >= targets["fold_pole_ratio"]]
+            tried.append((option, holding or candidates))
+            if holding:
+                break
+        option, candidates = tried[-1] if holding else max(
+            tried, key=lambda entry: max((item[4]["fold_ratio"] for item in entry[1]), default=-math.inf))
+        margin_p, length_cp, gmid_cp, width_cp, fingers_cp = option
+        design.mos["pcascode"] = Mos(width_cp, length_cp, fingers_cp)
         for item in candidates:
             say(f"  NMOS side L {item[0]:g}, mirror gm/ID {item[1]:g}, cascode gm/ID {item[2]:g}: "
                 f"{item[4]['gain_db']:.1f} dB worst, output resistance ratio {item[4]['rout_ratio']:.2f}, "
@@ -493,7 +527,7 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
         if not candidates:
             raise Unmet(f"ncascode compliance: no gm/ID and L gives {compliance * 1e3:.0f} mV of VDS - VDSAT")
         # The drift comes first, since it rests on the bias and the PMOS side and no NMOS side can mend it.
-        if drift_bound is not None:
+        if drift_bound is not None and "gain_var_db" not in listed:
             steady = [item for item in candidates if item[4]["gain_var_db"] <= drift_bound]
             if not steady:
                 raise Unmet(drift_line(min(candidates, key=lambda item: item[4]["gain_var_db"])[4], drift_bound))
@@ -507,8 +541,10 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                       f"a PMOS side {targets['rout_ratio']:g} times larger")
             raise Unmet(f"output resistance: no NMOS side gives both {targets['dc_gain_db']:g} dB and {wanted} "
                         f"(best {best[4]['gain_db']:.1f} dB, ratio {best[4]['rout_ratio']:.2f})")
-        length_n, gmid_mirror, gmid_cn, margin_n, figures, ncascode, nmirror, booster_mos = max(
-            meeting, key=lambda item: (item[4]["gain_db"], item[3]))
+        # where the NMOS compliance is a listed miss, the most margin wins, since the gain target already holds
+        rank = ((lambda item: (item[3], item[4]["gain_db"])) if "ncascode_compliance" in listed else
+                (lambda item: (item[4]["gain_db"], item[3])))
+        length_n, gmid_mirror, gmid_cn, margin_n, figures, ncascode, nmirror, booster_mos = max(meeting, key=rank)
         design.mos["ncascode"], design.mos["nmirror"] = ncascode, nmirror
         if booster:
             design.mos["booster"] = booster_mos
@@ -562,13 +598,14 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
                        figures["gain_var_db"], "<=", drift_bound))
     report["checks"] = checks
     report["figures"] = figures
-    judge(checks)
+    report["misses"] = judge(checks, listed, pending)
 
     # PREDICTIONS
     design.predicted = predictions(design, devices, reference, bias, nominal, branch, current_in, ratio_source * ib,
                                    lookup, guess)
     sources = devices.sources()
-    design.header = ["# generated by {command}", f"# tables: {sources}"]
+    design.header = ["# generated by {command}", f"# tables: {sources}",
+                     *(f"# {line}" for line in report["misses"])]
     report["currents"] = {"bias_core": ib, "input": current_in, "branch": branch, "total": total}
     if booster:
         report["currents"]["booster"] = boost_current

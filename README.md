@@ -129,7 +129,7 @@ sg13 = Kit("ihp-sg13g2")
 try:
     FoldedCascode(kit=sg13, vdd=1.2).size("specs/fcota_sg13g2.toml", jobs=2)
 except SizeError as error:
-    print(error)                               # pcascode compliance: ...
+    print(error)                               # output resistance: no NMOS side gives both 63 dB ...
 boosted = FoldedCascode.from_design(sg13)      # designs/ihp-sg13g2/fcota.toml, from the study deck
 boosted.emit("build/api/fcota_sg13g2", gds=False)
 checked = boosted.verify(corners=["tt"], mc=2, seed=7, jobs=2)
@@ -141,9 +141,10 @@ returns the paths it wrote; `verify` returns signoff's rows, the unmet list, `si
 check (`empsize.verify.Result`); `trim` returns the record of the code table (`build/trim/sky130A/cgmbias.json`).
 `jobs` limits the ngspice processes of each step.
 
-On SG13G2 the sizer finds no design in this release. `size` stops with `SizeError` and the sizer's line, the PMOS
-cascode compliance against the cascode levels of the SG13G2 bias (best 38 mV against 50 mV on the tables of
-`make lut`), and writes nothing. The design point is then read with `from_design`, whose sizes are those of the
+On SG13G2 the sizer finds no design in this release. `size` stops with `SizeError` and the sizer's line, the DC gain
+target (best 60.7 dB against 63 dB on the tables of `make lut` where the folding pole holds), and writes nothing.
+The compliance of the cascodes and the gain variation are listed misses of `specs/fcota_sg13g2.toml`, each on
+`signoff/pending`. The design point is then read with `from_design`, whose sizes are those of the
 study deck `benches/study/fcota_sg13g2/fcgb_bias.sp`. There is no SG13G2 layout, so `emit` takes `gds=False` and
 writes the netlist and the nodeset alone. `emit` with the default `gds=True` is refused on one line, as the `emit`
 command is refused without `--netlist-only`, because a designer who asks for GDS must not get a folder without
