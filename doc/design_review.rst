@@ -638,7 +638,7 @@ Found while bringing cgmbias to SG13G2
        Neither the PMOS margin, the gain margin nor the folding pole can be bought without another.
      - high
      - open: as H6. The PMOS source and NMOS mirror margins stand on ``signoff/pending`` as
-       ``empsize:margins:fcota_sg13g2``, which they had not before, and the gain target was not lowered
+       ``empsize:size:fcota``, which they had not before, and the gain target was not lowered
      - ``doc/fcota_sg13g2_sizing.rst`` (Listed misses); ``tests/test_size_misses.py``; the listed miss of
        ``tests/test_size_sg13g2.py``
 

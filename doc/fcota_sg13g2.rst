@@ -192,7 +192,7 @@ so it runs in the OTA call with loop, tempco, offset and noise, and the bias cal
 
 The design point holds no predictions, because its sizes are those of the study deck and not the sizer's. The
 prediction check therefore fails with that reason in place of an empty table, and the command exits with 1. The
-item stands on ``signoff/pending`` as ``empsize:predict:fcota_sg13g2``. The probes of the check follow the kit
+item stands on ``signoff/pending`` as ``empsize:predict:fcota`` (its reason begins with ihp-sg13g2). The probes of the check follow the kit
 (``@n.xdut.xmb.nsg13_lv_nmos[gm]`` for the booster MB), so a design point with SG13G2 predictions is checked on the
 boosted devices MB and MBL, and a prediction for MCN1, which the boosted schematic does not have, fails.
 

@@ -248,7 +248,7 @@ Listed misses
 
 The gain variation and the compliance of both cascode sides are out of reach on this bias cell (design review B1,
 B2 and H6), so the specification lists them in ``[misses]``, each under its row of ``signoff/pending``
-(``fcota_sg13g2:spec:gain_variation`` and ``empsize:margins:fcota_sg13g2``). A listed target is still computed
+(``fcota_sg13g2:spec:gain_variation`` and ``empsize:size:fcota``, whose reason begins with ihp-sg13g2). A listed target is still computed
 and checked. Where it misses, the sizer goes on with the choice that comes closest and writes the miss into the
 design point's header. The sizer fails where a listed row is not on ``signoff/pending`` and where a listed target
 is met, so the list cannot outlive the miss. Only the gain variation and the compliance of the tail, the PMOS

@@ -23,7 +23,7 @@ PMOS = "PMOS source and cascode VDS - VDSAT, worst (V)"
 @pytest.fixture
 def pending(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("fcota_sg13g2:spec:gain_variation   reason\nempsize:margins:fcota_sg13g2  reason\n")
+    path.write_text("fcota_sg13g2:spec:gain_variation   reason\nempsize:size:fcota  reason\n")
     return path
 
 
@@ -43,13 +43,13 @@ def test_listed_miss_just_past_and_at_its_bound(pending, value, listed):
 
 def test_listed_miss_without_its_pending_row_fails(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("empsize:margins:fcota_sg13g2  reason\n")
+    path.write_text("empsize:size:fcota  reason\n")
     with pytest.raises(Unmet, match="signoff/pending has no fcota_sg13g2:spec:gain_variation"):
         judge([(DRIFT, 11.0, "<=", 2.5)], {"gain_var_db": "fcota_sg13g2:spec:gain_variation"}, path)
 
 
 def test_unlisted_miss_fails_beside_a_listed_one_in_either_order(pending):
-    misses = {"pcascode_compliance": "empsize:margins:fcota_sg13g2"}
+    misses = {"pcascode_compliance": "empsize:size:fcota"}
     listed, unlisted = (PMOS, 0.038, ">=", 0.05), ("DC gain, worst (dB)", 60.7, ">=", 63.0)
     for checks in ([listed, unlisted], [unlisted, listed]):
         with pytest.raises(Unmet, match=re.escape("DC gain, worst (dB): 60.7 against >= 63")):
@@ -59,8 +59,8 @@ def test_unlisted_miss_fails_beside_a_listed_one_in_either_order(pending):
 
 def test_a_listed_target_that_names_no_check_fails(pending):
     with pytest.raises(SizeError, match="misses.ncascode_compliance names no check"):
-        judge([(PMOS, 0.038, ">=", 0.05)], {"pcascode_compliance": "empsize:margins:fcota_sg13g2",
-                                           "ncascode_compliance": "empsize:margins:fcota_sg13g2"}, pending)
+        judge([(PMOS, 0.038, ">=", 0.05)], {"pcascode_compliance": "empsize:size:fcota",
+                                           "ncascode_compliance": "empsize:size:fcota"}, pending)
 
 
 def test_a_missing_pending_list_fails(tmp_path):
