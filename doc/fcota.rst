@@ -361,6 +361,94 @@ At 225 degC the models run past their range. The schematic gives more gain there
 schematic lacks the drain junctions of the trim switches (48 um each), whose leakage at 225 degC loads the string of
 Rb and raises the bias current. The figure is reported, not judged.
 
+Offset budget
+-------------
+
+The sizer can only size the mirror for offset if it knows the kit's matching, so the coefficients are read from
+the kit's own mismatch models rather than typed in. ``python3 -m empsize.pelgrom --kit sky130A --samples 400 --seed 1
+--jobs 2 --write empsize/kits/pelgrom/sky130A.toml`` draws 400 pairs of each of four widths (4, 8, 16 and 32 um,
+one finger) at L = 0.5, 1 and 2 um in a single ngspice deck with the mismatch section of tt (``tt_mm``, the draws
+that signoff uses), one seed for each length. Every device has its own ammeter at VDS = VDD/2 and is read at two
+gate voltages, where gm/ID of the nominal device is 10 and 5 S/A. With dI/I = dbeta/beta - (gm/ID) dVT at both
+points, each pair gives its dVT and dbeta/beta. For each length we fit
+
+- sigma(dVT) = A_VT/sqrt(WL) and
+- sigma(dbeta/beta)^2 = A_beta^2/(WL) + C_beta^2,
+
+and the command fails when one width departs more than 20 % from the VT fit, or from the current-factor fit
+where A_beta is 0.2 % um or more. The table is read by
+``empsize.pelgrom.read_table``, which takes the row of the nearest length.
+
+The SKY130 models draw VT alone (``delvto`` of each instance, with a small extra factor at short L and narrow W).
+The small A_beta in the table comes from the VT shift, which also moves the mobility degradation; it adds less than
+0.1 mV to any pair below. SG13G2 draws its mismatch the same way, per instance with ``agauss`` in the
+``mos_tt_mismatch`` section, so the same command writes ``empsize/kits/pelgrom/ihp-sg13g2.toml`` (``--kit ihp-sg13g2``,
+same options). There the models also draw the current factor and absolute spreads of W and L, so C_beta is about
+0.5 % at L = 0.5 um and halves with each doubling of L.
+
+The fit was checked against a second simulation of a different kind. ``python3 -m empsize.pelgrom --kit sky130A
+--dev nfet_01v8 --direct 4.44/0.5/2 --runs 100 --seed 1 --jobs 2`` runs one pair of diodes of the mirror's size
+per ngspice run, seeds 1 to 100, at the current of gm/ID = 10, and takes sigma of the difference of their VGS.
+
+.. list-table:: Fit against a direct run of 100 diode pairs (sigma of dVGS at gm/ID = 10)
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - From the table (mV)
+     - Direct (mV)
+     - Ratio
+   * - nfet_01v8
+     - 4.44/0.5, nf = 2
+     - 3.49
+     - 3.97
+     - 1.14
+   * - pfet_01v8
+     - 80/2, nf = 8
+     - 0.66
+     - 0.72
+     - 1.09
+
+Both runs use the same seeds, so their sampling errors (about 7 % for 100 samples) are largely shared. The
+table sits a few percent low for the mirror, because the row for L = 0.5 um is fitted over widths up to 32 um and
+the models raise the VT spread of narrow devices.
+
+The input-referred offset of each pair is (gm/gm(M1)) sigma(dVT) with the sizer's gm of ``designs/sky130A/fcota.toml``,
+plus (ID/gm(M1)) sigma(dbeta/beta). The cascodes are not counted, because the device below each of them
+degenerates it by its output resistance, and the tail drives both sides alike. ``python3 -m empsize.offset --kit
+sky130A`` prints this budget. With ``--runs`` it also takes the shares from simulation of the committed schematic,
+in two ways:
+
+- Sensitivity: the offset bench at tt without mismatch, with a source of +/-1 mV in series with the gate of each
+  OTA device in turn, gives dVos/dVT of that device. The product with the table's sigma of one device is the
+  "sensitivity x table" column.
+- Samples: each of the 30 samples of ``signoff sim signoff/fcota.toml offset --corner tt --schematic --out
+  /tmp/pelgrom-off`` is run again from signoff's own deck, which must print the same offset, and ngspice reports
+  the ``delvto`` that was drawn for each device. Each sample's offset is split into the sum over devices of
+  dVos/dVT times that shift. The "samples" column is the spread of each pair's part over the 30 samples, and the
+  rest is what the sum leaves of the sample offsets (the bias cell and second-order terms).
+
+The tables below are written by the command in the first line of ``doc/fcota_offset.rst``, on the design as
+committed, from the table above and the 30-sample run just named.
+
+.. include:: fcota_offset.rst
+
+The three columns agree on each pair. The sensitivity of the mirror (0.659) is the sizer's gm ratio of 157/238 uS,
+and that of the PMOS sources is 7 % under the predicted ratio. The 30 samples give 2.79 mV against 2.50 mV by
+calculation, which is inside the sampling error of a sigma from 30 samples (about 13 %). The mirror carries three
+quarters of the variance or more in every column. The shares of the samples do not add to 100 % because the pairs'
+parts are not exactly uncorrelated over 30 samples. The extracted layout gives 3.17 mV in the sign-off run, which we
+have not split here.
+
+To reach 2 mV, the mirror must grow. ``empsize.offset.mirror_for`` scales W and L of MN1/MN2 by the same factor,
+so that gm/ID, VDSAT and the gm ratio stay at the mirror's current, and takes the least factor that brings the
+calculated total to 1.8 mV. That is 6.395/0.72 um with two fingers, 2.07 times the present area. The runs of the
+last two tables change only MN1/MN2 in the committed schematic. The headroom of MN2 is unchanged (67 mV at ff_rhigh
+and -55 degC, against the 50 mV of the compliance check), and the extra gate capacitance on X costs 0.5 degree of
+phase margin at tt. A 30-sample run with the larger mirror, the layout and the other corners have not been run, and
+the design point is unchanged. Since the samples run about 10 % over the calculation, the sizer should keep a
+margin under 2 mV when it takes this rule.
+
 Wire resistance
 ---------------
 
