@@ -123,9 +123,20 @@ Later runs of ``bash .ci/run`` in a fresh clone with an empty HOME and ``CI=true
      - 2093 s
      - 349 s, 991 s + 41 s, 586 s + 46 s
 
-In the last two rows the second figure of spec and faults is ``signoff/fcota_sg13g2.toml``, whose bias and startup
+   * - the boosted SG13G2 fcota with its OTA rows, step bench and faults (commit 7b3b813), pinned with
+       ``taskset -c 6,7``
+     - 2
+     - ``empsize verify`` on three cores, table builds on four, a test suite and sizer runs during parts of it
+     - 2850 s, failed (a pending row not on the locked list, mended in the next commits)
+     - 593 s, 1148 s + 298 s, 671 s + 57 s
+
+In the last three rows the second figure of spec and faults is ``signoff/fcota_sg13g2.toml``, whose bias and startup
 benches run on the schematic of cgmbias alone. SG13G2 adds about 90 s to the two-core run, and the two-core run
-ends 1507 s inside the budget of 60 minutes.
+ends 1507 s inside the budget of 60 minutes. With the boosted OTA on the schematic at every SG13G2 corner (the loop,
+tempco, offset, noise and step benches, and the faults ``mirror_ratio_up``, ``mirror_ratio_down``,
+``cascode_length_cut`` and ``booster_off``), SG13G2 adds 355 s to the two-core run (spec 298 s, faults 57 s),
+and the run of commit 7b3b813 ends 750 s inside the budget although the machine was loaded beside it. The tests
+grew to 593 s on two cores, the largest part of the growth since the run of commit 4ac67bf.
 
 The two-core run of the lookup work ended 40 s inside the budget of 60 minutes. The two-core run of commit
 00ea7bf ends 823 s inside it, although its tests take 134 s more (the sizer against the loop bench, the nodesets,
