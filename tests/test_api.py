@@ -57,7 +57,7 @@ def test_the_readme_example_runs_from_another_folder(tmp_path):
     assert json.loads((copy / "build" / "trim" / "sky130A" / "cgmbias.json").read_text())["bits"] == 3
 
     # SG13G2: the sizer's line, the netlist and nodeset alone, and verify on the schematic with the failed check
-    assert lines[3].startswith("pcascode compliance: ")
+    assert lines[3].startswith("output resistance: no NMOS side gives both 63 dB")
     assert sorted(path.name for path in (copy / "build" / "api" / "fcota_sg13g2").iterdir()) == \
         ["fcota.spice", "fcota_nodeset.spice"]
     assert "'dc_gain'" in lines[4] and "'startup'" in lines[4] and " True " in lines[4]

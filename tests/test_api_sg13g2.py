@@ -13,7 +13,7 @@ TABLES = ROOT / "tests" / "cases" / "lut"
 # SIZE
 def test_size_stops_with_the_sizers_line(tmp_path):
     design = FoldedCascode(kit=KIT, vdd=1.2)
-    with pytest.raises(SizeError, match=r"^pcascode compliance: .*best \d+ mV") as stop:
+    with pytest.raises(SizeError, match=r"^output resistance: no NMOS side gives both 63 dB .*\(best [0-9.]+ dB") as stop:
         design.size(SPEC, tables=TABLES, folder=tmp_path / "work", jobs=2)
     assert len(str(stop.value).splitlines()) == 1
     assert not design.predicted
