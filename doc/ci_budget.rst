@@ -137,7 +137,7 @@ tempco, offset, noise and step benches, and the faults ``mirror_ratio_up``, ``mi
 ``cascode_length_cut`` and ``booster_off``), SG13G2 adds 355 s to the two-core run (spec 298 s, faults 57 s),
 and the run of commit 7b3b813 ends 750 s inside the budget although the machine was loaded beside it. The tests
 grew to 593 s on two cores, the largest part of the growth since the run of commit 4ac67bf. On eight cores, ``signoff run -j 8
-signoff/fcota_sg13g2.toml`` alone took 192 s on commit 09d2f2e (spec 121 s, faults 70 s), with two helpers'
+signoff/fcota_sg13g2.toml`` alone took 192 s on commit 92cd102 (spec 121 s, faults 70 s), with two helpers'
 runs of two ngspice processes each beside it.
 
 The two-core run of the lookup work ended 40 s inside the budget of 60 minutes. The two-core run of commit
