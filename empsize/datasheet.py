@@ -211,8 +211,8 @@ def row_entries(runs, name):
     """The run that measured one row, and its [(value, where)]."""
     found = []
     for run in runs:
-        entries = [(value, place(corner, degrees, sample)) for row, corner, degrees, sample, value, _ in run.values
-                   if row == name]
+        entries = [(value, place(corner, degrees, sample), corner, degrees, sample)
+                   for row, corner, degrees, sample, value, _ in run.values if row == name]
         if entries:
             found.append((run, entries))
     if not found:
@@ -231,8 +231,33 @@ def signoff_worst(line):
     return float(match[1])
 
 
-def spec_rows(specs, runs):
-    """One entry for each row: name, limit, worst, where, margin and stretch, the worst checked against signoff's line."""
+def figure_of_merit(run, specs, cload_pf, corner, temperature):
+    """Unity-gain frequency times load over supply current (MHz pF/mA) of the loop bench at one point of a run."""
+    if not cload_pf > 0:
+        raise DatasheetError(f"a load of {cload_pf} pF gives no figure of merit")
+    ugf = signoff_figure(run, specs, "loop.ugf_mhz", corner, temperature)
+    current = signoff_figure(run, specs, "loop.idd_ua", corner, temperature)
+    if not (ugf > 0 and current > 0):
+        raise DatasheetError(f"the loop bench gives {ugf} MHz and {current} uA at {corner}, {temperature:g} degC")
+    return ugf * cload_pf / (current / 1e3)
+
+
+def merit_at(run, specs, cload_pf):
+    """The figure of merit at the worst point of a row, or None where the point is no corner and temperature of the
+    loop bench (a spread over temperature, a sample, a temperature past the loop rows)."""
+    temperatures = {degrees for row, corner, degrees, sample, value, _ in run.values
+                    if specs.get(row, {}).get("figure") == "loop.ugf_mhz" and sample is None}
+
+    def merit(corner, temperature, sample):
+        if corner is None or temperature is None or sample is not None or temperature not in temperatures:
+            return None
+        return figure_of_merit(run, specs, cload_pf, corner, temperature)
+    return merit
+
+
+def spec_rows(specs, runs, merit=None):
+    """One entry for each row: name, limit, worst, where, margin, stretch and the figure of merit at the worst point,
+    the worst checked against signoff's line."""
     table = []
     for name, spec in specs.items():
         try:
@@ -243,11 +268,11 @@ def spec_rows(specs, runs):
                 raise
             table.append({"name": name, "limit": limit_text(spec), "worst": "not measured", "where": reason,
                           "margin": "", "unit": "", "stretch": bool(spec.get("stretch")),
-                          "about": spec.get("about", ""), "measured": False})
+                          "about": spec.get("about", ""), "measured": False, "merit": None})
             continue
         chosen = worst(spec, entries)
         if chosen is None:
-            values = [value for value, _ in entries]
+            values = [entry[0] for entry in entries]
             shown = number(values[0]) if len(values) == 1 else f"{number(min(values))} to {number(max(values))}"
             where = entries[0][1] if len(entries) == 1 else f"{len(entries)} places"
             gap = ""
@@ -264,9 +289,10 @@ def spec_rows(specs, runs):
             mine, theirs = (chosen or entries[0])[0], signoff_worst(line)
             if not math.isclose(mine, theirs, rel_tol=1e-6, abs_tol=1e-12):
                 raise DatasheetError(f"the worst of {name} is {mine:.7g} here and {theirs:.7g} in signoff's line")
+        found = merit(*chosen[2:5]) if merit and chosen is not None else None
         table.append({"name": name, "limit": limit_text(spec), "worst": shown, "where": where, "margin": gap,
                       "unit": spec.get("unit", ""), "stretch": bool(spec.get("stretch")), "about": spec.get("about", ""),
-                      "measured": True})
+                      "measured": True, "merit": found})
     return table
 
 
@@ -280,15 +306,16 @@ def unmeasured(runs, name):
 
 
 def spec_tables(table):
-    header = ("Row", "Limit", "Worst", "Where", "Margin")
+    header = ("Row", "Limit", "Worst", "Where", "Margin", "FOM (MHz pF/mA)")
     parts = []
     for stretch, title in ((False, "Binding rows"), (True, "Stretch rows, which gate nothing")):
         rows = [(f"``{entry['name']}``", entry["limit"], f"{entry['worst']} {entry['unit']}".strip(), entry["where"],
                  f"{entry['margin']} {entry['unit']}".strip() if entry["margin"]
-                 else "no limit" if entry["measured"] else "none")
+                 else "no limit" if entry["measured"] else "none",
+                 number(entry["merit"], 3) if entry.get("merit") is not None else "-")
                 for entry in table if entry["stretch"] == stretch]
         if rows:
-            parts.append(list_table(header, rows, title, widths=(22, 22, 16, 26, 14)))
+            parts.append(list_table(header, rows, title, widths=(20, 20, 14, 24, 12, 10)))
     return parts
 
 
@@ -742,7 +769,6 @@ def fcota(config, spec, long, samples, out, figures=None, root=ROOT):
         for label, command, folder in given:
             say(f"reading the run {label} in {folder}")
             runs.append(Run(label, command, folder, stamps[str(folder)]))
-    table = spec_rows(specs, spec_runs)
     checks = []
     data["netlists"] = set().union(*(run.netlists for run in (*spec_runs, *long_runs, *sample_runs)))
     data["boosted"] = boosted(root, data["pdk"])
@@ -762,6 +788,8 @@ def fcota(config, spec, long, samples, out, figures=None, root=ROOT):
         unities = [curve["figures"]["ugf"] for curve in curves.values()]
         data["loop_spread"][corner] = (max(unities) - min(unities)) / min(unities) * 100
     data["cload"] = deck_load(loop_run.bench("loop") / point_folder(TYPICAL, BODE_TEMPERATURE) / "run.sp")
+    ugf_run = row_entries(spec_runs, "ugf")[0]
+    table = spec_rows(specs, spec_runs, merit_at(ugf_run, specs, data["cload"]))
     data["ugf_pair"] = (signoff_figure(loop_run, specs, "loop.ugf_mhz", TYPICAL, BODE_TEMPERATURE),
                         signoff_figure(row_entries(spec_runs, "ugf")[0], specs, "loop.ugf_mhz", TYPICAL,
                                        BODE_TEMPERATURE))
@@ -872,7 +900,9 @@ def document(first, table, spec_runs, checks, runs, data, paths, out):
              f"The rows and their limits are those of the sign-off configuration, and the figures come from "
              f"{spec_labels}. The worst figure is the one nearest its limit over every corner, temperature and "
              "sample of the row, and the margin is the worst figure minus the limit, positive inside the limit. "
-             "A row without a bound is listed with its figure only. Stretch rows gate nothing.", ""]
+             "A row without a bound is listed with its figure only. Stretch rows gate nothing. The figure of merit (FOM) is "
+             "the unity-gain frequency times the load over the supply current, both from the loop bench of the same "
+             "run at the row's worst corner and temperature, where the loop bench ran there.", ""]
     parts += spec_tables(table)
     verdicts = [run for run in spec_runs if run.verdict]
     if verdicts:

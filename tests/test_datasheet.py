@@ -1,3 +1,4 @@
+import re
 import json
 import shutil
 
@@ -614,3 +615,45 @@ def test_a_row_is_left_unmeasured_only_when_signoff_says_why(tmp_path):
     del report["stretch row area, not measured: fcota has no layout yet"]
     with pytest.raises(DatasheetError, match="the row area was not measured"):
         spec_rows(rows, [spec_run(tmp_path, lines, "silent", schematic_report(report))])
+
+
+# FIGURE OF MERIT
+def test_the_figure_of_merit_against_a_hand_calculation(tmp_path):
+    run = spec_run(tmp_path, ["ugf,tt temp=27,10,MHz,layout", "supply_current,tt temp=27,100,uA,layout",
+                              "ugf,ss temp=27,5,MHz,layout", "supply_current,ss temp=27,200,uA,layout"])
+    # 10 MHz x 2 pF / 0.1 mA, and a corner with half the UGF at twice the current
+    assert datasheet.figure_of_merit(run, specs(), 2.0, "tt", 27) == pytest.approx(200.0)
+    assert datasheet.figure_of_merit(run, specs(), 2.0, "ss", 27) == pytest.approx(50.0)
+
+
+def test_the_figure_of_merit_of_the_case_at_the_worst_dc_gain():
+    run = Run("spec", "signoff run", CASES / "spec")
+    table = {entry["name"]: entry for entry in spec_rows(specs(), [run], datasheet.merit_at(run, specs(), 2.0))}
+    found = {}
+    for line in (CASES / "spec" / "spec" / "values.csv").read_text().splitlines()[1:]:
+        row, where, value = line.split(",")[:3]
+        if row in ("ugf", "supply_current") and where == "ff_rhigh temp=-55":
+            found[row] = float(value)
+    assert table["dc_gain"]["where"] == "ff_rhigh, -55 degC"
+    assert table["dc_gain"]["merit"] == pytest.approx(found["ugf"] * 2.0 / (found["supply_current"] / 1e3))
+    # no single corner and temperature: a spread over temperature, a sample, a sigma
+    assert table["bias_gm_spread"]["merit"] is None
+    assert table["bias_gm_spread_mc"]["merit"] is None
+    assert table["offset_sigma"]["merit"] is None
+
+
+@pytest.mark.parametrize("lines, load, says", [
+    (["ugf,tt temp=27,10,MHz,layout"], 2.0, "no value of loop.idd_ua at tt, 27 degC"),
+    (["ugf,tt temp=27,10,MHz,layout", "supply_current,tt temp=27,0,uA,layout"], 2.0, "gives 10.0 MHz and 0.0 uA"),
+    (["ugf,tt temp=27,10,MHz,layout", "supply_current,tt temp=27,100,uA,layout"], 0.0, "a load of 0.0 pF"),
+])
+def test_a_figure_of_merit_without_its_inputs_fails(tmp_path, lines, load, says):
+    with pytest.raises(DatasheetError, match=re.escape(says)):
+        datasheet.figure_of_merit(spec_run(tmp_path, lines), specs(), load, "tt", 27)
+
+
+def test_a_temperature_past_the_loop_rows_has_no_figure_of_merit(tmp_path):
+    run = spec_run(tmp_path, ["ugf,tt temp=27,10,MHz,layout", "supply_current,tt temp=27,100,uA,layout"])
+    merit = datasheet.merit_at(run, specs(), 2.0)
+    assert merit("tt", 27, None) == pytest.approx(200.0)
+    assert merit("tt", 225, None) is None and merit("tt", 27, 14) is None and merit("tt", None, None) is None
