@@ -247,7 +247,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.offset")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--runs", help="the offset folder of a signoff mismatch run (spec/offset)")
-    parser.add_argument("--work", default="/tmp/pelgrom-offset")
+    parser.add_argument("--work", default="build/offset")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--target", type=float, default=1.8, help="mV, total for the mirror suggestion")
     parser.add_argument("--rst", help="write the tables as reStructuredText")

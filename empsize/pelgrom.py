@@ -220,7 +220,7 @@ def extract_length(kit, kind, length, pairs, seed, folder, widths=WIDTHS):
     return rows
 
 
-def extract(kit, device, pairs=200, seed=1, jobs=1, work="/tmp/pelgrom-work", lengths=LENGTHS):
+def extract(kit, device, pairs=200, seed=1, jobs=1, work="build/pelgrom", lengths=LENGTHS):
     kind = device_kind(kit, device)
     if pairs < 10:
         raise PelgromError(f"{pairs} pairs are too few for a sigma")
@@ -259,7 +259,7 @@ def diode_deck(kit, kind, w, l, nf, current, vdd, seed):
     return "\n".join(lines)
 
 
-def direct(kit, device, w, l, nf, runs=100, seed=1, jobs=1, work="/tmp/pelgrom-work"):
+def direct(kit, device, w, l, nf, runs=100, seed=1, jobs=1, work="build/pelgrom"):
     """sigma of delta VGS of a diode pair at the current of gm/ID = 10, one ngspice run a sample."""
     kind = device_kind(kit, device)
     folder = Path(work) / kit.name / device / f"direct_{w:g}_{l:g}_{nf}"
@@ -345,7 +345,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=200, help="pairs of each size")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--jobs", type=int, default=1)
-    parser.add_argument("--work", default="/tmp/pelgrom-work")
+    parser.add_argument("--work", default="build/pelgrom")
     parser.add_argument("--write", help="the TOML table to write")
     parser.add_argument("--direct", help="W/L/nf of one size to compare with a run of diode pairs, one a sample")
     parser.add_argument("--runs", type=int, default=100, help="samples of the direct run")
