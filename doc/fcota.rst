@@ -76,6 +76,19 @@ the diode side, and ``gain_var_db`` in ``[targets]`` bounds the DC gain variatio
 A ``[misses]`` table may list the gain variation or the compliance of a cascode side as a miss that stands on
 ``signoff/pending`` (``doc/fcota_sg13g2_sizing.rst``, Listed misses). The SKY130 specification lists none.
 
+An optional ``offset_mv`` in ``[targets]`` bounds the input-referred offset sigma (mV) of the Offset budget below.
+After the NMOS side is chosen in each pass, the sizer predicts gm and ID of every device and computes the budget
+from the kit's Pelgrom table (``empsize/kits/pelgrom``). While the total exceeds the target, W and L of the NMOS
+mirror are scaled together in steps of 1 %, so that its W/L stays the same within the grid, up to 4 times the area
+that the NMOS side chose. With the booster, the booster is sized again at each step, so that it keeps the mirror's
+L and current density. The gain, unity-gain frequency, folding pole and margins are then computed again with the
+larger mirror, and the check "input offset sigma from the Pelgrom table (mV)" joins the others. When no mirror
+meets the target, or a larger one leaves the transistor tables, the command stops with one line that names the
+pair with the largest share. The sizer does not resize the input pair or the PMOS sources for offset. A kit without
+a Pelgrom table is refused before any run. The budget of each pair is printed after the constraints. The committed
+specifications set no ``offset_mv``, and ``tests/test_size_offset.py`` uses copies of the small-table test
+specifications that do (``tests/cases/size/fcota_offset.toml`` and ``fcota_sg13g2_booster_offset.toml``).
+
 A constraint that no choice meets ends the command with one line naming it and status 2.
 
 The figures that the sizer checks are computed at every corner and temperature of the specification:

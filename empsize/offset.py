@@ -52,7 +52,8 @@ def table_device(kit, kind):
 def budget(design, fits):
     """Input-referred offset sigma of each pair from the sizer's gm and ID and the Pelgrom table, in mV."""
     predicted = design.predicted
-    missing = [name for _, *names in PAIRS for name in names if name not in predicted]
+    # the boosted topology has no diode-side cascode, and the cascodes are not counted
+    missing = [name for role, *names in PAIRS if role in COUNTED for name in names if name not in predicted]
     if missing or "M1" not in predicted:
         raise OffsetError(f"the design point predicts no gm for {', '.join(missing or ['M1'])}")
     gm_in = predicted["M1"]["gm"]

@@ -7,6 +7,25 @@ from .sizing import read_spec
 
 
 # COMMAND
+def offset_rows(offset):
+    """Pair, devices, sigma (mV) and share of the variance (%) of the offset budget, with the total."""
+    whole = offset["total_mv"]
+    rows = [(share.role, " ".join(share.devices), f"{share.sigma_mv:.3f}" if share.counted else "not counted",
+             f"{100 * share.sigma_mv ** 2 / whole ** 2:.0f}" if share.counted else "")
+            for share in offset["shares"]]
+    return rows + [("total", "", f"{whole:.3f}", "100")]
+
+
+def offset_line(offset):
+    chosen, mirror = offset["chosen"], offset["mirror"]
+    if mirror == chosen:
+        return (f"offset budget from the Pelgrom table: {offset['total_mv']:.3f} mV against <= "
+                f"{offset['target_mv']:g} with the NMOS mirror as chosen ({mirror.w:g}/{mirror.l:g} um)")
+    return (f"offset budget from the Pelgrom table: {offset['before_mv']:.3f} mV with the NMOS mirror as chosen "
+            f"({chosen.w:g}/{chosen.l:g} um), {offset['total_mv']:.3f} mV against <= {offset['target_mv']:g} with "
+            f"{mirror.w:g}/{mirror.l:g} um ({mirror.w * mirror.l / (chosen.w * chosen.l):.2f} times the area)")
+
+
 def device_table(design, bias_cell):
     """Rows of the sizing table: every device of the OTA and of its bias."""
     named = [(device.name, device) for device in design.devices()]
@@ -50,6 +69,12 @@ def main(arguments, command, progress=None):
     print("|---|---|---|")
     for name, value, sense, bound in report["checks"]:
         print(f"| {name} | {value:.3g} | {sense} {bound:g} |")
+    if "offset" in report:
+        print()
+        print("| pair | devices | sigma (mV) | share (%) |")
+        print("|---|---|---|---|")
+        for row in offset_rows(report["offset"]):
+            print("| " + " | ".join(row) + " |")
     figures = report["figures"]
     print()
     print(f"predicted at tt, 27 C: DC gain {figures['gain_tt_db']:.1f} dB, unity-gain frequency "
@@ -64,6 +89,8 @@ def main(arguments, command, progress=None):
         print(f"booster at tt, 27 C: gain {booster['booster_gain']:.1f}, pole {booster['booster_pole_khz']:.0f} kHz, "
               f"{booster['booster_ua']:.2f} uA; least phase margin of the folding pole and booster "
               f"{figures['phase_margin_deg']:.1f} deg")
+    if "offset" in report:
+        print(offset_line(report["offset"]))
     print(f"design point written to {out}")
     return design, report
 
@@ -82,6 +109,10 @@ def rst(design, report, command, misses=None):
              list_table(("Constraint", "Value", "Bound"),
                         [(name, f"{value:.3g}", f"{sense} {bound:g}") for name, value, sense, bound in report["checks"]],
                         "Constraints as the sizer printed them")]
+    if "offset" in report:
+        parts.append(list_table(("Pair", "Devices", "sigma (mV)", "share (%)"), offset_rows(report["offset"]),
+                                "Input offset sigma of each pair from the Pelgrom table"))
+        parts.append(offset_line(report["offset"]).replace("offset budget", "The offset budget", 1) + ".\n")
     figures = report["figures"]
     parts.append(f"At tt and 27 degC the sizer predicts {figures['gain_tt_db']:.1f} dB, "
                  f"{figures['ugf_tt_mhz']:.1f} MHz, a folding pole at {figures['fold_pole_tt_mhz']:.1f} MHz on "

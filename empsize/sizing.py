@@ -77,6 +77,10 @@ def read_spec(path):
     drift = data["targets"].get("gain_var_db")
     if drift is not None and (isinstance(drift, bool) or not isinstance(drift, (int, float)) or not drift > 0):
         raise SizeError(f"{path}: targets.gain_var_db = {drift!r} is not a number of dB above 0")
+    offset = data["targets"].get("offset_mv")
+    if offset is not None and (isinstance(offset, bool) or not isinstance(offset, (int, float)) or
+                               not 0 < offset < math.inf):
+        raise SizeError(f"{path}: targets.offset_mv = {offset!r} is not a number of mV above 0")
     misses = data.setdefault("misses", {})
     if not isinstance(misses, dict):
         raise SizeError(f"{path}: misses must be a table of target = pending row")

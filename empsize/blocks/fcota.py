@@ -21,6 +21,10 @@ CURRENT_HELP = "a higher current bound (targets.current_ua), a lower unity-gain 
 BOOSTER_ROLES = ("booster", "boostload")
 ROLES = ("tail", "input", "psource", "pcascode", "ncascode", "nmirror")
 BOOSTED_ROLES = (*ROLES, "booster", "boostload")
+MIRROR_AREA = 4.0            # largest NMOS mirror for targets.offset_mv, over the area that the NMOS side chose
+MIRROR_STEP = 0.01           # step of the factor on the mirror's W and L
+PAIR_NAMES = {"input": "input pair", "psource": "PMOS sources", "nmirror": "NMOS mirror"}
+OFFSET_CHECK = "input offset sigma from the Pelgrom table (mV)"
 
 PORTS = [
     Port("VDD", "inout", "supply"),
@@ -259,6 +263,55 @@ def booster_size(kit, mirror, branch, current):
     return Mos(round(kit_grid(kit, width / fingers) * fingers, 6), mirror.l, fingers)
 
 
+def matching_table(kit):
+    from ..pelgrom import PelgromError, read_table
+    try:
+        return read_table(kit.name)
+    except PelgromError as error:
+        raise SizeError(f"targets.offset_mv: {error}") from None
+
+
+def offset_mirror(design, fits, target, predict, resize):
+    """The least NMOS mirror, W and L scaled together from the chosen one, whose offset budget from the sizer's own
+    predictions meets target. Fills design.mos and design.predicted and returns the budget before and after."""
+    from ..offset import budget, scaled, total
+    chosen = design.mos["nmirror"]
+    limit = math.sqrt(MIRROR_AREA)
+    factor, before, kept = 1.0, None, None
+    while True:
+        mirror = scaled(chosen, factor, design.kit.grid)
+        design.mos["nmirror"] = mirror
+        resize(mirror)
+        try:
+            design.predicted = predict()
+        except SizeError as error:
+            if before is None:
+                raise
+            raise offset_unmet(shares, kept, target, f"a larger one ({mirror.w:g}/{mirror.l:g} um) leaves the "
+                               f"tables ({error})") from None
+        shares, kept = budget(design, fits), mirror
+        before = before or shares
+        if total(shares) <= target:
+            return {"target_mv": target, "before": before, "shares": shares, "chosen": chosen, "mirror": mirror,
+                    "before_mv": total(before), "total_mv": total(shares)}
+        if factor >= limit - 1e-9:
+            raise offset_unmet(shares, mirror, target, f"{MIRROR_AREA:g} times the area of the one chosen")
+        factor = min(round(factor + MIRROR_STEP, 6), limit)
+
+
+def offset_unmet(shares, mirror, target, reason):
+    """The Unmet line of an offset target that no mirror meets, naming the pair with the largest share."""
+    from ..offset import largest, total
+    worst = largest(shares)
+    line = (f"{OFFSET_CHECK}: {total(shares):.3g} against <= {target:g} with the NMOS mirror at {mirror.w:g}/"
+            f"{mirror.l:g} um, {reason}")
+    if worst.role == "nmirror":
+        return Unmet(f"{line}; the mirror ({' '.join(worst.devices)}) still carries the largest share, "
+                     f"{worst.sigma_mv:.3g} mV")
+    return Unmet(f"{line}; the {PAIR_NAMES[worst.role]} ({' '.join(worst.devices)}) carry the largest share, "
+                 f"{worst.sigma_mv:.3g} mV, and the sizer resizes only the mirror for offset")
+
+
 def figures(design, spec, tables=None, folder=None, jobs=None):
     """The sizer's figures of the design's sizes as they stand, at every corner and temperature of the
     specification."""
@@ -286,6 +339,8 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
     booster = booster_choice(spec)
     drift_bound = targets.get("gain_var_db")
     listed = spec.get("misses", {})
+    offset_target = targets.get("offset_mv")
+    fits = matching_table(kit) if offset_target is not None else None
     design.booster = booster
     devices = Devices(kit, tables or "build/lut")
     devices.require(spec["corners"], spec["temperatures"])
@@ -552,6 +607,25 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
         if booster:
             say(f"booster: {booster_mos.w:g}/{booster_mos.l:g} um at the mirror's density, load one finger of M3, "
                 f"gain {figures['points'][('tt', 27)]['booster_gain']:.1f} at tt, 27 C")
+
+        # OFFSET
+        # The booster is scaled along with the mirror, so that it keeps the mirror's L and current density.
+        if offset_target is not None:
+            def resize(size):
+                if booster:
+                    design.mos["booster"] = booster_size(kit, size, branch, boost_current)
+
+            report["offset"] = offset_mirror(
+                design, fits, offset_target, lambda: predictions(design, devices, reference, bias, nominal, branch,
+                                                                 current_in, ratio_source * ib, lookup, guess), resize)
+            enlarged = report["offset"]["mirror"]
+            say(f"offset: {report['offset']['before_mv']:.2f} mV with the mirror {nmirror.w:g}/{nmirror.l:g} um, "
+                f"{report['offset']['total_mv']:.2f} mV with {enlarged.w:g}/{enlarged.l:g} um")
+            if enlarged != nmirror:
+                design.mos["nmirror_trial"] = enlarged
+                margin_n = node_margins("ncascode", ncascode.l, ncascode.w)
+                design.mos.pop("nmirror_trial")
+                figures = small_signal(design, devices, points, branch, current_in, load_f, junction, lookup, guess)
         # Short of the unity-gain target, the next pass takes more current; the loop stops with the reason where
         # no more current can help or a pass changed nothing.
         supply, bound = figures["supply_tt_ua"], targets["current_ua"][1]
@@ -593,6 +667,8 @@ def size_design(design, spec, tables=None, folder=None, progress=None, jobs=None
         ("NMOS mirror, cascode and booster VDS - VDSAT, worst (V)" if booster else
          "NMOS mirror and cascode VDS - VDSAT, worst (V)", margin_n, ">=", compliance),
     ]
+    if offset_target is not None:
+        checks.append((OFFSET_CHECK, report["offset"]["total_mv"], "<=", offset_target))
     if drift_bound is not None:
         checks.append((f"DC gain variation at tt, {figures['gain_span'][0]:g} to {figures['gain_span'][1]:g} C (dB)",
                        figures["gain_var_db"], "<=", drift_bound))
