@@ -835,3 +835,37 @@ named otherwise.
        shares, ``size.py`` the command, and ``spread.py`` the gm spread and the choice of the code. The blocks are
        found by name in ``empsize.blocks``.
      - ``tests/test_structure.py`` (no cycle in the import graph, inside functions too)
+
+Found while preparing the SKY130 margins
+----------------------------------------
+
+The groundwork of the SKY130 margins work (offset, bias mismatch, speed and floorplan) measured the committed
+design before any change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The NMOS mirror (4.44/0.5 um) carries 85 % of the offset variance: 2.30 of 2.50 mV from the Pelgrom
+       coefficients read from the kit's mismatch models, against 0.58 mV for the input pair and 0.78 mV for the
+       PMOS sources. The 30-sample split on the schematic gives 2.42 of 2.79 mV, about 10 % over the calculation.
+     - medium
+     - open: the sizer now takes an ``offset_mv`` target and scales the mirror's W and L together until the budget
+       meets it. On the committed SKY130 specification with the small tables, 2 mV needs a 4.375/0.625 um mirror,
+       and the PMOS-side over NMOS-side output resistance then falls to 1.149 against its 1.25 target, so the
+       resized OTA needs a longer PMOS side as well
+     - ``doc/fcota.rst`` (Offset budget); ``tests/test_pelgrom.py``; ``tests/test_size_offset.py``
+   * - M2
+     - The committed layout is 127.48 by 130.875 um (16684 um2), and 35.2 % of it lies outside the outlines of the
+       bias cell and the OTA ring. The input pair rows are 71 % empty, and the bias PMOS rows hold devices along
+       38.8 and 41.2 of their 104.5 um.
+     - medium
+     - open: the floorplan is redrawn in the margins work. The figures come from the GDS by
+       ``python3 -m empsize.layout.picture build/fcota/fcota.gds --floorplan``
+     - ``doc/fcota.rst`` (Floorplan); ``tests/test_layout_picture.py``
