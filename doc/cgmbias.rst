@@ -273,6 +273,79 @@ with the simulated Rb (``tests/test_cgmbias.py``). The closed trim switches add 
 1.62 V, low resistors and 125 degC, three in series (the same file). Equations 2.6 and 2.11 over temperature are
 compared with the core in ``doc/constant_gm_study.rst``.
 
+Mismatch budget
+---------------
+
+Issue 19 asks for the worst of the 30 mismatch samples of ``bias_gm_spread_mc`` at 5 % or below, with the corner
+rows and the trim range kept. Before resizing we split the spread by device. ``python3 -m empsize.biasbudget --kit
+sky130A`` runs the bias bench on the schematic at tt with a source of +1 mV and then -1 mV in series with the gate
+of one device at a time. It reads the replica gm of every code at every temperature as the post script does, and
+takes the change of the figure that the row judges, the spread at the code that the trim chooses at nominal (code
+7). That change per mV, times the VT sigma of the device, is the device's share of the spread's sigma. The VT sigma
+is the pair sigma of the Pelgrom table at the device's total W and L over sqrt 2, and the devices of a pair add in
+quadrature. SKY130 draws VT alone (fcota: folded-cascode OTA on SKY130, section Offset budget), so no
+current-factor term is injected.
+
+The devices are those that the current could depend on:
+
+- M1 and M2 (the core) and M3 and M4 (the mirror), which set the current,
+- MC1 to MC4 (the cascode generator), which only load NBIAS and PBIAS and give no change to three digits,
+- the replica XR of the bench, which every sample draws as well. It follows M1 whenever the core is scaled,
+  because a replica of another size no longer reads the gm of M1. The bench draws it as 10/1, so a resized core
+  needs the replica of ``benches/bias.sp`` resized with it.
+
+A spread is peak to peak and the trim takes the least of eight codes, so the row figure folds at zero and is not
+Gaussian. The command therefore also draws the linear model (gm of every code and temperature moved by each
+device's slope times a Gaussian VT shift, the least spread over the codes) 2000 times in sets of 30 with a fixed
+seed. The median of the worst of each set is the expected worst of 30.
+
+As a hand check, an offset dV in the loop of the core adds to the drop across Rb, which moves gm by dV over that
+drop in both strong and weak inversion. With RS at 0.042 V at -55 degC and 0.068 V at 125 degC (tt, section Operating
+points) the spread moves by 0.91 %/mV. The bench gives 0.66 %/mV for M2, and 0.55 %/mV for M1 once the
+0.69 %/mV that M1 hands to the replica through NBIAS is taken off. The body effect of M2, which lifts its VT with
+RS, accounts for part of the difference.
+
+.. include:: cgmbias_budget.rst
+
+The second simulation is ``signoff sim -j 2 --samples 30 signoff/fcota.toml bias --corner tt --schematic --out
+/tmp/bias-mc`` at the fixed seed, on the schematic because the extracted netlist was not built for this note. It
+gives 7.53 % at sample 15 (mean 2.66 %, sigma 1.74 %), against 6.17 % on the extracted cell, because the
+same seed draws other samples on another netlist. Before it compares, the command runs the deck of each sample
+again with the committed cell and fails unless every figure comes back within 1e-4 of signoff's. The linear model
+gives a mean of 2.74 % and a sigma of 1.60 %, so the budget holds the samples to within 10 % in both. The fixed
+seed draws a worst above the model's median (7.53 % against 6.56 %), and the target of the model is lowered by the
+same ratio, to 4.36 %.
+
+The core pair holds 46 % of the variance, the mirror 40 % and the replica 13 %. Scaling W and L together keeps
+W/L, but it does not keep the drift:
+
+- a larger core raises the nominal spread at code 7 (2.09 % at the committed size, 2.56 % at 1.5 times, 2.98 % at
+  twice),
+- a larger mirror lowers it at 2.5 and 3 times (1.80 % and 1.60 %).
+
+The trim chooses code 7, the end of its range, at every corner, so the nominal spread cannot be trimmed out and adds
+to the mismatch part. The least area that meets the model's target is the core at 1.5 times (M1 15/1.5, M2 60/1.5)
+with the mirror at 3 times (M3 and M4 60/6, nf = 2), expected at 4.30 %. The 30 samples of the fixed seed run
+again with those sizes give 5.77 % at sample 15, so the model's choice misses 5 % at the seed that signoff uses.
+Sample 15 falls from 7.53 % by about the core's factor, which puts its draw mostly in the core pair. With the core
+at twice the size (M1 20/2, M2 80/2) the same samples give 5.42 % with the mirror at 3 times and 4.96 % with the
+mirror at 4 times (80/8), the only size run here that meets 5 %, with no margin.
+
+Each size keeps the corner rows well under their 10 % (4.13 % at most, ff with the core at twice the size), and
+the trim still finds a code in its range. With the larger mirror it moves off code 7 at ss and ff_rhigh (codes 4 to
+6), so the optimum there comes inside the range. The least VDS - VDSAT of M1 to M4 stays near 300 mV at the
+headroom points of ``python3 -m empsize.study headroom`` (ss_rlow_lv at 125 degC, ff_rhigh and ss at -55 degC), far
+above the 50 mV of the margin check.
+
+Not checked for the larger sizes:
+
+- the extracted cell, its layout area and the card TC row ``bias_gm_spread_cardtc``,
+- the start-up bench, where the mirror at 3 or 4 times has 9 or 16 times the gate capacitance on PBIAS,
+- the OTA benches that the cell feeds,
+- the Pelgrom coefficients beyond L = 2 um, since the table holds L = 0.5, 1 and 2 um and the mirror at 6 and 8 um
+  takes the row of 2 um,
+- the slopes at the new sizes, because the model keeps those of the committed cell.
+
 Crossings
 ---------
 
