@@ -869,3 +869,13 @@ design before any change.
      - open: the floorplan is redrawn in the margins work. The figures come from the GDS by
        ``python3 -m empsize.layout.picture build/fcota/fcota.gds --floorplan``
      - ``doc/fcota.rst`` (Floorplan); ``tests/test_layout_picture.py``
+   * - M3
+     - The bias mismatch row has three shares of like size: the core M1/M2 (46 % of the variance of the spread),
+       the PMOS mirror M3/M4 (40 %) and the bench's own replica (13 %). The cascode generator adds nothing. Scaling
+       W and L together does not keep the nominal drift, because a larger core raises it while the trim already
+       sits at code 7. On the schematic, the fixed seed's worst of 30 falls from 7.53 % to 5.77 % with the least-area
+       choice of the linear budget (core x1.5, mirror x3), and to 4.96 % with core x2 and mirror x4.
+     - medium
+     - open: the sizes are chosen with the margins redraw, and the replica of the bias bench must follow M1; the
+       extracted cell, the start-up bench and the card-TC row were not run at the larger sizes
+     - ``doc/cgmbias.rst`` (Mismatch budget); ``tests/test_biasbudget.py``
