@@ -90,6 +90,10 @@ package comes first on the path, so that a patched copy builds with its own code
 | `signoff run -j 8 signoff/fcota.toml --out build/runs/ci && python3 -m empsize.stamp build/runs/ci --config signoff/fcota.toml` | stamps a run right after it finishes with the commit and a SHA-256 of each input that the configuration names (netlists, GDS, nodesets, bench decks with what they include, the module of each post script or command bench, the configuration with its limits, `designs/**.toml`) in `empsize_stamp.json`. A run made with `-D` is stamped with the same `-D`, and an input changed after the run is refused |
 | `python3 -m empsize.datasheet ...` | `doc/datasheet_fcota.rst` and its figures from a named sign-off run and the long benches (the command is the first line of the datasheet) |
 | `python3 -m empsize.margins` | VDS - VDSAT of every current source, cascode and bias device on the extracted fcota, with or without wire resistance (after `signoff extract signoff/fcota.toml fcota`); `--rst` writes the table of `doc/fcota.rst` |
+| `python3 -m empsize.pelgrom --kit sky130A --samples 400 --seed 1 --write empsize/kits/pelgrom/sky130A.toml` | Pelgrom coefficients (A_VT, A_beta, C_beta) of the kit's devices from Monte Carlo runs of device pairs with the kit's own mismatch models; `--direct W/L/NF` checks the fit against direct runs of one pair |
+| `python3 -m empsize.offset --kit sky130A` | input offset budget of fcota from the design point's gm and the Pelgrom table; `--runs FOLDER` splits the samples of a signoff offset run by pair (`doc/fcota.rst`, Offset budget) |
+| `python3 -m empsize.biasbudget --kit sky130A` | share of each device pair of cgmbias in the gm spread of the bias row under mismatch, from gate-injection runs and the Pelgrom table (`doc/cgmbias.rst`, Mismatch budget) |
+| `python3 -m empsize.layout.picture GDS PNG` | a picture of a layout in the kit's layer colours; `--floorplan` prints the outlines, the empty fraction and the fill of each device row |
 | `python3 -m empsize.wires` | supply current of the rc-extracted cgmbias with the wire pieces of each net shorted in turn (after `signoff extract signoff/fcota.toml cgmbias`) |
 | `python3 -m empsize.results fcota --run LABEL COMMAND FOLDER ...` | the tables of figures of `doc/fcota.rst` and `doc/cgmbias.rst` from signoff's `spec/values.csv` and `report.json` of the named runs; `--parts samples` tabulates a mismatch draw. Both generators name the commit of each run and refuse, with status 1, a run whose stamp is missing or garbled or whose inputs have changed since |
 | `python3 -m empsize.layout.check centroid GDS` | fails unless each matched pair of fcota (input pair, PMOS sources, NMOS mirror) shares the centroid of its gate areas to within 0.005 um; `--cell` and repeatable `--pair INP:FN,TAIL/INN:FP,TAIL` choose others |
