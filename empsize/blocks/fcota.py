@@ -274,7 +274,7 @@ def matching_table(kit):
 def offset_mirror(design, fits, target, predict, resize):
     """The least NMOS mirror, W and L scaled together from the chosen one, whose offset budget from the sizer's own
     predictions meets target. Fills design.mos and design.predicted and returns the budget before and after."""
-    from ..offset import budget, scaled, total
+    from ..matching import budget, scaled, total
     chosen = design.mos["nmirror"]
     limit = math.sqrt(MIRROR_AREA)
     factor, before, kept = 1.0, None, None
@@ -289,7 +289,7 @@ def offset_mirror(design, fits, target, predict, resize):
                 raise
             raise offset_unmet(shares, kept, target, f"a larger one ({mirror.w:g}/{mirror.l:g} um) leaves the "
                                f"tables ({error})") from None
-        shares, kept = budget(design, fits), mirror
+        shares, kept = budget(design, fits, KINDS), mirror
         before = before or shares
         if total(shares) <= target:
             return {"target_mv": target, "before": before, "shares": shares, "chosen": chosen, "mirror": mirror,
@@ -301,7 +301,7 @@ def offset_mirror(design, fits, target, predict, resize):
 
 def offset_unmet(shares, mirror, target, reason):
     """The Unmet line of an offset target that no mirror meets, naming the pair with the largest share."""
-    from ..offset import largest, total
+    from ..matching import largest, total
     worst = largest(shares)
     line = (f"{OFFSET_CHECK}: {total(shares):.3g} against <= {target:g} with the NMOS mirror at {mirror.w:g}/"
             f"{mirror.l:g} um, {reason}")
