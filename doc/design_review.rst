@@ -857,9 +857,10 @@ design before any change.
        PMOS sources. The 30-sample split on the schematic gives 2.42 of 2.79 mV, about 10 % over the calculation.
      - medium
      - open: the sizer now takes an ``offset_mv`` target and scales the mirror's W and L together until the budget
-       meets it. On the committed SKY130 specification with the small tables, 2 mV needs a 4.375/0.625 um mirror,
-       and the PMOS-side over NMOS-side output resistance then falls to 1.149 against its 1.25 target, so the
-       resized OTA needs a longer PMOS side as well
+       meets it. On a copy of ``specs/fcota.toml`` with ``offset_mv = 1.8`` added to ``[targets]``, ``python3 -m
+       empsize size fcota --kit sky130A`` on the tables of ``make lut`` (commit 3b7371c) grew the mirror to
+       5.025/0.71 um (1.76 mV) and stopped on the PMOS-side over NMOS-side output resistance, 1.02 against its 1.25
+       target, so the resized OTA needs a longer PMOS side as well
      - ``doc/fcota.rst`` (Offset budget); ``tests/test_pelgrom.py``; ``tests/test_size_offset.py``
    * - M2
      - The committed layout is 127.48 by 130.875 um (16684 um2), and 35.2 % of it lies outside the outlines of the

@@ -14,7 +14,9 @@ from .blocks.cgmbias import ConstantGmBias
 from .cell import SizeError
 from .kits import Kit, KitError
 from .netlist import subckt
-from .offset import rst_table, table_device
+from .matching import inject_gate, scaled, table_device
+from .matching import sample_folders as matching_samples
+from .offset import rst_table
 from .pelgrom import MAX_JOBS, PelgromError, pair_sigma, read_table
 from .spice import SimulationError, model_header, run
 from .spread import TrimError, gm_spread
@@ -77,35 +79,18 @@ def resized(bias, scales):
 
 
 def scaled_design(bias, role, factor):
-    mos = dict(bias.mos)
-    size = mos[role]
-    grid = bias.kit.grid
-    mos[role] = type(size)(w=round(round(size.w * factor / grid) * grid, 6),
-                           l=round(round(size.l * factor / grid) * grid, 6), nf=size.nf)
-    return replace(bias, mos=mos)
+    return replace(bias, mos={**bias.mos, role: scaled(bias.mos[role], factor, bias.kit.grid)})
 
 
 # DECKS
 def injected(deck, device, volts):
-    """The assembled bias deck with a source of volts in series with the gate of one device."""
-    lines = deck.splitlines()
-    wanted = "xr" if device == "XR" else f"x{device.lower()}"
-    inside = False
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "cgmbias"
-        elif words[0].lower() == ".ends":
-            inside = False
-        if words[0].lower() == wanted and (inside or device == "XR"):
-            gate = words[2]
-            words[2] = f"INJ_{device}"
-            lines[index] = " ".join(words)
-            lines.insert(index + 1, f"VINJ_{device} INJ_{device} {gate} {volts:.6e}")
-            return "\n".join(lines) + "\n"
-    raise BudgetError(f"the bias deck has no device {device}")
+    """The assembled bias deck with a source of volts in series with the gate of one device; the replica XR sits
+    in the bench, outside the cell."""
+    outside = device == "XR"
+    found = inject_gate(deck, device if outside else f"X{device}", device, volts, cell=None if outside else "cgmbias")
+    if found is None:
+        raise BudgetError(f"the bias deck has no device {device}")
+    return found
 
 
 def with_replica(deck, mos):
@@ -228,8 +213,7 @@ def smallest_scale(nominal_of, slopes, sigmas, choices, limit=LIMIT):
 
 # SIGNOFF SAMPLES
 def sample_folders(runs):
-    runs = Path(runs)
-    folders = sorted(runs.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    folders = matching_samples(runs)
     if not folders:
         raise BudgetError(f"{runs}: no tt_sample_* folders of a signoff bias run")
     return folders
@@ -322,7 +306,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m empsize.biasbudget")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--runs", help="the bias folder of a signoff mismatch run at tt (spec/bias)")
-    parser.add_argument("--work", default="/tmp/bias-budget")
+    parser.add_argument("--work", default="build/bias-budget")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--rst", help="write the tables as reStructuredText")
     parser.add_argument("--also", type=scales_of, action="append", default=[],

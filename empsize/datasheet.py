@@ -531,15 +531,20 @@ def slowest_step(waves):
     return chosen
 
 
-def deck_load(path):
-    """The load capacitance in pF that a deck sets by .param cload=Np."""
+def deck_param(path, name, number, unit=""):
+    """The value of one '.param NAME=VALUEunit' line of a deck; number is the regular expression of the value."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    found = re.findall(r"(?mi)^\.param\s+cload\s*=\s*(\d+\.?\d*)p\s*$", path.read_text())
+    found = re.findall(rf"(?mi)^\.param\s+{name}\s*=\s*({number}){unit}\s*$", path.read_text())
     if len(set(found)) != 1:
-        raise DatasheetError(f"{path}: {len(found)} lines '.param cload=Np', not one load")
-    return float(found[0])
+        raise DatasheetError(f"{path}: {len(found)} lines '.param {name}=N{unit}', not one {name}")
+    return found[0]
+
+
+def deck_load(path):
+    """The load capacitance in pF that a deck sets by .param cload=Np."""
+    return float(deck_param(path, "cload", r"\d+\.?\d*", "p"))
 
 
 def boosted(root, pdk):
@@ -735,13 +740,7 @@ def command_line(config, spec, long, samples, out, figures=None):
 
 def deck_code(path):
     """The trim code that a single-code deck sets by .param code=N."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    found = re.findall(r"(?mi)^\.param\s+code\s*=\s*(\d+)\s*$", path.read_text())
-    if len(set(found)) != 1:
-        raise DatasheetError(f"{path}: {len(found)} lines '.param code=N', not one code")
-    return int(found[0])
+    return int(deck_param(path, "code", r"\d+"))
 
 
 def fcota(config, spec, long, samples, out, figures=None, root=ROOT):

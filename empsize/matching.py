@@ -1,5 +1,6 @@
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from .kits import KitError
 from .pelgrom import pair_sigma
@@ -68,3 +69,31 @@ def largest(shares):
 def scaled(mos, factor, grid):
     """The same W/L with both scaled by factor, so that gm/ID and VDSAT stay at a given current."""
     return type(mos)(**{**mos.__dict__, "w": snap(mos.w * factor, grid), "l": snap(mos.l * factor, grid)})
+
+
+def inject_gate(text, instance, label, volts, cell=None):
+    """The deck with a source VINJ_label of volts in series with the gate of one instance, inside the subcircuit
+    cell or, with cell None, outside every subcircuit; None where the instance is not there."""
+    lines = text.splitlines()
+    inside = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = words[1].lower() if len(words) > 1 else ""
+        elif key == ".ends":
+            inside = None
+        elif key == instance.lower() and inside == (cell.lower() if cell else None) and len(words) > 2:
+            gate = words[2]
+            words[2] = f"INJ_{label}"
+            lines[index] = " ".join(words)
+            lines.insert(index + 1, f"VINJ_{label} INJ_{label} {gate} {volts:.6e}")
+            return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+    return None
+
+
+def sample_folders(runs, corner="tt"):
+    """The sample folders of one corner of a signoff run, in sample order."""
+    return sorted(Path(runs).glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))

@@ -12,8 +12,10 @@ from .cell import SizeError
 from .kits import Kit, KitError
 from .netlist import junctions, number
 from .pelgrom import MAX_JOBS, PelgromError, pair_sigma, read_table
-from .matching import PAIRS, OffsetError, Share, largest, scaled, table_device, total
+from .matching import PAIRS, OffsetError, largest, scaled, table_device, total
 from .matching import budget as matching_budget
+from .matching import inject_gate
+from .matching import sample_folders as matching_samples
 from .spice import FIGURE, ROOT, SimulationError, assemble, model_header, run
 
 STEP = 1e-3                 # V, gate injection of the sensitivity runs
@@ -56,17 +58,10 @@ def subckt_lines(text, name="fcota"):
 
 def injected(text, device, volts):
     """The netlist with a source of volts in series with the gate of one device of the OTA."""
-    start, end = subckt_lines(text)
-    body = text[start:end].splitlines()
-    for index, line in enumerate(body):
-        words = line.split()
-        if words and words[0].lower() == f"x{device.lower()}":
-            gate = words[2]
-            words[2] = f"INJ_{device}"
-            body[index] = " ".join(words)
-            body.insert(index + 1, f"VINJ_{device} INJ_{device} {gate} {volts:.6e}")
-            return text[:start] + "\n".join(body) + text[end:]
-    raise OffsetError(f"the OTA has no device {device}")
+    found = inject_gate(text, f"X{device}", device, volts, cell="fcota")
+    if found is None:
+        raise OffsetError(f"the OTA has no device {device}")
+    return found
 
 
 def resized(text, device, w, l, nf, diffusion):
@@ -120,8 +115,7 @@ def signoff_offset(folder):
 
 
 def sample_folders(runs):
-    runs = Path(runs)
-    folders = sorted(runs.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    folders = matching_samples(runs)
     if not folders:
         raise OffsetError(f"{runs}: no tt_sample_* folders of a signoff offset run")
     return folders

@@ -514,7 +514,7 @@ def test_the_kit_and_supply_come_from_the_configuration(tmp_path):
     assert kit_of(CONFIG) == "sky130A" and supply(CONFIG, "tt") == 1.8
     assert kit_of(ROOT / "signoff" / "fcota_sg13g2.toml") == "ihp-sg13g2"
     assert kit_of(ROOT / "signoff" / "fcota.toml") == "sky130A"
-    for text, reason in (("", "0 kits named"), ('kit = "gf180"\n', "the kit 'gf180' is not one of"),
+    for text, reason in (("", "0 kits named"), ('kit = "nokit"\n', "the kit 'nokit' is not one of"),
                          ("kit = [", "cannot read")):
         (tmp_path / "fcota.toml").write_text(text)
         with pytest.raises(DatasheetError, match=reason):
@@ -657,3 +657,30 @@ def test_a_temperature_past_the_loop_rows_has_no_figure_of_merit(tmp_path):
     merit = datasheet.merit_at(run, specs(), 2.0)
     assert merit("tt", 27, None) == pytest.approx(200.0)
     assert merit("tt", 225, None) is None and merit("tt", 27, 14) is None and merit("tt", None, None) is None
+
+
+@pytest.mark.parametrize("text, says", [
+    (".param cload=2p\n", None), (".param cload=2p\n.param cload=2p\n", None),
+    ("", "0 lines '.param cload=Np', not one cload"),
+    (".param cload=2p\n.param cload=3p\n", "2 lines '.param cload=Np', not one cload"),
+    (".param cload=2f\n", "0 lines"),
+])
+def test_a_deck_gives_one_load(tmp_path, text, says):
+    deck = tmp_path / "run.sp"
+    deck.write_text(text)
+    if says is None:
+        assert datasheet.deck_load(deck) == 2.0
+    else:
+        with pytest.raises(DatasheetError, match=re.escape(says)):
+            datasheet.deck_load(deck)
+
+
+def test_a_deck_gives_one_code(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param code=5\n")
+    assert datasheet.deck_code(deck) == 5
+    deck.write_text(".param code=5\n.param code=3\n")
+    with pytest.raises(DatasheetError, match="not one code"):
+        datasheet.deck_code(deck)
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.deck_code(tmp_path / "none.sp")

@@ -7,7 +7,8 @@ import pytest
 
 from empsize import Kit, KitError
 from empsize.blocks.fcota import FoldedCascode
-from empsize.offset import (OffsetError, Share, budget, injected, largest, mirror_for, sample_folders, signoff_offset,
+from empsize.matching import Share
+from empsize.offset import (OffsetError, budget, injected, largest, mirror_for, sample_folders, signoff_offset,
                             total)
 from empsize.pelgrom import (TOLERANCE, Fit, PelgromError, bias_points, extract_length, fit, pair_shifts, pair_sigma,
                              read_raw, read_table)
@@ -233,3 +234,14 @@ def test_command_with_unknown_kit_fails():
     done = subprocess.run([sys.executable, "-m", "empsize.pelgrom", "--kit", "nokit"], capture_output=True,
                           text=True, cwd=ROOT)
     assert done.returncode == 1 and "nokit" in done.stderr
+
+
+def test_gate_injection_inside_a_cell_or_outside_every_cell():
+    from empsize.matching import inject_gate
+    deck = "XR a g s b rep\n.subckt cell a b\nXR a g2 s b dev\nXM1 d g s b dev\n.ends\n"
+    inside = inject_gate(deck, "XR", "R", 1e-3, cell="cell")
+    assert "XR a INJ_R s b dev\nVINJ_R INJ_R g2 1.000000e-03" in inside and inside.startswith("XR a g s b rep")
+    outside = inject_gate(deck, "XR", "R", -1e-3)
+    assert outside.startswith("XR a INJ_R s b rep\nVINJ_R INJ_R g -1.000000e-03") and "XR a g2 s b dev" in outside
+    assert inject_gate(deck, "XM1", "M1", 1e-3) is None and inject_gate(deck, "XM9", "M9", 1e-3, cell="cell") is None
+    assert inject_gate(deck, "XM1", "M1", 1e-3, cell="other") is None
